@@ -53,7 +53,7 @@ def root() -> Path:
     pdk_root = os.environ.get("PDK_ROOT", "")
     if pdk != KIT_NAME:
         raise NoKit(f"nokit: PDK={pdk or '(unset)'}; urboothslice is built for PDK={KIT_NAME} only")
-    path = Path(pdk_root) / KIT_NAME
+    path = Path(pdk_root).resolve() / KIT_NAME
     if not pdk_root or not (path / "libs.tech" / "klayout").is_dir():
         raise NoKit(f"nokit: no {KIT_NAME} kit under PDK_ROOT={pdk_root or '(unset)'} ({path} is missing)")
     return path
@@ -218,3 +218,17 @@ def env() -> dict:
     e = dict(os.environ)
     e.update(PDK=KIT_NAME, OMP_NUM_THREADS="1", TMPDIR=e.get("TMPDIR_UBS", "/tmp"))
     return e
+
+
+def main():
+    """`python3 -m ubs.kit`: say which kit is in use, or stop with the nokit error."""
+    import sys
+    try:
+        print(f"kit {KIT_NAME} at {root()}: {len(rules())} rules, site {site_width()} x {row_height()} um")
+    except NoKit as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

@@ -17,11 +17,11 @@ from ubs.layout.prims import Box, active, diff_contacts, gate, poly_contact, wir
 
 NAME = "ubs_mbedec_1"
 SITES = 12
-PINS_IN = ["A", "B", "X1", "X2P", "ZP"]
-PINS_OUT = ["PP"]
 
 
-def build():
+def build(probes=None):
+    """The cell as a gdstk.Cell. `probes`, if given, receives boxes the damage tests aim at."""
+    probes = {} if probes is None else probes
     f = Frame(NAME, SITES)
     d, r = f.d, f.d.r
     a, cap, m1b = r["Cnt.a"], r["M1.c1"], r["M1.b"]
@@ -107,7 +107,7 @@ def build():
     g1, _ = poly_contact(d, c[3] + half - r["Cnt.d"] - a - cap, t2.y0)
     wire(d, Box(kp.x0, t2.y0, kp.x1, kp.y1 + cap))
     wire(d, Box(kn.x0, kn.y0 - cap, kn.x1, t2.y1))
-    track(t2, kp.x0, g1.x1 + cap)
+    probes["n1_track"] = track(t2, kp.x0, g1.x1 + cap)
 
     # ---- n3 = NAND2(n1, n2): NMOS drain -> T1 -> PMOS drain; down to the inverter gate's contact
     kn = n_contacts(left_of(3), up=True)
@@ -117,6 +117,7 @@ def build():
     wire(d, Box(kp.x0, t1.y0, kp.x1, kp.y1 + cap))
     pad_x1 = c[3] - half - r["Gat.b"]
     g3, pad3 = poly_contact(d, pad_x1 - r["Cnt.d"] - a, detour_cont_y)
+    probes["n3_only_gate_contact"] = g3
     wire(d, Box(g3.x0 - cap, g3.y0, kn.x1, g3.y1))
     d.box("GatPoly", Box(c[0] - half, run_y1 - L, pad3.x1, run_y1))
 

@@ -1,0 +1,138 @@
+"""Floor 5: build and sign off a cell, the entry that `make` calls.
+
+    python3 -m ubs.build CELL [--out DIR] [--install] [--skip-block]
+
+Steps, each failing the build when it misses: layout from the recipe; the kit's DRC on the cell between
+fill cells, in a row of itself flipped beside kit cells, and in two rows sharing a rail; the kit's LVS
+against the hand-written CDL (the cell is tapless, so it is checked with the kit's fill cells that carry
+its ties); originality against every kit cell; Magic extraction; the function of the extracted netlist
+against the Verilog model at typ and slow; Liberty per characterized corner; LEF and Verilog views.
+Everything goes to build/<cell>/ (or --out); --install copies the views into cells/<cell>/.
+"""
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+
+from ubs import cells, kit
+from ubs.layout import arrange
+from ubs.signoff import drc, lvs, originality, pex
+
+
+class BuildError(RuntimeError):
+    """A sign-off step missed; the message says which and where its report is."""
+
+
+def write_gds(cell, path):
+    """Draw the cell from its recipe into path (written to a temporary name, then renamed)."""
+    lib = gdstk.Library(unit=1e-6, precision=kit.grid() * 1e-6 / 5)
+    lib.add(cell.recipe().build())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp.gds")
+    lib.write_gds(str(tmp))
+    os.replace(tmp, path)
+    return path
+
+
+def tied_netlist(cell, path):
+    """The reference for LVS of a tapless cell between two kit fill cells (which carry its ties)."""
+    ports = " ".join(cell.ports)
+    text = (f"* {cell.name} between two sg13g2_fill_1, as laid out by arrange.tied_for_lvs\n"
+            f'.INCLUDE "{kit.stdcell_cdl()}"\n.INCLUDE "{cell.cdl.resolve()}"\n'
+            f".SUBCKT {cell.name}__tied {ports}\n"
+            "XFILL0 VDD VSS sg13g2_fill_1\n"
+            f"XCELL {ports} {cell.name}\n"
+            "XFILL1 VDD VSS sg13g2_fill_1\n.ENDS\n")
+    Path(path).write_text(text)
+    return Path(path)
+
+
+def cell_width(gds_path, name):
+    lib = gdstk.read_gds(str(gds_path))
+    layer, dtype = kit.layers()["prBoundary"]
+    c = next(c for c in lib.cells if c.name == name)
+    boxes = [p.bounding_box() for p in c.polygons if p.layer == layer and p.datatype == dtype]
+    (x0, _), (x1, _) = boxes[0]
+    return round(x1 - x0, 6)
+
+
+def signoff_layout(cell, gds, work, report):
+    """DRC in three arrangements, LVS with ties, originality. Raises BuildError on any miss."""
+    for arr in arrange.all_arrangements(gds, cell.name, work / "arrangements"):
+        res = drc.run(arr.gds, arr.top, work / "drc" / arr.top)
+        report["drc"][arr.top] = res.counts
+        if not res.clean:
+            raise BuildError(f"{cell.name}: {res.summary}")
+    tied = arrange.tied_for_lvs(gds, cell.name, work / "arrangements")
+    res = lvs.run(tied.gds, tied_netlist(cell, work / f"{tied.top}.cdl"), tied.top, work / "lvs")
+    report["lvs"] = res.summary
+    if not res.match:
+        raise BuildError(f"{cell.name}: {res.summary} (see {res.lvsdb})")
+    equal = originality.equal_kit_cells(gds, cell.name)
+    report["equal_kit_cells"] = equal
+    if equal:
+        raise BuildError(f"{cell.name}: its Activ, GatPoly and Metal1 equal kit cell(s) {equal}")
+
+
+def build(name, out=None, with_views=True, log=print):
+    cell = cells.load(name)
+    kit.root()
+    out = Path(out) if out else cell.build_dir
+    work = out / "work"
+    report = {"cell": name, "drc": {}, "steps": {}}
+    t0 = time.time()
+
+    gds = write_gds(cell, out / f"{name}.gds")
+    width = cell_width(gds, name)
+    report["sites"] = round(width / kit.site_width())
+    report["area_um2"] = round(width * kit.row_height(), 4)
+    log(f"{name}: layout {width} um wide ({report['sites']} sites)")
+
+    signoff_layout(cell, gds, work, report)
+    log(f"{name}: DRC clean in {len(report['drc'])} arrangements; {report['lvs']}; no equal kit cell")
+    report["steps"]["layout_signoff_s"] = round(time.time() - t0, 1)
+
+    pex_net, _ = pex.extract(gds, name, list(cell.ports), out / "pex", tie=("VSS", "VDD"))
+    report["extracted"] = str(pex_net.relative_to(out))
+    if with_views:
+        from ubs import views
+        views.build_all(cell, pex_net, out, report, log)
+    report["steps"]["total_s"] = round(time.time() - t0, 1)
+    tmp = out / "report.json.tmp"
+    tmp.write_text(json.dumps(report, indent=1, sort_keys=True))
+    os.replace(tmp, out / "report.json")
+    return report
+
+
+def install(cell, out):
+    """Copy the regenerated views from out/ into the cell's folder (what `make` ships)."""
+    for src in sorted((out / "views").iterdir()):
+        shutil.copyfile(src, cell.folder / src.name)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m ubs.build")
+    ap.add_argument("cell")
+    ap.add_argument("--out", help="output folder (default build/<cell>)")
+    ap.add_argument("--install", action="store_true", help="copy the views into cells/<cell>/")
+    a = ap.parse_args(argv)
+    try:
+        kit.root()
+        report = build(a.cell, a.out)
+        if a.install:
+            install(cells.load(a.cell), Path(a.out) if a.out else cells.load(a.cell).build_dir)
+    except (kit.NoKit, BuildError, FileNotFoundError, ValueError, RuntimeError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"{a.cell}: built and signed off in {report['steps']['total_s']} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""Floor 3: the cell catalogue. One folder per cell under cells/: cell.yaml (what it is), recipe.py
+(its layout), <name>.cdl (its hand-written schematic) and the committed views beside them."""
+import importlib.util
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    folder: Path
+    inputs: tuple
+    outputs: dict          # output pin -> Liberty function
+    ports: tuple           # subckt port order
+    target_sites: int
+
+    @property
+    def cdl(self):
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def build_dir(self):
+        return BUILD / self.name
+
+    @property
+    def gds(self):
+        return self.build_dir / f"{self.name}.gds"
+
+    def view(self, suffix):
+        """A committed view: '.lef', '.v', '__typ_1p20V_25C.lib', ..."""
+        return self.folder / f"{self.name}{suffix}"
+
+    def recipe(self):
+        spec = importlib.util.spec_from_file_location(f"recipe_{self.name}", self.folder / "recipe.py")
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        return mod
+
+
+def load(name: str) -> Cell:
+    folder = CELLS / name
+    path = folder / "cell.yaml"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such cell definition (cells/<name>/cell.yaml)")
+    try:
+        d = yaml.safe_load(path.read_text())
+        cell = Cell(d["name"], folder, tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
+                    int(d["target_sites"]))
+    except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
+    if cell.name != name:
+        raise ValueError(f"{path}: name {cell.name!r} differs from its folder {name!r}")
+    return cell
+
+
+def cdl_ports(cdl_path: Path, name: str) -> list:
+    """The port list of subckt `name` in a CDL file."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+([^\n]*)$", Path(cdl_path).read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"{cdl_path}: no .SUBCKT {name}")
+    return m.group(1).split()
