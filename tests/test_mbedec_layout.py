@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from ubs import build, cells, kit
+from ubs import cells, kit
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs
 
@@ -46,9 +46,8 @@ def drc_between_fills(gds, name, run):
     return drc.run(arr.gds, arr.top, run / "drc")
 
 
-def lvs_tied(cell, gds, run):
-    arr = arrange.tied_for_lvs(gds, cell.name, run / "arr")
-    return lvs.run(arr.gds, build.tied_netlist(cell, run / "tied.cdl"), arr.top, run / "lvs")
+def lvs_of(cell, gds, run):
+    return lvs.run(gds, cell.cdl, cell.name, run / "lvs")
 
 
 def test_metal1_spacing_at_rule_passes_and_5nm_below_fails(mbedec, tmp_path):
@@ -74,13 +73,13 @@ def test_only_gate_contact_removed_fails_lvs(mbedec, probes, tmp_path):
     cell, out, _ = mbedec
     g = probes["n3_only_gate_contact"]
     bad = damage.remove_in(out / f"{cell.name}.gds", cell.name, "Cont", (g.x0, g.y0, g.x1, g.y1), tmp_path / "c.gds")
-    assert not lvs_tied(cell, bad, tmp_path).match
+    assert not lvs_of(cell, bad, tmp_path).match
 
 
 def test_x1_x2p_swapped_fails_lvs(mbedec, tmp_path):
     cell, out, _ = mbedec
     bad = damage.swap_labels(out / f"{cell.name}.gds", cell.name, "X1", "X2P", tmp_path / "s.gds")
-    assert not lvs_tied(cell, bad, tmp_path).match
+    assert not lvs_of(cell, bad, tmp_path).match
 
 
 def test_inner_node_n1_cut_fails_lvs(mbedec, probes, tmp_path):
@@ -88,4 +87,4 @@ def test_inner_node_n1_cut_fails_lvs(mbedec, probes, tmp_path):
     t = probes["n1_track"]          # from the PMOS drains (left end) to the n1 gate contact
     window = (t.x0 + 0.25, t.y0 - 0.01, t.x0 + 0.45, t.y1 + 0.01)   # between the PMOS and NMOS drains
     bad = damage.cut(out / f"{cell.name}.gds", cell.name, "Metal1", window, tmp_path / "n1.gds")
-    assert not lvs_tied(cell, bad, tmp_path).match
+    assert not lvs_of(cell, bad, tmp_path).match

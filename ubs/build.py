@@ -4,8 +4,7 @@
 
 Steps, each failing the build when it misses: layout from the recipe; the kit's DRC on the cell between
 fill cells, in a row of itself flipped beside kit cells, and in two rows sharing a rail; the kit's LVS
-against the hand-written CDL (the cell is tapless, so it is checked with the kit's fill cells that carry
-its ties); originality against every kit cell; Magic extraction; the function of the extracted netlist
+against the hand-written CDL; originality against every kit cell; Magic extraction; the function of the extracted netlist
 against the Verilog model at typ and slow; Liberty per characterized corner; LEF and Verilog views.
 Everything goes to build/<cell>/ (or --out); --install copies the views into cells/<cell>/.
 """
@@ -20,8 +19,10 @@ from pathlib import Path
 import gdstk
 
 from ubs import cells, kit
+from ubs.char import function
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
+from ubs.views import cellviews, lef
 
 
 class BuildError(RuntimeError):
@@ -40,19 +41,6 @@ def write_gds(cell, path):
     return path
 
 
-def tied_netlist(cell, path):
-    """The reference for LVS of a tapless cell between two kit fill cells (which carry its ties)."""
-    ports = " ".join(cell.ports)
-    text = (f"* {cell.name} between two sg13g2_fill_1, as laid out by arrange.tied_for_lvs\n"
-            f'.INCLUDE "{kit.stdcell_cdl()}"\n.INCLUDE "{cell.cdl.resolve()}"\n'
-            f".SUBCKT {cell.name}__tied {ports}\n"
-            "XFILL0 VDD VSS sg13g2_fill_1\n"
-            f"XCELL {ports} {cell.name}\n"
-            "XFILL1 VDD VSS sg13g2_fill_1\n.ENDS\n")
-    Path(path).write_text(text)
-    return Path(path)
-
-
 def cell_width(gds_path, name):
     lib = gdstk.read_gds(str(gds_path))
     layer, dtype = kit.layers()["prBoundary"]
@@ -63,14 +51,13 @@ def cell_width(gds_path, name):
 
 
 def signoff_layout(cell, gds, work, report):
-    """DRC in three arrangements, LVS with ties, originality. Raises BuildError on any miss."""
+    """DRC in three arrangements, LVS, originality. Raises BuildError on any miss."""
     for arr in arrange.all_arrangements(gds, cell.name, work / "arrangements"):
         res = drc.run(arr.gds, arr.top, work / "drc" / arr.top)
         report["drc"][arr.top] = res.counts
         if not res.clean:
             raise BuildError(f"{cell.name}: {res.summary}")
-    tied = arrange.tied_for_lvs(gds, cell.name, work / "arrangements")
-    res = lvs.run(tied.gds, tied_netlist(cell, work / f"{tied.top}.cdl"), tied.top, work / "lvs")
+    res = lvs.run(gds, cell.cdl, cell.name, work / "lvs")
     report["lvs"] = res.summary
     if not res.match:
         raise BuildError(f"{cell.name}: {res.summary} (see {res.lvsdb})")
@@ -85,7 +72,7 @@ def build(name, out=None, with_views=True, log=print):
     kit.root()
     out = Path(out) if out else cell.build_dir
     work = out / "work"
-    report = {"cell": name, "drc": {}, "steps": {}}
+    report = {"cell": name, "drc": {}, "function": {}, "steps": {}}
     t0 = time.time()
 
     gds = write_gds(cell, out / f"{name}.gds")
@@ -98,11 +85,20 @@ def build(name, out=None, with_views=True, log=print):
     log(f"{name}: DRC clean in {len(report['drc'])} arrangements; {report['lvs']}; no equal kit cell")
     report["steps"]["layout_signoff_s"] = round(time.time() - t0, 1)
 
-    pex_net, _ = pex.extract(gds, name, list(cell.ports), out / "pex", tie=("VSS", "VDD"))
+    pex_net, _ = pex.extract(gds, name, list(cell.ports), out / "pex")
     report["extracted"] = str(pex_net.relative_to(out))
     if with_views:
-        from ubs import views
-        views.build_all(cell, pex_net, out, report, log)
+        views = out / "views"
+        extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
+        made = cellviews.build(pex_net, views, width, f"{extractor}; netlist {pex_net.name}", cell, work / "char")
+        lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
+        log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog and LEF in {views}")
+        for corner in made["libs"]:
+            bad = function.check(pex_net, made["verilog"], cell, corner, work / "function" / corner)
+            report["function"][corner] = bad
+            if bad:
+                raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
+        log(f"{name}: extracted netlist computes the model's function at {', '.join(made['libs'])}")
     report["steps"]["total_s"] = round(time.time() - t0, 1)
     tmp = out / "report.json.tmp"
     tmp.write_text(json.dumps(report, indent=1, sort_keys=True))

@@ -48,9 +48,11 @@ def build(probes=None):
         return c[i] - half - r["Cnt.f"] - a
 
     # ---- vertical plan, bottom to top
-    detour_cont_y = f.vss_top + m1b                           # n3 gate contact under the NMOS
-    n_bot = detour_cont_y + a + r["Cnt.e"]
-    run_y1 = n_bot - r["Gat.c"] - r["Gat.b"]                 # GatPoly run passes under the end caps
+    run_y0 = f.p_tie.y1 + r["Gat.d"]                          # GatPoly run: above the substrate tie,
+    n_bot = max(f.vss_top + m1b + a + r["Cnt.e"],             # room for the n3 gate contact's Metal1,
+                run_y0 + L + r["Gat.b"] + r["Gat.c"])         # and for the run under the NMOS end caps
+    detour_cont_y = n_bot - r["Cnt.e"] - a                    # n3 gate contact under the NMOS
+    run_y1 = run_y0 + L
     n_dn = n_bot + r["Cnt.c"]                                 # contact of a node wired down to VSS
     t0 = Box(0, n_dn + a + cap + m1b, 0, n_dn + 2 * a + cap + m1b)
     t1 = Box(0, t0.y1 + m1b, 0, t0.y1 + m1b + a)
@@ -79,7 +81,7 @@ def build(probes=None):
     # ---- gates
     end_lo, end_hi = n_bot - r["Gat.c"], p_top + r["Gat.c"]
     for i, x in enumerate(c):
-        gate(d, x, run_y1 - L if i == 0 else end_lo, end_hi)
+        gate(d, x, run_y0 if i == 0 else end_lo, end_hi)
 
     def n_contacts(x0, up):
         """NMOS contacts: a node wired up fills the strip; a node wired down to VSS keeps one at the bottom."""
@@ -119,7 +121,7 @@ def build(probes=None):
     g3, pad3 = poly_contact(d, pad_x1 - r["Cnt.d"] - a, detour_cont_y)
     probes["n3_only_gate_contact"] = g3
     wire(d, Box(g3.x0 - cap, g3.y0, kn.x1, g3.y1))
-    d.box("GatPoly", Box(c[0] - half, run_y1 - L, pad3.x1, run_y1))
+    d.box("GatPoly", Box(c[0] - half, run_y0, pad3.x1, run_y1))
 
     # ---- n2 = OAI21: NMOS drain -> T1 -> PMOS drain; T1 starts on the n2 gate contact (column 4)
     kn = n_contacts(left_of(5), up=True)

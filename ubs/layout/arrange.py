@@ -6,15 +6,14 @@ prBoundary lower-left on the kit's 0.48 um site, rows 3.78 um tall.
 
   between_fills  fill_1 | cell | fill_1
   row_flipped    one row, segments separated by fill_1 (fills also at the row ends):
-                   inv_1   N N  nand2_1 | o21ai_1  N F  inv_1 | dfrbp_1  F N
-                 N = the cell as drawn, F = mirrored left-right (MY). The three pairs give every
+                   inv_1 N N nand2_1 | o21ai_1 N F inv_1 | a21oi_1 F N nand2_1 | dfrbp_1 N | F dfrbp_1
+                 N = the cell as drawn, F = mirrored left-right (MY). The segments give every
                  abutment of the cell with itself (right|left, right|right, left|left) and put both
-                 of its edges against kit cells.
-  tied_for_lvs   between_fills with the cell flattened, for LVS of a tapless cell
+                 of its edges, in both orientations, against kit cells and a flip-flop.
   two_rows       that row, and above it the same row mirrored top-bottom (MX, R180 for F) so that
                  the two rows share the VDD rail.
 Kit cells carry substrate and well ties under their rails; fill_1 between segments keeps every
-segment well within the latch-up reach (LU.a/LU.b) even where a tapless cell of ours sits.
+segment well within the latch-up reach (LU.a/LU.b).
 """
 from collections import namedtuple
 from pathlib import Path
@@ -28,7 +27,9 @@ Arrangement = namedtuple("Arrangement", "gds top")
 FILL = "sg13g2_fill_1"
 SEGMENTS = (("sg13g2_inv_1", "N", "N", "sg13g2_nand2_1"),
             ("sg13g2_o21ai_1", "N", "F", "sg13g2_inv_1"),
-            ("sg13g2_dfrbp_1", "F", "N"))
+            ("sg13g2_a21oi_1", "F", "N", "sg13g2_nand2_1"),
+            ("sg13g2_dfrbp_1", "N"),
+            ("F", "sg13g2_dfrbp_1"))
 
 
 class _Builder:
@@ -136,23 +137,6 @@ def two_rows(cell_gds, top, out_dir, segments=SEGMENTS) -> Arrangement:
     height = kit.row_height()
     b.row(parent, entries, 0.0)
     b.row(parent, entries, height, flip_y=True)  # VDD rails coincide at y = height
-    return b.write(parent, out_dir)
-
-
-def tied_for_lvs(cell_gds, top, out_dir) -> Arrangement:
-    """fill_1 | cell | fill_1 with the cell flattened into the top, for LVS of a tapless cell.
-
-    The cell's substrate and NWell reach VSS and VDD only through the fill cells' ties, so the deck
-    sees its bulk terminals connected as in a placed row; its pin labels are lifted to the top."""
-    b = _Builder(cell_gds, top)
-    parent = b.layout.create_cell(f"{top}__tied")
-    b.row(parent, [FILL, "N", FILL], 0.0)
-    text = b.layout.layer(*kit.layers()["Metal1.text"])
-    for inst in list(parent.each_inst()):
-        if inst.cell.name == top:
-            for shape in inst.cell.shapes(text).each():
-                parent.shapes(text).insert(shape.text.transformed(inst.trans))
-            inst.flatten()
     return b.write(parent, out_dir)
 
 

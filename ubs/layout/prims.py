@@ -117,18 +117,17 @@ def active(d: CellDraw, b: Box):
     return d.box("Activ", b)
 
 
-def well_tie(d: CellDraw, x0, x1, yc, kind):
-    """A substrate ('p') or NWell ('n') tie: an Activ strip with contacts along x, under Metal1.
+def well_tie(d: CellDraw, x0, x1, yc, kind, pitch):
+    """A substrate ('p') or NWell ('n') tie along a rail: an Activ strip from x0 to x1 centred on yc, one
+    contact centred in each `pitch` (the site, so abutting cells keep their contacts apart), under Metal1.
 
-    A p-tie is P+ (inside pSD, with pSD.c1/Cnt.g2 margin); an n-tie is N+ (outside pSD)."""
-    a, pitch, enc = d.r["Cnt.a"], d.r["Cnt.a"] + d.r["Cnt.b"], d.r["Cnt.c"]
+    A p-tie is P+: its pSD encloses the Activ by pSD.c1 and each contact by Cnt.g2. An n-tie is N+
+    (outside pSD); the NWell around it is the caller's (NW.e)."""
+    a, enc = d.r["Cnt.a"], d.r["Cnt.c"]
     act = active(d, Box(x0, yc - a / 2 - enc, x1, yc + a / 2 + enc))
-    n = max(1, int((x1 - x0 - 2 * enc - a) / pitch + 1e-9) + 1)
-    span = (n - 1) * pitch + a
-    cx0 = (x0 + x1) / 2 - span / 2
-    for i in range(n):
-        contact(d, cx0 + i * pitch, yc - a / 2)
-    m1 = d.box("Metal1", Box(cx0, yc - a / 2, cx0 + span, yc + a / 2).grow(d.r["M1.c1"], 0))
+    for i in range(int(round((x1 - x0) / pitch))):
+        contact(d, x0 + (i + 0.5) * pitch - a / 2, yc - a / 2)
     if kind == "p":
-        d.box("pSD", act.grow(max(d.r["pSD.c1"], d.r["Cnt.g2"])))
-    return act, m1
+        grow = max(d.r["pSD.c1"], a / 2 + d.r["Cnt.g2"] - act.h / 2)
+        d.box("pSD", act.grow(grow))
+    return act

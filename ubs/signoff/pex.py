@@ -62,28 +62,6 @@ def ngspice_ready(text: str, source: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def tie_bulk(text: str, ports: list, ground: str, power: str, source: str) -> str:
-    """Name a tapless cell's floating bulk nodes as the supplies the row's tie cells give them.
-
-    Magic leaves the substrate ('sub') and an untied NWell as nodes of their own; in a row they are VSS
-    and VDD through the kit fill cells' ties. Their capacitances then count to those supplies."""
-    rename = {}
-    for line in text.splitlines():
-        words = [w for w in line.split() if "=" not in w]
-        if line[:1].upper() == "X" and len(words) == 6:
-            bulk, model = words[4], words[5]
-            want = {kit.NMOS: ground, kit.PMOS: power}.get(model)
-            if want and bulk not in ports:
-                if rename.setdefault(bulk, want) != want:
-                    raise SignoffError(f"{source}: node {bulk} is the bulk of both NMOS and PMOS devices")
-    if not rename:
-        return text
-    lines = [" ".join(rename.get(w, w) for w in line.split()) if line[:1].upper() in "XC" else line
-             for line in text.splitlines()]
-    note = ", ".join(f"{k} -> {v}" for k, v in sorted(rename.items()))
-    return f"* bulk nodes tied as the row's tie cells tie them: {note}\n" + "\n".join(lines) + "\n"
-
-
 def check_ports(text: str, top: str, ports: list, source: str):
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
     if not m:
@@ -93,10 +71,8 @@ def check_ports(text: str, top: str, ports: list, source: str):
         raise SignoffError(f"{source}: ports {got}, expected {list(ports)}")
 
 
-def extract(gds, top: str, ports: list, out_dir, tie=None) -> tuple:
-    """Extract top from gds; returns (pex_netlist_path, lvs_netlist_path) in out_dir.
-
-    tie=(ground, power) names the floating bulk nodes of a tapless cell (see tie_bulk)."""
+def extract(gds, top: str, ports: list, out_dir) -> tuple:
+    """Extract top from gds; returns (pex_netlist_path, lvs_netlist_path) in out_dir."""
     gds = check_layout(gds, top)
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -124,8 +100,6 @@ def extract(gds, top: str, ports: list, out_dir, tie=None) -> tuple:
                 raise SignoffError(f"Magic on {gds} ({top}) wrote no {name}; see {work / 'magic.out'}")
             text = ngspice_ready(made.read_text(), str(made))
             check_ports(text, top, ports, str(made))
-            if tie:
-                text = tie_bulk(text, ports, *tie, str(made))
             tmp = out_dir / (name + ".tmp")
             tmp.write_text(f"* {top}: extracted by Magic {version} (extract style ngspice(), kit magicrc) "
                            f"from {gds.name}\n* C-only: {kind}; no resistors. "

@@ -1,0 +1,124 @@
+"""An independent second bench: none of ubs.char.bench / characterize / driver is used.
+
+Stimulus: a live sg13g2_inv_2 in the deck drives the pin (so the DUT's Miller kick-back acts on it), its
+load tuned by secant steps until the slew measured at the pin is the target within 0.5 %.
+Measurement: a fixed tiny step (tmax 1 ps), the whole waveform written with `wrdata`, and delay, slew,
+charges and energy computed here in Python by interpolation and trapezoid integration.
+"""
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from ubs import kit, spice
+
+TMAX = 1e-12
+SLEW_TOL = 0.005
+ITERATIONS = 6
+
+
+def _deck(cell_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load, tstop, data_file, output):
+    v = corner["voltage"]
+    start, end = (v, 0.0) if in_edge == "rise" else (0.0, v)    # the driver inverts
+    nodes = ["vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else p.lower() for p in ports]
+    lines = [f"* ubs crosscheck {cell} {pin} {in_edge}",
+             f'.lib "{kit.mos_models()}" {corner["mos_section"]}', f".temp {corner['temperature']}",
+             ".options num_threads=1 noinit",
+             f'.include "{kit.path(*kit.STDCELL, "spice", "sg13g2_stdcell.spice")}"', cell_text,
+             f"VDD vdd 0 {v}", "VSS vss 0 0", f"VDRVSUP dsup 0 {v}",
+             f"VRAMP ramp 0 pwl(0 {start} 20p {start} {20e-12 + ramp:.6e} {end})",
+             "XDRV drv ramp dsup 0 sg13g2_inv_2", f"VPIN drv {pin.lower()} 0",
+             f"CDRV drv 0 {c_drv:.6e}", f"CLOAD {output.lower()} 0 {load:.6e}"]
+    for p, lvl in side.items():
+        lines.append(f"V{p.lower()} {p.lower()} 0 {v if lvl else 0.0}")
+    lines += [f"XDUT {' '.join(nodes)} {cell}", ".control",
+              f"tran {TMAX} {tstop:.6e} 0 {TMAX}",
+              f"wrdata {data_file} v({pin.lower()}) v({output.lower()}) i(vdd) i(vss) i(vpin)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _cross(t, y, level, after=0.0):
+    """First time y passes level (either way) at or after `after`."""
+    s = np.sign(y - level)
+    idx = np.nonzero((s[:-1] != s[1:]) & (t[1:] >= after))[0]
+    if not len(idx):
+        raise ValueError(f"waveform never crosses {level}")
+    k = idx[0]
+    return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+def _slew(t, y, v, edge):
+    lo, hi = 0.2 * v, 0.8 * v
+    a, b = (lo, hi) if edge == "rise" else (hi, lo)
+    ta = _cross(t, y, a)
+    return _cross(t, y, b, ta) - ta
+
+
+def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns, load_pf, run_dir,
+            output, c_drv=None) -> dict:
+    """One arc at one point, in Liberty units (ns, pF, pJ); also the out edge seen and the pin slew.
+    With c_drv (pF) given, the driver load is not tuned (one run; the pin slew is returned as measured)."""
+    corner = kit.corner(corner_name)
+    v = corner["voltage"]
+    run_dir = Path(run_dir).resolve()
+    target, load = slew_ns * 1e-9, load_pf * 1e-12
+    ramp = target / 0.6
+    tstop = 20e-12 + 1.5 * ramp + 2e-9 + 15e3 * load
+    tried = []
+    fixed = c_drv is not None
+    c_drv = c_drv * 1e-12 if fixed else 0.55e-12 * slew_ns     # a first guess: about 0.55 pF per ns
+    tag = "_".join(f"{p}{b}" for p, b in side.items())
+    for it in range(ITERATIONS):
+        data = run_dir / f"xc_{pin}_{in_edge}_{tag}_{it}.data"
+        spice.run_deck(_deck(netlist_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load, tstop,
+                             data.name, output), run_dir, data.stem)
+        cols = np.loadtxt(data)
+        t, vin, vout, ivdd, ivss, ipin = cols[:, 0], cols[:, 1], cols[:, 3], cols[:, 5], cols[:, 7], cols[:, 9]
+        pin_slew = _slew(t, vin, v, in_edge)
+        tried.append((c_drv, pin_slew))
+        if fixed or abs(pin_slew / target - 1) <= SLEW_TOL:
+            break
+        if len(tried) == 1:
+            c_drv = max(c_drv * target / pin_slew, 0.0)
+        else:
+            (c1, s1), (c2, s2) = tried[-2], tried[-1]
+            c_drv = max(c2 + (target - s2) * (c2 - c1) / (s2 - s1), 0.0) if s2 != s1 else c2 * 1.5
+    else:
+        raise ValueError(f"crosscheck: pin slew {pin_slew:.4e} never reached {target:.4e} ({tried})")
+    out_edge = "rise" if vout[-1] > vout[0] else "fall"
+    t_in = _cross(t, vin, v / 2)
+    delay = _cross(t, vout, v / 2, t_in) - t_in
+    i0 = lambda i: i - i[0]                                  # static part removed
+    q_vdd = -np.trapezoid(i0(ivdd), t)
+    q_vss = np.trapezoid(i0(ivss), t)
+    q_load = load * abs(vout[-1] - vout[0])
+    t20, t80 = sorted((_cross(t, vin, 0.2 * v), _cross(t, vin, 0.8 * v)))
+    window = (t >= t20) & (t <= t80)
+    q_pin = abs(np.trapezoid(ipin[window], t[window]))
+    return {"out_edge": out_edge, "delay": delay * 1e9, "transition": _slew(t, vout, v, out_edge) * 1e9,
+            "pin_slew": pin_slew * 1e9, "energy": v * (q_vdd + q_vss - q_load) / 2 * 1e12,
+            "pin_cap": q_pin / (0.6 * v) * 1e12, "driver_load_pf": c_drv * 1e12}
+
+
+def leakage(netlist_text, cell, ports, corner_name, inputs, run_dir) -> dict:
+    """{when: pW} over every input state: VDD * I(VDD) + power delivered by the inputs held high."""
+    corner = kit.corner(corner_name)
+    v = corner["voltage"]
+    nodes = ["vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else p.lower() for p in ports]
+    out = {}
+    lines = [f"* ubs crosscheck leakage {cell}", f'.lib "{kit.mos_models()}" {corner["mos_section"]}',
+             f".temp {corner['temperature']}", ".options num_threads=1 noinit", netlist_text,
+             f"VDD vdd 0 {v}", "VSS vss 0 0"]
+    lines += [f"V{p.lower()} {p.lower()} 0 0" for p in inputs]
+    lines += [f"XDUT {' '.join(nodes)} {cell}", ".control", "set numdgt=10"]
+    states = list(product((0, 1), repeat=len(inputs)))
+    for k, bits in enumerate(states):
+        lines += [f"alter v{p.lower()} dc = {v * b}" for p, b in zip(inputs, bits)]
+        lines += ["op", f"let pw{k} = -{v}*i(vdd)" + "".join(
+            f" - {v}*i(v{p.lower()})" for p, b in zip(inputs, bits) if b), f"print pw{k}", "destroy all"]
+    lines += [".endc", ".end"]
+    got = spice.run_deck("\n".join(lines) + "\n", run_dir, "xc_leakage", [f"pw{k}" for k in range(len(states))])
+    for k, bits in enumerate(states):
+        out["&".join(p if b else "!" + p for p, b in zip(inputs, bits))] = got[f"pw{k}"] * 1e12
+    return out

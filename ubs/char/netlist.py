@@ -1,0 +1,57 @@
+"""A cell netlist made ready for ngspice: CDL (M lines) or an extracted netlist (X lines + C lines).
+
+SPICE names are case-blind, so an internal node spelled like a port in another case ('a' beside port 'A')
+would short to that port in ngspice; such nodes are renamed '<name>_int' (and reported).
+"""
+import re
+from pathlib import Path
+
+
+def _logical_lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.rstrip())
+    return out
+
+
+def _node_count(fields):
+    """How many fields after the instance name are nodes."""
+    kind = fields[0][0].upper()
+    if kind in "CRLVI":
+        return 2
+    if kind == "M":
+        return 4
+    if kind == "X":
+        plain = [f for f in fields[1:] if "=" not in f]
+        return len(plain) - 1   # the last plain field is the subckt name
+    return 0
+
+
+def load_cell(path, cell: str) -> dict:
+    """{'name', 'text': ngspice subckt text, 'ports': [port names in order], 'renamed': {old: new}}."""
+    lines = _logical_lines(Path(path).read_text())
+    start = next((i for i, l in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell)}\b", l, re.I)), None)
+    if start is None:
+        raise ValueError(f"{path} has no .subckt {cell}")
+    end = next(i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I))
+    ports = lines[start].split()[2:]
+    port_by_lower = {p.lower(): p for p in ports}
+    renamed, body = {}, []
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if not fields or fields[0][0] in "*$":
+            continue
+        n = _node_count(fields)
+        for k in range(1, 1 + n):
+            node = fields[k]
+            if node.lower() in port_by_lower and node != port_by_lower[node.lower()]:
+                renamed[node] = fields[k] = node + "_int"
+        if fields[0][0].upper() == "M":   # the kit's MOS models are subcircuits
+            fields[0] = "X" + fields[0]
+        body.append(" ".join(fields))
+    text = "\n".join([lines[start]] + body + [".ends"]) + "\n"
+    return {"name": cell, "text": text, "ports": ports, "renamed": renamed}

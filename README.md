@@ -1,0 +1,53 @@
+# urboothslice
+
+Standard cells for the IHP SG13G2 open process (1.2 V, sg13_lv devices), drawn in Python and signed
+off with the kit's own decks, for a glitch-free pipelined radix-4 Booth multiplier (Chow & Wey,
+"High Speed Pipelined Booth Multiplier for DSP Applications"). Cells are 3.78 um tall on the kit's
+0.48 um site, with rails and pins on Metal1, and abut `sg13g2_stdcell`.
+
+## Two commands
+
+    make          # set up, then build and sign off the library (cells, views, the routed block)
+    make test     # set up, then run the tests (what CI runs: .ci/run)
+
+Both install what they use first (`scripts/setup.sh`: the Python packages in `requirements.txt`, and
+Debian's `iverilog`, `ngspice`, `magic` when missing). They need the chip machine's tools:
+the kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD and
+OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`. The Makefile sets `PDK=ihp-sg13g2` (the machine's
+default `$PDK` is another kit); pointed at any other kit, every entry point stops with a "nokit" error.
+
+## Layout of the repository
+
+    ubs/kit.py        floor 1: rule values, layers, corners, device names, read from the kit's files
+    ubs/layout/       floor 2: primitives (MOS finger, contact stack, well tie), the cell frame, DRC arrangements
+    ubs/signoff/      floor 2: the kit's run_drc.py and run_lvs.py, Magic extraction, originality XOR
+    ubs/spice.py      floor 2: the ngspice deck runner
+    ubs/char/         floor 3: characterization and the function check
+    ubs/block/        floor 3: the block flow (OpenROAD-flow-scripts) and its constraints
+    ubs/views/        floor 4: LEF, Liberty, Verilog
+    ubs/build.py      floor 5: build and sign off a cell (what `make` calls)
+    cells/<cell>/     one folder per cell: cell.yaml, recipe.py (layout), <cell>.cdl (schematic, by hand),
+                      and its committed views (.lef, .v, __<corner>.lib)
+    spec/ubs.yaml     corners, supply, clock, I/O delays, derates, limits, corner-RC pairs
+    tests/            pytest; tests/cases/ holds inputs we wrote, tests/fixtures/ inputs taken from elsewhere
+    UNMET.md          the one list of figures not yet met
+
+Built files (GDS, extraction, run folders) go under `build/` and are never committed.
+
+## Cells
+
+| cell | function | sites | notes |
+|---|---|---|---|
+| ubs_mbedec_1 | PP = !(X1&A \| X2P&(ZP\|B)) | 12 | levelized MBE decoder, 16 transistors |
+
+## Sign-off, as the kit does it
+
+- DRC: `run_drc.py --run_mode=deep --no_density` with the extra rules on, on the cell between two
+  `sg13g2_fill_1`, in a row of itself flipped beside kit cells, and in two rows sharing a rail.
+  Violations are counted from the .lyrdb.
+- LVS: `run_lvs.py --run_mode=deep` against the hand-written CDL. Every cell carries its own substrate
+  and NWell ties under the rails (one contact per site), so it is checked alone.
+- Extraction: Magic, capacitance only (the installed Magic double-counts sidewall and, in R+C mode,
+  coupling capacitance).
+- Function: ngspice on the extracted netlist at typ and slow walks every input vector and every
+  single-input transition; the settled outputs must equal Icarus on the Verilog model.
