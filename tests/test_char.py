@@ -304,5 +304,5 @@ def test_liberty_header_and_cell(views, mbedec):
         for pin in SPEC["inputs"]:
             assert cell["arcs"][pin]["timing_sense"] == "negative_unate"
             assert 0.001 < cell["pins"][pin]["capacitance"] < 0.01
-        assert "Figures from ngspice on" in text and "netlist made by:" in text
+        assert "Figures from ngspice on ubs_mbedec_1.pex.spice" in text and "extracted by Magic" in text
         assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text

@@ -54,7 +54,9 @@ def test_nokit_in_module(monkeypatch, env):
 
 ENTRY_POINTS = [
     [sys.executable, "-m", "ubs.build", "ubs_mbedec_1"],
-    [sys.executable, "-m", "ubs.char", "--help"],
+    [sys.executable, "-m", "ubs.char", "cells/ubs_mbedec_1/ubs_mbedec_1.cdl", "typ_1p20V_25C",
+     "--run-dir", "build/test/nokit"],
+    [sys.executable, "-m", "ubs.block"],
     ["make", "PDK=sky130A"],
     ["make", "PDK=sky130A", "test"],
 ]

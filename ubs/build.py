@@ -70,7 +70,7 @@ def signoff_layout(cell, gds, work, report):
 def build(name, out=None, with_views=True, log=print):
     cell = cells.load(name)
     kit.root()
-    out = Path(out) if out else cell.build_dir
+    out = (Path(out) if out else cell.build_dir).resolve()
     work = out / "work"
     report = {"cell": name, "drc": {}, "function": {}, "steps": {}}
     t0 = time.time()
@@ -90,7 +90,7 @@ def build(name, out=None, with_views=True, log=print):
     if with_views:
         views = out / "views"
         extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
-        made = cellviews.build(pex_net, views, width, f"{extractor}; netlist {pex_net.name}", cell, work / "char")
+        made = cellviews.build(pex_net, views, width, extractor, cell, work / "char")
         lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
         log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog and LEF in {views}")
         for corner in made["libs"]:

@@ -44,8 +44,8 @@ def liberty_text(result: dict, area: float, extractor: str) -> str:
     cell, out = result["cell"], result["output"]
     p = []
     p.append(f"/* {cell} at {c['name']} ({c['mos_section']}, {c['voltage']} V, {c['temperature']} C).\n"
-             f"   Figures from ngspice on {result['netlist']}\n"
-             f"   (netlist made by: {extractor}), characterized by urboothslice ubs.char:\n"
+             f"   Figures from ngspice on {Path(result['netlist']).name}, {extractor};\n"
+             f"   characterized by urboothslice ubs.char:\n"
              f"   pins driven by captured sg13g2_inv_2 waveforms, delay 50/50 %, slew 20-80 %,\n"
              f"   timing tables under the worst side-input state per output edge (named per arc);\n"
              f"   pin capacitance = pin charge between its 20 % and 80 % crossings / (0.6 VDD), max over\n"
