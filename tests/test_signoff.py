@@ -82,8 +82,9 @@ def test_arrangement_shapes(work, nand2):
     layout.read(str(placed.gds))
     top = layout.cell(placed.top)
     outline = top.dbbox_per_layer(layout.layer(*kit.layers()["prBoundary"]))
-    assert outline.bottom == 0 and abs(outline.top - 2 * kit.row_height()) < 1e-6
-    # as drawn, mirrored left-right, mirrored top-bottom (second row), both
+    h = kit.row_height()
+    assert abs(outline.bottom + h) < 1e-6 and abs(outline.top - 2 * h) < 1e-6
+    # as drawn, mirrored left-right, mirrored top-bottom (rows above and below), both
     orients = {(i.cell.name, str(i.dtrans).split()[0]) for i in top.each_inst()}
     assert {(NAND2, o) for o in ("r0", "m90", "m0", "r180")} <= orients
     pr = layout.layer(*kit.layers()["prBoundary"])
@@ -92,7 +93,7 @@ def test_arrangement_shapes(work, nand2):
         box = inst.cell.dbbox_per_layer(pr).transformed(inst.dcplx_trans)
         assert abs(box.left / kit.site_width() - round(box.left / kit.site_width())) < 1e-6
         rows.setdefault(round(box.bottom, 3), []).append((box.left, box.right))
-    assert sorted(rows) == [0.0, round(kit.row_height(), 3)]
+    assert sorted(rows) == [round(-h, 3), 0.0, round(h, 3)]
     for spans in rows.values():
         spans.sort()
         assert spans[0][0] == 0 and all(abs(a[1] - b[0]) < 1e-6 for a, b in zip(spans, spans[1:]))

@@ -9,6 +9,11 @@ def test_committed_lef_equals_regenerated(mbedec):
     assert cell.view(".lef").read_text() == (out / "views" / f"{cell.name}.lef").read_text()
 
 
+def test_committed_datasheet_equals_regenerated(mbedec):
+    cell, out, _ = mbedec
+    assert cell.view(".md").read_text() == (out / "views" / f"{cell.name}.md").read_text()
+
+
 def test_committed_lef_pins_lie_on_their_metal1(mbedec):
     cell, out, _ = mbedec
     assert lef.check_pins(cell.view(".lef"), out / f"{cell.name}.gds", cell.name) == []

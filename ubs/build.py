@@ -22,7 +22,7 @@ from ubs import cells, kit
 from ubs.char import function
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
-from ubs.views import cellviews, lef
+from ubs.views import cellviews, datasheet, lef
 
 
 class BuildError(RuntimeError):
@@ -92,7 +92,8 @@ def build(name, out=None, with_views=True, log=print):
         extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
         made = cellviews.build(pex_net, views, width, extractor, cell, work / "char")
         lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
-        log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog and LEF in {views}")
+        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md")
+        log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
         for corner in made["libs"]:
             bad = function.check(pex_net, made["verilog"], cell, corner, work / "function" / corner)
             report["function"][corner] = bad

@@ -16,10 +16,12 @@ BUILD = ROOT / "build"
 class Cell:
     name: str
     folder: Path
+    description: str
     inputs: tuple
     outputs: dict          # output pin -> Liberty function
     ports: tuple           # subckt port order
     target_sites: int
+    kit_equivalent: tuple = ()   # kit cells that together do this cell's job (for the datasheet)
 
     @property
     def cdl(self):
@@ -51,8 +53,8 @@ def load(name: str) -> Cell:
         raise FileNotFoundError(f"{path}: no such cell definition (cells/<name>/cell.yaml)")
     try:
         d = yaml.safe_load(path.read_text())
-        cell = Cell(d["name"], folder, tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
-                    int(d["target_sites"]))
+        cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
+                    int(d["target_sites"]), tuple(d.get("kit_equivalent", ())))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
     if cell.name != name:

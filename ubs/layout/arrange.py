@@ -10,8 +10,8 @@ prBoundary lower-left on the kit's 0.48 um site, rows 3.78 um tall.
                  N = the cell as drawn, F = mirrored left-right (MY). The segments give every
                  abutment of the cell with itself (right|left, right|right, left|left) and put both
                  of its edges, in both orientations, against kit cells and a flip-flop.
-  two_rows       that row, and above it the same row mirrored top-bottom (MX, R180 for F) so that
-                 the two rows share the VDD rail.
+  two_rows       that row with the same row mirrored top-bottom (MX, R180 for F) above it, sharing
+                 the VDD rail, and below it, sharing the VSS rail: rows share each rail in a placed block.
 Kit cells carry substrate and well ties under their rails; fill_1 between segments keeps every
 segment well within the latch-up reach (LU.a/LU.b).
 """
@@ -131,12 +131,14 @@ def row_flipped(cell_gds, top, out_dir, segments=SEGMENTS) -> Arrangement:
 
 
 def two_rows(cell_gds, top, out_dir, segments=SEGMENTS) -> Arrangement:
+    """The row, with mirrored copies above it (sharing its VDD rail) and below it (sharing its VSS rail)."""
     b = _Builder(cell_gds, top)
     parent = b.layout.create_cell(f"{top}__two_rows")
     entries = _entries(b, segments)
     height = kit.row_height()
     b.row(parent, entries, 0.0)
-    b.row(parent, entries, height, flip_y=True)  # VDD rails coincide at y = height
+    b.row(parent, entries, height, flip_y=True)   # VDD rails coincide at y = height
+    b.row(parent, entries, -height, flip_y=True)  # VSS rails coincide at y = 0
     return b.write(parent, out_dir)
 
 

@@ -1,17 +1,10 @@
 """Floor 4: a cell's Liberty (one per characterized corner) and Verilog from one netlist."""
 from pathlib import Path
 
-import yaml
-
 from ubs.char import facts
 from ubs.char.characterize import characterize
+from ubs.spec import characterized as characterized_corners
 from ubs.views import liberty, verilog
-
-SPEC = Path(__file__).resolve().parents[2] / "spec" / "ubs.yaml"
-
-
-def characterized_corners() -> list:
-    return yaml.safe_load(SPEC.read_text())["characterized"]
 
 
 def build(netlist, out_dir, width_um: float, extractor: str, cell, run_dir, corners=None) -> dict:

@@ -1,0 +1,71 @@
+"""The demo block end to end around ubs_mbedec_1: ORFS place and route, the kit's DRC and LVS on the merged GDS,
+OpenSTA at typ and slow (kit Liberty + ours, per-corner OpenRCX SPEF) timing through every arc of our cell.
+Takes a few minutes on 2 cores."""
+import re
+
+import pytest
+
+from ubs import kit
+from ubs.block import constraints, design, flow
+
+CELL = design.mbedec_cell()
+CORNERS = constraints.load_spec()["characterized"]
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory, mbedec):
+    """The block around the cell as rebuilt from source this session (its GDS), with its committed views."""
+    _, out, _ = mbedec
+    return flow.run(tmp_path_factory.mktemp("block"), design.mbedec_cell(out / f"{CELL.name}.gds"),
+                    count=6, num_cores=2)
+
+
+def test_custom_instances_survive(block):
+    netlist = (flow.results_dir(block.run_dir) / "6_final.v").read_text()
+    assert len(re.findall(rf"^\s*{CELL.name}\s+u_cell_\d+", netlist, re.M)) == 6
+
+
+def test_drc_clean(block):
+    assert block.drc_total == 0, block.drc_counts
+
+
+def test_lvs_match(block):
+    assert block.lvs_match
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_corner(block, corner):
+    sta = block.sta[corner]
+    assert sta.errors == [], sta.errors
+    assert len(sta.arcs) == 6 * len(CELL.inputs) * 2 and all(sta.arcs.values()), sta.arcs
+    assert sta.wns is not None and sta.wns >= 0 and sta.tns == 0
+    assert sta.hold_wns is not None and sta.hold_wns >= 0
+    text = sta.report.read_text()
+    assert f"read_liberty {kit.liberty(corner)}" in (block.run_dir / "sta" / f"sta_{corner}.tcl").read_text()
+    assert f"({CELL.name})" in text
+
+
+def _strip_timing(text: str) -> str:
+    """Liberty text with every timing () group removed."""
+    out, i = [], 0
+    for m in re.finditer(r"timing\s*\(\s*\)\s*\{", text):
+        if m.start() < i:
+            continue
+        depth, j = 1, m.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[j], 0)
+            j += 1
+        out.append(text[i:m.start()])
+        i = j
+    return "".join(out) + text[i:]
+
+
+def test_sta_flags_missing_arcs(block, tmp_path):
+    corner = CORNERS[0]
+    bad = tmp_path / "no_arcs.lib"
+    bad.write_text(_strip_timing(CELL.libs[corner].read_text()))
+    spef = block.run_dir / "sta" / f"{corner}.spef"
+    sta = flow.time_corner(block.run_dir, CELL, 6, "damaged", [kit.liberty(corner), bad], spef)
+    assert not sta.ok
+    assert not any(sta.arcs.values())
+    assert any("no timing arc" in e for e in sta.errors)
