@@ -35,12 +35,15 @@ def narrow_spacing(gds, top, layer, distance, by, out):
         raise ValueError(f"{gds}: no {layer} gap of exactly {distance} um")
     ly, cell = _open(gds, top)
     e1, e2 = pairs[0].first, pairs[0].second
-    box = e1.bbox() + e2.bbox()                    # the gap, between the two facing edges
     step = int(round(by / dbu))
-    if box.width() > box.height():                 # horizontal gap: grow the left shape rightwards
-        bar = db.Box(box.left, box.bottom, box.left + step, box.top)
-    else:
-        bar = db.Box(box.left, box.bottom, box.right, box.bottom + step)
+    if e1.dx() == 0:      # facing vertical edges: grow the left shape to the right over their common span
+        x = min(e1.p1.x, e2.p1.x)
+        lo, hi = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)), min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+        bar = db.Box(x, lo, x + step, hi)
+    else:                 # facing horizontal edges: grow the lower shape upwards
+        y = min(e1.p1.y, e2.p1.y)
+        lo, hi = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x)), min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+        bar = db.Box(lo, y, hi, y + step)
     cell.shapes(ly.layer(*kit.layers()[layer])).insert(bar)
     return _write(ly, out)
 

@@ -146,13 +146,14 @@ def test_second_bench_gate_just_past_fails(typ_cell):
     table = typ_cell["arcs"][CHECK_PIN]["cell_fall"][REF[0]][REF[1]]           # about 0.37 ns: 5 % rules
     t_tr = typ_cell["arcs"][CHECK_PIN]["fall_transition"][REF[0]][REF[1]]
     # the table 4.9 % off the second bench passes, 5.1 % off fails
-    ok = {"delay": table / 1.049, "transition": t_tr}
-    assert libcheck.check_point(typ_cell, CHECK_PIN, "fall", *REF, ok) == []
-    assert libcheck.check_point(typ_cell, CHECK_PIN, "fall", *REF, {"delay": table / 1.051, "transition": t_tr})
+    for factor, flagged in ((1.049, False), (1.051, True), (0.951, False), (0.949, True)):   # both sides
+        got = libcheck.check_point(typ_cell, CHECK_PIN, "fall", *REF, {"delay": table / factor, "transition": t_tr})
+        assert bool(got) == flagged, factor
     small = typ_cell["arcs"][CHECK_PIN]["fall_transition"][0][0]                # about 15 ps: 2 ps rules
     d0 = typ_cell["arcs"][CHECK_PIN]["cell_fall"][0][0]
-    assert libcheck.check_point(typ_cell, CHECK_PIN, "fall", 0, 0, {"delay": d0, "transition": small + 0.0019}) == []
-    assert libcheck.check_point(typ_cell, CHECK_PIN, "fall", 0, 0, {"delay": d0, "transition": small + 0.0021})
+    for delta, flagged in ((0.0019, False), (0.0021, True), (-0.0019, False), (-0.0021, True)):
+        got = libcheck.check_point(typ_cell, CHECK_PIN, "fall", 0, 0, {"delay": d0, "transition": small + delta})
+        assert bool(got) == flagged, delta
 
 
 # -- (b) every entry type, and damaged copies --------------------------------------------------------------------
@@ -209,9 +210,13 @@ def test_verilog_specify_agrees_with_liberty(views):
     r = near[CHECK_PIN]["rise"]
     near[CHECK_PIN]["rise"] = (r[0], r[1] + 0.0004, r[2])
     assert verilog.specify_mismatches(near, typ, slow) == []
-    past = copy.deepcopy(spec)
-    past[CHECK_PIN]["rise"] = (r[0], r[1] + 0.0006, r[2])
-    assert verilog.specify_mismatches(past, typ, slow)
+    for delta in (0.0006, -0.0006):                      # just past the gate, on each side
+        past = copy.deepcopy(spec)
+        past[CHECK_PIN]["rise"] = (r[0], r[1] + delta, r[2])
+        assert verilog.specify_mismatches(past, typ, slow)
+    low = copy.deepcopy(spec)
+    low[CHECK_PIN]["rise"] = (r[0], r[1] - 0.0004, r[2])
+    assert verilog.specify_mismatches(low, typ, slow) == []
 
 
 def test_verilog_compiles_and_matches_function(views, tmp_path):
@@ -238,12 +243,12 @@ def test_committed_liberty_reproduced_from_source(views, corner):
 
 def test_reproducibility_gate_just_past_fails(typ_cell):
     base = typ_cell["arcs"][CHECK_PIN]["cell_rise"][REF[0]][REF[1]]       # about 0.43 ns: 1 % rules
-    for factor, flagged in ((1.009, False), (1.011, True)):
+    for factor, flagged in ((1.009, False), (1.011, True), (0.991, False), (0.989, True)):
         d = copy.deepcopy(typ_cell)
         d["arcs"][CHECK_PIN]["cell_rise"][REF[0]][REF[1]] = base * factor
         assert bool(libcheck.compare_libs(d, typ_cell)) == flagged
     small = typ_cell["arcs"][CHECK_PIN]["rise_transition"][0][0]           # about 19 ps: 0.5 ps rules
-    for delta, flagged in ((0.0004, False), (0.0006, True)):
+    for delta, flagged in ((0.0004, False), (0.0006, True), (-0.0004, False), (-0.0006, True)):
         d = copy.deepcopy(typ_cell)
         d["arcs"][CHECK_PIN]["rise_transition"][0][0] = small + delta
         assert bool(libcheck.compare_libs(d, typ_cell)) == flagged

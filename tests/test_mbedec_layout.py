@@ -50,15 +50,16 @@ def lvs_of(cell, gds, run):
     return lvs.run(gds, cell.cdl, cell.name, run / "lvs")
 
 
-def test_metal1_spacing_at_rule_passes_and_5nm_below_fails(mbedec, tmp_path):
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("GatPoly", "Gat.b"), ("Activ", "Act.b")])
+def test_spacing_at_rule_passes_and_5nm_below_fails(mbedec, tmp_path, layer, rule):
     cell, out, report = mbedec
-    rule = kit.rule("M1.b")
-    at_rule, _ = damage.pairs_at(out / f"{cell.name}.gds", cell.name, "Metal1", rule)
-    assert at_rule, "the cell has no Metal1 gap exactly at M1.b, so 'at the rule passes' is not shown"
+    value = kit.rule(rule)
+    at_rule, _ = damage.pairs_at(out / f"{cell.name}.gds", cell.name, layer, value)
+    assert at_rule, f"the cell has no {layer} gap exactly at {rule}, so 'at the rule passes' is not shown"
     assert report["drc"][f"{cell.name}__between_fills"] == {}
-    bad = damage.narrow_spacing(out / f"{cell.name}.gds", cell.name, "Metal1", rule, 0.005, tmp_path / "m1.gds")
+    bad = damage.narrow_spacing(out / f"{cell.name}.gds", cell.name, layer, value, 0.005, tmp_path / "d.gds")
     res = drc_between_fills(bad, cell.name, tmp_path)
-    assert res.counts.get("M1.b", 0) >= 1, res.summary
+    assert res.counts.get(rule, 0) >= 1, res.summary
 
 
 @pytest.fixture
