@@ -1,12 +1,13 @@
 """Floor 5: build and sign off a cell, the entry that `make` calls.
 
-    python3 -m ubs.build CELL [--out DIR] [--install] [--skip-block]
+    python3 -m ubs.build CELL [--out DIR] [--install]
 
 Steps, each failing the build when it misses: layout from the recipe; the kit's DRC on the cell between
-fill cells, in a row of itself flipped beside kit cells, and in two rows sharing a rail; the kit's LVS
-against the hand-written CDL; originality against every kit cell; Magic extraction; the function of the extracted netlist
-against the Verilog model at typ and slow; Liberty per characterized corner; LEF and Verilog views.
-Everything goes to build/<cell>/ (or --out); --install copies the views into cells/<cell>/.
+fill cells, in a row of itself flipped beside kit cells, and in rows sharing each rail; the kit's LVS
+against the hand-written CDL; originality against every kit cell; Magic extraction; Liberty per
+characterized corner, Verilog, LEF and datasheet; the function of the extracted netlist against the
+Verilog model at each corner. Everything goes to build/<cell>/ (or --out); only a build that passed
+copies its views into cells/<cell>/ (--install), so a failed run never replaces good views.
 """
 import argparse
 import json
@@ -32,7 +33,11 @@ class BuildError(RuntimeError):
 def write_gds(cell, path):
     """Draw the cell from its recipe into path (written to a temporary name, then renamed)."""
     lib = gdstk.Library(unit=1e-6, precision=kit.grid() * 1e-6 / 5)
-    lib.add(cell.recipe().build())
+    recipe = cell.recipe()
+    try:
+        lib.add(recipe.build())
+    except Exception as e:
+        raise BuildError(f"{recipe.__file__}: the recipe failed ({type(e).__name__}: {e})") from e
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp.gds")

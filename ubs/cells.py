@@ -40,9 +40,15 @@ class Cell:
         return self.folder / f"{self.name}{suffix}"
 
     def recipe(self):
-        spec = importlib.util.spec_from_file_location(f"recipe_{self.name}", self.folder / "recipe.py")
-        mod = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(mod)
+        """The cell's layout recipe module (recipe.py, with build())."""
+        path = self.folder / "recipe.py"
+        try:
+            spec = importlib.util.spec_from_file_location(f"recipe_{self.name}", path)
+            mod = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(mod)
+            mod.build
+        except Exception as e:
+            raise ValueError(f"{path}: malformed recipe ({type(e).__name__}: {e})") from None
         return mod
 
 

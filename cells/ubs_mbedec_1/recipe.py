@@ -4,11 +4,12 @@ Eight gate columns share one PMOS strip and three NMOS strips (two diffusion bre
 
     column   0     1   2    3    4    5    6   7
     gate     n3    A   X1   n1   n2   X2P  B   ZP
-    NMOS   PP|VSS|a |n1 ][ n3|b |VSS ][ n2|m |VSS|m
-    PMOS   PP|VDD|n1|   VDD  |n3|   VDD   |n2|p |VDD
+    NMOS   PP|VSS|s1|n1 ][ n3|s3|VSS ][ n2|s2|VSS|s2
+    PMOS   PP|VDD|n1|   VDD  |n3|   VDD   |n2|p2|VDD
 
-Metal1 runs on three tracks in the N-P gap (T0: m, T1: n3 and n2, T2: n1); the inverter gate n3
-reaches its driver through a GatPoly run under the NMOS end caps, so no Metal2 is needed.
+(node names as in the CDL). Metal1 runs on three tracks in the N-P gap (T0: s2, T1: n3 and n2,
+T2: n1); the inverter gate n3 reaches its driver through a GatPoly run under the NMOS end caps, so
+no Metal2 is needed. The frame puts substrate and NWell ties under the rails.
 Every coordinate below is derived from the kit's rule table; the only free choices are the
 column order, the pin pads' places and the 12-site width.
 """
@@ -147,8 +148,7 @@ def build(probes=None):
     # X1, X2P, ZP: above the PMOS, pads flush with the gate's right edge
     for name, i, grow_right in [("X1", 2, True), ("X2P", 5, False), ("ZP", 7, False)]:
         k, _ = poly_contact(d, c[i] + half - r["Cnt.d"] - a, pin_cont_y)
-        width = max(via_short, r["M1.d"] / via_long)
-        width = f.d.snap(width + f.d.grid)
+        width = f.d.snap(max(via_short, r["M1.d"] / via_long) + f.d.grid)   # a grid step over M1.d
         x0 = k.x0 - cap if grow_right else k.x1 - width
         f.d.pin(name, Box(x0, pin_top - via_long, x0 + width, pin_top))
     return f.d.cell

@@ -68,7 +68,7 @@ class Characterizer:
         self.run_dir = Path(run_dir).resolve() / corner_name
         self.cell = netlist.load_cell(self.netlist_path, cell)
         self.output, self.inputs, self.function = output, list(inputs), function
-        self.jobs = min(jobs, MAX_JOBS)
+        self.jobs = max(1, min(jobs, MAX_JOBS, len(os.sched_getaffinity(0))))   # never more than the cores
         slews, loads = kit_index(corner_name)
         self.slews_ns, self.loads_pf = slews, loads
         self.slews = [s * 1e-9 for s in slews]

@@ -1,0 +1,3 @@
+name: ubs_badyaml
+inputs: [A, B
+outputs: {Y: "!(A&B)"}

@@ -1,0 +1,55 @@
+"""Bad input stops with a clear error that names the file and the cause."""
+import pytest
+
+from ubs import cells, spec
+from ubs.signoff import SignoffError, lvs, pex
+from ubs.spice import SpiceError, run_deck
+
+CASES = cells.ROOT / "tests" / "cases" / "bad_cells"
+
+
+@pytest.fixture
+def bad_cells(monkeypatch):
+    monkeypatch.setattr(cells, "CELLS", CASES)
+
+
+def test_malformed_cell_definition(bad_cells):
+    with pytest.raises(ValueError, match=r"ubs_badyaml/cell\.yaml: malformed cell definition"):
+        cells.load("ubs_badyaml")
+
+
+def test_unknown_cell(bad_cells):
+    with pytest.raises(FileNotFoundError, match=r"ubs_nosuch/cell\.yaml: no such cell definition"):
+        cells.load("ubs_nosuch")
+
+
+def test_malformed_recipe(bad_cells):
+    with pytest.raises(ValueError, match=r"ubs_badrecipe/recipe\.py: malformed recipe \(SyntaxError"):
+        cells.load("ubs_badrecipe").recipe()
+
+
+def test_malformed_spec(tmp_path):
+    bad = tmp_path / "spec.yaml"
+    bad.write_text("corners: [\n")
+    with pytest.raises(ValueError, match=rf"{bad}: unreadable or incomplete spec"):
+        spec.load(bad)
+
+
+def test_malformed_netlist_for_lvs(mbedec, tmp_path):
+    cell, out, _ = mbedec
+    gds = out / f"{cell.name}.gds"
+    net = tmp_path / "bad.cdl"
+    net.write_text("* no subckt here\n")
+    with pytest.raises(SignoffError, match=rf"{net}: has no .SUBCKT ubs_mbedec_1"):
+        lvs.run(gds, net, "ubs_mbedec_1", tmp_path / "lvs")
+
+
+def test_malformed_netlist_for_ngspice(tmp_path):
+    with pytest.raises(SpiceError, match=r"bad_deck\.sp"):
+        run_deck("* broken\nX1 a b nosuchmodel\n.tran 1p 1n\n.end\n", tmp_path, "bad_deck", expect=["v"])
+
+
+def test_missing_tool(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SignoffError, match="magic"):
+        pex.magic_version()
