@@ -45,6 +45,7 @@ def test_function_check_catches_a_wrong_model(mbedec, tmp_path):
     """The walk that signed the cell off fails a model with X1 and X2P exchanged (the cell is asymmetric)."""
     from ubs.char import function
     cell, out, report = mbedec
+    assert function.all_vectors_covered(len(cell.inputs))      # every vector, every single-input transition
     assert report["function"] == {TYP: [], SLOW: []}
     wrong = tmp_path / "wrong.v"
     wrong.write_text(cell.view(".v").read_text().replace("(X1&A)|(X2P&", "(X2P&A)|(X1&"))

@@ -12,7 +12,8 @@ from pathlib import Path
 from ubs import kit
 from ubs.spice import model_lines, run_deck
 
-STEP_NS = {"typ_1p20V_25C": 2.0, "slow_1p08V_125C": 4.0}   # hold time per vector, well past the delay
+STEP_NS = 4.0          # hold time per vector, well past the slow corner's delay
+SAMPLE_NS = 0.05       # the output is read this long before the next step
 SLEW_NS = 0.05
 LOAD_F = 5e-15
 
@@ -37,7 +38,7 @@ def bits(v, n):
 def spice_outputs(netlist, cell, corner_name, run_dir, walk):
     """Settled output of each output pin after each step of the walk, as 0/1 (None when not settled)."""
     corner = kit.corner(corner_name)
-    vdd, step = corner["voltage"], STEP_NS[corner_name]
+    vdd, step = corner["voltage"], STEP_NS
     n = len(cell.inputs)
     lines = [f"* function walk of {cell.name} at {corner_name}", model_lines(corner),
              f'.include "{Path(netlist).resolve()}"',
@@ -56,7 +57,7 @@ def spice_outputs(netlist, cell, corner_name, run_dir, walk):
         for out in cell.outputs:
             name = f"v_{out.lower()}_{k}"
             names.append(name)
-            lines.append(f".meas tran {name} find v({out}) at={(k + 1) * step - 0.05:.4f}n")
+            lines.append(f".meas tran {name} find v({out}) at={(k + 1) * step - SAMPLE_NS:.4f}n")
     lines += [f".tran 0.01n {len(walk) * step}n", ".end"]
     values = run_deck("\n".join(lines) + "\n", run_dir, f"walk_{corner_name}", expect=names)
     result = {}

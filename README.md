@@ -40,14 +40,30 @@ Built files (GDS, extraction, run folders) go under `build/` and are never commi
 |---|---|---|---|
 | ubs_mbedec_1 | PP = !(X1&A \| X2P&(ZP\|B)) | 12 | levelized MBE decoder, 16 transistors |
 
+## Tests
+
+`make test` rebuilds every cell from source into `build/test/` (never over the committed views) and checks:
+the kit's DRC and LVS, originality, extraction and function at typ and slow, the committed LEF, Liberty,
+Verilog and datasheet against the regenerated ones, each Liberty entry type against a second, independent
+ngspice bench, the demo block through OpenROAD-flow-scripts with the kit's DRC, LVS and OpenSTA at typ and
+slow, the spec against the generated SDC and flow settings, "nokit" for any other kit, clear errors for bad
+input, and damaged copies that each check must catch (a spacing 5 nm under its rule, the only contact of a
+node removed, X1 and X2P swapped, an inner node cut, a LEF pin moved, a Liberty delay halved), with every
+gate tried just inside and just past its limit. About 9 minutes on 8 cores.
+
 ## Sign-off, as the kit does it
 
 - DRC: `run_drc.py --run_mode=deep --no_density` with the extra rules on, on the cell between two
-  `sg13g2_fill_1`, in a row of itself flipped beside kit cells, and in two rows sharing a rail.
-  Violations are counted from the .lyrdb.
+  `sg13g2_fill_1`, in a row of itself flipped beside kit cells (inv, nand2, o21ai, a21oi, dfrbp), and
+  in rows sharing each rail. Violations are counted from the .lyrdb.
 - LVS: `run_lvs.py --run_mode=deep` against the hand-written CDL. Every cell carries its own substrate
   and NWell ties under the rails (one contact per site), so it is checked alone.
 - Extraction: Magic, capacitance only (the installed Magic double-counts sidewall and, in R+C mode,
   coupling capacitance).
 - Function: ngspice on the extracted netlist at typ and slow walks every input vector and every
   single-input transition; the settled outputs must equal Icarus on the Verilog model.
+- Liberty: our own ngspice runs on the extracted netlist, the kit's 7x7 index, inputs driven by captured
+  sg13g2_inv_2 waveforms, tables under the worst sensitizing side-input state (named in each arc).
+- Block: `make block` places and routes a row slice of six decoders between kit flip-flops
+  (`ubs/block/`), then runs the kit's DRC and LVS on the merged GDS and OpenSTA at typ (nom RC) and slow
+  (max RC), as spec/ubs.yaml pairs them.
