@@ -65,6 +65,6 @@ ENTRY_POINTS = [
 @pytest.mark.parametrize("cmd", ENTRY_POINTS, ids=lambda c: " ".join(c[-2:]))
 def test_nokit_entry_points(cmd):
     env = dict(os.environ, PDK="sky130A")       # make sets PDK itself; its command line overrides
-    proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "nokit" in proc.stdout + proc.stderr

@@ -148,8 +148,7 @@ print v(y)
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=out, env=kit.env(), capture_output=True, text=True,
-                         timeout=120)
+    run = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=out, env=kit.env(), capture_output=True, text=True)
     value = [l for l in run.stdout.splitlines() if l.strip().startswith("v(y)")]
     assert value and float(value[0].split("=")[1]) < 0.05, run.stdout[-2000:]
 

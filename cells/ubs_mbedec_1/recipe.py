@@ -14,7 +14,7 @@ Every coordinate below is derived from the kit's rule table; the only free choic
 column order, the pin pads' places and the 12-site width.
 """
 from ubs.layout.frame import Frame
-from ubs.layout.prims import Box, active, diff_contacts, gate, poly_contact, wire
+from ubs.layout.prims import Box, active, diff_contacts, finger, poly_contact, wire
 
 NAME = "ubs_mbedec_1"
 SITES = 12
@@ -79,10 +79,9 @@ def build(probes=None):
     p_strip = active(d, Box(act_x0, p_bot, act_x1, p_top))
     f.pmos_wells(p_strip, psd_bottom=well_y, nwell_bottom=well_y)
 
-    # ---- gates
-    end_lo, end_hi = n_bot - r["Gat.c"], p_top + r["Gat.c"]
+    # ---- gates: one finger per column across the NMOS and PMOS strips; the inverter's reaches the run
     for i, x in enumerate(c):
-        gate(d, x, run_y0 if i == 0 else end_lo, end_hi)
+        finger(d, x, [n_strips[0], p_strip], below=n_bot - r["Gat.c"] - run_y0 if i == 0 else 0.0)
 
     def n_contacts(x0, up):
         """NMOS contacts: a node wired up fills the strip; a node wired down to VSS keeps one at the bottom."""

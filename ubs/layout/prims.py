@@ -99,9 +99,13 @@ def wire(d: CellDraw, b: Box):
     return d.box("Metal1", b)
 
 
-def gate(d: CellDraw, xc, y0, y1):
-    """A vertical GatPoly finger of the minimum channel length centred on xc."""
+def finger(d: CellDraw, xc, actives, below=0.0, above=0.0):
+    """A MOS finger: a vertical GatPoly gate of the minimum channel length centred on xc, crossing the
+    given Activ strips (an NMOS and a PMOS finger share one) with the Gat.c end cap beyond the outermost.
+    below/above lengthen it further (to reach a pad or a run beyond the end caps)."""
     half = d.r["Gat.a"] / 2
+    y0 = min(a.y0 for a in actives) - d.r["Gat.c"] - below
+    y1 = max(a.y1 for a in actives) + d.r["Gat.c"] + above
     return d.box("GatPoly", Box(xc - half, y0, xc + half, y1))
 
 

@@ -58,17 +58,15 @@ def fresh_dir(run_dir) -> Path:
     return run_dir
 
 
-def run_tool(cmd, run_dir: Path, log_name: str, timeout=900) -> subprocess.CompletedProcess:
+def run_tool(cmd, run_dir: Path, log_name: str) -> subprocess.CompletedProcess:
     """Run cmd in run_dir with the kit's environment; stdout+stderr go to run_dir/log_name."""
     log = run_dir / log_name
     try:
         with open(log, "w") as out:
             done = subprocess.run([str(c) for c in cmd], cwd=run_dir, env=kit.env(), stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
+                                  stderr=subprocess.STDOUT)
     except FileNotFoundError as err:
         raise SignoffError(f"{cmd[0]}: tool not found ({err})") from None
-    except subprocess.TimeoutExpired:
-        raise SignoffError(f"{cmd[0]} timed out after {timeout} s; see {log}") from None
     return done
 
 

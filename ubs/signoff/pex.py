@@ -23,7 +23,7 @@ MODELS = (kit.NMOS, kit.PMOS)
 
 def magic_version() -> str:
     try:
-        out = subprocess.run(["magic", "--version"], capture_output=True, text=True, timeout=60)
+        out = subprocess.run(["magic", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SignoffError("magic: tool not found on PATH") from None
     return out.stdout.strip() or "unknown"
@@ -81,12 +81,9 @@ def extract(gds, top: str, ports: list, out_dir) -> tuple:
     try:
         (work / "extract.tcl").write_text(script(gds, top, ports))
         cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"]
-        try:
-            with open(work / "magic.out", "w") as log:
-                subprocess.run(cmd, cwd=work, env=kit.env(), stdout=log, stderr=subprocess.STDOUT,
-                               stdin=subprocess.DEVNULL, timeout=600)
-        except subprocess.TimeoutExpired:
-            raise SignoffError(f"Magic on {gds} ({top}) timed out; see {work / 'magic.out'}") from None
+        with open(work / "magic.out", "w") as log:
+            subprocess.run(cmd, cwd=work, env=kit.env(), stdout=log, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL)
         log_text = (work / "magic.out").read_text(errors="replace")
         for bad in ("No port found", "couldn't be read", "nothing here to extract"):
             if bad in log_text:
