@@ -9,7 +9,7 @@ PYTHON ?= python3
 export PYTHON_EXE ?= $(shell command -v $(PYTHON))
 CELLS := ubs_mbedec_1
 
-.PHONY: all setup kit cells block test clean
+.PHONY: all setup kit cells block test bench clean
 all: kit setup cells block
 	@cat UNMET.md
 
@@ -27,6 +27,12 @@ block: cells
 
 test: kit setup
 	$(PYTHON) -m pytest -p no:cacheprovider -ra tests
+
+# Speed, measured with /usr/bin/time (never in a timed test): wall time, CPU and peak memory per step.
+bench: kit setup
+	@for c in $(CELLS); do /usr/bin/time -f "$$c build: %e s wall, %U s user, %M KB peak" \
+	  $(PYTHON) -m ubs.build $$c >/dev/null || exit 1; done
+	@/usr/bin/time -f "block: %e s wall, %U s user, %M KB peak" $(PYTHON) -m ubs.block build/bench/block >/dev/null
 
 clean:
 	rm -rf build

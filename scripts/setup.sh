@@ -11,7 +11,7 @@ if ! "$py" -c "import gdstk, klayout.db, yaml, numpy, pytest" 2>/dev/null; then
 fi
 
 need_apt=()
-for tool in iverilog:iverilog ngspice:ngspice magic:magic; do
+for tool in iverilog:iverilog ngspice:ngspice magic:magic /usr/bin/time:time; do
   command -v "${tool%%:*}" >/dev/null || need_apt+=("${tool#*:}")
 done
 if [ ${#need_apt[@]} -gt 0 ]; then

@@ -10,6 +10,8 @@ off with the kit's own decks, for a glitch-free pipelined radix-4 Booth multipli
     make          # set up, then build and sign off the library (cells, views, the routed block)
     make test     # set up, then run the tests (what CI runs: .ci/run)
 
+`make bench` times the build of each cell and of the block with /usr/bin/time (wall, CPU, peak memory).
+
 Both install what they use first (`scripts/setup.sh`: the Python packages in `requirements.txt`, and
 Debian's `iverilog`, `ngspice`, `magic` when missing). They need the chip machine's tools:
 the kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD and
