@@ -5,8 +5,8 @@
 Steps, each failing the build when it misses: layout from the recipe; the kit's DRC on the cell between
 fill cells, in a row of itself flipped beside kit cells, and in rows sharing each rail; the kit's LVS
 against the hand-written CDL; originality against every kit cell; Magic extraction; Liberty per
-characterized corner, Verilog, LEF and datasheet; the function of the extracted netlist against the
-Verilog model at each corner. Everything goes to build/<cell>/ (or --out); only a build that passed
+characterized corner, Verilog, LEF and datasheet (set against the kit's own cells, ubs.char.kitref); the
+function of the extracted netlist against the Verilog model at each corner. Everything goes to build/<cell>/ (or --out); only a build that passed
 copies its views into cells/<cell>/ (--install), so a failed run never replaces good views.
 """
 import argparse
@@ -20,7 +20,7 @@ from pathlib import Path
 import gdstk
 
 from ubs import cells, kit
-from ubs.char import function
+from ubs.char import function, kitref
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
 from ubs.views import cellviews, datasheet, lef
@@ -97,7 +97,8 @@ def build(name, out=None, with_views=True, log=print):
         extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
         made = cellviews.build(pex_net, views, width, extractor, cell, work / "char")
         lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
-        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md")
+        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md",
+                                  kitref.compare(cell, made["libs"], work / "kitref"))
         log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
         for corner in made["libs"]:
             bad = function.check(pex_net, made["verilog"], cell, corner, work / "function" / corner)

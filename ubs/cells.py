@@ -21,7 +21,12 @@ class Cell:
     outputs: dict          # output pin -> Liberty function
     ports: tuple           # subckt port order
     target_sites: int
-    kit_equivalent: tuple = ()   # kit cells that together do this cell's job (for the datasheet)
+    kit_equivalent_netlist: tuple = ()   # kit cells doing its job: one 'kit_cell PIN=net ...' line each
+
+    @property
+    def kit_equivalent(self):
+        """The kit cells that together do this cell's job, in the order of kit_equivalent_netlist."""
+        return tuple(line.split()[0] for line in self.kit_equivalent_netlist)
 
     @property
     def cdl(self):
@@ -60,7 +65,7 @@ def load(name: str) -> Cell:
     try:
         d = yaml.safe_load(path.read_text())
         cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
-                    int(d["target_sites"]), tuple(d.get("kit_equivalent", ())))
+                    int(d["target_sites"]), tuple(d.get("kit_equivalent_netlist", ())))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
     if cell.name != name:

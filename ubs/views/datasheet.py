@@ -1,14 +1,17 @@
 """Floor 4: a one-page datasheet per cell (Markdown), from its definition, Liberty files and layout width.
 
-Area is compared with the kit cells that together do the same job (cell.yaml: kit_equivalent).
+Area is compared with the kit cells that together do the same job (cell.yaml: kit_equivalent_netlist).
 Delays and energies are read at the Liberty's middle index point; every figure comes from our own
-ngspice runs on the extracted netlist, as the Liberty header says.
+ngspice runs on the extracted netlist, as the Liberty header says. Given the kit composite's figures
+(ubs.char.kitref: those kit cells extracted and characterized on the same bench), a table per corner
+sets ours against theirs.
 """
 import os
 import re
 from pathlib import Path
 
 from ubs import kit
+from ubs.char import kitref
 from ubs.views import liberty
 
 
@@ -20,8 +23,37 @@ def kit_cell_width(name):
     return float(m.group(1))
 
 
-def datasheet_text(cell, libs: dict, width_um: float) -> str:
-    """libs: {corner: Liberty path}; the first corner is the one the pin table uses."""
+def vs(ours, theirs, fmt):
+    return f"{ours:{fmt}} / {theirs:{fmt}} ({ours / theirs:.2f})"
+
+
+def comparison(cell, figs, kit_figs) -> list:
+    """Lines of the per-corner tables: ours / kit (ratio) at the reference point."""
+    (out, _), = cell.outputs.items()
+    lines = ["", "## Against the kit's own cells on the same bench", "",
+             f"The kit cells above wired as `{'; '.join(cell.kit_equivalent_netlist)}` (VDD, VSS to the rails), "
+             "each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the "
+             "same engine at the same point under the worst side state per edge. Each entry: ours / kit "
+             "(ratio); below 1, ours is faster or lower."]
+    for corner, kf in kit_figs.items():
+        ours = kitref.reference_figures(figs[corner])
+        lines += ["", f"| {corner} | rise | fall |", "|---|---|---|"]
+        for pin in cell.inputs:
+            o, k = ours["arcs"][pin], kf["arcs"][pin]
+            lines.append(f"| {pin} -> {out} delay, ns | {vs(o['cell_rise'], k['cell_rise'], '.4f')} | "
+                         f"{vs(o['cell_fall'], k['cell_fall'], '.4f')} |")
+        e = {who: [max(f["arcs"][p][f"{edge}_power"] for p in cell.inputs) * 1e3 for edge in ("rise", "fall")]
+             for who, f in (("ours", ours), ("kit", kf))}
+        lines.append(f"| internal energy, fJ (worst arc) | {vs(e['ours'][0], e['kit'][0], '.2f')} | "
+                     f"{vs(e['ours'][1], e['kit'][1], '.2f')} |")
+        lines.append(f"| leakage, pW (mean over input states) | "
+                     f"{vs(ours['cell_leakage_power'], kf['cell_leakage_power'], '.1f')} | |")
+    return lines
+
+
+def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
+    """libs: {corner: Liberty path}; the first corner is the one the pin table uses.
+    kit_figs: {corner: figures} of the kit composite (ubs.char.kitref.compare), or None."""
     figs = {c: liberty.read_cell(p, cell.name) for c, p in libs.items()}
     first = next(iter(figs.values()))
     i, j = len(first["index_1"]) // 2, len(first["index_2"]) // 2
@@ -53,14 +85,16 @@ def datasheet_text(cell, libs: dict, width_um: float) -> str:
         e_fall = max(f["arcs"][p]["fall_power"][i][j] for p in cell.inputs) * 1e3
         lines.append(f"| {corner} | " + " | ".join(caps) + f" | {f['cell_leakage_power']:.1f} | "
                      f"{e_rise:.2f} / {e_fall:.2f} |")
+    if kit_figs:
+        lines += comparison(cell, figs, kit_figs)
     lines += ["", "Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner "
               "(ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md)."]
     return "\n".join(lines) + "\n"
 
 
-def write_datasheet(cell, libs: dict, width_um: float, path) -> Path:
+def write_datasheet(cell, libs: dict, width_um: float, path, kit_figs=None) -> Path:
     path = Path(path)
     tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(datasheet_text(cell, libs, width_um))
+    tmp.write_text(datasheet_text(cell, libs, width_um, kit_figs))
     os.replace(tmp, path)
     return path

@@ -1,0 +1,122 @@
+"""Floor 3: the kit's own cells doing one of our cells' jobs, extracted and characterized as ours are.
+
+Each kit cell named in cell.yaml's kit_equivalent_netlist is written alone into a GDS (arrange.kit_cell_gds)
+and extracted by Magic with ubs.signoff.pex, as our cells are (C-only). A composite subckt with our cell's
+ports instances them (renamed <kit cell>_pex, so a deck that also includes the kit's schematic netlist
+keeps both apart), wired by that table; the cells abut, so no wiring capacitance is added between them.
+The composite is characterized by ubs.char.characterize at the reference point only (middle slew and load
+index): the DC pass (truth table, leakage) and every sensitizing state of every arc, both edges; the worst
+state per output edge is kept, as our Liberty tables do. Figures come in the shape reference_figures()
+reads from our Liberty: {'index', 'arcs': {pin: {cell_rise, cell_fall, *_transition, *_power}},
+'cell_leakage_power'} in ns, pJ, pW.
+"""
+import json
+import os
+import re
+from pathlib import Path
+
+from ubs import kit
+from ubs.cells import cdl_ports
+from ubs.char import driver, facts, netlist
+from ubs.char.characterize import Characterizer
+from ubs.layout import arrange
+from ubs.signoff import pex
+
+SUFFIX = "_pex"
+JOBS = 2            # ngspice processes at once
+RAILS = ("VDD", "VSS")
+
+
+def composite_name(cell) -> str:
+    return f"{cell.name}_kit"
+
+
+def wiring(cell) -> list:
+    """[(kit cell, {kit pin: net})] from cell.yaml; checked against the kit's CDL ports."""
+    rows = []
+    for line in cell.kit_equivalent_netlist:
+        name, *pairs = line.split()
+        pins = dict(p.split("=", 1) for p in pairs if "=" in p)
+        want = [p for p in cdl_ports(kit.stdcell_cdl(), name) if p not in RAILS]
+        if len(pins) != len(pairs) or sorted(pins) != sorted(want):
+            raise ValueError(f"{cell.folder / 'cell.yaml'}: kit_equivalent_netlist line {line!r} must give "
+                             f"each of {want} once as PIN=net")
+        rows.append((name, pins))
+    return rows
+
+
+def composite(cell, run_dir) -> Path:
+    """Extract each kit cell of the equivalent; write run_dir/<cell>_kit.spice (kit subckts + composite)."""
+    run_dir = Path(run_dir).resolve()
+    rows = wiring(cell)
+    parts = []
+    for name in dict.fromkeys(n for n, _ in rows):
+        gds = arrange.kit_cell_gds(name, run_dir / "gds" / f"{name}.gds")
+        pex_net, _ = pex.extract(gds, name, cdl_ports(kit.stdcell_cdl(), name), run_dir / "pex")
+        text = netlist.load_cell(pex_net, name)["text"]
+        text = re.sub(rf"^(\.subckt\s+){name}\b", rf"\g<1>{name}{SUFFIX}", text, count=1, flags=re.I)
+        parts.append(pex_net.read_text().splitlines()[0] + "\n" + text)
+    lines = [f".subckt {composite_name(cell)} {' '.join(cell.ports)}"]
+    for k, (name, pins) in enumerate(rows):
+        nets = [pins.get(p, p) for p in cdl_ports(kit.stdcell_cdl(), name)]
+        lines.append(f"X{k} {' '.join(nets)} {name}{SUFFIX}")
+    out = run_dir / f"{composite_name(cell)}.spice"
+    tmp = out.with_suffix(".spice.tmp")
+    tmp.write_text("".join(parts) + "\n".join(lines + [".ends"]) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+class ReferencePoint(Characterizer):
+    """The engine's DC and reference passes only, the driver captured at the middle slew alone."""
+
+    def __init__(self, path, corner_name, run_dir, cell_name, output, inputs, function):
+        super().__init__(path, corner_name, run_dir, cell_name, output, inputs, function, jobs=JOBS)
+        self.subckt = self.netlist_path      # the whole file: the composite needs the kit subckts too
+
+    def run(self) -> dict:
+        i, j = self.ref
+        self.max_pin_slew_error = 0.0
+        shapes = driver.capture(self.corner, [self.slews[i]], self.run_dir)
+        self.shapes = {(i, e): shapes[(0, e)] for e in driver.EDGES}
+        leakage = self.dc_pass()
+        refs = self.parallel(self.reference_pass, self.inputs)
+        arcs, states = {}, {}
+        for pin, rows in refs.items():
+            arcs[pin], states[pin] = {}, {}
+            for oe in ("rise", "fall"):
+                worst = max((r for r in rows if r["out_edge"] == oe), key=lambda r: r["delay"])
+                arcs[pin].update({f"cell_{oe}": worst["delay"], f"{oe}_transition": worst["transition"],
+                                  f"{oe}_power": worst["energy"]})
+                states[pin][oe] = {"side": worst["side"], "in_edge": worst["in_edge"]}
+        return {"cell": self.cell["name"], "corner": self.corner["name"], "netlist": str(self.netlist_path),
+                "index": [self.slews_ns[i], self.loads_pf[j]], "arcs": arcs, "states": states,
+                "cell_leakage_power": sum(x["value"] for x in leakage) / len(leakage),
+                "max_pin_slew_error": self.max_pin_slew_error}
+
+
+def reference_figures(lib_cell) -> dict:
+    """Our Liberty cell (liberty.read_cell) at its middle index point, in the shape kitref returns."""
+    i, j = len(lib_cell["index_1"]) // 2, len(lib_cell["index_2"]) // 2
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    return {"index": [lib_cell["index_1"][i], lib_cell["index_2"][j]],
+            "arcs": {pin: {k: arc[k][i][j] for k in keys} for pin, arc in lib_cell["arcs"].items()},
+            "cell_leakage_power": lib_cell["cell_leakage_power"]}
+
+
+def compare(cell, corners, run_dir) -> dict:
+    """{corner: figures} of the kit composite ({} without a wiring table); each in run_dir/<corner>/kitref.json."""
+    if not cell.kit_equivalent_netlist:
+        return {}
+    path = composite(cell, run_dir)
+    spec = facts(cell)
+    out = {}
+    for corner in corners:
+        r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["output"], spec["inputs"],
+                           spec["function"]).run()
+        dest = Path(run_dir).resolve() / corner / "kitref.json"
+        tmp = dest.with_suffix(".json.tmp")
+        tmp.write_text(json.dumps(r, indent=1))
+        os.replace(tmp, dest)
+        out[corner] = r
+    return out

@@ -46,7 +46,8 @@ Built files (GDS, extraction, run folders) go under `build/` and are never commi
 
 `make test` rebuilds every cell from source into `build/test/` (never over the committed views) and checks:
 the kit's DRC and LVS, originality, extraction and function at typ and slow, the committed LEF, Liberty,
-Verilog and datasheet against the regenerated ones, each Liberty entry type against a second, independent
+Verilog and datasheet against the regenerated ones (the datasheet sets area, delay, energy and leakage
+against the kit's own cells doing the same job, extracted and simulated on the same bench), each Liberty entry type against a second, independent
 ngspice bench, the demo block through OpenROAD-flow-scripts with the kit's DRC, LVS and OpenSTA at typ and
 slow, the spec against the generated SDC and flow settings, "nokit" for any other kit, clear errors for bad
 input, and damaged copies that each check must catch (a spacing 5 nm under its rule, the only contact of a

@@ -24,4 +24,28 @@ The kit's sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_inv_1 take 7
 | typ_1p20V_25C | 3.76 | 3.83 | 3.99 | 4.07 | 3.62 | 288.3 | 14.88 / 12.63 |
 | slow_1p08V_125C | 3.32 | 3.25 | 3.48 | 3.53 | 3.21 | 1256.9 | 11.76 / 9.98 |
 
+## Against the kit's own cells on the same bench
+
+The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 A1=ZP A2=B B1=X2P; sg13g2_nand2_1 Y=n3 A=n1 B=n2; sg13g2_inv_1 Y=PP A=n3` (VDD, VSS to the rails), each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the same engine at the same point under the worst side state per edge. Each entry: ours / kit (ratio); below 1, ours is faster or lower.
+
+| typ_1p20V_25C | rise | fall |
+|---|---|---|
+| A -> PP delay, ns | 0.4435 / 0.3939 (1.13) | 0.3679 / 0.3536 (1.04) |
+| B -> PP delay, ns | 0.5049 / 0.4799 (1.05) | 0.3812 / 0.3577 (1.07) |
+| X1 -> PP delay, ns | 0.4293 / 0.3813 (1.13) | 0.3655 / 0.3535 (1.03) |
+| X2P -> PP delay, ns | 0.4485 / 0.4176 (1.07) | 0.3871 / 0.3707 (1.04) |
+| ZP -> PP delay, ns | 0.4982 / 0.4738 (1.05) | 0.3942 / 0.3749 (1.05) |
+| internal energy, fJ (worst arc) | 14.88 / 18.32 (0.81) | 12.63 / 15.58 (0.81) |
+| leakage, pW (mean over input states) | 288.3 / 360.7 (0.80) | |
+
+| slow_1p08V_125C | rise | fall |
+|---|---|---|
+| A -> PP delay, ns | 0.6643 / 0.5885 (1.13) | 0.5704 / 0.5440 (1.05) |
+| B -> PP delay, ns | 0.7536 / 0.7035 (1.07) | 0.5889 / 0.5541 (1.06) |
+| X1 -> PP delay, ns | 0.6483 / 0.5749 (1.13) | 0.5627 / 0.5391 (1.04) |
+| X2P -> PP delay, ns | 0.6754 / 0.6186 (1.09) | 0.5906 / 0.5652 (1.04) |
+| ZP -> PP delay, ns | 0.7519 / 0.7046 (1.07) | 0.6060 / 0.5773 (1.05) |
+| internal energy, fJ (worst arc) | 11.76 / 14.50 (0.81) | 9.98 / 12.26 (0.81) |
+| leakage, pW (mean over input states) | 1256.9 / 1622.6 (0.77) | |
+
 Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner (ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md).
