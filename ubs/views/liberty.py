@@ -7,6 +7,8 @@ import os
 import re
 from pathlib import Path
 
+from ubs.char.driver import DRIVER_CELL
+
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -46,7 +48,7 @@ def liberty_text(result: dict, area: float, extractor: str) -> str:
     p.append(f"/* {cell} at {c['name']} ({c['mos_section']}, {c['voltage']} V, {c['temperature']} C).\n"
              f"   Figures from ngspice on {Path(result['netlist']).name}, {extractor};\n"
              f"   characterized by urboothslice ubs.char:\n"
-             f"   pins driven by captured sg13g2_inv_2 waveforms, delay 50/50 %, slew 20-80 %,\n"
+             f"   pins driven by captured {DRIVER_CELL} waveforms, delay 50/50 %, slew 20-80 %,\n"
              f"   timing tables under the worst side-input state per output edge (named per arc);\n"
              f"   pin capacitance = pin charge between its 20 % and 80 % crossings / (0.6 VDD), max over\n"
              f"   sensitizing states at slew {i1[result['reference_index'][0]]} ns, load {i2[result['reference_index'][1]]} pF;\n"
