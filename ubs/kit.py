@@ -192,10 +192,6 @@ def stdcell_lef() -> Path:
     return path(*STDCELL, "lef", "sg13g2_stdcell.lef")
 
 
-def tech_lef() -> Path:
-    return path(*STDCELL, "lef", "sg13g2_tech.lef")
-
-
 def run_drc() -> Path:
     return path(*DRC_DIR, "run_drc.py")
 
