@@ -7,11 +7,11 @@ export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 PYTHON ?= python3
 export PYTHON_EXE ?= $(shell command -v $(PYTHON))
-CELLS := ubs_mbedec_1
+PYTEST := $(PYTHON) -m pytest -p no:cacheprovider -ra
+STAGES := central sequential other
 
-.PHONY: all setup kit cells block test bench clean
-all: kit setup cells block
-	@cat UNMET.md
+.PHONY: all setup kit cells lib doc block unmet test bench clean
+all: kit setup cells lib doc block unmet
 
 kit:
 	@$(PYTHON) -m ubs.kit
@@ -19,20 +19,39 @@ kit:
 setup: kit
 	@bash scripts/setup.sh
 
+# every cell in cells/, in parallel (one tool run per core), views installed only for cells that signed off
 cells: setup
-	@for c in $(CELLS); do $(PYTHON) -m ubs.build $$c --install || exit 1; done
+	@$(PYTHON) -m ubs.build $$(ls cells) --install
 
-block: cells
+# the library as a user gets it: lib/ (committed) and build/lib/ubs_stdcell.gds
+lib: cells
+	@$(PYTHON) -m ubs.views.library
+
+# datasheet pictures and an index in build/doc/
+doc: cells
+	@$(PYTHON) -m ubs.views.pictures
+
+block: lib
 	@$(PYTHON) -m ubs.block
 
-test: kit setup
-	$(PYTHON) -m pytest -p no:cacheprovider -ra tests
+# UNMET.md from spec/release.yaml and what was measured
+unmet:
+	@$(PYTHON) -m ubs.release
+	@cat UNMET.md
 
-# Speed, measured with /usr/bin/time (never in a timed test): wall time, CPU and peak memory per step.
+# CI's order (spec/release.yaml): each stage only after the one before passed; a stage with no cell yet is
+# said and passed over (its cells are rows of UNMET.md)
+test: kit setup
+	@for stage in $(STAGES); do \
+	  names=$$($(PYTHON) -c "from ubs import release; print(' '.join(release.cells_in_stage('$$stage')))") || exit 2; \
+	  if [ -z "$$names" ] && [ $$stage != central ]; then echo "== stage $$stage: no cell built yet"; continue; fi; \
+	  echo "== stage $$stage: $$names"; \
+	  $(PYTEST) --stage $$stage tests || exit 1; \
+	done
+
+# CPU seconds of each cell's build and of its tests, with /usr/bin/time; writes reports/bench.yaml
 bench: kit setup
-	@for c in $(CELLS); do /usr/bin/time -f "$$c build: %e s wall, %U s user, %M KB peak" \
-	  $(PYTHON) -m ubs.build $$c >/dev/null || exit 1; done
-	@/usr/bin/time -f "block: %e s wall, %U s user, %M KB peak" $(PYTHON) -m ubs.block build/bench/block >/dev/null
+	@$(PYTHON) -m ubs.bench
 
 clean:
 	rm -rf build

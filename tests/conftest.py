@@ -1,21 +1,91 @@
-"""Shared fixtures: the cell is built from source once per session, into build/test/ (never cells/)."""
+"""Shared fixtures. Every cell in cells/ is rebuilt from source once per session, in parallel, into
+build/test/<cell>/ (never into cells/).
+
+Per-cell tests take the `cell_name` argument (or the `one` fixture): they are parametrized over the cells, so a
+new cell gets every check by existing. Options:
+  --stage S        the cells of CI stage S only (spec/release.yaml); after the first stage, per-cell tests only
+  --cell C         one cell only, per-cell tests only (make bench times a cell's tests so)
+  --built-from D   take the cells as already built in D/<cell>/ (make bench: the build it just timed)
+"""
+import json
 import os
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
-os.environ["PDK"] = "ihp-sg13g2"          # as the Makefile sets it; tests of other kits set their own
+os.environ["PDK"] = "ihp-sg13g2"          # as the Makefile sets it; tests of a wrong kit pass "nokit"
 os.environ.setdefault("TMPDIR", "/tmp")
 
-from ubs import cells  # noqa: E402  (after PDK is set)
+from ubs import cells, release  # noqa: E402  (after PDK is set)
 
 TEST_BUILD = cells.BUILD / "test"
 
 
+def pytest_addoption(parser):
+    parser.addoption("--stage", default=None, help="test only the cells of this CI stage (spec/release.yaml)")
+    parser.addoption("--cell", default=None, help="test only this cell, per-cell tests only")
+    parser.addoption("--built-from", default=None, help="use the builds in DIR/<cell>/ instead of rebuilding")
+
+
+def stage_cells(config) -> list:
+    stage, one_cell = config.getoption("--stage"), config.getoption("--cell")
+    if one_cell:
+        cells.load(one_cell)
+        return [one_cell]
+    return release.cells_in_stage(stage) if stage else cells.names()
+
+
+def pytest_collection_modifyitems(config, items):
+    """Past the first stage, and for one cell, only the per-cell tests run."""
+    stage = config.getoption("--stage")
+    first = next(iter(release.load()["stages"]))
+    if config.getoption("--cell") or (stage and stage != first):
+        keep = [i for i in items if "cell_name" in getattr(i, "fixturenames", ())]
+        config.hook.pytest_deselected(items=[i for i in items if i not in keep])
+        items[:] = keep
+
+
+def pytest_generate_tests(metafunc):
+    if "cell_name" in metafunc.fixturenames:
+        metafunc.parametrize("cell_name", stage_cells(metafunc.config), scope="session")
+
+
+@dataclass
+class Built:
+    cell: cells.Cell
+    out: Path               # build/test/<cell>/
+    report: dict            # build.build()'s report
+
+    @property
+    def gds(self):
+        return self.out / f"{self.cell.name}.gds"
+
+    @property
+    def extracted(self):
+        return self.out / self.report["extracted"]
+
+    def view(self, suffix):
+        """A regenerated view: '.lef', '.v', '__typ_1p20V_25C.lib', ..."""
+        return self.out / "views" / f"{self.cell.name}{suffix}"
+
+
 @pytest.fixture(scope="session")
-def mbedec():
-    """ubs_mbedec_1 rebuilt from its recipe and signed off; returns (cell, out_dir, report)."""
+def built(request) -> dict:
+    """{cell name: Built} for every cell of the stage, built and signed off in parallel."""
     from ubs import build
-    cell = cells.load("ubs_mbedec_1")
-    out = TEST_BUILD / cell.name
-    report = build.build(cell.name, out, log=lambda *_: None)
-    return cell, out, report
+    names = stage_cells(request.config)
+    root = request.config.getoption("--built-from")
+    if root:
+        return {n: Built(cells.load(n), Path(root) / n, json.loads((Path(root) / n / "report.json").read_text()))
+                for n in names}
+    done, failed = build.build_many(names, TEST_BUILD, log=lambda *_: None)
+    if failed:
+        pytest.fail("; ".join(f"{n} did not build and sign off: {e}" for n, e in failed.items()), pytrace=False)
+    return {n: Built(cells.load(n), TEST_BUILD / n, done[n]) for n in names}
+
+
+@pytest.fixture(scope="session")
+def one(built, cell_name) -> Built:
+    """The built cell this parametrized test is about."""
+    return built[cell_name]

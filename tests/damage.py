@@ -19,23 +19,28 @@ def _write(ly, out):
     return out
 
 
-def pairs_at(gds, top, layer, distance):
-    """Edge pairs of `layer` spaced exactly `distance` um apart (space check just above it)."""
+def gaps_below(gds, top, layer, limit):
+    """Edge pairs of `layer` (dbu 1 nm) closer than `limit` um, closest first."""
     ly, cell = _open(gds, top)
     region = db.Region(cell.begin_shapes_rec(ly.layer(*kit.layers()[layer])))
-    grid = kit.grid()
-    found = region.space_check(int(round((distance + grid) / ly.dbu)))
-    return [p for p in found.each() if abs(p.distance() * ly.dbu - distance) < grid / 2], ly.dbu
+    found = list(region.space_check(int(round(limit / ly.dbu))).each())
+    return sorted(found, key=lambda p: (p.distance(), p.bbox().left, p.bbox().bottom))
 
 
-def narrow_spacing(gds, top, layer, distance, by, out):
-    """Close the first gap of exactly `distance` um on `layer` by `by` um (a bar grown across it)."""
-    pairs, dbu = pairs_at(gds, top, layer, distance)
+def narrow_spacing(gds, top, layer, to, out, search=1.0):
+    """Close the narrowest gap on `layer` (within `search` um above `to`) until it is `to` um wide
+    (a bar grown across it from one side). Returns the path, or None when that gap already is `to` wide."""
+    pairs = gaps_below(gds, top, layer, to + search)
     if not pairs:
-        raise ValueError(f"{gds}: no {layer} gap of exactly {distance} um")
+        raise ValueError(f"{gds}: no {layer} gap under {to + search} um")
     ly, cell = _open(gds, top)
-    e1, e2 = pairs[0].first, pairs[0].second
-    step = int(round(by / dbu))
+    pair = pairs[0]
+    step = pair.distance() - int(round(to / ly.dbu))
+    if step == 0:
+        return None
+    if step < 0:
+        raise ValueError(f"{gds}: its narrowest {layer} gap is already under {to} um")
+    e1, e2 = pair.first, pair.second
     if e1.dx() == 0:      # facing vertical edges: grow the left shape to the right over their common span
         x = min(e1.p1.x, e2.p1.x)
         lo, hi = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)), min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))

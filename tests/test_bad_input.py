@@ -1,7 +1,8 @@
 """Bad input stops with a clear error that names the file and the cause."""
 import pytest
 
-from ubs import cells, spec
+from ubs import cells, release, spec
+from ubs.layout import arrange
 from ubs.signoff import SignoffError, lvs, pex
 from ubs.spice import SpiceError, run_deck
 
@@ -35,13 +36,24 @@ def test_malformed_spec(tmp_path):
         spec.load(bad)
 
 
-def test_malformed_netlist_for_lvs(mbedec, tmp_path):
-    cell, out, _ = mbedec
-    gds = out / f"{cell.name}.gds"
+def test_malformed_netlist_for_lvs(tmp_path):
+    gds = arrange.kit_cell_gds("sg13g2_inv_1", tmp_path / "inv.gds")
     net = tmp_path / "bad.cdl"
     net.write_text("* no subckt here\n")
-    with pytest.raises(SignoffError, match=rf"{net}: has no .SUBCKT ubs_mbedec_1"):
-        lvs.run(gds, net, "ubs_mbedec_1", tmp_path / "lvs")
+    with pytest.raises(SignoffError, match=rf"{net}: has no .SUBCKT sg13g2_inv_1"):
+        lvs.run(gds, net, "sg13g2_inv_1", tmp_path / "lvs")
+
+
+def test_malformed_release_manifest(tmp_path):
+    bad = tmp_path / "release.yaml"
+    bad.write_text("release: 1\ncells: {ubs_x: {stage: nowhere}}\n")
+    with pytest.raises(ValueError, match=rf"{bad}: unreadable or incomplete release manifest"):
+        release.load(bad)
+
+
+def test_unknown_stage_named():
+    with pytest.raises(ValueError, match="no stage 'nowhere'"):
+        release.cells_in_stage("nowhere")
 
 
 def test_malformed_netlist_for_ngspice(tmp_path):

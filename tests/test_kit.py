@@ -44,7 +44,7 @@ def test_corners_read_from_kit_liberty():
                                              "temperature": 125.0, "mos_section": "mos_ss"}
 
 
-@pytest.mark.parametrize("env", [{"PDK": "sky130A"}, {"PDK": ""}, {"PDK_ROOT": "/nonexistent"}])
+@pytest.mark.parametrize("env", [{"PDK": "nokit"}, {"PDK": ""}, {"PDK_ROOT": "/nonexistent"}])
 def test_nokit_in_module(monkeypatch, env):
     for k, v in env.items():
         monkeypatch.setenv(k, v)
@@ -57,14 +57,15 @@ ENTRY_POINTS = [
     [sys.executable, "-m", "ubs.char", "cells/ubs_mbedec_1/ubs_mbedec_1.cdl", "typ_1p20V_25C",
      "--run-dir", "build/test/nokit"],
     [sys.executable, "-m", "ubs.block"],
-    ["make", "PDK=sky130A"],
-    ["make", "PDK=sky130A", "test"],
+    [sys.executable, "-m", "ubs.release"],
+    ["make", "PDK=nokit"],
+    ["make", "PDK=nokit", "test"],
 ]
 
 
 @pytest.mark.parametrize("cmd", ENTRY_POINTS, ids=lambda c: " ".join(c[-2:]))
 def test_nokit_entry_points(cmd):
-    env = dict(os.environ, PDK="sky130A")       # make sets PDK itself; its command line overrides
+    env = dict(os.environ, PDK="nokit")         # make sets PDK itself; its command line overrides
     proc = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "nokit" in proc.stdout + proc.stderr

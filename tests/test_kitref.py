@@ -1,6 +1,6 @@
-"""The datasheet's comparison with the kit's own cells (ubs.char.kitref), from the session build:
-a second bench (crosscheck) agrees with one composite arc, the datasheet shows kitref's figures,
-and a miswired composite is refused."""
+"""The datasheet's comparison with the kit's own cells (ubs.char.kitref), from the session build of every cell:
+a second bench (crosscheck) agrees with the composite's slowest arc, the datasheet shows kitref's figures at every
+corner, and a miswired composite is refused."""
 import dataclasses
 import json
 import re
@@ -8,31 +8,37 @@ import re
 import pytest
 
 from ubs.char import crosscheck, facts, kitref
+from ubs.spec import characterized
 from ubs.views import libcheck
 
-TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
-CHECK = ("ZP", "rise")    # through the o21ai's series pull-up: the composite's slowest arc
+CORNERS = characterized()
+TYP = next(c for c in CORNERS if c.startswith("typ"))
 
 
 @pytest.fixture(scope="session")
-def kit_figs(mbedec):
-    _, out, _ = mbedec
-    return {c: json.loads((out / "work" / "kitref" / c / "kitref.json").read_text()) for c in (TYP, SLOW)}
+def kit_figs(one):
+    return {c: json.loads((one.out / "work" / "kitref" / c / "kitref.json").read_text()) for c in CORNERS}
 
 
 @pytest.fixture(scope="session")
-def second_bench(mbedec, kit_figs, tmp_path_factory):
-    """CHECK re-simulated on the composite at the reference point, kitref's worst state, live inv_2 driver."""
-    cell, out, _ = mbedec
-    name, (pin, edge), f = kitref.composite_name(cell), CHECK, kit_figs[TYP]
-    text = (out / "work" / "kitref" / f"{name}.spice").read_text()
+def slowest(kit_figs):
+    """(pin, edge) of the composite's slowest arc at typ."""
+    arcs = kit_figs[TYP]["arcs"]
+    return max(((p, e) for p in arcs for e in ("rise", "fall")), key=lambda pe: arcs[pe[0]][f"cell_{pe[1]}"])
+
+
+@pytest.fixture(scope="session")
+def second_bench(one, kit_figs, slowest, tmp_path_factory):
+    """The slowest arc re-simulated on the composite at the reference point, kitref's worst state, live inv_2."""
+    cell, name, (pin, edge), f = one.cell, kitref.composite_name(one.cell), slowest, kit_figs[TYP]
+    text = (one.out / "work" / "kitref" / f"{name}.spice").read_text()
     state = f["states"][pin][edge]
     return crosscheck.measure(text, name, list(cell.ports), TYP, pin, state["side"], state["in_edge"],
                               *f["index"], tmp_path_factory.mktemp("kitxc"), facts(cell)["output"])
 
 
-def test_second_bench_agrees_with_kitref(kit_figs, second_bench):
-    edge, arc = CHECK[1], kit_figs[TYP]["arcs"][CHECK[0]]
+def test_second_bench_agrees_with_kitref(kit_figs, slowest, second_bench):
+    edge, arc = slowest[1], kit_figs[TYP]["arcs"][slowest[0]]
     assert second_bench["out_edge"] == edge
     assert libcheck.within(arc[f"cell_{edge}"], second_bench["delay"]), (arc, second_bench)
     assert libcheck.within(arc[f"{edge}_transition"], second_bench["transition"]), (arc, second_bench)
@@ -70,22 +76,23 @@ def shown_mismatches(md: str, kit_figs: dict, inputs, output) -> list:
     return bad
 
 
-def test_datasheet_shows_kitref_figures(mbedec, kit_figs):
-    cell, out, _ = mbedec
-    md = (out / "views" / f"{cell.name}.md").read_text()
-    spec = facts(cell)
+def test_datasheet_shows_kitref_figures(one, kit_figs):
+    md = one.view(".md").read_text()
+    spec = facts(one.cell)
     assert shown_mismatches(md, kit_figs, spec["inputs"], spec["output"]) == []
-    value = f"{kit_figs[SLOW]['arcs']['B']['cell_fall']:.4f}"
-    row = next(r for r in md.split(f"| {SLOW} | rise | fall |")[1].splitlines() if r.startswith("| B -> "))
+    corner, pin = CORNERS[-1], spec["inputs"][-1]
+    value = f"{kit_figs[corner]['arcs'][pin]['cell_fall']:.4f}"
+    row = next(r for r in md.split(f"| {corner} | rise | fall |")[1].splitlines() if r.startswith(f"| {pin} -> "))
     halved = md.replace(row, row.replace(f"/ {value} (", f"/ {float(value) / 2:.4f} ("))
     assert halved != md
     assert shown_mismatches(halved, kit_figs, spec["inputs"], spec["output"])
 
 
-def test_miswired_composite_is_refused(mbedec, tmp_path):
-    cell, _, _ = mbedec
-    swap = {"X1": "X2P", "X2P": "X1"}
-    lines = [re.sub(r"=(X1|X2P)\b", lambda m: "=" + swap[m.group(1)], l) for l in cell.kit_equivalent_netlist]
+def test_miswired_composite_is_refused(one, tmp_path):
+    cell = one.cell
+    a, b = cell.damage["swap"]
+    swap = {a: b, b: a}
+    lines = [re.sub(rf"=({a}|{b})\b", lambda m: "=" + swap[m.group(1)], l) for l in cell.kit_equivalent_netlist]
     bad = dataclasses.replace(cell, kit_equivalent_netlist=tuple(lines))
     path = kitref.composite(bad, tmp_path)
     spec = facts(cell)

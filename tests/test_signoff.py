@@ -1,7 +1,7 @@
 """Sign-off wrappers (DRC, LVS, PEX, originality) and DRC arrangements, exercised on kit cells.
 
 Kit cells are copied into build/ GDS files only; nothing from the kit is committed.
-About 2 minutes: six DRC runs (~20 s each) dominate.
+About a minute: two DRC runs (~20 s each), each over a panel of layouts, dominate.
 """
 import shutil
 import subprocess
@@ -58,26 +58,28 @@ def add_metal1_right_of_rail(space):
 
 # --- DRC ---
 
-def test_drc_m1b_at_rule_passes_5nm_below_fails(work, nand2):
+def test_drc_m1b_at_rule_passes_5nm_below_fails_in_one_panel(work, nand2):
+    """Two copies in one run: the violation is attributed to the copy that has it, and only to it."""
     m1b = kit.rule("M1.b")
     at_rule = edited_copy(nand2, work / "m1b_at.gds", add_metal1_right_of_rail(m1b))
     below = edited_copy(nand2, work / "m1b_below.gds", add_metal1_right_of_rail(round(m1b - 0.005, 3)))
-    ok = drc.run(at_rule, NAND2, work / "drc_m1b_at")
-    assert ok.clean, ok.summary
-    bad = drc.run(below, NAND2, work / "drc_m1b_below")
-    assert set(bad.counts) == {"M1.b"} and bad.total >= 1, bad.summary
-    assert bad.lyrdb.is_file() and "M1.b" in bad.summary
+    placed = arrange.panel([("at", at_rule, NAND2, "alone"), ("below", below, NAND2, "alone")], work / "m1b", "m1b")
+    result = drc.run(placed.gds, placed.top, work / "drc_m1b")
+    parts = result.split(placed.regions)
+    assert parts["at"].clean and parts["unattributed"].clean, result.summary
+    assert set(parts["below"].counts) == {"M1.b"} and parts["below"].total >= 1, result.summary
+    assert result.lyrdb.is_file() and "M1.b" in result.summary
 
 
-@pytest.mark.parametrize("build", [arrange.between_fills, arrange.row_flipped, arrange.two_rows])
-def test_arrangements_of_kit_nand2_are_drc_clean(work, nand2, build):
-    placed = build(nand2, NAND2, work / "arrange")
-    result = drc.run(placed.gds, placed.top, work / f"drc_{placed.top}")
+def test_arrangements_of_kit_nand2_are_drc_clean(work, nand2):
+    placed = arrange.signoff_panel(nand2, NAND2, work / "arrange")
+    assert set(placed.regions) == set(arrange.KINDS)
+    result = drc.run(placed.gds, placed.top, work / "drc_arrangements")
     assert result.clean, result.summary
 
 
 def test_arrangement_shapes(work, nand2):
-    placed = arrange.two_rows(nand2, NAND2, work / "arrange_shape")
+    placed = arrange.arrangement("two_rows", nand2, NAND2, work / "arrange_shape")
     layout = db.Layout()
     layout.read(str(placed.gds))
     top = layout.cell(placed.top)

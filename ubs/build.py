@@ -1,15 +1,17 @@
 """Floor 5: build and sign off a cell, the entry that `make` calls.
 
-    python3 -m ubs.build CELL [--out DIR] [--install]
+    python3 -m ubs.build CELL... [--out-root DIR] [--install]
 
-Steps, each failing the build when it misses: layout from the recipe; the kit's DRC on the cell between
-fill cells, in a row of itself flipped beside kit cells, and in rows sharing each rail; the kit's LVS
-against the hand-written CDL; originality against every kit cell; Magic extraction; Liberty per
-characterized corner, Verilog, LEF and datasheet (set against the kit's own cells, ubs.char.kitref); the
-function of the extracted netlist against the Verilog model at each corner. Everything goes to build/<cell>/ (or --out); only a build that passed
-copies its views into cells/<cell>/ (--install), so a failed run never replaces good views.
+Steps, each failing the build when it misses: layout from the recipe; the kit's DRC (one run over a panel of
+arrangements: between fill cells, rows of itself flipped beside kit cells, rows sharing each rail); the kit's LVS
+against the hand-written CDL; originality against every kit cell; Magic extraction; Liberty per characterized
+corner, Verilog, LEF and datasheet (set against the kit's own cells, ubs.char.kitref); the function of the
+extracted netlist against the Verilog model at each corner. Cells build in parallel, each in build/<cell>/ (or
+OUT_ROOT/<cell>); only a cell that passed copies its views into cells/<cell>/ (--install), so a failed run never
+replaces good views.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import shutil
@@ -20,6 +22,7 @@ from pathlib import Path
 import gdstk
 
 from ubs import cells, kit
+from ubs.spec import characterized
 from ubs.char import function, kitref
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
@@ -56,12 +59,14 @@ def cell_width(gds_path, name):
 
 
 def signoff_layout(cell, gds, work, report):
-    """DRC in three arrangements, LVS, originality. Raises BuildError on any miss."""
-    for arr in arrange.all_arrangements(gds, cell.name, work / "arrangements"):
-        res = drc.run(arr.gds, arr.top, work / "drc" / arr.top)
-        report["drc"][arr.top] = res.counts
-        if not res.clean:
-            raise BuildError(f"{cell.name}: {res.summary}")
+    """DRC of every arrangement (one run over a panel of them), LVS, originality. Raises BuildError on any miss."""
+    placed = arrange.signoff_panel(gds, cell.name, work / "arrangements")
+    res = drc.run(placed.gds, placed.top, work / "drc")
+    for kind, part in res.split(placed.regions).items():
+        report["drc"][kind] = part.counts
+    if not res.clean:
+        where = {k: v for k, v in report["drc"].items() if v}
+        raise BuildError(f"{cell.name}: {res.summary}; by arrangement {where}")
     res = lvs.run(gds, cell.cdl, cell.name, work / "lvs")
     report["lvs"] = res.summary
     if not res.match:
@@ -87,7 +92,7 @@ def build(name, out=None, with_views=True, log=print):
     log(f"{name}: layout {width} um wide ({report['sites']} sites)")
 
     signoff_layout(cell, gds, work, report)
-    log(f"{name}: DRC clean in {len(report['drc'])} arrangements; {report['lvs']}; no equal kit cell")
+    log(f"{name}: DRC clean in {len(arrange.KINDS)} arrangements (one run); {report['lvs']}; no equal kit cell")
     report["steps"]["layout_signoff_s"] = round(time.time() - t0, 1)
 
     pex_net, _ = pex.extract(gds, name, list(cell.ports), out / "pex")
@@ -95,22 +100,37 @@ def build(name, out=None, with_views=True, log=print):
     if with_views:
         views = out / "views"
         extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
-        made = cellviews.build(pex_net, views, width, extractor, cell, work / "char")
+        corners = characterized()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:   # ours and the kit's, side by side
+            ours = pool.submit(cellviews.build, pex_net, views, width, extractor, cell, work / "char", corners)
+            theirs = pool.submit(kitref.compare, cell, corners, work / "kitref")
+        made = ours.result()
         lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
-        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md",
-                                  kitref.compare(cell, made["libs"], work / "kitref"))
+        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result())
         log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
-        for corner in made["libs"]:
-            bad = function.check(pex_net, made["verilog"], cell, corner, work / "function" / corner)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+            checked = dict(zip(corners, pool.map(
+                lambda c: function.check(pex_net, made["verilog"], cell, c, work / "function" / c), corners)))
+        for corner, bad in checked.items():
             report["function"][corner] = bad
             if bad:
                 raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
-        log(f"{name}: extracted netlist computes the model's function at {', '.join(made['libs'])}")
+        log(f"{name}: extracted netlist computes the model's function at {', '.join(corners)}")
     report["steps"]["total_s"] = round(time.time() - t0, 1)
     tmp = out / "report.json.tmp"
     tmp.write_text(json.dumps(report, indent=1, sort_keys=True))
     os.replace(tmp, out / "report.json")
     return report
+
+
+def build_many(names, out_root, log=print) -> tuple:
+    """Build every named cell into out_root/<cell>/ in parallel threads (each tool run waits for a free core,
+    ubs.jobs). Returns ({cell: report} of those signed off, {cell: error} of those that missed)."""
+    out_root = Path(out_root)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        futures = {n: pool.submit(build, n, out_root / n, log=log) for n in names}
+    done = {n: f.result() for n, f in futures.items() if not f.exception()}
+    return done, {n: f.exception() for n, f in futures.items() if f.exception()}
 
 
 def install(cell, out):
@@ -121,20 +141,25 @@ def install(cell, out):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ubs.build")
-    ap.add_argument("cell")
-    ap.add_argument("--out", help="output folder (default build/<cell>)")
-    ap.add_argument("--install", action="store_true", help="copy the views into cells/<cell>/")
+    ap.add_argument("cells", nargs="+", metavar="CELL")
+    ap.add_argument("--out-root", default=str(cells.BUILD), help="each cell goes to OUT_ROOT/<cell> (default build/)")
+    ap.add_argument("--install", action="store_true", help="copy the views of each signed-off cell into cells/<cell>/")
     a = ap.parse_args(argv)
     try:
         kit.root()
-        report = build(a.cell, a.out)
-        if a.install:
-            install(cells.load(a.cell), Path(a.out) if a.out else cells.load(a.cell).build_dir)
-    except (kit.NoKit, BuildError, FileNotFoundError, ValueError, RuntimeError) as e:
+        for name in a.cells:
+            cells.load(name)
+    except (kit.NoKit, FileNotFoundError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print(f"{a.cell}: built and signed off in {report['steps']['total_s']} s")
-    return 0
+    done, failed = build_many(a.cells, a.out_root)
+    for name, report in done.items():
+        if a.install:
+            install(cells.load(name), Path(a.out_root) / name)
+        print(f"{name}: built and signed off in {report['steps']['total_s']} s")
+    for name, err in failed.items():
+        print(f"error: {name}: {err}", file=sys.stderr)
+    return 2 if failed else 0
 
 
 if __name__ == "__main__":

@@ -20,8 +20,8 @@ class Cell:
     inputs: tuple
     outputs: dict          # output pin -> Liberty function
     ports: tuple           # subckt port order
-    target_sites: int
     kit_equivalent_netlist: tuple = ()   # kit cells doing its job: one 'kit_cell PIN=net ...' line each
+    damage: dict = None    # what the damage tests aim at: {'only_contact': probe, 'inner_cut': probe, 'swap': [a, b]}
 
     @property
     def kit_equivalent(self):
@@ -57,15 +57,21 @@ class Cell:
         return mod
 
 
-def load(name: str) -> Cell:
-    folder = CELLS / name
+def names(folder=None) -> list:
+    """Every cell that exists: the folders of cells/ holding a cell.yaml, sorted."""
+    folder = Path(folder or CELLS)
+    return sorted(p.parent.name for p in folder.glob("*/cell.yaml"))
+
+
+def load(name: str, cells_dir=None) -> Cell:
+    folder = Path(cells_dir or CELLS) / name
     path = folder / "cell.yaml"
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such cell definition (cells/<name>/cell.yaml)")
     try:
         d = yaml.safe_load(path.read_text())
         cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
-                    int(d["target_sites"]), tuple(d.get("kit_equivalent_netlist", ())))
+                    tuple(d.get("kit_equivalent_netlist", ())), dict(d.get("damage") or {}))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
     if cell.name != name:

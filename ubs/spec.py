@@ -19,3 +19,19 @@ def load(path=SPEC) -> dict:
 def characterized() -> list:
     """The corners our Liberty is built for."""
     return list(load()["characterized"])
+
+
+# Verilog's min:typ:max delay triple, by the corner's process name (the first word of a kit corner name).
+TRIPLE = {"min": "fast", "typ": "typ", "max": "slow"}
+
+
+def triple_corners(corners=None) -> dict:
+    """{'min': fast corner, 'typ': typ corner, 'max': slow corner} among the characterized corners."""
+    corners = list(corners or characterized())
+    out = {}
+    for slot, process in TRIPLE.items():
+        found = [c for c in corners if c.split("_")[0] == process]
+        if len(found) != 1:
+            raise ValueError(f"{SPEC}: characterized corners {corners} need exactly one {process} corner")
+        out[slot] = found[0]
+    return out

@@ -8,10 +8,9 @@ Each run: .spiceinit copied from the kit beside the deck, the kit's MOS models a
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from ubs import kit
+from ubs import jobs, kit
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -55,7 +54,7 @@ def run_deck(deck: str, run_dir, name: str, expect=()) -> dict:
     tmp = deck_path.with_suffix(".sp.tmp")
     tmp.write_text(deck)
     os.replace(tmp, deck_path)
-    proc = subprocess.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(),
+    proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(),
                           capture_output=True, text=True)
     log = run_dir / f"{name}.out"
     tmp = log.with_suffix(".out.tmp")

@@ -109,7 +109,8 @@ def build(probes=None):
     g1, _ = poly_contact(d, c[3] + half - r["Cnt.d"] - a - cap, t2.y0)
     wire(d, Box(kp.x0, t2.y0, kp.x1, kp.y1 + cap))
     wire(d, Box(kn.x0, kn.y0 - cap, kn.x1, t2.y1))
-    probes["n1_track"] = track(t2, kp.x0, g1.x1 + cap)
+    n1 = track(t2, kp.x0, g1.x1 + cap)
+    probes["n1_cut"] = Box(n1.x0 + 0.25, n1.y0 - 0.01, n1.x0 + 0.45, n1.y1 + 0.01)   # past the PMOS drain's wire
 
     # ---- n3 = NAND2(n1, n2): NMOS drain -> T1 -> PMOS drain; down to the inverter gate's contact
     kn = n_contacts(left_of(3), up=True)

@@ -1,7 +1,7 @@
 """Characterize one cell netlist at one corner: timing tables, timing sense, pin capacitance,
 leakage and internal energy, all from ngspice on the kit's models.
 
-Steps (every ngspice run one thread; at most `jobs` at once):
+Steps (every ngspice run one thread; the pins run side by side, ubs.jobs shares the cores among all runs):
   1. driver waveforms (ubs.char.driver) for the kit's slew index
   2. DC pass over every input state: the truth table (checked against the Liberty function) and leakage
   3. reference pass: every sensitizing side state of every arc, both edges, at the reference point
@@ -31,7 +31,6 @@ INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
 T_START = 20e-12                 # the input waveform starts here
 TSTOP_MARGIN = 15e-9             # tran stop time past the input's end (the stop condition ends it earlier)
 MAX_PIN_SLEW_ERROR = 0.02        # the pin's 20-80 % slew must be within this of the index
-MAX_JOBS = 3
 
 
 def kit_index(corner_name: str):
@@ -61,14 +60,13 @@ def state_tag(state: dict) -> str:
 
 
 class Characterizer:
-    def __init__(self, netlist_path, corner_name, run_dir, cell, output, inputs, function, jobs=MAX_JOBS):
+    def __init__(self, netlist_path, corner_name, run_dir, cell, output, inputs, function):
         self.netlist_path = Path(netlist_path).resolve()
         self.corner = kit.corner(corner_name)
         self.vdd = self.corner["voltage"]
         self.run_dir = Path(run_dir).resolve() / corner_name
         self.cell = netlist.load_cell(self.netlist_path, cell)
         self.output, self.inputs, self.function = output, list(inputs), function
-        self.jobs = max(1, min(jobs, MAX_JOBS, len(os.sched_getaffinity(0))))   # never more than the cores
         slews, loads = kit_index(corner_name)
         self.slews_ns, self.loads_pf = slews, loads
         self.slews = [s * 1e-9 for s in slews]
@@ -190,7 +188,7 @@ class Characterizer:
         return tables
 
     def parallel(self, fn, items):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
             return dict(zip(items, pool.map(fn, items)))
 
     def run(self) -> dict:
@@ -241,9 +239,9 @@ class Characterizer:
                 "runtime_s": time.time() - t0}
 
 
-def characterize(netlist_path, corner_name, run_dir, cell, output, inputs, function, jobs=MAX_JOBS) -> dict:
+def characterize(netlist_path, corner_name, run_dir, cell, output, inputs, function) -> dict:
     """Characterize `cell` in `netlist_path` at a kit corner; writes run_dir/<corner>/result.json too."""
-    result = Characterizer(netlist_path, corner_name, run_dir, cell, output, inputs, function, jobs).run()
+    result = Characterizer(netlist_path, corner_name, run_dir, cell, output, inputs, function).run()
     out = Path(run_dir).resolve() / corner_name / "result.json"
     tmp = out.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(result, indent=1))

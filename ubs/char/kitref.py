@@ -10,6 +10,7 @@ state per output edge is kept, as our Liberty tables do. Figures come in the sha
 reads from our Liberty: {'index', 'arcs': {pin: {cell_rise, cell_fall, *_transition, *_power}},
 'cell_leakage_power'} in ns, pJ, pW.
 """
+import concurrent.futures
 import json
 import os
 import re
@@ -23,7 +24,6 @@ from ubs.layout import arrange
 from ubs.signoff import pex
 
 SUFFIX = "_pex"
-JOBS = 2            # ngspice processes at once
 RAILS = ("VDD", "VSS")
 
 
@@ -71,7 +71,7 @@ class ReferencePoint(Characterizer):
     """The engine's DC and reference passes only, the driver captured at the middle slew alone."""
 
     def __init__(self, path, corner_name, run_dir, cell_name, output, inputs, function):
-        super().__init__(path, corner_name, run_dir, cell_name, output, inputs, function, jobs=JOBS)
+        super().__init__(path, corner_name, run_dir, cell_name, output, inputs, function)
         self.subckt = self.netlist_path      # the whole file: the composite needs the kit subckts too
 
     def run(self) -> dict:
@@ -110,13 +110,15 @@ def compare(cell, corners, run_dir) -> dict:
         return {}
     path = composite(cell, run_dir)
     spec = facts(cell)
-    out = {}
-    for corner in corners:
+
+    def one(corner):
         r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["output"], spec["inputs"],
                            spec["function"]).run()
         dest = Path(run_dir).resolve() / corner / "kitref.json"
         tmp = dest.with_suffix(".json.tmp")
         tmp.write_text(json.dumps(r, indent=1))
         os.replace(tmp, dest)
-        out[corner] = r
-    return out
+        return r
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(corners))) as pool:  # ubs.jobs shares cores
+        return dict(zip(corners, pool.map(one, corners)))

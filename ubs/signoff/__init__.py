@@ -12,7 +12,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ubs import kit
+from ubs import jobs, kit
 
 MARKER = ".ubs_run"  # a run dir we made; only such dirs (or empty ones) are ever deleted
 
@@ -63,7 +63,7 @@ def run_tool(cmd, run_dir: Path, log_name: str) -> subprocess.CompletedProcess:
     log = run_dir / log_name
     try:
         with open(log, "w") as out:
-            done = subprocess.run([str(c) for c in cmd], cwd=run_dir, env=kit.env(), stdout=out,
+            done = jobs.run([str(c) for c in cmd], cwd=run_dir, env=kit.env(), stdout=out,
                                   stderr=subprocess.STDOUT)
     except FileNotFoundError as err:
         raise SignoffError(f"{cmd[0]}: tool not found ({err})") from None

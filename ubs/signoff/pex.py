@@ -15,7 +15,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from ubs import kit
+from ubs import jobs, kit
 from ubs.signoff import SignoffError, check_layout
 
 MODELS = (kit.NMOS, kit.PMOS)
@@ -82,7 +82,7 @@ def extract(gds, top: str, ports: list, out_dir) -> tuple:
         (work / "extract.tcl").write_text(script(gds, top, ports))
         cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"]
         with open(work / "magic.out", "w") as log:
-            subprocess.run(cmd, cwd=work, env=kit.env(), stdout=log, stderr=subprocess.STDOUT,
+            jobs.run(cmd, cwd=work, env=kit.env(), stdout=log, stderr=subprocess.STDOUT,
                            stdin=subprocess.DEVNULL)
         log_text = (work / "magic.out").read_text(errors="replace")
         for bad in ("No port found", "couldn't be read", "nothing here to extract"):

@@ -1,9 +1,10 @@
-"""Floor 4: a cell's Liberty (one per characterized corner) and Verilog from one netlist."""
+"""Floor 4: a cell's Liberty (one per characterized corner, characterized side by side) and Verilog from one netlist."""
+import concurrent.futures
 from pathlib import Path
 
 from ubs.char import facts
 from ubs.char.characterize import characterize
-from ubs.spec import characterized as characterized_corners
+from ubs.spec import characterized as characterized_corners, triple_corners
 from ubs.views import liberty, verilog
 
 
@@ -16,11 +17,13 @@ def build(netlist, out_dir, width_um: float, extractor: str, cell, run_dir, corn
     corners = corners or characterized_corners()
     area = round(width_um * kit.row_height(), 6)
     results, libs = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:   # ubs.jobs shares the cores
+        runs = {c: pool.submit(characterize, netlist, c, run_dir, cell, spec["output"], spec["inputs"],
+                               spec["function"]) for c in corners}
     for c in corners:
-        results[c] = characterize(netlist, c, run_dir, cell, spec["output"], spec["inputs"], spec["function"])
+        results[c] = runs[c].result()
         libs[c] = liberty.write_liberty(results[c], out_dir, area, extractor)
-    typ = next(c for c in corners if c.startswith("typ"))
-    slow = next((c for c in corners if c.startswith("slow")), typ)
+    triple = {slot: libs[c] for slot, c in triple_corners(corners).items()}
     v = verilog.write_verilog(Path(out_dir) / f"{cell}.v", cell, spec["output"], spec["inputs"],
-                              spec["function"], libs[typ], libs[slow])
+                              spec["function"], triple)
     return {"libs": libs, "verilog": v, "results": results}

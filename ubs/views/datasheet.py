@@ -88,7 +88,9 @@ def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
     if kit_figs:
         lines += comparison(cell, figs, kit_figs)
     lines += ["", "Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner "
-              "(ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md)."]
+              "(ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md).",
+              "", f"Pictures: `make doc` draws the layout ({cell.name}_layout.png) and delay versus load per corner "
+              f"({cell.name}__<corner>_delay.png) into build/doc/, beside this page; build/doc/index.md links every cell."]
     return "\n".join(lines) + "\n"
 
 

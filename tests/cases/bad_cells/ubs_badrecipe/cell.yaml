@@ -2,4 +2,3 @@ name: ubs_badrecipe
 inputs: [A]
 outputs: {Y: "!A"}
 ports: [Y, A, VDD, VSS]
-target_sites: 3

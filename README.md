@@ -7,34 +7,46 @@ off with the kit's own decks, for a glitch-free pipelined radix-4 Booth multipli
 
 ## Two commands
 
-    make          # set up, then build and sign off the library (cells, views, the routed block)
-    make test     # set up, then run the tests (what CI runs: .ci/run)
+    make          # set up, then build and sign off the library: cells, lib/, pictures, the routed block, UNMET.md
+    make test     # set up, then run the tests in CI's stages (what CI runs: .ci/run)
 
-`make bench` times the build of each cell and of the block with /usr/bin/time (wall, CPU, peak memory).
+`make bench` prints, per cell, the CPU seconds of its build and of its tests (/usr/bin/time) and writes
+reports/bench.yaml; `make doc` draws the datasheet pictures alone; `make unmet` rewrites UNMET.md.
 
 Both install what they use first (`scripts/setup.sh`: the Python packages in `requirements.txt`, and
-Debian's `iverilog`, `ngspice`, `magic` when missing). They need the chip machine's tools:
-the kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, ngspice, Icarus Verilog, Yosys, OpenROAD and
+Debian's `iverilog`, `ngspice`, `magic`, `verilator` when missing). They need the chip machine's tools:
+the kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD and
 OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`. The Makefile sets `PDK=ihp-sg13g2` (the machine's
 default `$PDK` is another kit); pointed at any other kit, every entry point stops with a "nokit" error.
+Cells build in parallel and every tool run waits for a free core (`ubs/jobs.py`: the cores this process may use,
+or `UBS_JOBS`); ngspice runs one thread each.
 
 ## Layout of the repository
 
     ubs/kit.py        floor 1: rule values, layers, corners, device names, read from the kit's files
+    ubs/spec.py       floor 1: spec/ubs.yaml (corners, supply, constraints); ubs/jobs.py: the cores, shared
     ubs/layout/       floor 2: primitives (MOS finger, contact stack, well tie), the cell frame, DRC arrangements
     ubs/signoff/      floor 2: the kit's run_drc.py and run_lvs.py, Magic extraction, originality XOR
     ubs/spice.py      floor 2: the ngspice deck runner
     ubs/char/         floor 3: characterization and the function check
     ubs/block/        floor 3: the block flow (OpenROAD-flow-scripts) and its constraints
-    ubs/views/        floor 4: LEF, Liberty, Verilog
-    ubs/build.py      floor 5: build and sign off a cell (what `make` calls)
-    cells/<cell>/     one folder per cell: cell.yaml, recipe.py (layout), <cell>.cdl (schematic, by hand),
-                      and its committed views (.lef, .v, __<corner>.lib)
+    ubs/views/        floor 4: LEF, Liberty, Verilog, datasheet; the merged library (library.py) and the
+                      datasheet pictures (pictures.py)
+    ubs/build.py      floor 5: build and sign off cells (what `make` calls)
+    ubs/release.py    floor 5: spec/release.yaml and UNMET.md; ubs/bench.py: `make bench`
+    cells/<cell>/     one folder per cell: cell.yaml (what it is, and what the damage tests aim at), recipe.py
+                      (layout), <cell>.cdl (schematic, by hand), and its committed views (.lef, .v,
+                      __<corner>.lib, .md)
+    lib/              the library as users take it, merged from cells/ (committed): ubs_stdcell.lef,
+                      ubs_stdcell__<corner>.lib, ubs_stdcell.v, ubs_stdcell.cdl, and orfs.mk for the flow
     spec/ubs.yaml     corners, supply, clock, I/O delays, derates, limits, corner-RC pairs
+    spec/release.yaml the release manifest: every cell, view, figure, check and planted fault, with its CI stage
+    reports/          short reports that are the evidence of manifest items (bench.yaml, ...)
     tests/            pytest; tests/cases/ holds inputs we wrote, tests/fixtures/ inputs taken from elsewhere
-    UNMET.md          the one list of figures not yet met
+    UNMET.md          the one list of what the release lacks, written from spec/release.yaml
 
-Built files (GDS, extraction, run folders) go under `build/` and are never committed.
+Built files (GDS, extraction, run folders, build/lib/ubs_stdcell.gds, build/doc/) go under `build/` and are never
+committed.
 
 ## Cells
 
@@ -44,29 +56,46 @@ Built files (GDS, extraction, run folders) go under `build/` and are never commi
 
 ## Tests
 
-`make test` rebuilds every cell from source into `build/test/` (never over the committed views) and checks:
-the kit's DRC and LVS, originality, extraction and function at typ and slow, the committed LEF, Liberty,
-Verilog and datasheet against the regenerated ones (the datasheet sets area, delay, energy and leakage
-against the kit's own cells doing the same job, extracted and simulated on the same bench), each Liberty entry type against a second, independent
-ngspice bench, the demo block through OpenROAD-flow-scripts with the kit's DRC, LVS and OpenSTA at typ and
-slow, the spec against the generated SDC and flow settings, "nokit" for any other kit, clear errors for bad
-input, and damaged copies that each check must catch (a spacing 5 nm under its rule, the only contact of a
-node removed, X1 and X2P swapped, an inner node cut, a LEF pin moved, a Liberty delay halved), with every
-gate tried just inside and just past its limit. About 9 minutes on 8 cores.
+`make test` runs CI's stages in spec/release.yaml's order, each only after the one before passed: `central`
+(every check that is not about one cell, the central cells and the routed block), then `sequential`, then
+`other` (their per-cell checks); a stage with no cell built yet is said and passed over. Each stage rebuilds its
+cells from source, in parallel, into `build/test/` (never over the committed views). Every per-cell check is
+parametrized over the cells in cells/, so a new cell gets all of it by existing; what its damage tests aim at
+comes from its own folder (cell.yaml `damage`, boxes from its recipe's probes). Per cell: the kit's DRC in every
+arrangement, LVS, originality, extraction and function at typ, slow and fast, the committed LEF, Liberty,
+Verilog and datasheet against the regenerated ones, specify against the Liberty (min fast, typ typ, max slow),
+each Liberty entry type against a second, independent ngspice bench at every corner, the kit comparison against
+a second bench, the datasheet pictures, and damaged copies that each check must catch (a spacing 5 nm under its
+rule, the only contact of a node removed, two inputs swapped, an inner node cut, a LEF pin moved, a Liberty delay
+halved), with every gate tried just inside and just past its limit. Besides: the merged library files against the
+per-cell views and in every consumer (OpenSTA, Yosys, OpenROAD, Icarus, Verilator), the demo block through
+OpenROAD-flow-scripts with the kit's DRC, LVS and OpenSTA at typ, slow and fast, UNMET.md against the manifest,
+the spec against the generated SDC and flow settings, "nokit" for a wrong kit, and clear errors for bad input.
+CI prints UNMET.md at the end. DRC runs are merged: a cell's arrangements share one run of the kit's deck, its
+damaged copies another, each placed apart and its violations attributed by location.
 
 ## Sign-off, as the kit does it
 
-- DRC: `run_drc.py --run_mode=deep --no_density` with the extra rules on, on the cell between two
-  `sg13g2_fill_1`, in a row of itself flipped beside kit cells (inv, nand2, o21ai, a21oi, dfrbp), and
-  in rows sharing each rail. Violations are counted from the .lyrdb.
+- DRC: `run_drc.py --run_mode=deep --no_density` with the extra rules on, over one flat panel of arrangements:
+  the cell between two `sg13g2_fill_1`; a row of the cell alone (N N, N F N: every abutment with itself, so no
+  neighbour's overhang hides its own shortfall) and of it flipped beside kit cells (inv, nand2, o21ai, a21oi,
+  dfrbp); and that row mirrored above and below, sharing each rail. Violations are read from the .lyrdb and
+  attributed to an arrangement by location.
 - LVS: `run_lvs.py --run_mode=deep` against the hand-written CDL. Every cell carries its own substrate
   and NWell ties under the rails (one contact per site), so it is checked alone.
 - Extraction: Magic, capacitance only (the installed Magic double-counts sidewall and, in R+C mode,
   coupling capacitance).
-- Function: ngspice on the extracted netlist at typ and slow walks every input vector and every
+- Function: ngspice on the extracted netlist at typ, slow and fast walks every input vector and every
   single-input transition; the settled outputs must equal Icarus on the Verilog model.
-- Liberty: our own ngspice runs on the extracted netlist, the kit's 7x7 index, inputs driven by captured
-  sg13g2_inv_2 waveforms, tables under the worst sensitizing side-input state (named in each arc).
+- Liberty: our own ngspice runs on the extracted netlist at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C,
+  the kit's 7x7 index, inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
+  side-input state (named in each arc).
 - Block: `make block` places and routes a row slice of six decoders between kit flip-flops
-  (`ubs/block/`), then runs the kit's DRC and LVS on the merged GDS and OpenSTA at typ (nom RC) and slow
-  (max RC), as spec/ubs.yaml pairs them.
+  (`ubs/block/`) with lib/orfs.mk, then runs the kit's DRC and LVS on the merged GDS and OpenSTA at typ (nom RC),
+  slow (max RC) and fast (min RC), as spec/ubs.yaml pairs them.
+
+## Packages
+
+The Python packages the project imports are in requirements.txt (PyPI): gdstk, klayout, numpy, PyYAML, pytest,
+matplotlib (the delay-versus-load plots) and pillow (the picture tests read the PNGs). Every tool is the chip
+machine's or Debian's.

@@ -9,13 +9,13 @@ The kit's sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_inv_1 take 7
 
 ## Timing at input slew 0.3294 ns, load 0.0648 pF (ns)
 
-| arc | sense | typ_1p20V_25C rise / fall | slow_1p08V_125C rise / fall |
-|---|---|---|---|
-| A -> PP | negative_unate | 0.4435 / 0.3679 | 0.6643 / 0.5704 |
-| B -> PP | negative_unate | 0.5049 / 0.3812 | 0.7536 / 0.5889 |
-| X1 -> PP | negative_unate | 0.4293 / 0.3655 | 0.6483 / 0.5627 |
-| X2P -> PP | negative_unate | 0.4485 / 0.3871 | 0.6754 / 0.5906 |
-| ZP -> PP | negative_unate | 0.4982 / 0.3942 | 0.7519 / 0.6060 |
+| arc | sense | typ_1p20V_25C rise / fall | slow_1p08V_125C rise / fall | fast_1p32V_m40C rise / fall |
+|---|---|---|---|---|
+| A -> PP | negative_unate | 0.4435 / 0.3679 | 0.6643 / 0.5704 | 0.2955 / 0.2502 |
+| B -> PP | negative_unate | 0.5049 / 0.3812 | 0.7536 / 0.5889 | 0.3390 / 0.2579 |
+| X1 -> PP | negative_unate | 0.4293 / 0.3655 | 0.6483 / 0.5627 | 0.2843 / 0.2541 |
+| X2P -> PP | negative_unate | 0.4485 / 0.3871 | 0.6754 / 0.5906 | 0.2970 / 0.2706 |
+| ZP -> PP | negative_unate | 0.4982 / 0.3942 | 0.7519 / 0.6060 | 0.3281 / 0.2690 |
 
 ## Pins and power
 
@@ -23,6 +23,7 @@ The kit's sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_inv_1 take 7
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 3.76 | 3.83 | 3.99 | 4.07 | 3.62 | 288.3 | 14.88 / 12.63 |
 | slow_1p08V_125C | 3.32 | 3.25 | 3.48 | 3.53 | 3.21 | 1256.9 | 11.76 / 9.98 |
+| fast_1p32V_m40C | 4.10 | 4.35 | 4.38 | 4.39 | 4.03 | 659.6 | 19.33 / 16.39 |
 
 ## Against the kit's own cells on the same bench
 
@@ -48,4 +49,16 @@ The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 
 | internal energy, fJ (worst arc) | 11.76 / 14.50 (0.81) | 9.98 / 12.26 (0.81) |
 | leakage, pW (mean over input states) | 1256.9 / 1622.6 (0.77) | |
 
+| fast_1p32V_m40C | rise | fall |
+|---|---|---|
+| A -> PP delay, ns | 0.2955 / 0.2630 (1.12) | 0.2502 / 0.2422 (1.03) |
+| B -> PP delay, ns | 0.3390 / 0.3311 (1.02) | 0.2579 / 0.2412 (1.07) |
+| X1 -> PP delay, ns | 0.2843 / 0.2530 (1.12) | 0.2541 / 0.2478 (1.03) |
+| X2P -> PP delay, ns | 0.2970 / 0.2835 (1.05) | 0.2706 / 0.2591 (1.04) |
+| ZP -> PP delay, ns | 0.3281 / 0.3187 (1.03) | 0.2690 / 0.2551 (1.05) |
+| internal energy, fJ (worst arc) | 19.33 / 23.80 (0.81) | 16.39 / 20.16 (0.81) |
+| leakage, pW (mean over input states) | 659.6 / 873.8 (0.75) | |
+
 Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner (ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md).
+
+Pictures: `make doc` draws the layout (ubs_mbedec_1_layout.png) and delay versus load per corner (ubs_mbedec_1__<corner>_delay.png) into build/doc/, beside this page; build/doc/index.md links every cell.
