@@ -1,23 +1,26 @@
-"""The demo block end to end around ubs_mbedec_1: ORFS place and route, the kit's DRC and LVS on the merged GDS,
-OpenSTA at typ and slow (kit Liberty + ours, per-corner OpenRCX SPEF) timing through every arc of our cell.
-Takes a few minutes on 2 cores."""
+"""The demo block end to end around ubs_mbedec_1, reading the library as a user does (config.mk includes
+lib/orfs.mk): ORFS place and route, the kit's DRC and LVS on the merged GDS, OpenSTA at every characterized corner
+(kit Liberty + ours, per-corner OpenRCX SPEF) timing through every arc of our cell. A few minutes on 2 cores."""
 import re
 
 import pytest
 
 from ubs import kit
 from ubs.block import constraints, design, flow
+from ubs.views import library
 
 CELL = design.mbedec_cell()
 CORNERS = constraints.load_spec()["characterized"]
 
 
 @pytest.fixture(scope="module")
-def block(tmp_path_factory, mbedec):
-    """The block around the cell as rebuilt from source this session (its GDS), with its committed views."""
-    _, out, _ = mbedec
-    return flow.run(tmp_path_factory.mktemp("block"), design.mbedec_cell(out / f"{CELL.name}.gds"),
-                    count=6, num_cores=2)
+def block(tmp_path_factory, built):
+    """The block with the committed lib/ views and this session's rebuilt layouts: build/test/<cell>/<cell>.gds
+    merged into build/test/lib/ubs_stdcell.gds, which config.mk names as the fragment's UBS_STDCELL_GDS."""
+    assert CELL.name in built, f"{CELL.name} is in the first CI stage, with the block; it was not built"
+    folder = built[CELL.name].out.parent
+    gds = library.merge_gds({n: b.gds for n, b in built.items()}, library.gds_path(folder))
+    return flow.run(tmp_path_factory.mktemp("block"), design.mbedec_cell(gds), count=6, num_cores=2)
 
 
 def test_custom_instances_survive(block):

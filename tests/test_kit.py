@@ -58,6 +58,9 @@ ENTRY_POINTS = [
      "--run-dir", "build/test/nokit"],
     [sys.executable, "-m", "ubs.block"],
     [sys.executable, "-m", "ubs.release"],
+    [sys.executable, "-m", "ubs.bench", "ubs_mbedec_1"],
+    [sys.executable, "-m", "ubs.views.pictures"],
+    [sys.executable, "-m", "ubs.views.library"],
     ["make", "PDK=nokit"],
     ["make", "PDK=nokit", "test"],
 ]

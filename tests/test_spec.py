@@ -7,10 +7,10 @@ import pytest
 
 from ubs import kit
 from ubs.block import constraints
+from ubs.views import library
 
 SPEC = constraints.load_spec()
 BLOCK = SPEC["block"]
-OURS = {c: f"/ours/{c}.lib" for c in SPEC["characterized"]}
 
 
 def _command(sdc, name):
@@ -57,38 +57,73 @@ def test_spec_corners_match_kit_liberty():
         assert corner["mos_section"] == entry["process"]
 
 
-def _config():
-    settings = constraints.flow_settings("demo", "/d.v", "/d.sdc", ["/c.lef"], ["/c.gds"], OURS)
-    text = constraints.config_mk_text(settings)
-    return {m.group(1): m.group(2).split() for m in re.finditer(r"^(?:override )?export (\w+) = (.*)$", text, re.M)}, text
+def test_spec_pairs_each_corner_with_its_rc():
+    """typ with nominal RC, slow with max, fast with min."""
+    assert {name.split("_")[0]: entry["rc"] for name, entry in SPEC["corners"].items()} == \
+        {"typ": "nom", "slow": "max", "fast": "min"}
 
 
-def test_config_liberty_pairs_and_rc():
-    values, _ = _config()
-    table = constraints.corners(OURS)
-    assert set(table) == set(SPEC["characterized"])
+@pytest.mark.parametrize("characterized", [SPEC["characterized"], list(SPEC["corners"])], ids=["spec", "every_corner"])
+def test_corner_liberty_pairs_and_rc(characterized):
+    """Each characterized corner (and, so the fast pair is covered whatever is characterized, every corner) gets
+    the kit's Liberty, ours, and the kit's OpenRCX rules its RC names."""
+    spec = {**SPEC, "characterized": characterized}
+    ours = {c: f"/ours/{c}.lib" for c in characterized}
+    table = constraints.corners(ours, spec)
+    assert list(table) == characterized
     for name, entry in table.items():
-        kind = name.split("_")[0].upper()
-        assert values[f"{kind}_LIB_FILES"] == [str(kit.liberty(name)), OURS[name]]
-        assert values[f"ADDITIONAL_{kind}_LIBS"] == [OURS[name]]
+        assert entry["liberty"] == [str(kit.liberty(name)), ours[name]]
         assert entry["rcx"] == str(kit.openrcx_rules(SPEC["corners"][name]["rc"]))
         assert (entry["voltage"], entry["temperature"]) == (SPEC["corners"][name]["voltage"],
                                                             SPEC["corners"][name]["temperature"])
-    typ = next(n for n in SPEC["corners"] if n.startswith("typ"))
+
+
+KINDS = ("TYP", "SLOW", "FAST")
+NAMES = ["RCX_RULES", "PWR_NETS_VOLTAGES", "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "DONT_USE_CELLS", "PRE_FLOORPLAN_TCL",
+         *(f"{k}_LIB_FILES" for k in KINDS), *(f"ADDITIONAL_{k}_LIBS" for k in KINDS)]
+
+
+def _flow_values(tmp_path, gds=None) -> dict:
+    """{variable: words} as ORFS reads them: the generated config.mk (which includes lib/orfs.mk), then the
+    platform's config.mk, read by make from another folder."""
+    text = constraints.config_mk_text(constraints.flow_settings("demo", "/d.v", "/d.sdc", gds))
+    (tmp_path / "config.mk").write_text(text)
+    platform = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", kit.KIT_NAME)
+    probe = (f"include {tmp_path}/config.mk\nPLATFORM_DIR = {platform}\ninclude {platform}/config.mk\n"
+             + "".join(f"$(info {n}=$({n}))\n" for n in NAMES) + "all: ;@:\n")
+    (tmp_path / "probe.mk").write_text(probe)
+    out = subprocess.run(["make", "-s", "-f", str(tmp_path / "probe.mk")], capture_output=True, text=True,
+                         env=kit.env(), check=True, cwd=tmp_path).stdout
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^(\w+)=(.*)$", out, re.M)}
+
+
+def test_config_includes_the_library_fragment(tmp_path):
+    """config.mk sets none of the library's variables itself: it includes lib/orfs.mk."""
+    text = constraints.config_mk_text(constraints.flow_settings("demo", "/d.v", "/d.sdc", "/c.gds"))
+    assert text.splitlines()[-1] == f"include {library.ORFS_MK}"
+    assert not re.search(r"^(?:override )?export (ADDITIONAL_\w+|DONT_USE_CELLS|PRE_FLOORPLAN_TCL) ", text, re.M)
+
+
+def test_config_and_fragment_through_the_platform(tmp_path):
+    """Each characterized corner: the kit's own Liberty and our merged one; our LEF, the GDS given, the dont-use
+    pattern and pre-floorplan script; our RC and supply over the platform's (which sets RCX_RULES unconditionally)."""
+    values = _flow_values(tmp_path, tmp_path / "x.gds")
+    for name in SPEC["characterized"]:
+        kind = library.flow_kind(name)
+        ours = str(library.LIB / library.liberty_name(name))
+        assert values[f"ADDITIONAL_{kind}_LIBS"] == [ours]
+        assert values[f"{kind}_LIB_FILES"] == [str(kit.liberty(name)), ours]
+    for path in (p for name in SPEC["characterized"] for p in values[f"{library.flow_kind(name)}_LIB_FILES"]):
+        assert os.path.isfile(path), path
+    assert values["ADDITIONAL_LEFS"] == [str(library.LIB / f"{library.NAME}.lef")]
+    assert values["ADDITIONAL_GDS"] == [str(tmp_path / "x.gds")]
+    assert library.DONT_USE in values["DONT_USE_CELLS"] and "sg13g2_lgcp_1" in values["DONT_USE_CELLS"]
+    assert values["PRE_FLOORPLAN_TCL"] == [str(library.LIB / library.PRE_FLOORPLAN)]
+    assert all(os.path.isfile(values[n][0]) for n in ("ADDITIONAL_LEFS", "PRE_FLOORPLAN_TCL"))
+    typ = next(n for n in SPEC["characterized"] if n.startswith("typ"))
     assert values["RCX_RULES"] == [str(kit.openrcx_rules(SPEC["corners"][typ]["rc"]))]
     assert values["PWR_NETS_VOLTAGES"] == [SPEC["supply"]["power"], f"{SPEC['corners'][typ]['voltage']:g}"]
 
 
-def test_config_wins_over_platform(tmp_path):
-    """Our settings survive the platform's config.mk (which sets RCX_RULES unconditionally)."""
-    _, text = _config()
-    (tmp_path / "config.mk").write_text(text)
-    platform = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", kit.KIT_NAME)
-    probe = (f"include {tmp_path}/config.mk\nPLATFORM_DIR = {platform}\ninclude {platform}/config.mk\n"
-             "all:\n\t@echo RCX=$(RCX_RULES)\n\t@echo TYP=$(TYP_LIB_FILES)\n\t@echo FILL=$(FILL_CELLS)\n")
-    (tmp_path / "probe.mk").write_text(probe)
-    out = subprocess.run(["make", "-s", "-f", str(tmp_path / "probe.mk")], capture_output=True, text=True,
-                         env=kit.env(), check=True).stdout
-    values, _ = _config()
-    assert f"RCX={values['RCX_RULES'][0]}" in out
-    assert f"TYP={' '.join(values['TYP_LIB_FILES'])}" in out.replace("  ", " ")
+def test_fragment_gds_defaults_to_the_built_library(tmp_path):
+    assert _flow_values(tmp_path)["ADDITIONAL_GDS"] == [str(library.gds_path())]

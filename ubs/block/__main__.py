@@ -1,6 +1,6 @@
 """python3 -m ubs.block [RUN_DIR]: place and route the demo block around ubs_mbedec_1 and sign it off.
 
-Uses the layout `make` built (build/ubs_mbedec_1/) and the cell's committed LEF and Liberty."""
+Uses the library as `make lib` leaves it: lib/ (through lib/orfs.mk) and build/lib/ubs_stdcell.gds."""
 import os
 import sys
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ubs import cells, spec
+from ubs.views import library
 
 FLOP = "sg13g2_dfrbpq_1"
 
@@ -33,14 +34,18 @@ class CustomCell:
 
 
 def mbedec_cell(gds=None) -> CustomCell:
-    """ubs_mbedec_1 with its committed LEF, CDL and Liberty, and its layout from `gds` (default: what `make`
-    built). PP = !(X1&A | X2P&(ZP|B)); A, B come from neighbouring bits, X1 X2P ZP are shared by a row."""
+    """ubs_mbedec_1 as a user of the library gets it: the views lib/orfs.mk names (lib/ubs_stdcell.lef, .cdl, and
+    the Liberty per characterized corner), its layout in the merged GDS `gds` (default: what `make` built,
+    build/lib/ubs_stdcell.gds). PP = !(X1&A | X2P&(ZP|B)); A, B come from neighbouring bits, X1 X2P ZP are
+    shared by a row."""
     cell = cells.load("ubs_mbedec_1")
     bit_pins, shared_pins = ["A", "B"], ["X1", "X2P", "ZP"]
     if sorted(bit_pins + shared_pins) != sorted(cell.inputs) or list(cell.outputs) != ["PP"]:
         raise ValueError(f"{cell.folder / 'cell.yaml'}: pins differ from the demo block's wiring")
-    return CustomCell(name=cell.name, gds=Path(gds or cell.gds), cdl=cell.cdl, lef=cell.view(".lef"),
-                      libs={c: cell.view(f"__{c}.lib") for c in spec.characterized()},
+    lib = library.LIB / library.NAME
+    return CustomCell(name=cell.name, gds=Path(gds or library.gds_path()), cdl=lib.with_suffix(".cdl"),
+                      lef=lib.with_suffix(".lef"),
+                      libs={c: library.LIB / library.liberty_name(c) for c in spec.characterized()},
                       bit_pins=bit_pins, shared_pins=shared_pins, output="PP")
 
 

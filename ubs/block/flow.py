@@ -1,5 +1,6 @@
-"""Floor 3: the block flow. ORFS places and routes the demo block around our cell; the kit's decks check the merged
-GDS (DRC, LVS); OpenRCX extracts each corner with the kit's rules and OpenSTA times it with the kit's Liberty.
+"""Floor 3: the block flow. ORFS places and routes the demo block around our cell, reading the library as a user
+does (its config.mk includes lib/orfs.mk); the kit's decks check the merged GDS (DRC, LVS); OpenRCX extracts each
+characterized corner with the kit's rules for it and OpenSTA times it with the kit's Liberty and ours.
 
     result = run(run_dir)            # BlockResult; result.ok is the verdict
 """
@@ -102,33 +103,27 @@ def _fresh(path: Path) -> Path:
 
 
 def prepare(run_dir: Path, cell: design.CustomCell, count: int) -> Path:
-    """Write the Verilog, SDC, pre-floorplan Tcl and config.mk into run_dir/src; returns config.mk.
-    The cell comes in as the library ships it: its committed LEF (checked against the GDS) and Liberty."""
+    """Write the Verilog, SDC, PDN script and config.mk into run_dir/src; returns config.mk. The cell comes in as
+    the library ships it: config.mk includes lib/orfs.mk (LEF checked against the GDS here, Liberty, DONT_USE_CELLS,
+    PRE_FLOORPLAN_TCL) with the fragment's GDS variable pointed at cell.gds."""
     src = run_dir / "src"
     src.mkdir(parents=True, exist_ok=True)
-    lef = cell.lef
-    problems = lef_view.check_pins(lef, cell.gds, cell.name)
+    problems = lef_view.check_pins(cell.lef, cell.gds, cell.name)
     if problems:
         raise RuntimeError(f"LEF of {cell.name}: " + "; ".join(problems))
     verilog = constraints.write(src / f"{MODULE}.v", design.verilog(MODULE, cell, count))
     sdc = constraints.write(src / f"{MODULE}.sdc", constraints.sdc_text())
     spec = constraints.load_spec()
     power, ground = spec["supply"]["power"], spec["supply"]["ground"]
-    pre_floorplan = constraints.write(src / "pre_floorplan.tcl", "\n".join([
-        "# connect supplies first, then keep our instances (dont_touch before global_connect leaves them unpowered)",
-        f"add_global_connection -net {{{power}}} -pin_pattern {{^{power}$}} -power",
-        f"add_global_connection -net {{{ground}}} -pin_pattern {{^{ground}$}} -ground",
-        "global_connect",
-        "set_dont_touch [get_cells u_cell_*]", ""]))
     pdn = constraints.write(src / "pdn.tcl", PDN_TCL.format(power=power, ground=ground))
     margin = 17.5  # the platform's CORE_MARGIN: room for its TopMetal power ring
     rows = int(CORE_UM / kit.row_height())
     core_top = margin + rows * kit.row_height()
     die = 2 * margin + CORE_UM
     settings = constraints.flow_settings(
-        MODULE, verilog, sdc, [lef], [cell.gds], cell.libs,
+        MODULE, verilog, sdc, cell.gds,
         DIE_AREA=f"0 0 {die:g} {die:g}", CORE_AREA=f"{margin:g} {margin:g} {margin + CORE_UM:g} {core_top:g}",
-        FILL_CELLS=FILL_CELLS, PDN_TCL=pdn, DONT_USE_CELLS=cell.name, PRE_FLOORPLAN_TCL=pre_floorplan, PLACE_DENSITY="0.65")
+        FILL_CELLS=FILL_CELLS, PDN_TCL=pdn, PLACE_DENSITY="0.65")
     return constraints.write(src / "config.mk", constraints.config_mk_text(settings))
 
 

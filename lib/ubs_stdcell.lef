@@ -1,0 +1,116 @@
+# ubs_stdcell: every cell of urboothslice, merged by ubs.views.library from cells/ubs_mbedec_1/ubs_mbedec_1.lef.
+# Read after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef (which define CoreSite).
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ubs_mbedec_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ubs_mbedec_1 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.805 1.17 1.015 1.72 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.595 1.51 4.805 2.01 ;
+    END
+  END B
+  PIN X1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.315 3.09 1.63 3.38 ;
+    END
+  END X1
+  PIN X2P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.76 3.09 4.075 3.38 ;
+    END
+  END X2P
+  PIN ZP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.78 3.09 5.095 3.38 ;
+    END
+  END ZP
+  PIN PP
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5236 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.175 0.73 0.385 2.77 ;
+    END
+  END PP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.685 2.41 0.845 3.56 ;
+        RECT 2.215 2.41 2.375 3.56 ;
+        RECT 3.235 2.41 3.395 3.56 ;
+        RECT 5.275 2.41 5.435 3.56 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.685 0.22 0.845 0.99 ;
+        RECT 3.235 0.22 3.395 0.99 ;
+        RECT 4.765 0.22 4.925 0.99 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.025 0.41 2.375 0.57 ;
+      RECT 2.215 0.57 2.375 1.51 ;
+      RECT 1.705 0.73 1.865 1.85 ;
+      RECT 3.745 0.73 3.905 1.51 ;
+      RECT 4.255 0.73 4.415 1.17 ;
+      RECT 5.275 0.73 5.435 1.33 ;
+      RECT 4.255 1.17 5.275 1.33 ;
+      RECT 2.215 1.51 2.725 1.67 ;
+      RECT 2.725 1.51 2.885 2.77 ;
+      RECT 3.065 1.51 4.255 1.67 ;
+      RECT 4.255 1.51 4.415 2.77 ;
+      RECT 1.195 1.85 1.355 2.77 ;
+      RECT 1.355 1.85 2.545 2.01 ;
+  END
+END ubs_mbedec_1
+
+END LIBRARY

@@ -54,6 +54,25 @@ committed.
 |---|---|---|---|
 | ubs_mbedec_1 | PP = !(X1&A \| X2P&(ZP\|B)) | 12 | levelized MBE decoder, 16 transistors |
 
+## Using the library in your own design
+
+`make` leaves the library as a flow reads it: lib/ubs_stdcell.lef, lib/ubs_stdcell__<corner>.lib (typ_1p20V_25C,
+slow_1p08V_125C, fast_1p32V_m40C), lib/ubs_stdcell.v (define USE_POWER_PINS for VDD/VSS ports), lib/ubs_stdcell.cdl,
+and the layouts in build/lib/ubs_stdcell.gds. Read our LEF after the kit's sg13g2_tech.lef and sg13g2_stdcell.lef.
+In OpenROAD-flow-scripts (platform ihp-sg13g2), include one file from your design's config.mk:
+
+    export PLATFORM    = ihp-sg13g2
+    export DESIGN_NAME = my_top
+    ...
+    export UBS_STDCELL_GDS = /path/to/ubs_stdcell.gds     # optional; default <checkout>/build/lib/ubs_stdcell.gds
+    include /path/to/urboothslice/lib/orfs.mk
+
+It adds our LEF, GDS and Liberty per corner (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_{TYP,SLOW,FAST}_LIBS),
+keeps synthesis and the resizer off our cells (DONT_USE_CELLS += ubs_*), and sets PRE_FLOORPLAN_TCL to
+lib/ubs_stdcell_pre_floorplan.tcl, which connects VDD/VSS and marks every ubs_* instance dont_touch so floorplan
+neither removes nor swaps them. Instantiate our cells by name in your Verilog. A design with its own
+PRE_FLOORPLAN_TCL sources $::env(UBS_PRE_FLOORPLAN_TCL) from it. The demo block (ubs/block) includes exactly this file.
+
 ## Tests
 
 `make test` runs CI's stages in spec/release.yaml's order, each only after the one before passed: `central`
