@@ -1,4 +1,4 @@
-"""Floor 3: the block's SDC and flow settings, generated from spec/ubs.yaml (the one place for these values)."""
+"""Floor 5: the block's SDC and flow settings, generated from spec/ubs.yaml (the one place for these values)."""
 from pathlib import Path
 
 from ubs import kit

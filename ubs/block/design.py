@@ -1,4 +1,4 @@
-"""Floor 3: the demo block's Verilog (written by us) and the custom cell it is built around.
+"""Floor 5: the demo block's Verilog (written by us) and the custom cell it is built around.
 
 The block is one row slice of a Booth multiplier: `count` instances of the cell, bit pins fed from consecutive
 flops of a[] (instance i gets a[i + len(bit_pins) - 1] ... a[i]), shared pins each from one flop, every output

@@ -1,4 +1,4 @@
-"""Floor 3: the block flow. ORFS places and routes the demo block around our cell, reading the library as a user
+"""Floor 5: the block flow. ORFS places and routes the demo block around our cell, reading the library as a user
 does (its config.mk includes lib/orfs.mk); the kit's decks check the merged GDS (DRC, LVS); OpenRCX extracts each
 characterized corner with the kit's rules for it and OpenSTA times it with the kit's Liberty and ours.
 

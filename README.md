@@ -29,10 +29,10 @@ or `UBS_JOBS`); ngspice runs one thread each.
     ubs/signoff/      floor 2: the kit's run_drc.py and run_lvs.py, Magic extraction, originality XOR
     ubs/spice.py      floor 2: the ngspice deck runner
     ubs/char/         floor 3: characterization and the function check
-    ubs/block/        floor 3: the block flow (OpenROAD-flow-scripts) and its constraints
     ubs/views/        floor 4: LEF, Liberty, Verilog, datasheet; the merged library (library.py) and the
                       datasheet pictures (pictures.py)
     ubs/build.py      floor 5: build and sign off cells (what `make` calls)
+    ubs/block/        floor 5: the demo block (OpenROAD-flow-scripts) on the library files, and its constraints
     ubs/release.py    floor 5: spec/release.yaml and UNMET.md; ubs/bench.py: `make bench`
     cells/<cell>/     one folder per cell: cell.yaml (what it is, and what the damage tests aim at), recipe.py
                       (layout), <cell>.cdl (schematic, by hand), and its committed views (.lef, .v,
