@@ -4,9 +4,10 @@ lib/orfs.mk): ORFS place and route, the kit's DRC and LVS on the merged GDS, Ope
 import re
 
 import pytest
+import yaml
 
-from ubs import kit
-from ubs.block import constraints, design, flow
+from ubs import kit, release
+from ubs.block import __main__ as block_main, constraints, design, flow
 from ubs.views import library
 
 CELL = design.mbedec_cell()
@@ -72,3 +73,14 @@ def test_sta_flags_missing_arcs(block, tmp_path):
     assert not sta.ok
     assert not any(sta.arcs.values())
     assert any("no timing arc" in e for e in sta.errors)
+
+
+def test_committed_block_report_is_this_run(block):
+    """reports/block.yaml (the manifest's evidence) says what this run shows: cells, DRC, LVS, corners timed."""
+    committed = yaml.safe_load(block_main.REPORT.read_text())
+    row_cells = release.load()["checks"]["block_every_row_cell"]["row_cells"]
+    now = flow.evidence(block, row_cells)
+    for key in ("met", "cells", "drc_violations", "lvs_match", "timed"):
+        assert committed[key] == now[key], key
+    assert now["met"] == (block.ok and set(row_cells) <= set(now["cells"]))
+    assert not flow.evidence(block, row_cells + ["ubs_no_such_1"])["met"]

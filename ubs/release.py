@@ -131,7 +131,7 @@ def evidence_rows(m, root: Path, cells_dir: Path) -> list:
     for section in ("figures", "checks", "faults"):
         for key, item in m[section].items():
             label = f"{section[:-1]} {key}: {' '.join(item['what'].split())}"
-            target = item.get("target", "met")
+            target = item.get("target", "passes" if section == "checks" else "caught")
             caught = item.get("caught_by")
             if caught:
                 cell = caught["cell"]

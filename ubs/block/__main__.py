@@ -1,11 +1,25 @@
 """python3 -m ubs.block [RUN_DIR]: place and route the demo block around ubs_mbedec_1 and sign it off.
 
-Uses the library as `make lib` leaves it: lib/ (through lib/orfs.mk) and build/lib/ubs_stdcell.gds."""
+Uses the library as `make lib` leaves it: lib/ (through lib/orfs.mk) and build/lib/ubs_stdcell.gds. Writes
+reports/block.yaml, the evidence of the release manifest's block check (spec/release.yaml)."""
 import os
 import sys
 
-from ubs import cells, kit
+import yaml
+
+from ubs import cells, kit, release
 from ubs.block import flow
+
+REPORT = cells.ROOT / "reports" / "block.yaml"
+
+
+def write_report(result, path=REPORT):
+    data = flow.evidence(result, release.load()["checks"]["block_every_row_cell"]["row_cells"])
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text("# written by `make block` (ubs/block); tests/test_block.py checks it against its own run\n"
+                   + yaml.safe_dump(data, sort_keys=True))
+    os.replace(tmp, path)
+    return data
 
 
 def main(argv=None):
@@ -18,6 +32,8 @@ def main(argv=None):
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(result.summary())
+    if result.ok:
+        write_report(result)
     return 0 if result.ok else 1
 
 

@@ -314,3 +314,14 @@ def run(run_dir, cell: design.CustomCell = None, count: int = 6, num_cores: int 
     summary = run_dir / "summary.txt"
     constraints.write(summary, result.summary() + "\n")
     return result
+
+
+def evidence(result: BlockResult, row_cells) -> dict:
+    """The short report of the manifest's block check: met once the block is signed off and uses every row cell."""
+    used = [result.cell]
+    lacking = [c for c in row_cells if c not in used]
+    corners = ", ".join(c for c, s in result.sta.items() if s.ok) or "no corner"
+    return {"met": result.ok and not lacking, "cells": used, "drc_violations": result.drc_total,
+            "lvs_match": bool(result.lvs_match), "timed": {c: s.ok for c, s in result.sta.items()},
+            "measured": f"DRC {result.drc_total}, LVS {'match' if result.lvs_match else 'mismatch'}, timed at {corners}; "
+                        f"uses {', '.join(used)}" + (f"; lacks {', '.join(lacking)}" if lacking else "")}
