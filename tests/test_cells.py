@@ -75,6 +75,18 @@ def test_spacing_5nm_under_rule_fails(spacing_panel, layer, rule):
     assert spacing_panel[f"{rule}_under"].counts.get(rule, 0) >= 1, spacing_panel[f"{rule}_under"].summary
 
 
+DAMAGE_KEYS = {"only_contact", "inner_cut", "swap"}
+
+
+def test_cell_names_its_damage_targets(one, probes):
+    """cell.yaml `damage` names the only contact of a node and an inner node to cut (probes of its recipe) and
+    two inputs whose swap the checks must see."""
+    d = one.cell.damage
+    assert DAMAGE_KEYS <= set(d), f"{one.cell.folder / 'cell.yaml'}: damage needs {sorted(DAMAGE_KEYS - set(d))}"
+    assert d["only_contact"] in probes and d["inner_cut"] in probes, sorted(probes)
+    assert len(d["swap"]) == 2 and set(d["swap"]) <= set(one.cell.inputs)
+
+
 @pytest.fixture(scope="session")
 def probes(one):
     found = {}

@@ -2,7 +2,7 @@
 (its layout), <name>.cdl (its hand-written schematic) and the committed views beside them."""
 import importlib.util
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -21,7 +21,7 @@ class Cell:
     outputs: dict          # output pin -> Liberty function
     ports: tuple           # subckt port order
     kit_equivalent_netlist: tuple = ()   # kit cells doing its job: one 'kit_cell PIN=net ...' line each
-    damage: dict = None    # what the damage tests aim at: {'only_contact': probe, 'inner_cut': probe, 'swap': [a, b]}
+    damage: dict = field(default_factory=dict)   # what damage tests aim at: only_contact, inner_cut (probes), swap
 
     @property
     def kit_equivalent(self):
