@@ -68,6 +68,13 @@ def test_missing_view_has_a_row(cells_copy):
     assert got and f"missing {DECODER}__{corner}.lib" in got[0]
 
 
+def test_datasheet_without_the_kit_comparison_has_a_row(cells_copy):
+    md = cells_copy / DECODER / f"{DECODER}.md"
+    md.write_text(md.read_text().replace("## Against the kit's own cells", "## Elsewhere"))
+    got = row_of(release.unmet_text(cells_dir=cells_copy), f"{DECODER} views")
+    assert got and f"comparison after extraction with its nearest kit cells (in {DECODER}.md)" in got[0]
+
+
 def test_unmeasured_figure_has_a_row():
     doctored = copy.deepcopy(MANIFEST)
     doctored["cells"][DECODER]["targets"]["worst_delay_typ_ps"] = {"max": 500}

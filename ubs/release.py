@@ -111,8 +111,14 @@ def cell_rows(m, root: Path, cells_dir: Path) -> list:
         if not (folder / "cell.yaml").is_file():
             rows.append((f"{name}: {item['what']}", "built and signed off, every view", "not built", where))
             continue
-        files = [p.format(cell=name, corner=c) for p in m["views"].values() for c in m["corners"]]
-        missing = [f for f in dict.fromkeys(files) if not (folder / f).is_file()]
+        missing = []
+        for view, want in m["views"].items():
+            for f in dict.fromkeys(want["file"].format(cell=name, corner=c) for c in m["corners"]):
+                path = folder / f
+                if not path.is_file():
+                    missing.append(f)
+                elif want.get("has") and want["has"] not in path.read_text():
+                    missing.append(f"{view} (in {f})")
         if missing:
             rows.append((f"{name} views", "every view at every corner", "missing " + ", ".join(missing), where))
         for figure, target in (item.get("targets") or {}).items():
