@@ -19,6 +19,11 @@ def _write(ly, out):
     return out
 
 
+def under() -> float:
+    """How far under its rule a damaged spacing is drawn: one step of the kit's drawing grid (5 nm)."""
+    return kit.grid()
+
+
 def gaps_below(gds, top, layer, limit):
     """Edge pairs of `layer` (dbu 1 nm) closer than `limit` um, closest first."""
     ly, cell = _open(gds, top)

@@ -16,7 +16,6 @@ import damage
 
 CORNERS = characterized()
 SPACING = (("Metal1", "M1.b"), ("GatPoly", "Gat.b"), ("Activ", "Act.b"))
-UNDER = 0.005                      # a spacing this far under its rule must fail
 
 
 def test_every_cell_is_in_the_release_manifest():
@@ -59,7 +58,7 @@ def spacing_panel(one, tmp_path_factory):
         value = kit.rule(rule)
         at = damage.narrow_spacing(one.gds, cell.name, layer, value, run / f"{rule}_at.gds")
         items.append((f"{rule}_at", at or one.gds, cell.name, "between_fills"))
-        under = damage.narrow_spacing(one.gds, cell.name, layer, round(value - UNDER, 3), run / f"{rule}_under.gds")
+        under = damage.narrow_spacing(one.gds, cell.name, layer, round(value - damage.under(), 3), run / f"{rule}_under.gds")
         items.append((f"{rule}_under", under, cell.name, "between_fills"))
     placed = arrange.panel(items, run, f"{cell.name}__spacing")
     return drc.run(placed.gds, placed.top, run / "drc").split(placed.regions)
@@ -161,12 +160,13 @@ def test_specify_is_fast_typ_slow_liberty(one, where):
 
 
 def test_specify_gate_just_past_fails(one):
-    """0.4 ps off passes, 0.6 ps off fails, on either side, in each of min, typ and max."""
+    """Just inside the tolerance passes, just past it fails, on either side, in each of min, typ and max."""
     triple = {slot: liberty.read_cell(one.cell.view(f"__{c}.lib"), one.cell.name) for slot, c in triple_corners().items()}
     spec = verilog.parse_specify(one.cell.view(".v").read_text())
     pin = one.cell.inputs[0]
     for k in range(3):
-        for delta, flagged in ((0.0004, False), (-0.0004, False), (0.0006, True), (-0.0006, True)):
+        tol = verilog.TOLERANCE_NS
+        for delta, flagged in ((0.8 * tol, False), (-0.8 * tol, False), (1.2 * tol, True), (-1.2 * tol, True)):
             moved = {p: dict(v) for p, v in spec.items()}
             rise = list(moved[pin]["rise"])
             rise[k] += delta

@@ -17,12 +17,11 @@ import pytest
 
 from ubs import kit, spice
 from ubs.char import crosscheck, facts, netlist
-from ubs.spec import characterized
+from ubs.spec import characterized, triple_corners
 from ubs.views import liberty, libcheck
 
 CORNERS = characterized()
-TYP = next(c for c in CORNERS if c.startswith("typ"))
-REF = (3, 3)
+TYP = triple_corners()["typ"]
 
 
 def kit_index(corner):
@@ -32,6 +31,9 @@ def kit_index(corner):
     i1 = re.search(r'index_1\s*\("([^"]+)"\)', block).group(1)
     i2 = re.search(r'index_2\s*\("([^"]+)"\)', block).group(1)
     return [float(x) for x in i1.split(",")], [float(x) for x in i2.split(",")]
+
+
+REF = tuple(len(index) // 2 for index in kit_index(TYP))     # the reference point: the middle of the tables
 
 
 @pytest.fixture(scope="session")
@@ -274,6 +276,6 @@ def test_liberty_header_and_cell(one, libs, corner):
     assert cell["cell_leakage_power"] == pytest.approx(sum(cell["leakage"].values()) / n, rel=1e-4)
     assert (cell["index_1"], cell["index_2"]) == kit_index(corner)
     for pin in spec["inputs"]:
-        assert 0.0005 < cell["pins"][pin]["capacitance"] < 0.05
+        assert 0.001 < cell["pins"][pin]["capacitance"] < 0.01
     assert f"Figures from ngspice on {one.cell.name}.pex.spice" in text and "extracted by Magic" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text

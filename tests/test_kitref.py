@@ -8,11 +8,11 @@ import re
 import pytest
 
 from ubs.char import crosscheck, facts, kitref
-from ubs.spec import characterized
+from ubs.spec import characterized, triple_corners
 from ubs.views import libcheck
 
 CORNERS = characterized()
-TYP = next(c for c in CORNERS if c.startswith("typ"))
+TYP = triple_corners()["typ"]
 
 
 @pytest.fixture(scope="session")

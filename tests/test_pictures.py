@@ -12,9 +12,9 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from ubs import kit
+from ubs import files, kit
 from ubs.spec import characterized
-from ubs.views import pictures
+from ubs.views import lef, pictures
 
 MIN_COLOURS = 16     # distinct colours in a drawn picture
 MIN_INK = 0.05       # fraction of pixels off the background (its most common colour)
@@ -82,10 +82,8 @@ def outline_reason(png, width_um, height_um, margin_um=pictures.MARGIN_UM):
     return None
 
 
-def lef_size(lef, cell):
-    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(lef).read_text(), re.S)
-    assert m, f"{lef}: no SIZE for {cell}"
-    return float(m.group(1)), float(m.group(2))
+def lef_size(path, cell):
+    return lef.read_lef_pins(path)[cell]["size"]
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +92,7 @@ def doc(built, tmp_path_factory):
     out = tmp_path_factory.mktemp("doc")
     for name, b in built.items():
         pictures.write_cell(name, out, b.gds, Path(b.view(".md")).parent)
-    pictures.write_text(out / "index.md", pictures.index_text(list(built)))
+    files.write_text(out / "index.md", pictures.index_text(list(built)))
     return out
 
 

@@ -132,8 +132,7 @@ def test_stages_follow_the_manifest():
     assert DECODER in release.cells_in_stage("central")
 
 
-def test_next_release_listed():
-    text = release.unmet_text()
-    assert text.index("## Next release") > max(text.index(r) for r in rows(text)[:1])
+def test_next_release_listed_apart():
+    release_1, next_release = release.unmet_text().split("## Next release")
     for name in MANIFEST["next"]:
-        assert row_of(text.split("## Next release")[1], f"{name}:")
+        assert row_of(next_release, f"{name}:") and not row_of(release_1, f"{name}:")

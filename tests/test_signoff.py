@@ -14,6 +14,8 @@ from ubs import kit
 from ubs.layout import arrange
 from ubs.signoff import SignoffError, drc, fresh_dir, lvs, originality, pex
 
+import damage
+
 ROOT = Path(__file__).resolve().parents[1]
 NAND2 = "sg13g2_nand2_1"
 PORTS = ["Y", "A", "B", "VDD", "VSS"]  # the kit CDL's port order
@@ -62,7 +64,7 @@ def test_drc_m1b_at_rule_passes_5nm_below_fails_in_one_panel(work, nand2):
     """Two copies in one run: the violation is attributed to the copy that has it, and only to it."""
     m1b = kit.rule("M1.b")
     at_rule = edited_copy(nand2, work / "m1b_at.gds", add_metal1_right_of_rail(m1b))
-    below = edited_copy(nand2, work / "m1b_below.gds", add_metal1_right_of_rail(round(m1b - 0.005, 3)))
+    below = edited_copy(nand2, work / "m1b_below.gds", add_metal1_right_of_rail(round(m1b - damage.under(), 3)))
     placed = arrange.panel([("at", at_rule, NAND2, "alone"), ("below", below, NAND2, "alone")], work / "m1b", "m1b")
     result = drc.run(placed.gds, placed.top, work / "drc_m1b")
     parts = result.split(placed.regions)

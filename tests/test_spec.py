@@ -7,6 +7,7 @@ import pytest
 
 from ubs import kit
 from ubs.block import constraints
+from ubs.spec import triple_corners
 from ubs.views import library
 
 SPEC = constraints.load_spec()
@@ -59,7 +60,7 @@ def test_spec_corners_match_kit_liberty():
 
 def test_spec_pairs_each_corner_with_its_rc():
     """typ with nominal RC, slow with max, fast with min."""
-    assert {name.split("_")[0]: entry["rc"] for name, entry in SPEC["corners"].items()} == \
+    assert {kit.process(name): entry["rc"] for name, entry in SPEC["corners"].items()} == \
         {"typ": "nom", "slow": "max", "fast": "min"}
 
 
@@ -120,7 +121,7 @@ def test_config_and_fragment_through_the_platform(tmp_path):
     assert library.DONT_USE in values["DONT_USE_CELLS"] and "sg13g2_lgcp_1" in values["DONT_USE_CELLS"]
     assert values["PRE_FLOORPLAN_TCL"] == [str(library.LIB / library.PRE_FLOORPLAN)]
     assert all(os.path.isfile(values[n][0]) for n in ("ADDITIONAL_LEFS", "PRE_FLOORPLAN_TCL"))
-    typ = next(n for n in SPEC["characterized"] if n.startswith("typ"))
+    typ = triple_corners(SPEC["characterized"])["typ"]
     assert values["RCX_RULES"] == [str(kit.openrcx_rules(SPEC["corners"][typ]["rc"]))]
     assert values["PWR_NETS_VOLTAGES"] == [SPEC["supply"]["power"], f"{SPEC['corners'][typ]['voltage']:g}"]
 

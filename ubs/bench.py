@@ -14,9 +14,8 @@ from pathlib import Path
 
 import yaml
 
-from ubs import cells, kit
+from ubs import cells, files, kit, release
 
-BUDGET_CPU_S = 300      # 2.5 minutes of 2-core CI a cell (spec/release.yaml, ci_cost_per_cell)
 REPORT = cells.ROOT / "reports" / "bench.yaml"
 BENCH = cells.BUILD / "bench"
 TIME = "/usr/bin/time"
@@ -48,11 +47,17 @@ def bench(names) -> dict:
     return out
 
 
+def budget_cpu_s() -> float:
+    """The CPU seconds a cell may cost (spec/release.yaml, figure ci_cost_per_cell)."""
+    return release.load()["figures"]["ci_cost_per_cell"]["budget_cpu_s"]
+
+
 def report(results: dict, cores: int) -> dict:
+    budget = budget_cpu_s()
     worst = max(results, key=lambda n: results[n]["cpu_s"])
-    return {"met": all(r["cpu_s"] <= BUDGET_CPU_S for r in results.values()),
+    return {"met": all(r["cpu_s"] <= budget for r in results.values()),
             "measured": f"{worst} {results[worst]['cpu_s']} CPU s (build {results[worst]['build']['cpu_s']}, "
-                        f"tests {results[worst]['tests']['cpu_s']}); budget {BUDGET_CPU_S}",
+                        f"tests {results[worst]['tests']['cpu_s']}); budget {budget}",
             "cores": cores, "cells": results}
 
 
@@ -68,12 +73,9 @@ def main(argv=None):
     for name, r in results.items():
         print(f"{name:<18} {r['build']['cpu_s']:>12} {r['tests']['cpu_s']:>12} {r['cpu_s']:>8} {r['build']['wall_s']:>13}")
     data = report(results, len(os.sched_getaffinity(0)))
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    tmp = REPORT.with_name(REPORT.name + ".tmp")
-    tmp.write_text("# written by `make bench` (ubs/bench.py); CPU seconds are user + system, children included\n"
-                   + yaml.safe_dump(data, sort_keys=True))
-    os.replace(tmp, REPORT)
-    print(f"wrote {REPORT}: {'within' if data['met'] else 'over'} the budget of {BUDGET_CPU_S} CPU s a cell")
+    files.write_text(REPORT, "# written by `make bench` (ubs/bench.py); CPU seconds are user + system, children "
+                     "included\n" + yaml.safe_dump(data, sort_keys=True))
+    print(f"wrote {REPORT}: {'within' if data['met'] else 'over'} the budget of {budget_cpu_s()} CPU s a cell")
     return 0
 
 

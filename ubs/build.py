@@ -21,7 +21,7 @@ from pathlib import Path
 
 import gdstk
 
-from ubs import cells, kit
+from ubs import cells, files, kit
 from ubs.spec import characterized
 from ubs.char import function, kitref
 from ubs.layout import arrange
@@ -77,7 +77,7 @@ def signoff_layout(cell, gds, work, report):
         raise BuildError(f"{cell.name}: its Activ, GatPoly and Metal1 equal kit cell(s) {equal}")
 
 
-def build(name, out=None, with_views=True, log=print):
+def build(name, out=None, log=print):
     cell = cells.load(name)
     kit.root()
     out = (Path(out) if out else cell.build_dir).resolve()
@@ -97,29 +97,26 @@ def build(name, out=None, with_views=True, log=print):
 
     pex_net, _ = pex.extract(gds, name, list(cell.ports), out / "pex")
     report["extracted"] = str(pex_net.relative_to(out))
-    if with_views:
-        views = out / "views"
-        extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
-        corners = characterized()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:   # ours and the kit's, side by side
-            ours = pool.submit(cellviews.build, pex_net, views, width, extractor, cell, work / "char", corners)
-            theirs = pool.submit(kitref.compare, cell, corners, work / "kitref")
-        made = ours.result()
-        lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
-        datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result())
-        log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            checked = dict(zip(corners, pool.map(
-                lambda c: function.check(pex_net, made["verilog"], cell, c, work / "function" / c), corners)))
-        for corner, bad in checked.items():
-            report["function"][corner] = bad
-            if bad:
-                raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
-        log(f"{name}: extracted netlist computes the model's function at {', '.join(corners)}")
+    views = out / "views"
+    extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
+    corners = characterized()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:   # ours and the kit's, side by side
+        ours = pool.submit(cellviews.build, pex_net, views, width, extractor, cell, work / "char", corners)
+        theirs = pool.submit(kitref.compare, cell, corners, work / "kitref")
+    made = ours.result()
+    lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
+    datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result())
+    log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        checked = dict(zip(corners, pool.map(
+            lambda c: function.check(pex_net, made["verilog"], cell, c, work / "function" / c), corners)))
+    for corner, bad in checked.items():
+        report["function"][corner] = bad
+        if bad:
+            raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
+    log(f"{name}: extracted netlist computes the model's function at {', '.join(corners)}")
     report["steps"]["total_s"] = round(time.time() - t0, 1)
-    tmp = out / "report.json.tmp"
-    tmp.write_text(json.dumps(report, indent=1, sort_keys=True))
-    os.replace(tmp, out / "report.json")
+    files.write_text(out / "report.json", json.dumps(report, indent=1, sort_keys=True))
     return report
 
 

@@ -155,6 +155,11 @@ def liberty(corner: str) -> Path:
     return path(*STDCELL, "lib", f"sg13g2_stdcell_{corner}.lib")
 
 
+def process(corner_name: str) -> str:
+    """'typ', 'slow' or 'fast': the first word of a kit corner name."""
+    return corner_name.split("_")[0]
+
+
 @functools.lru_cache(maxsize=None)
 def _corner_for(kit_root: str, name: str) -> dict:
     lib = Path(kit_root, *STDCELL, "lib", f"sg13g2_stdcell_{name}.lib")
@@ -163,7 +168,7 @@ def _corner_for(kit_root: str, name: str) -> dict:
     head = lib.read_text()[:6000]
     volt = float(re.search(r"nom_voltage\s*:\s*([\d.]+)", head).group(1))
     temp = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", head).group(1))
-    section = MOS_SECTION[name.split("_")[0]]
+    section = MOS_SECTION[process(name)]
     return {"name": name, "voltage": volt, "temperature": temp, "mos_section": section}
 
 

@@ -1,20 +1,20 @@
 """Floor 5: the release manifest (spec/release.yaml) and UNMET.md, the one list of what it still lacks.
 
-    python3 -m ubs.release [--check]     write UNMET.md (or, with --check, fail if it is not what it should be)
+    python3 -m ubs.release     write UNMET.md
 
 A row names an item, its target, what was measured (or "not built") and where. An item has no row once it is done,
 as the manifest's header says: a cell when its folder holds every view and meets its targets, a figure, check or
 fault when its evidence (a report under reports/ with `met: true`, or a test on a built cell) says so.
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import yaml
 
-from ubs import cells, kit
+from ubs import cells, files, kit
+from ubs.views import lef as lef_view
 
 MANIFEST = cells.ROOT / "spec" / "release.yaml"
 UNMET = cells.ROOT / "UNMET.md"
@@ -56,10 +56,10 @@ def unlisted_cells(manifest=None, cells_dir=None) -> list:
 
 # -- what was measured ------------------------------------------------------------------------------------------
 def lef_sites(lef: Path, name: str) -> int:
-    m = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY", lef.read_text(), re.S)
-    if not m:
+    macro = lef_view.read_lef_pins(lef).get(name) or {}
+    if not macro.get("size"):
         raise ValueError(f"{lef}: no SIZE for MACRO {name}")
-    return round(float(m.group(1)) / kit.site_width())
+    return round(macro["size"][0] / kit.site_width())
 
 
 def cell_figure(folder: Path, name: str, figure: str):
@@ -137,7 +137,7 @@ def evidence_rows(m, root: Path, cells_dir: Path) -> list:
     for section in ("figures", "checks", "faults"):
         for key, item in m[section].items():
             label = f"{section[:-1]} {key}: {' '.join(item['what'].split())}"
-            target = item.get("target", "passes" if section == "checks" else "caught")
+            target = str(item.get("target", "passes" if section == "checks" else "caught")).format(**item)
             caught = item.get("caught_by")
             if caught:
                 cell = caught["cell"]
@@ -176,29 +176,14 @@ def unmet_text(manifest=None, root=None, cells_dir=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(path=UNMET, text=None) -> Path:
-    path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text if text is not None else unmet_text())
-    os.replace(tmp, path)
-    return path
-
-
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m ubs.release")
-    ap.add_argument("--check", action="store_true", help="fail if UNMET.md is not what the manifest gives")
-    a = ap.parse_args(argv)
+    argparse.ArgumentParser(prog="python3 -m ubs.release", description="Write UNMET.md from spec/release.yaml.").parse_args(argv)
     try:
         text = unmet_text()
     except (ValueError, kit.NoKit) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    if a.check:
-        if UNMET.read_text() != text:
-            print(f"error: {UNMET} is not what spec/release.yaml gives; run python3 -m ubs.release", file=sys.stderr)
-            return 1
-        return 0
-    write(UNMET, text)
+    files.write_text(UNMET, text)
     rows = [l for l in text.splitlines() if l.startswith("| ") and not l.startswith("| item ")]
     print(f"wrote {UNMET}: {len(rows)} rows")
     return 0

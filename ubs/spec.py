@@ -3,6 +3,8 @@ from pathlib import Path
 
 import yaml
 
+from ubs import kit
+
 SPEC = Path(__file__).resolve().parent.parent / "spec" / "ubs.yaml"
 
 
@@ -30,7 +32,7 @@ def triple_corners(corners=None) -> dict:
     corners = list(corners or characterized())
     out = {}
     for slot, process in TRIPLE.items():
-        found = [c for c in corners if c.split("_")[0] == process]
+        found = [c for c in corners if kit.process(c) == process]
         if len(found) != 1:
             raise ValueError(f"{SPEC}: characterized corners {corners} need exactly one {process} corner")
         out[slot] = found[0]

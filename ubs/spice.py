@@ -5,12 +5,11 @@ prints nothing, so every name the caller expects must be found or SpiceError nam
 Each run: .spiceinit copied from the kit beside the deck, the kit's MOS models at the corner's section,
 `ngspice -b` under kit.env() (PDK=ihp-sg13g2), one thread (.options num_threads=1 in the deck).
 """
-import os
 import re
 import shutil
 from pathlib import Path
 
-from ubs import jobs, kit
+from ubs import files, jobs, kit
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -50,16 +49,9 @@ def run_deck(deck: str, run_dir, name: str, expect=()) -> dict:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit(), run_dir / ".spiceinit")
-    deck_path = run_dir / f"{name}.sp"
-    tmp = deck_path.with_suffix(".sp.tmp")
-    tmp.write_text(deck)
-    os.replace(tmp, deck_path)
-    proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(),
-                          capture_output=True, text=True)
-    log = run_dir / f"{name}.out"
-    tmp = log.with_suffix(".out.tmp")
-    tmp.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    os.replace(tmp, log)
+    deck_path = files.write_text(run_dir / f"{name}.sp", deck)
+    proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(), capture_output=True, text=True)
+    log = files.write_text(run_dir / f"{name}.out", proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         tail = "\n".join((proc.stderr or proc.stdout).splitlines()[-15:])
         raise SpiceError(f"ngspice failed (exit {proc.returncode}) on deck {deck_path}:\n{tail}")

@@ -7,7 +7,7 @@ import sys
 
 import yaml
 
-from ubs import cells, kit, release
+from ubs import cells, files, kit, release
 from ubs.block import flow
 
 REPORT = cells.ROOT / "reports" / "block.yaml"
@@ -15,10 +15,8 @@ REPORT = cells.ROOT / "reports" / "block.yaml"
 
 def write_report(result, path=REPORT):
     data = flow.evidence(result, release.load()["checks"]["block_every_row_cell"]["row_cells"])
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text("# written by `make block` (ubs/block); tests/test_block.py checks it against its own run\n"
-                   + yaml.safe_dump(data, sort_keys=True))
-    os.replace(tmp, path)
+    files.write_text(path, "# written by `make block` (ubs/block); tests/test_block.py checks it against its own run\n"
+                     + yaml.safe_dump(data, sort_keys=True))
     return data
 
 

@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from ubs import kit
-from ubs.spec import load as load_spec
+from ubs.spec import load as load_spec, triple_corners
 from ubs.views import library
 
 
@@ -52,7 +52,7 @@ def flow_settings(design: str, verilog, sdc, gds=None, spec=None, **extra) -> di
     GDS. The flow runs at the typ corner (its RC from that corner's rules); every characterized corner gets
     <KIND>_LIB_FILES = the kit's own Liberty (the flow's copy is older) and the fragment's ADDITIONAL_<KIND>_LIBS."""
     spec = spec or load_spec()
-    typ = next(n for n in spec["characterized"] if n.startswith("typ"))
+    typ = triple_corners(spec["characterized"])["typ"]
     settings = {"PLATFORM": spec["kit"], "DESIGN_NAME": design, "DESIGN_NICKNAME": design,
                 "VERILOG_FILES": str(verilog), "SDC_FILE": str(sdc)}
     if gds:
@@ -80,11 +80,4 @@ def config_mk_text(settings: dict, fragment=library.ORFS_MK) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(path, text) -> Path:
-    """Write through a temporary name."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+

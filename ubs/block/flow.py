@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ubs import kit
+from ubs import files, kit
 from ubs.block import constraints, design
 from ubs.signoff import drc, lvs
 from ubs.views import lef as lef_view
@@ -111,11 +111,11 @@ def prepare(run_dir: Path, cell: design.CustomCell, count: int) -> Path:
     problems = lef_view.check_pins(cell.lef, cell.gds, cell.name)
     if problems:
         raise RuntimeError(f"LEF of {cell.name}: " + "; ".join(problems))
-    verilog = constraints.write(src / f"{MODULE}.v", design.verilog(MODULE, cell, count))
-    sdc = constraints.write(src / f"{MODULE}.sdc", constraints.sdc_text())
+    verilog = files.write_text(src / f"{MODULE}.v", design.verilog(MODULE, cell, count))
+    sdc = files.write_text(src / f"{MODULE}.sdc", constraints.sdc_text())
     spec = constraints.load_spec()
     power, ground = spec["supply"]["power"], spec["supply"]["ground"]
-    pdn = constraints.write(src / "pdn.tcl", PDN_TCL.format(power=power, ground=ground))
+    pdn = files.write_text(src / "pdn.tcl", PDN_TCL.format(power=power, ground=ground))
     margin = 17.5  # the platform's CORE_MARGIN: room for its TopMetal power ring
     rows = int(CORE_UM / kit.row_height())
     core_top = margin + rows * kit.row_height()
@@ -124,7 +124,7 @@ def prepare(run_dir: Path, cell: design.CustomCell, count: int) -> Path:
         MODULE, verilog, sdc, cell.gds,
         DIE_AREA=f"0 0 {die:g} {die:g}", CORE_AREA=f"{margin:g} {margin:g} {margin + CORE_UM:g} {core_top:g}",
         FILL_CELLS=FILL_CELLS, PDN_TCL=pdn, PLACE_DENSITY="0.65")
-    return constraints.write(src / "config.mk", constraints.config_mk_text(settings))
+    return files.write_text(src / "config.mk", constraints.config_mk_text(settings))
 
 
 def results_dir(run_dir: Path) -> Path:
@@ -141,7 +141,7 @@ def place_and_route(run_dir: Path, config: Path, num_cores: int = 2) -> Path:
 
 
 def _openroad(script: str, folder: Path, name: str):
-    tcl = constraints.write(folder / f"{name}.tcl", script)
+    tcl = files.write_text(folder / f"{name}.tcl", script)
     _sh(["openroad", "-exit", "-no_init", "-threads", "1", tcl], folder / f"{name}.log", cwd=folder)
 
 
@@ -153,7 +153,7 @@ def lvs_netlist(run_dir: Path, cell: design.CustomCell) -> Path:
     _openroad(f"read_db {results_dir(run_dir) / '6_final.odb'}\n"
               f"write_cdl -include_fillers -masters {{{masters}}} {top}\n", folder, "write_cdl")
     parts = [top.read_text(), kit.stdcell_cdl().read_text(), Path(cell.cdl).read_text()]
-    return constraints.write(folder / f"{MODULE}.cdl", "\n".join(parts))
+    return files.write_text(folder / f"{MODULE}.cdl", "\n".join(parts))
 
 
 def pins_on_datatype_2(gds: Path) -> int:
@@ -245,7 +245,7 @@ def _value(text, pattern):
 def time_corner(run_dir: Path, cell: design.CustomCell, count: int, corner: str, libs, spef: Path) -> StaResult:
     """OpenSTA at one corner; problems are warnings/errors in its log, unannotated nets and limit violations."""
     folder = run_dir / "sta"
-    tcl = constraints.write(folder / f"sta_{corner}.tcl", sta_script(run_dir, cell, count, corner, libs, spef))
+    tcl = files.write_text(folder / f"sta_{corner}.tcl", sta_script(run_dir, cell, count, corner, libs, spef))
     log = folder / f"sta_{corner}.log"
     _sh(["sta", "-exit", "-no_init", "-no_splash", tcl], log, cwd=folder, check=False)
     text = log.read_text()
@@ -312,7 +312,7 @@ def run(run_dir, cell: design.CustomCell = None, count: int = 6, num_cores: int 
         result.sta[corner] = time_corner(run_dir, cell, count, corner, entry["liberty"], spef)
     lap("sta")
     summary = run_dir / "summary.txt"
-    constraints.write(summary, result.summary() + "\n")
+    files.write_text(summary, result.summary() + "\n")
     return result
 
 

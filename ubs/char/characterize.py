@@ -18,13 +18,12 @@ Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
 """
 import concurrent.futures
 import json
-import os
 import re
 import time
 from itertools import product
 from pathlib import Path
 
-from ubs import kit, spice
+from ubs import files, kit, spice
 from ubs.char import bench, driver, netlist
 
 INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
@@ -242,8 +241,5 @@ class Characterizer:
 def characterize(netlist_path, corner_name, run_dir, cell, output, inputs, function) -> dict:
     """Characterize `cell` in `netlist_path` at a kit corner; writes run_dir/<corner>/result.json too."""
     result = Characterizer(netlist_path, corner_name, run_dir, cell, output, inputs, function).run()
-    out = Path(run_dir).resolve() / corner_name / "result.json"
-    tmp = out.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(result, indent=1))
-    os.replace(tmp, out)
+    files.write_text(Path(run_dir).resolve() / corner_name / "result.json", json.dumps(result, indent=1))
     return result

@@ -12,11 +12,10 @@ reads from our Liberty: {'index', 'arcs': {pin: {cell_rise, cell_fall, *_transit
 """
 import concurrent.futures
 import json
-import os
 import re
 from pathlib import Path
 
-from ubs import kit
+from ubs import files, kit
 from ubs.cells import cdl_ports
 from ubs.char import driver, facts, netlist
 from ubs.char.characterize import Characterizer
@@ -60,11 +59,7 @@ def composite(cell, run_dir) -> Path:
     for k, (name, pins) in enumerate(rows):
         nets = [pins.get(p, p) for p in cdl_ports(kit.stdcell_cdl(), name)]
         lines.append(f"X{k} {' '.join(nets)} {name}{SUFFIX}")
-    out = run_dir / f"{composite_name(cell)}.spice"
-    tmp = out.with_suffix(".spice.tmp")
-    tmp.write_text("".join(parts) + "\n".join(lines + [".ends"]) + "\n")
-    os.replace(tmp, out)
-    return out
+    return files.write_text(run_dir / f"{composite_name(cell)}.spice", "".join(parts) + "\n".join(lines + [".ends"]) + "\n")
 
 
 class ReferencePoint(Characterizer):
@@ -114,10 +109,7 @@ def compare(cell, corners, run_dir) -> dict:
     def one(corner):
         r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["output"], spec["inputs"],
                            spec["function"]).run()
-        dest = Path(run_dir).resolve() / corner / "kitref.json"
-        tmp = dest.with_suffix(".json.tmp")
-        tmp.write_text(json.dumps(r, indent=1))
-        os.replace(tmp, dest)
+        files.write_text(Path(run_dir).resolve() / corner / "kitref.json", json.dumps(r, indent=1))
         return r
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(corners))) as pool:  # ubs.jobs shares cores

@@ -6,21 +6,18 @@ ngspice runs on the extracted netlist, as the Liberty header says. Given the kit
 (ubs.char.kitref: those kit cells extracted and characterized on the same bench), a table per corner
 sets ours against theirs.
 """
-import os
-import re
 from pathlib import Path
 
-from ubs import kit
+from ubs import files, kit
 from ubs.char import kitref
-from ubs.views import liberty
+from ubs.views import lef, liberty
 
 
 def kit_cell_width(name):
-    text = kit.stdcell_lef().read_text()
-    m = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
-    if not m:
-        raise ValueError(f"{kit.stdcell_lef()}: no MACRO {name}")
-    return float(m.group(1))
+    macro = lef.read_lef_pins(kit.stdcell_lef()).get(name)
+    if not macro or not macro["size"]:
+        raise ValueError(f"{kit.stdcell_lef()}: no MACRO {name} with a SIZE")
+    return macro["size"][0]
 
 
 def vs(ours, theirs, fmt):
@@ -56,7 +53,7 @@ def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
     kit_figs: {corner: figures} of the kit composite (ubs.char.kitref.compare), or None."""
     figs = {c: liberty.read_cell(p, cell.name) for c, p in libs.items()}
     first = next(iter(figs.values()))
-    i, j = len(first["index_1"]) // 2, len(first["index_2"]) // 2
+    i, j = liberty.reference_index(first)
     slew, load = first["index_1"][i], first["index_2"][j]
     (out, function), = cell.outputs.items()
     h = kit.row_height()
@@ -95,8 +92,4 @@ def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
 
 
 def write_datasheet(cell, libs: dict, width_um: float, path, kit_figs=None) -> Path:
-    path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(datasheet_text(cell, libs, width_um, kit_figs))
-    os.replace(tmp, path)
-    return path
+    return files.write_text(path, datasheet_text(cell, libs, width_um, kit_figs))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ubs import kit
+from ubs import files, kit
 
 OBS_LAYERS = ("Metal1", "Via1", "Metal2")
 
@@ -150,12 +150,7 @@ def lef_text(gds, inputs, outputs, cell_name=None, power="VDD", ground="VSS"):
 
 def write_lef(gds, lef, inputs, outputs, cell_name=None, power="VDD", ground="VSS") -> Path:
     """Write the LEF of the cell in `gds` to `lef` (through a temporary name); returns the path."""
-    lef = Path(lef)
-    text = lef_text(gds, inputs, outputs, cell_name, power, ground)
-    tmp = lef.with_name(lef.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(lef)
-    return lef
+    return files.write_text(lef, lef_text(gds, inputs, outputs, cell_name, power, ground))
 
 
 def read_lef_pins(lef):

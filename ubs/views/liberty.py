@@ -3,10 +3,10 @@ and a small Liberty reader for the checks.
 
 Units as the kit's Liberty: 1ns, 1pF, 1pW, 1uA, 1V, 1kohm; internal power tables in pJ (V^2 * pF).
 """
-import os
 import re
 from pathlib import Path
 
+from ubs import files
 from ubs.char.driver import DRIVER_CELL
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -115,12 +115,8 @@ def liberty_text(result: dict, area: float, extractor: str) -> str:
 
 def write_liberty(result: dict, out_dir, area: float, extractor: str) -> Path:
     """Write <out_dir>/<cell>__<corner>.lib (through a temporary name); returns its path."""
-    path = lib_path(out_dir, result["cell"], result["corner"]["name"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".lib.tmp")
-    tmp.write_text(liberty_text(result, area, extractor))
-    os.replace(tmp, path)
-    return path
+    return files.write_text(lib_path(out_dir, result["cell"], result["corner"]["name"]),
+                            liberty_text(result, area, extractor))
 
 
 # -- reading -------------------------------------------------------------------------------------------------
@@ -173,6 +169,11 @@ def parse(text: str) -> dict:
 def numbers(args):
     """Values of index_1/values args (strings of comma-separated numbers) as a list of rows."""
     return [[float(x) for x in a.split(",")] for a in args]
+
+
+def reference_index(lib_cell) -> tuple:
+    """(i, j) of the reference point in a read_cell() result: the middle of the slew and load indices."""
+    return len(lib_cell["index_1"]) // 2, len(lib_cell["index_2"]) // 2
 
 
 def read_cell(path, cell) -> dict:

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import gdstk
 
-from ubs import cells, kit, spec
+from ubs import cells, files, kit, spec
 from ubs.views import liberty
 
 NAME = "ubs_stdcell"
@@ -34,7 +34,7 @@ def liberty_name(corner) -> str:
 
 def flow_kind(corner) -> str:
     """TYP, SLOW or FAST: the ORFS variables (ADDITIONAL_<kind>_LIBS, <kind>_LIB_FILES) a corner goes to."""
-    return corner.split("_")[0].upper()
+    return kit.process(corner).upper()
 
 
 def gds_path(folder=None) -> Path:
@@ -198,15 +198,7 @@ def texts(cell_list, corners) -> dict:
 
 def write(folder, made: dict) -> list:
     """Write each file through a temporary name; returns the paths."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in sorted(made.items()):
-        tmp = folder / f"{name}.tmp"
-        tmp.write_text(text)
-        os.replace(tmp, folder / name)
-        paths.append(folder / name)
-    return paths
+    return [files.write_text(Path(folder) / name, text) for name, text in sorted(made.items())]
 
 
 def merge_gds(sources: dict, out) -> Path:

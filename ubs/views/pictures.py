@@ -25,7 +25,7 @@ import klayout.db as db
 import klayout.lay as lay
 from matplotlib.figure import Figure
 
-from ubs import cells, kit
+from ubs import cells, files, kit
 from ubs.spec import characterized
 from ubs.views import liberty
 
@@ -152,12 +152,6 @@ def page_text(cell, datasheet, layout_png, delay_pngs: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_text(path, text) -> Path:
-    with written(path) as tmp:
-        tmp.write_text(text)
-    return Path(path)
-
-
 def write_cell(name, out, gds=None, views=None, corners=None) -> list:
     """Every picture and the page of one cell; returns the paths written. gds: its GDS (default
     build/<cell>/<cell>.gds); views: the folder of its .md and Liberty (default cells/<cell>/)."""
@@ -169,7 +163,7 @@ def write_cell(name, out, gds=None, views=None, corners=None) -> list:
     libs = {c: need(views / f"{name}__{c}.lib", f"the Liberty of {name} at {c}") for c in corners or characterized()}
     layout_png = layout_picture(gds, name, out / f"{name}_layout.png")
     delays = {c: delay_picture(lib, cell, c, out / f"{name}__{c}_delay.png") for c, lib in libs.items()}
-    md = write_text(out / f"{name}.md", page_text(cell, page, layout_png, delays))
+    md = files.write_text(out / f"{name}.md", page_text(cell, page, layout_png, delays))
     return [layout_png, *delays.values(), md]
 
 
@@ -195,7 +189,7 @@ def main(argv=None):
             views = Path(a.views_from) / name / "views" if a.views_from else None
             written_files = write_cell(name, a.out, gds, views)
             print(f"{name}: {', '.join(p.name for p in written_files)}")
-        write_text(Path(a.out) / "index.md", index_text(names))
+        files.write_text(Path(a.out) / "index.md", index_text(names))
     except (kit.NoKit, FileNotFoundError, ValueError, RuntimeError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
