@@ -8,6 +8,7 @@ import pytest
 import yaml
 
 from ubs import cells, release
+from ubs.spec import characterized
 
 MANIFEST = release.load()
 DECODER = "ubs_mbedec_1"
@@ -62,7 +63,7 @@ def test_missed_target_has_a_row_with_the_measured_value():
 
 
 def test_missing_view_has_a_row(cells_copy):
-    corner = MANIFEST["corners"][-1]
+    corner = characterized()[-1]
     (cells_copy / DECODER / f"{DECODER}__{corner}.lib").unlink()
     got = row_of(release.unmet_text(cells_dir=cells_copy), f"{DECODER} views")
     assert got and f"missing {DECODER}__{corner}.lib" in got[0]

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import yaml
 
-from ubs import cells, files, kit
+from ubs import cells, files, kit, spec
 from ubs.views import lef as lef_view
 
 MANIFEST = cells.ROOT / "spec" / "release.yaml"
@@ -30,7 +30,7 @@ def load(path=MANIFEST) -> dict:
     path = Path(path)
     try:
         m = yaml.safe_load(path.read_text())
-        for key in ("release", "corners", "views", "stages", "cells", "figures", "checks", "faults", "next"):
+        for key in ("release", "views", "stages", "cells", "figures", "checks", "faults", "next"):
             m[key]
         for name, item in m["cells"].items():
             if item["stage"] not in m["stages"]:
@@ -113,7 +113,7 @@ def cell_rows(m, root: Path, cells_dir: Path) -> list:
             continue
         missing = []
         for view, want in m["views"].items():
-            for f in dict.fromkeys(want["file"].format(cell=name, corner=c) for c in m["corners"]):
+            for f in dict.fromkeys(want["file"].format(cell=name, corner=c) for c in spec.characterized()):
                 path = folder / f
                 if not path.is_file():
                     missing.append(f)
