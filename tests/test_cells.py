@@ -83,7 +83,10 @@ def test_cell_names_its_damage_targets(one, probes):
     d = one.cell.damage
     assert DAMAGE_KEYS <= set(d), f"{one.cell.folder / 'cell.yaml'}: damage needs {sorted(DAMAGE_KEYS - set(d))}"
     assert d["only_contact"] in probes and d["inner_cut"] in probes, sorted(probes)
-    assert len(d["swap"]) == 2 and set(d["swap"]) <= set(one.cell.inputs)
+    a, b = d["swap"]
+    signals = list(one.cell.inputs) + list(one.cell.outputs)
+    assert a in signals and b in signals and a != b
+    assert (a in one.cell.inputs) == (b in one.cell.inputs), "two inputs or two outputs"
 
 
 @pytest.fixture(scope="session")
@@ -110,13 +113,15 @@ def test_inner_node_cut_fails_lvs(one, probes, tmp_path):
 
 
 def test_swapped_inputs_fail_lvs_and_function(one, tmp_path):
-    """Two inputs of the asymmetric cell swapped: in the layout's labels LVS sees it, in the model the function
-    walk that signed the cell off sees it."""
+    """Two pins of the cell whose swap changes its function (two inputs of an asymmetric cell, or two outputs of
+    a symmetric one) swapped: in the layout's labels LVS sees it, in the model the function walk that signed the
+    cell off sees it."""
     a, b = one.cell.damage["swap"]
     bad = damage.swap_labels(one.gds, one.cell.name, a, b, tmp_path / "s.gds")
     assert not lvs_of(one, bad, tmp_path).match
     model = one.cell.view(".v").read_text()
-    body = model[model.index("assign"):model.index(";", model.index("assign"))]
+    start, end = model.index("  assign"), model.index("  specify")
+    body = model[start:end]
     swapped = re.sub(rf"\b({a}|{b})\b", lambda m: b if m.group(1) == a else a, body)
     assert swapped != body
     wrong = tmp_path / "wrong.v"
@@ -128,6 +133,15 @@ def test_swapped_inputs_fail_lvs_and_function(one, tmp_path):
 
 def test_committed_lef_equals_regenerated(one):
     assert one.cell.view(".lef").read_text() == one.view(".lef").read_text()
+
+
+def test_committed_figures_reproduced(one):
+    """figures.yaml (what spec/release.yaml's targets read) as the build regenerates it, each within 2 %."""
+    import yaml
+    committed = yaml.safe_load(one.cell.view("").with_name("figures.yaml").read_text())
+    regenerated = yaml.safe_load(one.out.joinpath("views", "figures.yaml").read_text())
+    assert set(committed) == set(regenerated)
+    assert all(libcheck.within(committed[k], regenerated[k], 0.02, 0.0) for k in committed), (committed, regenerated)
 
 
 def test_committed_datasheet_equals_regenerated(one):
@@ -155,7 +169,7 @@ def test_specify_is_fast_typ_slow_liberty(one, where):
     view = one.cell.view if where == "committed" else one.view
     triple = {slot: liberty.read_cell(view(f"__{c}.lib"), one.cell.name) for slot, c in triple_corners().items()}
     spec = verilog.parse_specify(view(".v").read_text())
-    assert sorted(spec) == sorted(one.cell.inputs)
+    assert {pin for _, pin, _ in spec} == set(one.cell.inputs)
     assert verilog.specify_mismatches(spec, triple) == []
 
 
@@ -163,7 +177,7 @@ def test_specify_gate_just_past_fails(one):
     """Just inside the tolerance passes, just past it fails, on either side, in each of min, typ and max."""
     triple = {slot: liberty.read_cell(one.cell.view(f"__{c}.lib"), one.cell.name) for slot, c in triple_corners().items()}
     spec = verilog.parse_specify(one.cell.view(".v").read_text())
-    pin = one.cell.inputs[0]
+    pin = next(iter(spec))                   # (output, input, condition) of the first path
     for k in range(3):
         tol = verilog.TOLERANCE_NS
         for delta, flagged in ((0.8 * tol, False), (-0.8 * tol, False), (1.2 * tol, True), (-1.2 * tol, True)):

@@ -2,9 +2,10 @@
 
 The netlist is Magic's C-only extraction and the views are those the session's build made from it (conftest:
 every cell is rebuilt from source once). The second bench (ubs.char.crosscheck) runs here, at the reference point:
-at typ every sensitizing state of the cell's check pin (the pin whose side states differ most) and one state of
-each other pin for its sense, and its pin capacitance (the max over those states); at the other corners the check
-pin under the states the Liberty names. Leakage in every input state at every corner.
+at typ every sensitizing state of the cell's check arc (the arc whose side states differ most), every state of a
+when-conditioned arc, one state of each other unate arc for its sense, and the pin capacitance (the max over
+those states; for a pass pin also at the largest load); at the other corners the check arc under the states the
+Liberty names. Leakage in every input state at every corner.
 """
 import concurrent.futures
 import copy
@@ -36,6 +37,15 @@ def kit_index(corner):
 REF = tuple(len(index) // 2 for index in kit_index(TYP))     # the reference point: the middle of the tables
 
 
+def sense(pairs) -> str:
+    """The timing sense of (in_edge, out_edge) pairs seen (own code: none shared with ubs.char)."""
+    if pairs <= {("rise", "fall"), ("fall", "rise")}:
+        return "negative_unate"
+    if pairs <= {("rise", "rise"), ("fall", "fall")}:
+        return "positive_unate"
+    return "non_unate"
+
+
 @pytest.fixture(scope="session")
 def results(one):
     """The characterizer's own record per corner (result.json of the session build)."""
@@ -48,15 +58,17 @@ def libs(one):
 
 
 @pytest.fixture(scope="session")
-def check_pin(results):
-    """The pin whose sensitizing states differ most in delay at typ: where taking the wrong state shows."""
+def check_arc(results):
+    """(output, pin): the arc whose sensitizing states differ most in delay at typ, where taking the wrong state
+    shows."""
     def spread(arc):
         return max(max(r["delay"] for r in arc["reference"] if r["out_edge"] == e) /
                    min(r["delay"] for r in arc["reference"] if r["out_edge"] == e) for e in ("rise", "fall"))
-    return max(results[TYP]["arcs"], key=lambda p: (spread(results[TYP]["arcs"][p]), p))
+    arcs = results[TYP]["arcs"]
+    return max(((o, p) for o in arcs for p in arcs[o]), key=lambda op: (spread(arcs[op[0]][op[1]]), op))
 
 
-def second_bench(one, corner, check_pin, table_states, run):
+def second_bench(one, corner, check, result, run):
     """Independent figures at one corner in the shape libcheck.check_liberty reads, plus the best state's."""
     spec = facts(one.cell)
     cell = netlist.load_cell(one.extracted, one.cell.name)
@@ -64,44 +76,82 @@ def second_bench(one, corner, check_pin, table_states, run):
     args = (cell["text"], one.cell.name, cell["ports"], corner)
     full = corner == TYP
     arcs, caps, best = {}, {}, {}
-    for pin in spec["inputs"] if full else [check_pin]:
-        states = libcheck.sensitizing_states(spec["function"], spec["inputs"], pin)
-        if pin != check_pin:
-            states = states[:1]
-        elif not full:        # the states the Liberty names for its tables
-            states = [s for s in states if any(s == t["side"] for t in table_states.values())]
-        by_edge, senses, seen = {}, set(), []
-        for in_edge in ("rise", "fall"):
-            c_drv = None
-            for side in states:
-                m = crosscheck.measure(*args, pin, side, in_edge, slews[REF[0]], loads[REF[1]], run,
-                                       spec["output"], c_drv)
-                c_drv = m["driver_load_pf"]      # tuned on the first state, kept for the others
-                m["in_edge"] = in_edge
-                senses.add((in_edge, m["out_edge"]))
-                by_edge.setdefault(m["out_edge"], []).append(m)
-                seen.append(m)
-        arcs[pin] = {}
-        if full:
-            arcs[pin]["timing_sense"] = ("negative_unate" if senses <= {("rise", "fall"), ("fall", "rise")} else
-                                         "positive_unate" if senses <= {("rise", "rise"), ("fall", "fall")} else
-                                         "non_unate")
-        if pin == check_pin:
-            for edge, ms in by_edge.items():
-                arcs[pin][edge] = max(ms, key=lambda m: m["delay"])
-                best[edge] = min(ms, key=lambda m: m["delay"])
-            if full:          # the Liberty's pin capacitance is the max over every sensitizing state
-                caps[pin] = {e: max(m["pin_cap"] for m in seen if m["in_edge"] == e) for e in ("rise", "fall")}
+    for out, function in spec["outputs"].items():
+        others = {o: loads[0] for o in spec["outputs"] if o != out}
+        for pin in spec["inputs"]:
+            states = libcheck.sensitizing_states(function, spec["inputs"], pin)
+            mine = result["arcs"][out][pin]
+            conditioned = "when" in mine
+            if not full and (out, pin) != check:
+                continue
+            if (out, pin) != check and not conditioned:
+                states = states[:1]
+            elif not full and not conditioned:        # the states the Liberty names for its tables
+                states = [s for s in states if any(s == t["side"] for t in mine["table_state"].values())]
+            seen = []
+            for in_edge in ("rise", "fall"):
+                c_drv = None
+                for side in states:
+                    m = crosscheck.measure(*args, pin, side, in_edge, slews[REF[0]], loads[REF[1]], run, out, c_drv,
+                                           spec["pass_inputs"], others)
+                    c_drv = m["driver_load_pf"]      # tuned on the first state, kept for the others
+                    seen.append({**m, "in_edge": in_edge, "side": side})
+            r = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in seen})} if full else {}
+            carried = liberty_carries(one, corner, out, pin)
+            for edge in ("rise", "fall"):
+                ms = [m for m in seen if m["out_edge"] == edge]
+                if (out, pin) == check or conditioned:
+                    r[edge] = strip(max(ms, key=lambda m: m["delay"]), carried.get(None))
+                if (out, pin) == check:
+                    best[edge] = min(ms, key=lambda m: m["delay"])
+            if conditioned:
+                r["when"] = {}
+                for side in states:
+                    ms = [m for m in seen if m["side"] == side]
+                    w = libcheck.when_of(side)
+                    r["when"][w] = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in ms})}
+                    for m in ms:
+                        r["when"][w][m["out_edge"]] = strip(m, carried.get(w))
+            arcs.setdefault(out, {})[pin] = r
+            if full:                                  # the Liberty's capacitance is the max over every state
+                cap = caps.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+                for e in ("rise", "fall"):
+                    cap[e] = max([cap[e]] + [m["pin_cap"] for m in seen if m["in_edge"] == e])
+    if full:                                          # a pass pin: the load shows through; also at the largest
+        for pin in spec["pass_inputs"]:
+            for out, function in spec["outputs"].items():
+                others = {o: loads[0] for o in spec["outputs"] if o != out}
+                for side in libcheck.sensitizing_states(function, spec["inputs"], pin):
+                    for e in ("rise", "fall"):
+                        m = crosscheck.measure(*args, pin, side, e, slews[REF[0]], loads[-1], run, out, None,
+                                               spec["pass_inputs"], others)
+                        caps[pin][e] = max(caps[pin][e], m["pin_cap"])
     leak = crosscheck.leakage(cell["text"], one.cell.name, cell["ports"], corner, spec["inputs"], run)
     return {"point": REF, "arcs": arcs, "pin_cap": caps, "leakage": leak, "best": best}
 
 
+def liberty_carries(one, corner, out, pin) -> dict:
+    """{None or when: True} where our Liberty writes internal power for the arc (the events it carries)."""
+    lib = liberty.read_cell(one.view(f"__{corner}.lib"), one.cell.name)
+    arc = lib["arcs"][out][pin]
+    found = {None: True} if "rise_power" in arc else {}
+    found.update({w: True for w, s in arc.get("when", {}).items() if "rise_power" in s})
+    return found
+
+
+def strip(m, carries_energy) -> dict:
+    """A measurement as libcheck reads it; energy only where the Liberty carries the event's energy."""
+    keep = ("delay", "transition", "energy") if carries_energy else ("delay", "transition")
+    return {k: m[k] for k in keep}
+
+
 @pytest.fixture(scope="session")
-def independent(one, results, check_pin, tmp_path_factory):
+def independent(one, results, check_arc, tmp_path_factory):
     """{corner: second-bench figures}, the corners side by side (ubs.jobs shares the cores)."""
+    runs = {c: tmp_path_factory.mktemp(f"xc_{one.cell.name}_{c}") for c in CORNERS}     # not in threads
+
     def at(corner):
-        run = tmp_path_factory.mktemp(f"xc_{one.cell.name}_{corner}")
-        return second_bench(one, corner, check_pin, results[corner]["arcs"][check_pin]["table_state"], run)
+        return second_bench(one, corner, check_arc, results[corner], runs[corner])
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         return dict(zip(CORNERS, pool.map(at, CORNERS)))
 
@@ -129,22 +179,57 @@ def test_netlist_case_collision_renamed(one):
         assert all(n in cell["ports"] or n.lower() not in ports for n in line.split()[1:5])
 
 
+def test_pass_inputs_are_the_pins_that_reach_a_source_or_drain(one):
+    """Read here from the hand-written CDL with its own parse: a pin on a MOS drain or source is a pass pin."""
+    text = one.cell.cdl.read_text()
+    touched = set()
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "Mm":
+            touched |= {f[1].upper(), f[3].upper()}
+    assert facts(one.cell)["pass_inputs"] == [p for p in one.cell.inputs if p.upper() in touched]
+
+
 # -- characterization facts ----------------------------------------------------------------------------------
 def test_every_sensitizing_state_simulated_and_worst_recorded(one, results):
     spec = facts(one.cell)
     for corner, r in results.items():
         assert r["max_pin_slew_error"] < 0.02
-        for pin, arc in r["arcs"].items():
-            want = {tuple(sorted(x.items())) for x in libcheck.sensitizing_states(spec["function"], spec["inputs"], pin)}
-            for edge in ("rise", "fall"):
-                seen = {tuple(sorted(row["side"].items())) for row in arc["reference"] if row["out_edge"] == edge}
-                assert seen == want, (corner, pin, edge)
-                worst = max(row["delay"] for row in arc["reference"] if row["out_edge"] == edge)
-                state = arc["table_state"][edge]
-                row = next(x for x in arc["reference"] if x["side"] == state["side"] and x["in_edge"] == state["in_edge"])
-                assert row["delay"] == worst
-                assert abs(arc[f"cell_{edge}"][REF[0]][REF[1]] - worst) <= max(0.01 * worst, 0.0005)
-        assert one.view(f"__{corner}.lib").read_text().count("rise tables: input") == len(spec["inputs"])
+        for out, by_pin in r["arcs"].items():
+            for pin, arc in by_pin.items():
+                want = {tuple(sorted(x.items())) for x in
+                        libcheck.sensitizing_states(spec["outputs"][out], spec["inputs"], pin)}
+                for edge in ("rise", "fall"):
+                    seen = {tuple(sorted(row["side"].items())) for row in arc["reference"] if row["out_edge"] == edge}
+                    assert seen == want, (corner, out, pin, edge)
+                    worst = max(row["delay"] for row in arc["reference"] if row["out_edge"] == edge)
+                    if "table_state" in arc:
+                        state = arc["table_state"][edge]
+                        row = next(x for x in arc["reference"]
+                                   if x["side"] == state["side"] and x["in_edge"] == state["in_edge"])
+                        assert row["delay"] == worst
+                    assert abs(arc[f"cell_{edge}"][REF[0]][REF[1]] - worst) <= max(0.01 * worst, 0.0005)
+        text = one.view(f"__{corner}.lib").read_text()
+        unate = sum(1 for by_pin in r["arcs"].values() for a in by_pin.values() if "table_state" in a)
+        assert text.count("rise tables: input") == unate
+
+
+def test_non_unate_arcs_are_written_as_the_kit_writes_them(one, libs):
+    """A non-unate arc: one when-conditioned set per sensitizing side state, each positive or negative unate, and a
+    default non_unate set that is their worst point by point (as sg13g2_xor2_1)."""
+    spec = facts(one.cell)
+    for out, by_pin in libs[TYP]["arcs"].items():
+        for pin, arc in by_pin.items():
+            states = libcheck.sensitizing_states(spec["outputs"][out], spec["inputs"], pin)
+            if arc["timing_sense"] != "non_unate":
+                assert "when" not in arc
+                continue
+            assert sorted(arc["when"]) == sorted(libcheck.when_of(s) for s in states)
+            assert {w["timing_sense"] for w in arc["when"].values()} == {"positive_unate", "negative_unate"}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                worst = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(row))]
+                         for i, row in enumerate(arc[kind])]
+                assert arc[kind] == worst, (out, pin, kind)
 
 
 # -- the second bench --------------------------------------------------------------------------------------------
@@ -153,23 +238,30 @@ def test_liberty_agrees_with_second_bench(libs, independent, corner):
     assert libcheck.check_liberty(libs[corner], independent[corner]) == []
 
 
-def test_second_bench_gate_just_past_fails(libs, check_pin):
-    typ = libs[TYP]
-    table = typ["arcs"][check_pin]["cell_fall"][REF[0]][REF[1]]            # a few hundred ps: 5 % rules
-    t_tr = typ["arcs"][check_pin]["fall_transition"][REF[0]][REF[1]]
+def test_second_bench_gate_just_past_fails(libs, check_arc):
+    out, pin = check_arc
+    arc = libs[TYP]["arcs"][out][pin]
+    table = arc["cell_fall"][REF[0]][REF[1]]                               # a few hundred ps: 5 % rules
+    t_tr = arc["fall_transition"][REF[0]][REF[1]]
     for factor, flagged in ((1.049, False), (1.051, True), (0.951, False), (0.949, True)):   # both sides
-        got = libcheck.check_point(typ, check_pin, "fall", *REF, {"delay": table / factor, "transition": t_tr})
+        got = libcheck.check_point(arc, pin, "fall", *REF, {"delay": table / factor, "transition": t_tr})
         assert bool(got) == flagged, factor
-    small = typ["arcs"][check_pin]["fall_transition"][0][0]                # tens of ps: 2 ps rules
-    d0 = typ["arcs"][check_pin]["cell_fall"][0][0]
+    small = arc["fall_transition"][0][0]                                   # tens of ps: 2 ps rules
+    d0 = arc["cell_fall"][0][0]
     for delta, flagged in ((0.0019, False), (0.0021, True), (-0.0019, False), (-0.0021, True)):
-        got = libcheck.check_point(typ, check_pin, "fall", 0, 0, {"delay": d0, "transition": small + delta})
+        got = libcheck.check_point(arc, pin, "fall", 0, 0, {"delay": d0, "transition": small + delta})
         assert bool(got) == flagged, delta
 
 
-def _damaged(cell, pin, how, independent):
+def power_sets(arc) -> list:
+    """The timing sets of an arc that carry internal power (the arc itself or its when sets)."""
+    return [s for s in [arc] + list(arc.get("when", {}).values()) if "rise_power" in s]
+
+
+def _damaged(cell, arc_key, how, independent):
     d = copy.deepcopy(cell)
-    arc, (i, j) = d["arcs"][pin], REF
+    out, pin = arc_key
+    arc, (i, j) = d["arcs"][out][pin], REF
     if how == "delay x2":
         arc["cell_fall"][i][j] *= 2
     elif how == "transition x2":
@@ -179,11 +271,18 @@ def _damaged(cell, pin, how, independent):
         arc["rise_transition"], arc["fall_transition"] = arc["fall_transition"], arc["rise_transition"]
     elif how == "sense swapped":
         arc["timing_sense"] = {"negative_unate": "positive_unate"}.get(arc["timing_sense"], "negative_unate")
+    elif how == "conditioned sense swapped":
+        w = next(iter(arc["when"].values()))
+        w["timing_sense"] = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}[w["timing_sense"]]
+    elif how == "outputs swapped":
+        a, b = list(d["arcs"])[:2]
+        d["arcs"][a], d["arcs"][b] = d["arcs"][b], d["arcs"][a]
     elif how == "best state taken":
-        edge = max(("rise", "fall"), key=lambda e: independent["arcs"][pin][e]["delay"] / independent["best"][e]["delay"])
+        ind = independent["arcs"][out][pin]
+        edge = max(("rise", "fall"), key=lambda e: ind[e]["delay"] / independent["best"][e]["delay"])
         arc[f"cell_{edge}"][i][j] = independent["best"][edge]["delay"]
     elif how == "power x2":
-        arc["rise_power"][i][j] *= 2
+        power_sets(arc)[0]["rise_power"][i][j] *= 2
     elif how == "cap x2":
         d["pins"][pin]["rise_capacitance"] *= 2
     elif how == "leakage x2":
@@ -198,46 +297,70 @@ DAMAGE = ["delay x2", "transition x2", "rise/fall swapped", "sense swapped", "po
 
 
 @pytest.mark.parametrize("how", DAMAGE)
-def test_liberty_checker_flags_damage(libs, independent, check_pin, how):
-    assert libcheck.check_liberty(_damaged(libs[TYP], check_pin, how, independent[TYP]), independent[TYP]), how
+def test_liberty_checker_flags_damage(libs, independent, check_arc, how):
+    """Each on the check arc; power on an arc the second bench measured that carries it (the check arc, or a
+    when-conditioned one: every state of those is measured)."""
+    arcs = libs[TYP]["arcs"]
+    key = check_arc
+    if how == "power x2" and not power_sets(arcs[key[0]][key[1]]):
+        key = next((o, p) for o, by in arcs.items() for p, a in by.items() if "when" in a and power_sets(a))
+    assert libcheck.check_liberty(_damaged(libs[TYP], key, how, independent[TYP]), independent[TYP]), how
 
 
-def test_min_for_max_is_flagged_where_the_states_differ(libs, independent, check_pin):
+def test_conditioned_sense_swapped_and_outputs_swapped_are_caught(libs, independent, check_arc):
+    """A swapped sense on one when-conditioned arc, and one output's arcs taken for another's (X for XN), are
+    each caught, wherever the cell has such arcs and outputs."""
+    lib = libs[TYP]
+    conditioned = [(o, p) for o, by in lib["arcs"].items() for p, a in by.items() if "when" in a]
+    for key in conditioned[:1]:
+        assert libcheck.check_liberty(_damaged(lib, key, "conditioned sense swapped", independent[TYP]),
+                                      independent[TYP])
+    if len(lib["arcs"]) > 1:
+        assert libcheck.check_liberty(_damaged(lib, check_arc, "outputs swapped", independent[TYP]), independent[TYP])
+
+
+def test_min_for_max_is_flagged_where_the_states_differ(libs, independent, check_arc):
     """The best state's delay in place of the worst is caught wherever the states differ by more than the gate;
     where they do not, which state the table took cannot move it past the gate."""
     ind = independent[TYP]
-    worst = {e: ind["arcs"][check_pin][e]["delay"] for e in ("rise", "fall")}
+    out, pin = check_arc
+    worst = {e: ind["arcs"][out][pin][e]["delay"] for e in ("rise", "fall")}
     differ = any(not libcheck.within(ind["best"][e]["delay"], worst[e]) for e in worst)
-    flagged = bool(libcheck.check_liberty(_damaged(libs[TYP], check_pin, "best state taken", ind), ind))
+    flagged = bool(libcheck.check_liberty(_damaged(libs[TYP], check_arc, "best state taken", ind), ind))
     assert flagged == differ
 
 
 # -- reproducibility and damaged Liberty -------------------------------------------------------------------------
-def test_reproducibility_gate_just_past_fails(libs, check_pin):
+def test_reproducibility_gate_just_past_fails(libs, check_arc):
     typ = libs[TYP]
-    base = typ["arcs"][check_pin]["cell_rise"][REF[0]][REF[1]]            # 1 % rules
+    out, pin = check_arc
+    base = typ["arcs"][out][pin]["cell_rise"][REF[0]][REF[1]]              # 1 % rules
     for factor, flagged in ((1.009, False), (1.011, True), (0.991, False), (0.989, True)):
         d = copy.deepcopy(typ)
-        d["arcs"][check_pin]["cell_rise"][REF[0]][REF[1]] = base * factor
+        d["arcs"][out][pin]["cell_rise"][REF[0]][REF[1]] = base * factor
         assert bool(libcheck.compare_libs(d, typ)) == flagged
-    small = typ["arcs"][check_pin]["rise_transition"][0][0]                # 0.5 ps rules
+    small = typ["arcs"][out][pin]["rise_transition"][0][0]                 # 0.5 ps rules
     for delta, flagged in ((0.0004, False), (0.0006, True), (-0.0004, False), (-0.0006, True)):
         d = copy.deepcopy(typ)
-        d["arcs"][check_pin]["rise_transition"][0][0] = small + delta
+        d["arcs"][out][pin]["rise_transition"][0][0] = small + delta
         assert bool(libcheck.compare_libs(d, typ)) == flagged
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_with_one_delay_halved_is_caught(one, libs, independent, check_pin, corner, tmp_path):
+def test_liberty_with_one_delay_halved_is_caught(one, libs, independent, check_arc, corner, tmp_path):
+    out, pin = check_arc
     text = one.view(f"__{corner}.lib").read_text()
-    value = libs[corner]["arcs"][check_pin]["cell_fall"][REF[0]][REF[1]]
+    value = libs[corner]["arcs"][out][pin]["cell_fall"][REF[0]][REF[1]]
     old = f"{value:.6g}"
-    start = text.index("cell_fall", text.index(f'related_pin : "{check_pin}"'))
+    pin_group = text[text.index(f"pin ({out})"):]
+    default = next(g for g in pin_group.split("timing () {")[1:]          # the arc's unconditioned timing group
+                   if f'related_pin : "{pin}"' in g.split("}")[0] and "when :" not in g.split("cell_rise")[0])
+    start = text.index(default) + default.index("cell_fall")
     k = text.index(old, start)
     bad = tmp_path / "halved.lib"
     bad.write_text(text[:k] + f"{value / 2:.6g}" + text[k + len(old):])
     halved = liberty.read_cell(bad, one.cell.name)
-    assert halved["arcs"][check_pin]["cell_fall"][REF[0]][REF[1]] == pytest.approx(value / 2, rel=1e-5)
+    assert halved["arcs"][out][pin]["cell_fall"][REF[0]][REF[1]] == pytest.approx(value / 2, rel=1e-5)
     assert libcheck.compare_libs(halved, libs[corner])
     assert libcheck.check_liberty(halved, independent[corner])
 
@@ -270,12 +393,13 @@ def test_liberty_header_and_cell(one, libs, corner):
     assert a["input_threshold_pct_rise"] == "50" and a["output_threshold_pct_fall"] == "50"
     cell = libs[corner]
     assert cell["area"] == pytest.approx(one.report["area_um2"])
-    assert cell["function"] == spec["function"]
+    assert cell["functions"] == spec["outputs"]
     n = 2 ** len(spec["inputs"])
     assert len(cell["leakage"]) == n
     assert cell["cell_leakage_power"] == pytest.approx(sum(cell["leakage"].values()) / n, rel=1e-4)
     assert (cell["index_1"], cell["index_2"]) == kit_index(corner)
     for pin in spec["inputs"]:
-        assert 0.001 < cell["pins"][pin]["capacitance"] < 0.01
+        assert 0.001 < cell["pins"][pin]["capacitance"] < (0.3 if pin in spec["pass_inputs"] else 0.01)
     assert f"Figures from ngspice on {one.cell.name}.pex.spice" in text and "extracted by Magic" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
+    assert ("driven live" in text) == bool(spec["pass_inputs"])

@@ -8,6 +8,7 @@ import re
 import pytest
 
 from ubs.char import crosscheck, facts, kitref
+from ubs.char.characterize import kit_index
 from ubs.spec import characterized, triple_corners
 from ubs.views import libcheck
 
@@ -22,23 +23,27 @@ def kit_figs(one):
 
 @pytest.fixture(scope="session")
 def slowest(kit_figs):
-    """(pin, edge) of the composite's slowest arc at typ."""
+    """(output, pin, edge) of the composite's slowest arc at typ."""
     arcs = kit_figs[TYP]["arcs"]
-    return max(((p, e) for p in arcs for e in ("rise", "fall")), key=lambda pe: arcs[pe[0]][f"cell_{pe[1]}"])
+    return max(((o, p, e) for o in arcs for p in arcs[o] for e in ("rise", "fall")),
+               key=lambda ope: arcs[ope[0]][ope[1]][f"cell_{ope[2]}"])
 
 
 @pytest.fixture(scope="session")
 def second_bench(one, kit_figs, slowest, tmp_path_factory):
-    """The slowest arc re-simulated on the composite at the reference point, kitref's worst state, live inv_2."""
-    cell, name, (pin, edge), f = one.cell, kitref.composite_name(one.cell), slowest, kit_figs[TYP]
+    """The slowest arc re-simulated on the composite at the reference point, kitref's worst state, live inv_2,
+    held pins and other outputs as the engine has them."""
+    cell, name, (out, pin, edge), f = one.cell, kitref.composite_name(one.cell), slowest, kit_figs[TYP]
     text = (one.out / "work" / "kitref" / f"{name}.spice").read_text()
-    state = f["states"][pin][edge]
+    state = f["states"][out][pin][edge]
+    spec = facts(cell)
+    others = {o: kit_index(TYP)[1][0] for o in spec["outputs"] if o != out}      # as the engine loads them
     return crosscheck.measure(text, name, list(cell.ports), TYP, pin, state["side"], state["in_edge"],
-                              *f["index"], tmp_path_factory.mktemp("kitxc"), facts(cell)["output"])
+                              *f["index"], tmp_path_factory.mktemp("kitxc"), out, None, spec["pass_inputs"], others)
 
 
 def test_second_bench_agrees_with_kitref(kit_figs, slowest, second_bench):
-    edge, arc = slowest[1], kit_figs[TYP]["arcs"][slowest[0]]
+    edge, arc = slowest[2], kit_figs[TYP]["arcs"][slowest[0]][slowest[1]]
     assert second_bench["out_edge"] == edge
     assert libcheck.within(arc[f"cell_{edge}"], second_bench["delay"]), (arc, second_bench)
     assert libcheck.within(arc[f"{edge}_transition"], second_bench["transition"]), (arc, second_bench)
@@ -52,7 +57,7 @@ def test_second_bench_gate_just_past_fails(second_bench):
         assert libcheck.within(0.02 + delta, 0.02) == ok, delta
 
 
-def shown_mismatches(md: str, kit_figs: dict, inputs, output) -> list:
+def shown_mismatches(md: str, kit_figs: dict, cell) -> list:
     """Every kit figure of the datasheet's comparison tables against kitref's own, at the shown precision."""
     bad = []
     for corner, f in kit_figs.items():
@@ -61,10 +66,11 @@ def shown_mismatches(md: str, kit_figs: dict, inputs, output) -> list:
             bad.append(f"{corner}: no comparison table")
             continue
         rows = {r.split("|")[1].strip(): [c.strip() for c in r.split("|")[2:4]] for r in m.group(1).splitlines()}
-        want = {f"{p} -> {output} delay, ns": [f"{f['arcs'][p][k]:.4f}" for k in ("cell_rise", "cell_fall")]
-                for p in inputs}
-        want["internal energy, fJ (worst arc)"] = [f"{max(f['arcs'][p][e] for p in inputs) * 1e3:.2f}"
-                                                   for e in ("rise_power", "fall_power")]
+        want = {f"{p} -> {o} delay, ns": [f"{f['arcs'][o][p][k]:.4f}" for k in ("cell_rise", "cell_fall")]
+                for o in cell.outputs for p in cell.inputs if p in f["arcs"].get(o, {})}
+        want["internal energy, fJ (worst arc)"] = [
+            f"{max(a[e] for by in f['arcs'].values() for a in by.values() if e in a) * 1e3:.2f}"
+            for e in ("rise_power", "fall_power")]
         want["leakage, pW (mean over input states)"] = [f"{f['cell_leakage_power']:.1f}"]
         for label, values in want.items():
             for cell_text, value in zip(rows.get(label, ["", ""]), values):
@@ -73,19 +79,23 @@ def shown_mismatches(md: str, kit_figs: dict, inputs, output) -> list:
                     bad.append(f"{corner} {label}: shown {cell_text!r}, kitref {value}")
                 elif abs(float(got.group(1)) / float(got.group(2)) - float(got.group(3))) > 0.006:
                     bad.append(f"{corner} {label}: ratio {got.group(3)} is not {got.group(1)} / {got.group(2)}")
+        caps = rows.get("input capacitance, fF", [""])[0]
+        for p in cell.inputs:
+            shown = re.search(rf"\b{p} \S+ / (\S+) \(", caps)
+            if not shown or shown.group(1) != f"{f['pin_cap'][p] * 1e3:.2f}":
+                bad.append(f"{corner} input capacitance of {p}: shown {caps!r}, kitref {f['pin_cap'][p] * 1e3:.2f}")
     return bad
 
 
 def test_datasheet_shows_kitref_figures(one, kit_figs):
     md = one.view(".md").read_text()
-    spec = facts(one.cell)
-    assert shown_mismatches(md, kit_figs, spec["inputs"], spec["output"]) == []
-    corner, pin = CORNERS[-1], spec["inputs"][-1]
-    value = f"{kit_figs[corner]['arcs'][pin]['cell_fall']:.4f}"
-    row = next(r for r in md.split(f"| {corner} | rise | fall |")[1].splitlines() if r.startswith(f"| {pin} -> "))
+    assert shown_mismatches(md, kit_figs, one.cell) == []
+    corner, (out, pin) = CORNERS[-1], next((o, p) for o in one.cell.outputs for p in one.cell.inputs)
+    value = f"{kit_figs[corner]['arcs'][out][pin]['cell_fall']:.4f}"
+    row = next(r for r in md.split(f"| {corner} | rise | fall |")[1].splitlines() if r.startswith(f"| {pin} -> {out} "))
     halved = md.replace(row, row.replace(f"/ {value} (", f"/ {float(value) / 2:.4f} ("))
     assert halved != md
-    assert shown_mismatches(halved, kit_figs, spec["inputs"], spec["output"])
+    assert shown_mismatches(halved, kit_figs, one.cell)
 
 
 def test_miswired_composite_is_refused(one, tmp_path):
@@ -96,8 +106,8 @@ def test_miswired_composite_is_refused(one, tmp_path):
     bad = dataclasses.replace(cell, kit_equivalent_netlist=tuple(lines))
     path = kitref.composite(bad, tmp_path)
     spec = facts(cell)
-    run = kitref.ReferencePoint(path, TYP, tmp_path, kitref.composite_name(cell), spec["output"], spec["inputs"],
-                                spec["function"])
+    run = kitref.ReferencePoint(path, TYP, tmp_path, kitref.composite_name(cell), spec["outputs"], spec["inputs"],
+                                spec["pass_inputs"])
     with pytest.raises(ValueError, match="contradicts"):
         run.dc_pass()
     short = dataclasses.replace(cell, kit_equivalent_netlist=(cell.kit_equivalent_netlist[0].rsplit(" ", 1)[0],)

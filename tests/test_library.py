@@ -153,10 +153,11 @@ def test_dont_use_pattern_keeps_yosys_abc_off_our_cells(tmp_path):
     used = {}
     for dont_use in ([], ["-dont_use", library.DONT_USE]):
         for c in CELLS:
-            (out, function), = c.outputs.items()
-            (tmp_path / "f.v").write_text(f"module f ({', '.join(c.inputs)}, {out});\n"
-                                          f"  input {', '.join(c.inputs)};\n  output {out};\n"
-                                          f"  assign {out} = {verilog.verilog_expr(function)};\nendmodule\n")
+            outs = ", ".join(c.outputs)
+            (tmp_path / "f.v").write_text(f"module f ({', '.join(c.inputs)}, {outs});\n"
+                                          f"  input {', '.join(c.inputs)};\n  output {outs};\n"
+                                          + "".join(f"  assign {o} = {verilog.verilog_expr(f)};\n"
+                                                    for o, f in c.outputs.items()) + "endmodule\n")
             abc = " ".join(["abc", *(f"-liberty {p}" for p in libs), *dont_use])
             code, log = _run(["yosys", "-p", f"read_liberty -lib {' '.join(map(str, libs))}; read_verilog f.v; "
                               f"synth -top f; {abc}; stat"], tmp_path)

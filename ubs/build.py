@@ -20,10 +20,11 @@ import time
 from pathlib import Path
 
 import gdstk
+import yaml
 
 from ubs import cells, files, kit
-from ubs.spec import characterized
-from ubs.char import function, kitref
+from ubs.spec import characterized, triple_corners
+from ubs.char import function, kitref, path, swing
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
 from ubs.views import cellviews, datasheet, lef
@@ -77,6 +78,59 @@ def signoff_layout(cell, gds, work, report):
         raise BuildError(f"{cell.name}: its Activ, GatPoly and Metal1 equal kit cell(s) {equal}")
 
 
+PATH_CORNERS = ("typ", "max")      # the path is timed two ways at the typ and slow corners
+DELAY_LOAD_PF = 0.005               # the worst delay figure: into sg13g2_inv_1 + 5 fF
+
+
+def path_checks(cell, pex_net, made, work) -> tuple:
+    """The path timed two ways at typ and slow, and the worst delay of this cell's own stage into inv_1 + 5 fF at
+    typ; (summaries per corner, worst delay). A disagreement is a figure (path_sta_vs_spice_pct, which
+    spec/release.yaml targets), not a build failure: the cell works, its Liberty is what is off."""
+    triple = triple_corners(list(made["libs"]))
+    timed = {}
+    for slot in PATH_CORNERS:
+        c = triple[slot]
+        res = path.time_path(cell.name, pex_net, c, made["libs"][c], path.table_arcs(made["results"][c]),
+                             work / "path" / c)
+        w = res.worst()
+        timed[c] = {"rows": len(res.rows), "worst_error_ps": w.error_ns * 1e3, "worst_error_pct": w.error_rel * 100,
+                    "worst_at": f"{w.arc.tag()}, input {w.edge}", "agree": res.ok}
+    c = triple["typ"]
+    res = path.time_path(cell.name, pex_net, c, made["libs"][c], path.table_arcs(made["results"][c]),
+                         work / "path" / f"{c}_delay", load_pf=DELAY_LOAD_PF)
+    w = max(res.rows, key=lambda r: r.spice.segments["cell"])
+    worst = {"corner": c, "load_fF": DELAY_LOAD_PF * 1e3, "ps": w.spice.segments["cell"] * 1e3,
+             "at": f"{w.arc.tag()}, input {w.edge}"}
+    return timed, worst
+
+
+def cell_checks(cell, pex_net, made, work, report) -> tuple:
+    """The checks a cell states besides its views: the path timed two ways, and for a ratioed cell (cell.yaml
+    `restoring`) the swing over corners and mismatch and the window of restoring sizes; for a cell with pass pins
+    the share of their capacitance that comes through the pass devices. BuildError on a miss.
+    Returns (figures for spec/release.yaml's targets, datasheet sections)."""
+    timed, worst = path_checks(cell, pex_net, made, work)
+    figures = {"worst_delay_typ_ps": round(worst["ps"], 1),
+               "path_sta_vs_spice_pct": round(max(abs(t["worst_error_pct"]) for t in timed.values()), 2)}
+    sections = [datasheet.path_section(timed, worst)]
+    report["path"] = {"timed": timed, "worst_delay": worst}
+    if any(r["pass_inputs"] for r in made["results"].values()):
+        sections.append(datasheet.pass_share_section(made["results"]))
+    if cell.name in swing.ratioed_cells():
+        typ = triple_corners(list(made["libs"]))["typ"]
+        claimed = made["results"][typ]["max_capacitance"]
+        levels = swing.measure(pex_net, cell.name, work / "swing", load_pf=claimed)
+        report["swing"] = levels
+        if not levels["passes"]:
+            raise BuildError(f"{cell.name}: output levels miss: {levels['misses'][:5]}")
+        window = swing.window(pex_net, cell.name, work / "window", load_pf=claimed)
+        report["window"] = window
+        sections += [datasheet.swing_section(levels), datasheet.window_section(window)]
+        figures.update(swing_worst_high_frac=round(min(f["worst_high_frac"] for f in levels["corners"].values()), 4),
+                       swing_worst_low_frac=round(max(f["worst_low_frac"] for f in levels["corners"].values()), 4))
+    return figures, sections
+
+
 def build(name, out=None, log=print):
     cell = cells.load(name)
     kit.root()
@@ -105,16 +159,22 @@ def build(name, out=None, log=print):
         theirs = pool.submit(kitref.compare, cell, corners, work / "kitref")
     made = ours.result()
     lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
-    datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result())
-    log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog, LEF and datasheet in {views}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        checked = dict(zip(corners, pool.map(
-            lambda c: function.check(pex_net, made["verilog"], cell, c, work / "function" / c), corners)))
+    log(f"{name}: Liberty for {', '.join(made['libs'])}, Verilog and LEF in {views}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners) + 1) as pool:
+        checked = {c: pool.submit(function.check, pex_net, made["verilog"], cell, c, work / "function" / c)
+                   for c in corners}
+        stated = pool.submit(cell_checks, cell, pex_net, made, work, report)
+        checked = {c: f.result() for c, f in checked.items()}
+        figures, sections = stated.result()
     for corner, bad in checked.items():
         report["function"][corner] = bad
         if bad:
             raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
     log(f"{name}: extracted netlist computes the model's function at {', '.join(corners)}")
+    datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result(), sections)
+    files.write_text(views / "figures.yaml", "# written by ubs.build: the figures spec/release.yaml targets\n"
+                     + yaml.safe_dump(figures, sort_keys=True))
+    log(f"{name}: datasheet and figures in {views}")
     report["steps"]["total_s"] = round(time.time() - t0, 1)
     files.write_text(out / "report.json", json.dumps(report, indent=1, sort_keys=True))
     return report

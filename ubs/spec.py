@@ -37,3 +37,19 @@ def triple_corners(corners=None) -> dict:
             raise ValueError(f"{SPEC}: characterized corners {corners} need exactly one {process} corner")
         out[slot] = found[0]
     return out
+
+
+SWING_KEYS = ("skewed", "level", "drift", "drivers", "ramp_ns", "settle_ns", "tmax_ps", "light_settle_ns",
+              "light_tmax_ps", "glitch_max", "static_max_na", "mismatch", "window", "damage")
+
+
+def swing(path=SPEC) -> dict:
+    """The swing check's numbers (spec/ubs.yaml `swing_corners`, read by ubs.char.swing); every key present."""
+    section = load(path).get("swing_corners")
+    missing = [k for k in SWING_KEYS if not isinstance(section, dict) or k not in section]
+    if missing:
+        raise ValueError(f"{path}: section swing_corners lacks {', '.join(missing)}")
+    for name, entry in section["skewed"].items():
+        if not isinstance(entry, dict) or set(entry) != {"process", "voltage", "temperature"}:
+            raise ValueError(f"{path}: swing_corners skewed {name} needs exactly process, voltage, temperature")
+    return section

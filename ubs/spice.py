@@ -48,7 +48,9 @@ def run_deck(deck: str, run_dir, name: str, expect=()) -> dict:
     Raises SpiceError naming the deck when ngspice fails or any name in `expect` was not printed."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spiceinit(), run_dir / ".spiceinit")
+    init = run_dir / ".spiceinit"           # runs share a folder: never leave it half-copied for another
+    if not init.is_file() or init.read_bytes() != kit.spiceinit().read_bytes():
+        files.write_text(init, kit.spiceinit().read_text())
     deck_path = files.write_text(run_dir / f"{name}.sp", deck)
     proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(), capture_output=True, text=True)
     log = files.write_text(run_dir / f"{name}.out", proc.stdout + "\n--- stderr ---\n" + proc.stderr)

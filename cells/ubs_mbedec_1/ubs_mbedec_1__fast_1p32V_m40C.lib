@@ -2,10 +2,13 @@
    Figures from ngspice on ubs_mbedec_1.pex.spice, ubs_mbedec_1: extracted by Magic 8.3.629 (extract style ngspice(), kit magicrc) from ubs_mbedec_1.gds;
    characterized by urboothslice ubs.char:
    pins driven by captured sg13g2_inv_2 waveforms, delay 50/50 %, slew 20-80 %,
-   timing tables under the worst side-input state per output edge (named per arc);
+   the timed output at the index load, any other output at 0.001 pF;
+   timing tables under the worst side-input state per output edge (named per arc), or, for a
+   non-unate arc, one set per side state (when) and a default that is their worst point by point;
    pin capacitance = pin charge between its 20 % and 80 % crossings / (0.6 VDD), max over
    sensitizing states at slew 0.3294 ns, load 0.0648 pF;
-   leakage counts input-pin gate leakage; internal energy = VDD * (Q(VDD) + Q(VSS) - Q(load)) / 2. */
+   leakage counts input-pin gate leakage; internal energy = VDD * (Q(VDD) + Q(VSS) - Q(load)) / 2,
+   carried by the first output (in pin order) an event toggles. */
 library (ubs_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

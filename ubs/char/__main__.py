@@ -14,12 +14,15 @@ def main():
     ap.add_argument("--run-dir", default="build/runs/char")
     a = ap.parse_args()
     spec = facts(cells.load(a.cell))
-    r = characterize(a.netlist, a.corner, a.run_dir, a.cell, spec["output"], spec["inputs"], spec["function"])
+    r = characterize(a.netlist, a.corner, a.run_dir, a.cell, spec["outputs"], spec["inputs"], spec["pass_inputs"])
     print(f"{a.cell} {a.corner}: {r['runtime_s']:.1f} s, max pin slew error {100 * r['max_pin_slew_error']:.2f} %")
-    for pin, arc in r["arcs"].items():
-        i, j = r["reference_index"]
-        print(f"  {pin}: {arc['timing_sense']} rise {arc['cell_rise'][i][j]:.4f} fall {arc['cell_fall'][i][j]:.4f} ns"
-              f" cap {r['pins'][pin]['capacitance'] * 1e3:.3f} fF")
+    i, j = r["reference_index"]
+    for out, by_pin in r["arcs"].items():
+        for pin, arc in by_pin.items():
+            print(f"  {pin} -> {out}: {arc['timing_sense']} rise {arc['cell_rise'][i][j]:.4f} "
+                  f"fall {arc['cell_fall'][i][j]:.4f} ns cap {r['pins'][pin]['capacitance'] * 1e3:.3f} fF")
+            for when, w in arc.get("when", {}).items():
+                print(f"    when {when}: {w['timing_sense']} rise {w['cell_rise'][i][j]:.4f} fall {w['cell_fall'][i][j]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,34 @@
 """Characterize one cell netlist at one corner: timing tables, timing sense, pin capacitance,
 leakage and internal energy, all from ngspice on the kit's models.
 
-Steps (every ngspice run one thread; the pins run side by side, ubs.jobs shares the cores among all runs):
+Steps (every ngspice run one thread; the arcs run side by side, ubs.jobs shares the cores among all runs):
   1. driver waveforms (ubs.char.driver) for the kit's slew index
-  2. DC pass over every input state: the truth table (checked against the Liberty function) and leakage
-  3. reference pass: every sensitizing side state of every arc, both edges, at the reference point
-     (middle slew and load index): timing sense, worst state per output edge, pin capacitance
-  4. table pass: one ngspice process per input pin, 7x7 points per output edge under the worst state
+  2. DC pass over every input state: the truth table of every output (checked against its Liberty function) and
+     leakage
+  3. reference pass: every sensitizing side state of every (output, input) arc, both edges, at the reference
+     point (middle slew and load index): timing sense per side state, worst state per output edge, pin capacitance
+  4. table pass: one ngspice process per arc, 7x7 points per output edge. A unate arc (one sense in every side
+     state) gets one table set under its worst state per output edge; a non-unate arc gets one set per side state
+     (when-conditioned, each with its own sense) and a default non_unate set, the worst of them point by point.
+
+Pure-gate pins are driven by captured driver waveforms. A pass pin (it reaches a source or drain: its driver
+feeds the output through the cell) is driven live (ubs.char.bench): the driver's output capacitor is tuned per
+point, in rounds, until the pin's slew is the index within MAX_PIN_SLEW_ERROR; held pass pins are held by the
+same driver.
 
 Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
-  delay 50 %/50 %, transition 20-80 %; pin capacitance = charge into the pin between its own 20 % and 80 %
-  crossings / (0.6 VDD) at the reference point, max over the pin's sensitizing states (range = min..max);
-  leakage = VDD*I(VDD) plus the power delivered by the input sources held high (gate leakage counted);
-  internal energy = VDD * (charge from VDD + charge into VSS - charge through the load) / 2 over the event,
-  static currents removed. Averaging the rails cancels gate charge that enters one rail and leaves the other;
-  on sg13g2_nand2_1 this reads within 3 % of the kit's fall_power, about 25 % above its rise_power mid-table.
+  delay 50 %/50 %, transition 20-80 %. The timed output carries the index load, every other output the smallest.
+  Pin capacitance = charge into the pin between its own 20 % and 80 % crossings / (0.6 VDD) at the reference
+  slew, max over the pin's sensitizing states (range = min..max) and, for a pass pin, over every load the outputs
+  are claimed for (the load shows at it through the pass devices; `by_load` keeps the worst per index load).
+  Max capacitance: a cell with pass pins claims its outputs only up to the largest index load whose output
+  transitions at the reference slew stay within the inputs' max_transition (the largest index slew); other
+  cells, the whole index.
+  Leakage = VDD*I(VDD) plus the power delivered by the inputs held high (gate leakage counted).
+  Internal energy = VDD * (charge from VDD + charge into VSS + charge through the pass pins - charge through the
+  timed load) / 2 over the event, static currents removed. Averaging the rails cancels gate charge that enters one
+  rail and leaves the other; on sg13g2_nand2_1 this reads within 3 % of the kit's fall_power, about 25 % above its
+  rise_power mid-table. An event's energy is carried by the first output (in the cell's order) it toggles.
 """
 import concurrent.futures
 import json
@@ -30,6 +44,11 @@ INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
 T_START = 20e-12                 # the input waveform starts here
 TSTOP_MARGIN = 15e-9             # tran stop time past the input's end (the stop condition ends it earlier)
 MAX_PIN_SLEW_ERROR = 0.02        # the pin's 20-80 % slew must be within this of the index
+LIVE_ROUNDS = 8                  # live driver: tuning rounds of the driver's capacitor (and size) at most
+LIVE_TAIL = 2.0                  # live driver: the pin has finished its edge this many index slews past the ramp
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+SENSE = {("rise", "rise"): "positive_unate", ("fall", "fall"): "positive_unate",
+         ("rise", "fall"): "negative_unate", ("fall", "rise"): "negative_unate"}
 
 
 def kit_index(corner_name: str):
@@ -43,11 +62,10 @@ def kit_index(corner_name: str):
 
 
 def logic_value(function: str, state: dict) -> int:
-    """Evaluate a Liberty function ('!', '&', '*', '|', '+', parentheses) for a {pin: 0|1} state."""
+    """Evaluate a Liberty function ('!', '&', '*', '|', '+', '^', parentheses) for a {pin: 0|1} state."""
     expr = re.sub(r"[A-Za-z_]\w*", lambda m: str(state[m.group(0)]), function)
-    expr = expr.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    expr = expr.replace("|", " or ").replace("+", " or ")
-    return int(bool(eval(expr, {"__builtins__": {}})))
+    expr = expr.replace("!", " 1 - ").replace("*", " & ").replace("+", " | ")
+    return int(eval(expr, {"__builtins__": {}}))
 
 
 def when_string(state: dict) -> str:
@@ -58,14 +76,21 @@ def state_tag(state: dict) -> str:
     return "".join(str(v) for v in state.values())
 
 
+def sense_of(rows) -> str:
+    """positive_unate, negative_unate or non_unate from (in_edge, out_edge) pairs seen."""
+    senses = {SENSE[(r["in_edge"], r["out_edge"])] for r in rows}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
 class Characterizer:
-    def __init__(self, netlist_path, corner_name, run_dir, cell, output, inputs, function):
+    def __init__(self, netlist_path, corner_name, run_dir, cell, outputs: dict, inputs, pass_inputs=()):
         self.netlist_path = Path(netlist_path).resolve()
         self.corner = kit.corner(corner_name)
         self.vdd = self.corner["voltage"]
         self.run_dir = Path(run_dir).resolve() / corner_name
         self.cell = netlist.load_cell(self.netlist_path, cell)
-        self.output, self.inputs, self.function = output, list(inputs), function
+        self.outputs, self.inputs = dict(outputs), list(inputs)
+        self.live = tuple(p for p in self.inputs if p in pass_inputs)
         slews, loads = kit_index(corner_name)
         self.slews_ns, self.loads_pf = slews, loads
         self.slews = [s * 1e-9 for s in slews]
@@ -74,172 +99,316 @@ class Characterizer:
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.subckt = self.run_dir / f"{cell}.ngspice"
         self.subckt.write_text(f"* from {self.netlist_path}\n" + self.cell["text"])
+        self.max_pin_slew_error = 0.0
+        self.drivers_used = {}            # live driver -> points it drove
 
     # -- shared pieces -------------------------------------------------------------------------------------
     def head(self):
-        return bench.header(self.cell, self.corner, self.subckt, self.inputs, self.output)
+        return bench.header(self.cell, self.corner, self.subckt, self.inputs, self.outputs, self.live)
 
-    def point(self, name, pin, in_edge, out_edge, side, i, j, est_from=None, est=None):
+    def point(self, name, pin, in_edge, output, out_edge, side, i, j, est_from=None, est=None):
+        common = dict(name=name, pin=pin, in_edge=in_edge, output=output, out_edge=out_edge, side=side,
+                      in_slew=self.slews[i], load=self.loads[j], other_load=self.loads[0],
+                      est_out_slew=est, est_from=est_from, live_pins=self.live)
+        if pin in self.live:                 # the driver's input ramps the other way, 0-100 % in slew / 0.6
+            ramp = self.slews[i] * driver.LIVE_RAMP_PER_SLEW
+            v_from = 0.0 if in_edge == "rise" else self.vdd
+            pwl = [(0.0, self.vdd - v_from), (T_START, self.vdd - v_from), (T_START + ramp, v_from)]
+            t_end = T_START + ramp + LIVE_TAIL * self.slews[i]
+            return bench.Point(pwl=pwl, t_end=t_end, tstop=t_end + TSTOP_MARGIN,
+                               c_drv=self.live_loads[("load", i, in_edge)], **common)
         pwl = driver.pwl_points(self.shapes[(i, in_edge)], in_edge, self.vdd, T_START)
         t20 = driver.crossing(pwl, 0.2 * self.vdd)
         t80 = driver.crossing(pwl, 0.8 * self.vdd)
-        return bench.Point(name=name, pin=pin, in_edge=in_edge, out_edge=out_edge, side=side, pwl=pwl,
-                           t20=min(t20, t80), t80=max(t20, t80), t_end=pwl[-1][0], in_slew=self.slews[i],
-                           load=self.loads[j], tstop=pwl[-1][0] + TSTOP_MARGIN,
-                           est_out_slew=est, est_from=est_from)
+        return bench.Point(pwl=pwl, t_end=pwl[-1][0], tstop=pwl[-1][0] + TSTOP_MARGIN,
+                           t20=min(t20, t80), t80=max(t20, t80), **common)
+
+    def _run(self, points, name):
+        deck = bench.deck(self.head(), points, self.vdd, self.outputs, self.inputs, self.live)
+        return spice.run_deck(deck, self.run_dir, name, bench.expect(points))
 
     def run_points(self, points, name):
-        deck = bench.deck(self.head(), points, self.vdd, self.output, self.inputs)
-        got = spice.run_deck(deck, self.run_dir, name, bench.expect(points))
-        for pt in points:
+        """Run the points; a live pin's driver capacitor is retuned in rounds until its slew is the index."""
+        got, todo, tried, final = {}, list(points), {}, {}
+        for rnd in range(LIVE_ROUNDS if self.live else 1):
+            found = self._run(todo, name if rnd == 0 else f"{name}_r{rnd}")
+            got.update(found)
+            retry = []
+            for pt in todo:
+                final[pt.name] = pt
+                s = found[f"{pt.name}_s"]
+                if abs(s / pt.in_slew - 1) <= MAX_PIN_SLEW_ERROR or not pt.live:
+                    continue
+                tried.setdefault(pt.name, []).append((pt.c_drv, s))
+                retry.append(self._retuned(pt, tried[pt.name], found))
+            todo = retry
+            if not todo:
+                break
+        for pt in final.values():
             s = got[f"{pt.name}_s"]
             if abs(s / pt.in_slew - 1) > MAX_PIN_SLEW_ERROR:
                 raise spice.SpiceError(f"deck {name}: pin slew {s:.4e} at {pt.name} is not the index {pt.in_slew:.4e}")
             self.max_pin_slew_error = max(self.max_pin_slew_error, abs(s / pt.in_slew - 1))
+            if pt.live:
+                used = bench.LIVE_DRIVERS[pt.drive]
+                self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
         return got
+
+    def _retuned(self, pt, tried, found):
+        """The point again with the driver capacitor moved toward the index slew (secant; first step: the slew
+        taken proportional to the driver's whole load, its pin part estimated from the pin's charge). A driver
+        that cannot make the slew with no capacitor at all gives way to the next larger one."""
+        target, drive = pt.in_slew, pt.drive
+        if len(tried) == 1:
+            c, s = tried[0]
+            pin_c = abs(found[f"{pt.name}_qinall"]) / self.vdd
+            c_new = (c + pin_c) * target / s - pin_c
+        else:
+            (c1, s1), (c2, s2) = tried[-2], tried[-1]
+            c_new = c2 + (target - s2) * (c2 - c1) / (s2 - s1) if s2 != s1 else c2 * target / s2
+        if c_new < 0:                       # none at all is this driver's limit; past it, the next driver
+            c_new = 0.0
+            if tried[-1][0] == 0.0:
+                drive += 1
+                if drive == len(bench.LIVE_DRIVERS):
+                    raise spice.SpiceError(f"{pt.name}: no driver of {bench.LIVE_DRIVERS} makes slew {target:.4e} at "
+                                           f"pin {pt.pin} (tried {tried})")
+                tried.clear()
+                c_new = self.live_loads[("load", self.slews.index(pt.in_slew), pt.in_edge)]
+        est = found[f"{pt.name}_t"]
+        return bench.Point(**{**pt.__dict__, "c_drv": c_new, "drive": drive, "est_from": None, "est_out_slew": est})
 
     def measures(self, got, pt):
         """One point's figures in Liberty units."""
         g = {r: got[f"{pt.name}_{r}"] for r in pt.results}
         vdd_charge = -g["q"] + g["i0"] * g["te"]          # delivered by VDD, static part removed
         vss_charge = g["qss"] - g["iss0"] * g["te"]        # taken by VSS, static part removed
+        pin_charge = sum(abs(g[f"qp{k}"]) for k in range(len(pt.live_pins)))   # through the pass pins
         load_charge = pt.load * abs(g["v1"] - g["v0"])     # went through the load (one rail or the other)
-        energy = self.vdd * (vdd_charge + vss_charge - load_charge) / 2
+        energy = self.vdd * (vdd_charge + vss_charge + pin_charge - load_charge) / 2
         return {"delay": g["d"] * 1e9, "transition": g["t"] * 1e9, "energy": energy * 1e12,
                 "pin_cap": abs(g["qin"]) / (0.6 * self.vdd) * 1e12,
                 "pin_cap_whole": abs(g["qinall"]) / self.vdd * 1e12, "pin_slew": g["s"] * 1e9,
                 "v0": g["v0"], "v1": g["v1"]}
 
     # -- steps ----------------------------------------------------------------------------------------------
+    def capture_drivers(self, indices):
+        """Captured waveforms for gate pins at the given slew indices; for live pins the driver's load alone at
+        each (the first guess of its capacitor). Keys as driver.capture's, with the index into self.slews."""
+        def at(got):
+            return {(k[0], indices[k[1]], k[2]) if k[0] in ("load", "stretch") else (indices[k[0]], k[1]): v
+                    for k, v in got.items()}
+        slews = [self.slews[i] for i in indices]
+        self.shapes, self.live_loads = {}, {}
+        if len(self.live) < len(self.inputs):
+            self.shapes = at(driver.capture(self.corner, slews, self.run_dir))
+        if self.live:
+            self.live_loads = at(driver.capture(self.corner, slews, self.run_dir, driver.LIVE_RAMP_PER_SLEW, "_live"))
+
+    def set_levels(self, state):
+        """Deck lines holding every input at its level in `state` (a live pin through its driver)."""
+        lines = []
+        for p, v in state.items():
+            if p in self.live:
+                lines.append(bench._flat(f"vr{p.lower()}", 0.0 if v else self.vdd))
+            else:
+                lines.append(bench._flat(f"v{p.lower()}", self.vdd if v else 0.0))
+        return lines
+
     def dc_pass(self):
         states = [dict(zip(self.inputs, bits)) for bits in product((0, 1), repeat=len(self.inputs))]
         lines = self.head() + [".control", "set numdgt=8"]
         names = []
         for k, st in enumerate(states):
-            for p, v in st.items():
-                lv = self.vdd if v else 0.0
-                lines.append(f"alter @v{p.lower()}[pwl] = [ 0 {lv} 1 {lv} ]")
-            lines.append("op")
-            vec = [f"s{k}_out", f"s{k}_ivdd"] + [f"s{k}_i{p.lower()}" for p in self.inputs]
-            lines.append(f"let s{k}_out = v({self.output.lower()})")
+            lines += self.set_levels(st) + ["op"]
+            vec = [f"s{k}_o{m}" for m in range(len(self.outputs))] + [f"s{k}_ivdd"] + \
+                [f"s{k}_i{p.lower()}" for p in self.inputs]
+            lines += [f"let s{k}_o{m} = v({o.lower()})" for m, o in enumerate(self.outputs)]
             lines.append(f"let s{k}_ivdd = i(vdd)")
-            lines += [f"let s{k}_i{p.lower()} = i(v{p.lower()})" for p in self.inputs]
+            lines += [f"let s{k}_i{p.lower()} = {'-' if p in self.live else ''}i({'vi' if p in self.live else 'v'}"
+                      f"{p.lower()})" for p in self.inputs]
             lines += ["print " + " ".join(vec), "destroy all"]
             names += vec
         lines += [".endc", ".end"]
         got = spice.run_deck("\n".join(lines) + "\n", self.run_dir, "dc", names)
         truth, leakage = {}, []
         for k, st in enumerate(states):
-            v = got[f"s{k}_out"]
-            if 0.1 * self.vdd < v < 0.9 * self.vdd:
-                raise spice.SpiceError(f"deck dc: output {v:.3f} V is not at a rail in state {st}")
-            out = int(v > self.vdd / 2)
-            if out != logic_value(self.function, st):
-                raise ValueError(f"{self.netlist_path}: output {out} in state {st} contradicts {self.function}")
-            truth[state_tag(st)] = out
+            row = {}
+            for m, (o, function) in enumerate(self.outputs.items()):
+                v = got[f"s{k}_o{m}"]
+                if 0.1 * self.vdd < v < 0.9 * self.vdd:
+                    raise spice.SpiceError(f"deck dc: output {o} {v:.3f} V is not at a rail in state {st}")
+                row[o] = int(v > self.vdd / 2)
+                if row[o] != logic_value(function, st):
+                    raise ValueError(f"{self.netlist_path}: output {o} = {row[o]} in state {st} contradicts {function}")
+            truth[state_tag(st)] = row
             power = -self.vdd * got[f"s{k}_ivdd"]
             power += sum(-self.vdd * got[f"s{k}_i{p.lower()}"] for p in self.inputs if st[p])
             leakage.append({"when": when_string(st), "value": power * 1e12})
         self.truth = truth
         return leakage
 
-    def sensitizing(self, pin):
+    def sensitizing(self, output, pin):
         """[(side_state, in_edge, out_edge)] where toggling pin toggles the output (from the DC pass)."""
         others = [p for p in self.inputs if p != pin]
         found = []
         for bits in product((0, 1), repeat=len(others)):
             side = dict(zip(others, bits))
-            lo = self.truth[state_tag({p: (0 if p == pin else side[p]) for p in self.inputs})]
-            hi = self.truth[state_tag({p: (1 if p == pin else side[p]) for p in self.inputs})]
+            lo = self.truth[state_tag({p: (0 if p == pin else side[p]) for p in self.inputs})][output]
+            hi = self.truth[state_tag({p: (1 if p == pin else side[p]) for p in self.inputs})][output]
             if lo != hi:
                 found.append((side, "rise", "rise" if hi > lo else "fall"))
                 found.append((side, "fall", "rise" if lo > hi else "fall"))
         return found
 
-    def reference_pass(self, pin):
-        i, j = self.ref
-        points, prev = [], {}
-        for n, (side, ie, oe) in enumerate(self.sensitizing(pin)):
-            name = f"r{n}"
-            points.append(self.point(name, pin, ie, oe, side, i, j, est_from=prev.get(oe),
-                                     est=None if oe in prev else 0.1 * self.slews[i]))
-            prev[oe] = name
-        got = self.run_points(points, f"ref_{pin}")
-        return [dict(side=pt.side, in_edge=pt.in_edge, out_edge=pt.out_edge, **self.measures(got, pt))
-                for pt in points]
+    def carrier(self, pin, side) -> str:
+        """The output that carries the energy of pin's events under `side`: the first (cell order) they toggle."""
+        lo = self.truth[state_tag({p: (0 if p == pin else side[p]) for p in self.inputs})]
+        hi = self.truth[state_tag({p: (1 if p == pin else side[p]) for p in self.inputs})]
+        return next(o for o in self.outputs if lo[o] != hi[o])
 
-    def table_pass(self, pin, choice):
-        """choice: {out_edge: (side, in_edge)}; 7x7 tables per output edge."""
+    def reference_pass(self, pin):
+        """Every sensitizing state of every output of `pin`, both edges, at the reference point."""
+        i, j = self.ref
+        points, prev, meta = [], {}, []
+        for output in self.outputs:
+            for side, ie, oe in self.sensitizing(output, pin):
+                name = f"r{len(points)}"
+                key = (output, oe)
+                points.append(self.point(name, pin, ie, output, oe, side, i, j, est_from=prev.get(key),
+                                         est=None if key in prev else 0.1 * self.slews[i]))
+                prev[key] = name
+                meta.append(output)
+        got = self.run_points(points, f"ref_{pin}")
+        return [dict(output=o, side=pt.side, in_edge=pt.in_edge, out_edge=pt.out_edge, **self.measures(got, pt))
+                for o, pt in zip(meta, points)]
+
+    def table_pass(self, pin, output, plans):
+        """plans: [(key, out_edge, side, in_edge)]; 7x7 tables per plan, {key: {table: rows, 'pin_cap_by_load'}}."""
         points = {}
-        for oe, (side, ie) in choice.items():
+        for k, (key, oe, side, ie) in enumerate(plans):
             for j in range(len(self.loads)):
                 for i in range(len(self.slews)):
-                    prev = f"{oe[0]}{i - 1}_{j}" if i else (f"{oe[0]}0_{j - 1}" if j else None)
-                    points[(oe, i, j)] = self.point(f"{oe[0]}{i}_{j}", pin, ie, oe, side, i, j, est_from=prev,
-                                                    est=None if prev else 0.5 * self.slews[i])
-        got = self.run_points(list(points.values()), f"table_{pin}")
-        tables = {}
-        for (oe, i, j), pt in points.items():
+                    prev = f"p{k}_{i - 1}_{j}" if i else (f"p{k}_0_{j - 1}" if j else None)
+                    points[(k, i, j)] = self.point(f"p{k}_{i}_{j}", pin, ie, output, oe, side, i, j, est_from=prev,
+                                                   est=None if prev else 0.5 * self.slews[i])
+        got = self.run_points(list(points.values()), f"table_{pin}_{output}")
+        sets = {}
+        for (k, i, j), pt in points.items():
+            key, oe = plans[k][0], plans[k][1]
             m = self.measures(got, pt)
-            for key, what in ((f"cell_{oe}", "delay"), (f"{oe}_transition", "transition"),
-                              (f"{oe}_power", "energy")):
-                tables.setdefault(key, [[None] * len(self.loads) for _ in self.slews])[i][j] = m[what]
-        return tables
+            t = sets.setdefault(key, {"pin_cap_by_load": [0.0] * len(self.loads)})
+            for kind, what in ((f"cell_{oe}", "delay"), (f"{oe}_transition", "transition"), (f"{oe}_power", "energy")):
+                t.setdefault(kind, [[None] * len(self.loads) for _ in self.slews])[i][j] = m[what]
+            if i == self.ref[0]:
+                t["pin_cap_by_load"][j] = max(t["pin_cap_by_load"][j], m["pin_cap"])
+        return sets
+
+    def max_capacitance(self, tables) -> float:
+        """The largest load (pF) the outputs are claimed for. A cell with pass pins (its outputs are not restored):
+        the largest index load at which every output transition at the reference slew stays within the inputs'
+        max_transition (the index's largest slew: no output may make a slew no input accepts); any other cell:
+        the whole index."""
+        if not self.live:
+            return self.loads_pf[-1]
+        limit, i = self.slews_ns[-1], self.ref[0]
+        ok = [all(t[f"{e}_transition"][i][j] <= limit for sets in tables.values() for t in sets.values()
+                  for e in ("rise", "fall")) for j in range(len(self.loads))]
+        if not ok[0]:
+            raise spice.SpiceError(f"{self.cell['name']}: output transition over {limit} ns even at the smallest load")
+        return self.loads_pf[ok.index(False) - 1 if False in ok else -1]
 
     def parallel(self, fn, items):
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
             return dict(zip(items, pool.map(fn, items)))
 
+    def classify(self, refs):
+        """{output: {pin: arc}} from the reference pass: sense, reference rows, which table sets to make."""
+        arcs = {}
+        for pin, all_rows in refs.items():
+            for r in all_rows:   # the transient must agree with the DC pass on where the output goes
+                if (r["v1"] > self.vdd / 2) != (r["out_edge"] == "rise"):
+                    raise spice.SpiceError(f"ref_{pin}: {r['output']} did not {r['out_edge']} in state {r['side']}")
+            for output in self.outputs:
+                rows = [r for r in all_rows if r["output"] == output]
+                if not rows:
+                    continue
+                arc = {"timing_sense": sense_of(rows), "reference": rows}
+                if arc["timing_sense"] == "non_unate":      # one set per side state, each with its own sense
+                    plans = []
+                    for side in {state_tag(r["side"]): r["side"] for r in rows}.values():
+                        mine = [r for r in rows if r["side"] == side]
+                        plans += [(when_string(side), r["out_edge"], side, r["in_edge"]) for r in mine]
+                else:                                        # the worst state per output edge
+                    plans = []
+                    for oe in ("rise", "fall"):
+                        worst = max((r for r in rows if r["out_edge"] == oe), key=lambda r: r["delay"])
+                        plans.append((None, oe, worst["side"], worst["in_edge"]))
+                    arc["table_state"] = {oe: {"side": s, "in_edge": ie} for _, oe, s, ie in plans}
+                arc["plans"] = plans
+                arcs.setdefault(output, {})[pin] = arc
+        return arcs
+
     def run(self) -> dict:
         t0 = time.time()
         self.max_pin_slew_error = 0.0
-        self.shapes = driver.capture(self.corner, self.slews, self.run_dir)
+        self.capture_drivers(list(range(len(self.slews))))
         leakage = self.dc_pass()
         refs = self.parallel(self.reference_pass, self.inputs)
-        arcs, pins, choices = {}, {}, {}
+        arcs = self.classify(refs)
+        jobs = [(o, p) for o in arcs for p in arcs[o]]
+        tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]].pop("plans")), jobs)
+        max_cap = self.max_capacitance({(o, p): tables[(o, p)] for o, p in jobs})
+        pins = {}
         for pin in self.inputs:
             rows = refs[pin]
-            senses = {(r["in_edge"], r["out_edge"]) for r in rows}
-            for r in rows:   # the transient must agree with the DC pass on where the output goes
-                if (r["v1"] > self.vdd / 2) != (r["out_edge"] == "rise"):
-                    raise spice.SpiceError(f"ref_{pin}: output did not {r['out_edge']} in state {r['side']}")
-            if senses <= {("rise", "fall"), ("fall", "rise")}:
-                sense = "negative_unate"
-            elif senses <= {("rise", "rise"), ("fall", "fall")}:
-                sense = "positive_unate"
-            else:
-                sense = "non_unate"
-            choice = {}
-            for oe in ("rise", "fall"):
-                worst = max((r for r in rows if r["out_edge"] == oe), key=lambda r: r["delay"])
-                choice[oe] = (worst["side"], worst["in_edge"])
-            choices[pin] = choice
+            by_load = [max([0.0] + [t["pin_cap_by_load"][j] for o, p in jobs if p == pin for t in tables[(o, p)].values()])
+                       for j in range(len(self.loads))]
+            claimed = [c for c, load in zip(by_load, self.loads_pf) if load <= max_cap]
             cap = {}
             for ie in ("rise", "fall"):
                 vals = [r["pin_cap"] for r in rows if r["in_edge"] == ie]
+                if pin in self.live:           # over the claimed loads (the reference one may lie beyond them)
+                    vals = claimed + (vals if self.loads_pf[self.ref[1]] <= max_cap else [])
                 cap[ie] = (max(vals), min(vals))
             pins[pin] = {"rise_capacitance": cap["rise"][0], "fall_capacitance": cap["fall"][0],
                          "capacitance": (cap["rise"][0] + cap["fall"][0]) / 2,
                          "rise_capacitance_range": [cap["rise"][1], cap["rise"][0]],
-                         "fall_capacitance_range": [cap["fall"][1], cap["fall"][0]]}
-            arcs[pin] = {"timing_sense": sense, "reference": rows,
-                         "table_state": {oe: {"side": s, "in_edge": ie} for oe, (s, ie) in choice.items()}}
-        tables = self.parallel(lambda p: self.table_pass(p, choices[p]), self.inputs)
-        for pin in self.inputs:
-            arcs[pin].update(tables[pin])
+                         "fall_capacitance_range": [cap["fall"][1], cap["fall"][0]],
+                         "pass": pin in self.live, "by_load": by_load}
+        for (o, p), sets in tables.items():
+            arc = arcs[o][p]
+            for t in sets.values():
+                t.pop("pin_cap_by_load")
+            if arc["timing_sense"] == "non_unate":
+                arc["when"] = {}
+                for key, t in sets.items():
+                    side = next(r["side"] for r in arc["reference"] if when_string(r["side"]) == key)
+                    arc["when"][key] = {"side": side, "timing_sense": sense_of(
+                        [r for r in arc["reference"] if r["side"] == side]), "energy": self.carrier(p, side) == o, **t}
+                for kind in TABLES:      # the default: the worst of the conditioned sets, point by point
+                    arc[kind] = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(self.loads))]
+                                 for i in range(len(self.slews))]
+                arc["energy"] = any(w["energy"] for w in arc["when"].values())
+            else:
+                arc.update(sets[None])
+                arc["energy"] = all(self.carrier(p, s["side"]) == o for s in arc["table_state"].values())
         return {"cell": self.cell["name"], "corner": self.corner, "netlist": str(self.netlist_path),
-                "renamed_nodes": self.cell["renamed"], "output": self.output, "inputs": self.inputs,
-                "function": self.function, "index_1": self.slews_ns, "index_2": self.loads_pf,
+                "renamed_nodes": self.cell["renamed"], "outputs": self.outputs, "inputs": self.inputs,
+                "pass_inputs": list(self.live), "driver": driver.DRIVER_CELL, "live_drivers_used": self.drivers_used,
+                "index_1": self.slews_ns, "index_2": self.loads_pf,
                 "reference_index": list(self.ref), "pins": pins, "arcs": arcs, "leakage": leakage,
+                "max_capacitance": max_cap,
                 "cell_leakage_power": sum(x["value"] for x in leakage) / len(leakage),
                 "max_pin_slew_error": self.max_pin_slew_error,
-                "driver_loads_pf": {f"{e}_{i}": self.shapes[("load", i, e)] * 1e12
+                "driver_loads_pf": {f"{kind}{e}_{i}": loads[("load", i, e)] * 1e12
+                                    for kind, loads in (("", self.shapes), ("live_", self.live_loads)) if loads
                                     for i in range(len(self.slews)) for e in driver.EDGES},
                 "runtime_s": time.time() - t0}
 
 
-def characterize(netlist_path, corner_name, run_dir, cell, output, inputs, function) -> dict:
+def characterize(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs=()) -> dict:
     """Characterize `cell` in `netlist_path` at a kit corner; writes run_dir/<corner>/result.json too."""
-    result = Characterizer(netlist_path, corner_name, run_dir, cell, output, inputs, function).run()
+    result = Characterizer(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs).run()
     files.write_text(Path(run_dir).resolve() / corner_name / "result.json", json.dumps(result, indent=1))
     return result

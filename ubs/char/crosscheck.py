@@ -2,8 +2,11 @@
 
 Stimulus: a live sg13g2_inv_2 in the deck drives the pin (so the DUT's Miller kick-back acts on it), its
 load tuned by secant steps until the slew measured at the pin is the target within 0.5 %.
+Held inputs are DC sources, or for a pass pin (one that reaches a source or drain) a live sg13g2_inv_2 holding
+the level, as the Liberty says; outputs other than the timed one carry a stated load.
 Measurement: a fixed tiny step (tmax 1 ps), the whole waveform written with `wrdata`, and delay, slew,
-charges and energy computed here in Python by interpolation and trapezoid integration.
+charges and energy computed here in Python by interpolation and trapezoid integration; the energy counts the
+charge through the pass pins besides the rails'.
 """
 from itertools import product
 from pathlib import Path
@@ -17,7 +20,8 @@ SLEW_TOL = 0.005
 ITERATIONS = 6
 
 
-def _deck(cell_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load, tstop, data_file, output):
+def _deck(cell_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load, tstop, data_file, output,
+          pass_pins=(), others=None):
     v = corner["voltage"]
     start, end = (v, 0.0) if in_edge == "rise" else (0.0, v)    # the driver inverts
     nodes = ["vdd" if p.upper() == "VDD" else "vss" if p.upper() == "VSS" else p.lower() for p in ports]
@@ -29,11 +33,19 @@ def _deck(cell_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load,
              f"VRAMP ramp 0 pwl(0 {start} 20p {start} {20e-12 + ramp:.6e} {end})",
              "XDRV drv ramp dsup 0 sg13g2_inv_2", f"VPIN drv {pin.lower()} 0",
              f"CDRV drv 0 {c_drv:.6e}", f"CLOAD {output.lower()} 0 {load:.6e}"]
+    held = []
     for p, lvl in side.items():
-        lines.append(f"V{p.lower()} {p.lower()} 0 {v if lvl else 0.0}")
+        if p in pass_pins:             # held by a live inverter, its input at the other level
+            lines += [f"VHIN{p.lower()} hin{p.lower()} 0 {0.0 if lvl else v}",
+                      f"XHOLD{p.lower()} hold{p.lower()} hin{p.lower()} dsup 0 sg13g2_inv_2",
+                      f"VHOLD{p.lower()} hold{p.lower()} {p.lower()} 0"]
+            held.append(f"i(vhold{p.lower()})")
+        else:
+            lines.append(f"V{p.lower()} {p.lower()} 0 {v if lvl else 0.0}")
+    lines += [f"COTHER{o.lower()} {o.lower()} 0 {c:.6e}" for o, c in (others or {}).items()]
     lines += [f"XDUT {' '.join(nodes)} {cell}", ".control",
               f"tran {TMAX} {tstop:.6e} 0 {TMAX}",
-              f"wrdata {data_file} v({pin.lower()}) v({output.lower()}) i(vdd) i(vss) i(vpin)",
+              f"wrdata {data_file} v({pin.lower()}) v({output.lower()}) i(vdd) i(vss) i(vpin) {' '.join(held)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -56,9 +68,12 @@ def _slew(t, y, v, edge):
 
 
 def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns, load_pf, run_dir,
-            output, c_drv=None) -> dict:
+            output, c_drv=None, pass_pins=(), others_pf=None) -> dict:
     """One arc at one point, in Liberty units (ns, pF, pJ); also the out edge seen and the pin slew.
-    With c_drv (pF) given, the driver load is not tuned (one run; the pin slew is returned as measured)."""
+    With c_drv (pF) given, the driver load is not tuned (one run; the pin slew is returned as measured).
+    pass_pins: held among them are held by a live inverter, and their charge counts in the energy;
+    others_pf: {other output: load in pF}."""
+    others = {o: c * 1e-12 for o, c in (others_pf or {}).items()}
     corner = kit.corner(corner_name)
     v = corner["voltage"]
     run_dir = Path(run_dir).resolve()
@@ -72,9 +87,10 @@ def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns,
     for it in range(ITERATIONS):
         data = run_dir / f"xc_{pin}_{in_edge}_{tag}_{it}.data"
         spice.run_deck(_deck(netlist_text, cell, ports, corner, pin, side, in_edge, ramp, c_drv, load, tstop,
-                             data.name, output), run_dir, data.stem)
+                             data.name, output, pass_pins, others), run_dir, data.stem)
         cols = np.loadtxt(data)
         t, vin, vout, ivdd, ivss, ipin = cols[:, 0], cols[:, 1], cols[:, 3], cols[:, 5], cols[:, 7], cols[:, 9]
+        iheld = [cols[:, k] for k in range(11, cols.shape[1], 2)]
         pin_slew = _slew(t, vin, v, in_edge)
         tried.append((c_drv, pin_slew))
         if fixed or abs(pin_slew / target - 1) <= SLEW_TOL:
@@ -93,11 +109,12 @@ def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns,
     q_vdd = -np.trapezoid(i0(ivdd), t)
     q_vss = np.trapezoid(i0(ivss), t)
     q_load = load * abs(vout[-1] - vout[0])
+    q_pins = sum(abs(np.trapezoid(i, t)) for i in iheld) + (abs(np.trapezoid(ipin, t)) if pin in pass_pins else 0.0)
     t20, t80 = sorted((_cross(t, vin, 0.2 * v), _cross(t, vin, 0.8 * v)))
     window = (t >= t20) & (t <= t80)
     q_pin = abs(np.trapezoid(ipin[window], t[window]))
     return {"out_edge": out_edge, "delay": delay * 1e9, "transition": _slew(t, vout, v, out_edge) * 1e9,
-            "pin_slew": pin_slew * 1e9, "energy": v * (q_vdd + q_vss - q_load) / 2 * 1e12,
+            "pin_slew": pin_slew * 1e9, "energy": v * (q_vdd + q_vss + q_pins - q_load) / 2 * 1e12,
             "pin_cap": q_pin / (0.6 * v) * 1e12, "driver_load_pf": c_drv * 1e12}
 
 

@@ -14,6 +14,9 @@ FRACTIONS = (0.002, 0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5,
 START_LOADS = (3e-15, 100e-15)   # the first two loads tried per slew
 REFINE_ROUNDS = 2
 EDGES = ("rise", "fall")         # the pin's edge (the driver's output)
+RAMP_PER_SLEW = 1 / 0.6          # the driver's input: an ideal ramp whose 20-80 % time is the slew
+LIVE_RAMP_PER_SLEW = 1.0         # a live driver's input ramps in one slew (0-100 %): steep enough that
+                                 # the driver reaches the smallest index slew with a pass pin's load on it
 
 
 def stdcell_spice():
@@ -57,14 +60,15 @@ def _run(corner, cases, run_dir, name):
     return out
 
 
-def capture(corner: dict, slews, run_dir) -> dict:
+def capture(corner: dict, slews, run_dir, ramp_per_slew=RAMP_PER_SLEW, label="") -> dict:
     """{(slew_index, edge): [(time_s, fraction_of_swing), ...]} whose 20-80 % slew == slews[slew_index];
-    also {('load', slew_index, edge): load_F} with the driver load found."""
+    also {('load', slew_index, edge): load_F} with the driver load found. The driver's input ramps in
+    ramp_per_slew x the slew (0-100 %)."""
     keys = [(i, e) for i in range(len(slews)) for e in EDGES]
     tried = {k: [] for k in keys}      # (load, measured slew)
-    cases = {f"{i}{e[0]}{n}": (e, slews[i] / 0.6, c)
+    cases = {f"{i}{e[0]}{n}": (e, slews[i] * ramp_per_slew, c)
              for i, e in keys for n, c in enumerate(START_LOADS)}
-    got = _run(corner, cases, run_dir, f"driver_{corner['name']}_start")
+    got = _run(corner, cases, run_dir, f"driver{label}_{corner['name']}_start")
     for tag, (edge, _, load) in cases.items():
         tried[(int(tag[0]), edge)].append((load, got[tag][1]))
     for rnd in range(REFINE_ROUNDS):
@@ -73,8 +77,8 @@ def capture(corner: dict, slews, run_dir) -> dict:
             target = slews[i]
             (c1, m1), (c2, m2) = sorted(tried[(i, e)], key=lambda cm: abs(cm[1] - target))[:2]
             slope = (m2 - m1) / (c2 - c1) if c2 != c1 else 1e3
-            cases[f"{i}{e[0]}"] = (e, target / 0.6, max(0.0, c1 + (target - m1) / slope))
-        got = _run(corner, cases, run_dir, f"driver_{corner['name']}_r{rnd}")
+            cases[f"{i}{e[0]}"] = (e, target * ramp_per_slew, max(0.0, c1 + (target - m1) / slope))
+        got = _run(corner, cases, run_dir, f"driver{label}_{corner['name']}_r{rnd}")
         for tag, (edge, _, load) in cases.items():
             tried[(int(tag[0]), edge)].append((load, got[tag][1]))
     out = {}

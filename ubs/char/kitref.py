@@ -5,10 +5,11 @@ and extracted by Magic with ubs.signoff.pex, as our cells are (C-only). A compos
 ports instances them (renamed <kit cell>_pex, so a deck that also includes the kit's schematic netlist
 keeps both apart), wired by that table; the cells abut, so no wiring capacitance is added between them.
 The composite is characterized by ubs.char.characterize at the reference point only (middle slew and load
-index): the DC pass (truth table, leakage) and every sensitizing state of every arc, both edges; the worst
-state per output edge is kept, as our Liberty tables do. Figures come in the shape reference_figures()
-reads from our Liberty: {'index', 'arcs': {pin: {cell_rise, cell_fall, *_transition, *_power}},
-'cell_leakage_power'} in ns, pJ, pW.
+index), on the same bench as our cell (its pins driven as ours are: live where ours are pass pins): the DC pass
+(truth table, leakage) and every sensitizing state of every arc, both edges; the worst state per output edge is
+kept, as our Liberty's default arcs are. Figures come in the shape reference_figures() reads from our Liberty:
+{'index', 'arcs': {output: {pin: {cell_rise, cell_fall, *_transition, *_power}}}, 'cell_leakage_power'} in ns,
+pJ, pW; energy only on the output that carries an event's energy (ubs.char.characterize).
 """
 import concurrent.futures
 import json
@@ -63,39 +64,58 @@ def composite(cell, run_dir) -> Path:
 
 
 class ReferencePoint(Characterizer):
-    """The engine's DC and reference passes only, the driver captured at the middle slew alone."""
+    """The engine's DC and reference passes only, the drivers captured at the middle slew alone."""
 
-    def __init__(self, path, corner_name, run_dir, cell_name, output, inputs, function):
-        super().__init__(path, corner_name, run_dir, cell_name, output, inputs, function)
+    def __init__(self, path, corner_name, run_dir, cell_name, outputs, inputs, pass_inputs=()):
+        super().__init__(path, corner_name, run_dir, cell_name, outputs, inputs, pass_inputs)
         self.subckt = self.netlist_path      # the whole file: the composite needs the kit subckts too
 
     def run(self) -> dict:
         i, j = self.ref
         self.max_pin_slew_error = 0.0
-        shapes = driver.capture(self.corner, [self.slews[i]], self.run_dir)
-        self.shapes = {(i, e): shapes[(0, e)] for e in driver.EDGES}
+        self.capture_drivers([i])
         leakage = self.dc_pass()
         refs = self.parallel(self.reference_pass, self.inputs)
-        arcs, states = {}, {}
+        arcs, states, pin_cap = {}, {}, {}
         for pin, rows in refs.items():
-            arcs[pin], states[pin] = {}, {}
-            for oe in ("rise", "fall"):
-                worst = max((r for r in rows if r["out_edge"] == oe), key=lambda r: r["delay"])
-                arcs[pin].update({f"cell_{oe}": worst["delay"], f"{oe}_transition": worst["transition"],
-                                  f"{oe}_power": worst["energy"]})
-                states[pin][oe] = {"side": worst["side"], "in_edge": worst["in_edge"]}
+            pin_cap[pin] = max(r["pin_cap"] for r in rows)
+            for out in self.outputs:
+                mine = [r for r in rows if r["output"] == out]
+                if not mine:
+                    continue
+                arc = arcs.setdefault(out, {}).setdefault(pin, {})
+                for oe in ("rise", "fall"):
+                    worst = max((r for r in mine if r["out_edge"] == oe), key=lambda r: r["delay"])
+                    arc.update({f"cell_{oe}": worst["delay"], f"{oe}_transition": worst["transition"]})
+                    carried = [r for r in mine if r["out_edge"] == oe and self.carrier(pin, r["side"]) == out]
+                    if carried:
+                        arc[f"{oe}_power"] = max(r["energy"] for r in carried)
+                    states.setdefault(out, {}).setdefault(pin, {})[oe] = {"side": worst["side"],
+                                                                          "in_edge": worst["in_edge"]}
         return {"cell": self.cell["name"], "corner": self.corner["name"], "netlist": str(self.netlist_path),
-                "index": [self.slews_ns[i], self.loads_pf[j]], "arcs": arcs, "states": states,
+                "index": [self.slews_ns[i], self.loads_pf[j]], "arcs": arcs, "states": states, "pin_cap": pin_cap,
                 "cell_leakage_power": sum(x["value"] for x in leakage) / len(leakage),
                 "max_pin_slew_error": self.max_pin_slew_error}
 
 
 def reference_figures(lib_cell) -> dict:
-    """Our Liberty cell (liberty.read_cell) at its middle index point, in the shape kitref returns."""
+    """Our Liberty cell (liberty.read_cell) at its middle index point, in the shape kitref returns: the default
+    (unconditioned) arcs, which are the worst of any conditioned ones; power where the arc carries it."""
     i, j = len(lib_cell["index_1"]) // 2, len(lib_cell["index_2"]) // 2
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    return {"index": [lib_cell["index_1"][i], lib_cell["index_2"][j]],
-            "arcs": {pin: {k: arc[k][i][j] for k in keys} for pin, arc in lib_cell["arcs"].items()},
+
+    def power(arc, kind):          # a non-unate arc's energy sits on its conditioned sets: the worst of them
+        sets = [arc] + list(arc.get("when", {}).values())
+        found = [s[kind][i][j] for s in sets if kind in s]
+        return max(found) if found else None
+
+    arcs = {}
+    for out, by_pin in lib_cell["arcs"].items():
+        for pin, arc in by_pin.items():
+            a = {k: arc[k][i][j] for k in keys if k in arc and not k.endswith("_power")}
+            a.update({k: power(arc, k) for k in ("rise_power", "fall_power") if power(arc, k) is not None})
+            arcs.setdefault(out, {})[pin] = a
+    return {"index": [lib_cell["index_1"][i], lib_cell["index_2"][j]], "arcs": arcs,
             "cell_leakage_power": lib_cell["cell_leakage_power"]}
 
 
@@ -107,8 +127,8 @@ def compare(cell, corners, run_dir) -> dict:
     spec = facts(cell)
 
     def one(corner):
-        r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["output"], spec["inputs"],
-                           spec["function"]).run()
+        r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["outputs"], spec["inputs"],
+                           spec["pass_inputs"]).run()
         files.write_text(Path(run_dir).resolve() / corner / "kitref.json", json.dumps(r, indent=1))
         return r
 

@@ -55,3 +55,17 @@ def load_cell(path, cell: str) -> dict:
         body.append(" ".join(fields))
     text = "\n".join([lines[start]] + body + [".ends"]) + "\n"
     return {"name": cell, "text": text, "ports": ports, "renamed": renamed}
+
+
+def pass_inputs(path, cell: str, inputs) -> list:
+    """The inputs that reach a MOS source or drain in the subckt (not pure gates): their driver feeds the output
+    through the cell, so they are characterized with a live driver in the deck (ubs.char.bench)."""
+    text = load_cell(path, cell)["text"]
+    wanted = {p.lower(): p for p in inputs}
+    found = set()
+    for line in text.splitlines()[1:-1]:
+        fields = line.split()
+        if fields and fields[0][0].upper() == "X" and any(m in line for m in ("nmos", "pmos")):
+            d, _, s = fields[1:4]
+            found |= {wanted[n.lower()] for n in (d, s) if n.lower() in wanted}
+    return [p for p in inputs if p in found]

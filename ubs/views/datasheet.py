@@ -24,43 +24,54 @@ def vs(ours, theirs, fmt):
     return f"{ours:{fmt}} / {theirs:{fmt}} ({ours / theirs:.2f})"
 
 
+def arc_pairs(lib_cell, cell):
+    """(output, pin) of every timing arc, in the cell's output and input order."""
+    return [(o, p) for o in cell.outputs for p in cell.inputs if p in lib_cell["arcs"].get(o, {})]
+
+
+def worst_energy(figs_arcs, edge) -> float:
+    """The largest internal energy (fJ) of an output edge over the arcs that carry one."""
+    return max(a[f"{edge}_power"] for by_pin in figs_arcs.values() for a in by_pin.values() if f"{edge}_power" in a) * 1e3
+
+
 def comparison(cell, figs, kit_figs) -> list:
     """Lines of the per-corner tables: ours / kit (ratio) at the reference point."""
-    (out, _), = cell.outputs.items()
     lines = ["", "## Against the kit's own cells on the same bench", "",
              f"The kit cells above wired as `{'; '.join(cell.kit_equivalent_netlist)}` (VDD, VSS to the rails), "
              "each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the "
-             "same engine at the same point under the worst side state per edge. Each entry: ours / kit "
-             "(ratio); below 1, ours is faster or lower."]
+             "same engine at the same point under the worst side state per edge, their pins driven as ours are. "
+             "Each entry: ours / kit (ratio); below 1, ours is faster or lower."]
     for corner, kf in kit_figs.items():
         ours = kitref.reference_figures(figs[corner])
         lines += ["", f"| {corner} | rise | fall |", "|---|---|---|"]
-        for pin in cell.inputs:
-            o, k = ours["arcs"][pin], kf["arcs"][pin]
+        for out, pin in arc_pairs(figs[corner], cell):
+            o, k = ours["arcs"][out][pin], kf["arcs"][out][pin]
             lines.append(f"| {pin} -> {out} delay, ns | {vs(o['cell_rise'], k['cell_rise'], '.4f')} | "
                          f"{vs(o['cell_fall'], k['cell_fall'], '.4f')} |")
-        e = {who: [max(f["arcs"][p][f"{edge}_power"] for p in cell.inputs) * 1e3 for edge in ("rise", "fall")]
-             for who, f in (("ours", ours), ("kit", kf))}
+        e = {who: [worst_energy(f["arcs"], edge) for edge in ("rise", "fall")] for who, f in (("ours", ours), ("kit", kf))}
         lines.append(f"| internal energy, fJ (worst arc) | {vs(e['ours'][0], e['kit'][0], '.2f')} | "
                      f"{vs(e['ours'][1], e['kit'][1], '.2f')} |")
         lines.append(f"| leakage, pW (mean over input states) | "
                      f"{vs(ours['cell_leakage_power'], kf['cell_leakage_power'], '.1f')} | |")
+        lines.append("| input capacitance, fF | " + ", ".join(
+            f"{p} {vs(figs[corner]['pins'][p]['capacitance'] * 1e3, kf['pin_cap'][p] * 1e3, '.2f')}" for p in cell.inputs)
+            + " | |")
     return lines
 
 
-def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
+def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None, sections=()) -> str:
     """libs: {corner: Liberty path}; the first corner is the one the pin table uses.
-    kit_figs: {corner: figures} of the kit composite (ubs.char.kitref.compare), or None."""
+    kit_figs: {corner: figures} of the kit composite (ubs.char.kitref.compare), or None.
+    sections: further (title, lines) the cell's checks state (swing, glitch, pass share, ...)."""
     figs = {c: liberty.read_cell(p, cell.name) for c, p in libs.items()}
     first = next(iter(figs.values()))
     i, j = liberty.reference_index(first)
     slew, load = first["index_1"][i], first["index_2"][j]
-    (out, function), = cell.outputs.items()
     h = kit.row_height()
     sites = round(width_um / kit.site_width())
     lines = [f"# {cell.name}", "", " ".join(cell.description.split()), "",
-             f"Function: `{out} = {function}`. Ports: {', '.join(cell.ports)}.", "",
-             f"Area: {width_um:.2f} x {h:.2f} um = {width_um * h:.2f} um2 ({sites} sites)."]
+             "Function: " + ", ".join(f"`{o} = {f}`" for o, f in cell.outputs.items()) + f". Ports: {', '.join(cell.ports)}.",
+             "", f"Area: {width_um:.2f} x {h:.2f} um = {width_um * h:.2f} um2 ({sites} sites)."]
     if cell.kit_equivalent:
         kw = sum(kit_cell_width(n) for n in cell.kit_equivalent)
         lines.append(f"The kit's {' + '.join(cell.kit_equivalent)} take {kw:.2f} x {h:.2f} um = "
@@ -68,20 +79,25 @@ def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
     lines += ["", f"## Timing at input slew {slew} ns, load {load} pF (ns)", "",
               "| arc | sense | " + " | ".join(f"{c} rise / fall" for c in figs) + " |",
               "|---|---|" + "---|" * len(figs)]
-    for pin in cell.inputs:
-        cols = [f"{f['arcs'][pin]['cell_rise'][i][j]:.4f} / {f['arcs'][pin]['cell_fall'][i][j]:.4f}"
-                for f in figs.values()]
-        lines.append(f"| {pin} -> {out} | {first['arcs'][pin]['timing_sense']} | " + " | ".join(cols) + " |")
+    for out, pin in arc_pairs(first, cell):
+        arc = first["arcs"][out][pin]
+        rows = [(f"{pin} -> {out}", arc["timing_sense"], lambda f: f["arcs"][out][pin])]
+        rows += [(f"{pin} -> {out} when {w}", arc["when"][w]["timing_sense"],
+                  lambda f, w=w: f["arcs"][out][pin]["when"][w]) for w in arc.get("when", {})]
+        for label, sense, get in rows:
+            cols = [f"{get(f)['cell_rise'][i][j]:.4f} / {get(f)['cell_fall'][i][j]:.4f}" for f in figs.values()]
+            lines.append(f"| {label} | {sense} | " + " | ".join(cols) + " |")
     lines += ["", "## Pins and power", "",
               "| corner | " + " | ".join(f"C({p}) fF" for p in cell.inputs) + " | leakage pW | "
               "internal energy per output edge, rise / fall fJ (worst arc) |",
               "|---|" + "---|" * (len(cell.inputs) + 2)]
     for corner, f in figs.items():
         caps = [f"{f['pins'][p]['capacitance'] * 1e3:.2f}" for p in cell.inputs]
-        e_rise = max(f["arcs"][p]["rise_power"][i][j] for p in cell.inputs) * 1e3
-        e_fall = max(f["arcs"][p]["fall_power"][i][j] for p in cell.inputs) * 1e3
+        energy = kitref.reference_figures(f)["arcs"]
         lines.append(f"| {corner} | " + " | ".join(caps) + f" | {f['cell_leakage_power']:.1f} | "
-                     f"{e_rise:.2f} / {e_fall:.2f} |")
+                     f"{worst_energy(energy, 'rise'):.2f} / {worst_energy(energy, 'fall'):.2f} |")
+    for title, body in sections:
+        lines += ["", f"## {title}", ""] + list(body)
     if kit_figs:
         lines += comparison(cell, figs, kit_figs)
     lines += ["", "Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner "
@@ -91,5 +107,81 @@ def datasheet_text(cell, libs: dict, width_um: float, kit_figs=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_datasheet(cell, libs: dict, width_um: float, path, kit_figs=None) -> Path:
-    return files.write_text(path, datasheet_text(cell, libs, width_um, kit_figs))
+# -- the sections a cell's own checks state (ubs.build gathers them) -------------------------------------------
+def _at(where) -> str:
+    return f"{where['output']} on {where['transition']}" if where else "-"
+
+
+def swing_section(report: dict) -> tuple:
+    """Output levels of a ratioed cell per corner (ubs.char.swing.measure), nominal and over mismatch samples."""
+    first = next(iter(report["corners"].values()))
+    mm = first.get("mismatch") or {}
+    lines = [f"Every output settled in each input state reached from every other one ({report['transitions']} "
+             f"transitions, single and simultaneous), inputs driven by {' and by '.join(report['drivers'])}, "
+             f"outputs at {report['load_pf']} pF (the most the Liberty claims) and at {report['light_load_pf']} pF; "
+             f"a level must be within {report['level'] * 100:.0f} % of its rail. Mismatch: "
+             f"{mm.get('samples', 0)} samples of the kit's mos_*_mismatch sections per corner (seeds "
+             f"{mm.get('seed', '-')}..), driven by {mm.get('driver', '-')}. Glitch: the largest move of an output "
+             "that keeps its value (simultaneous input changes). Restoring devices as drawn: " +
+             ", ".join(f"{role} {w} um" for role, w in report["restoring_um"].items()) + ".", "",
+             "| corner | worst high, V (of VDD) | worst low, V | stuck | mismatch worst high / low, V | "
+             "glitch peak, V (of VDD) | static current, nA |", "|---|---|---|---|---|---|---|"]
+    for c, f in report["corners"].items():
+        m = f.get("mismatch") or {}
+        mm_text = f"{m['worst_high']:.4f} / {m['worst_low']:.4f}" if m else "-"
+        lines.append(f"| {c} ({f['process']}, {f['voltage']} V, {f['temperature']} C) | {f['worst_high']:.4f} "
+                     f"({f['worst_high_frac'] * 100:.1f} %, {_at(f['worst_high_at'])}) | {f['worst_low']:.4f} "
+                     f"({_at(f['worst_low_at'])}) | {len(f['stuck']) or 'none'} | {mm_text} | {f['glitch_peak']:.3f} "
+                     f"({f['glitch_peak_frac'] * 100:.1f} %, {_at(f['glitch_at'])}) | {f['static_current_na']:.3f} |")
+    return "Output levels (a ratioed cell)", lines
+
+
+def window_section(window: dict) -> tuple:
+    """The sizes of each restoring device that pass at every swing corner (ubs.char.swing.window)."""
+    lines = [f"Each restoring device's width swept over {', '.join(f'{w:g}' for w in window['widths_um'])} um, "
+             f"the other as drawn, no mismatch, driven by {window['driver']}, at {', '.join(window['corners'])}:", "",
+             "| device | as drawn, um | passes everywhere from, um | to, um | fails at, um |", "|---|---|---|---|---|"]
+    for role in (r for r in window if isinstance(window[r], dict) and "nominal_um" in window[r]):
+        w = window[role]
+        fails = ", ".join(f"{x:g}" for x in (w.get("fail_below_um"), w.get("fail_above_um")) if x is not None) or "-"
+        lines.append(f"| {role} | {w['nominal_um']:g} | {w['smallest_pass_um']} | {w['largest_pass_um']} | {fails} |")
+    return "Restoring-device window", lines
+
+
+def pass_share_section(results: dict) -> tuple:
+    """How much of a pass pin's capacitance comes from the load through the pass devices (characterization)."""
+    lines = ["The pins below reach a source or drain: the output load shows at them through the pass devices. "
+             "Their Liberty capacitance is the worst over the loads the outputs are claimed for (max_capacitance); "
+             "per index load, at the reference slew, worst over states (fF):", "",
+             "| corner | pin | " + " | ".join(f"{c * 1e3:g} fF" for c in next(iter(results.values()))["index_2"])
+             + " | Liberty | through the pass devices |", "|---|---|" + "---|" * (len(next(iter(results.values()))["index_2"]) + 2)]
+    for corner, r in results.items():
+        for pin in r["pass_inputs"]:
+            by_load = r["pins"][pin]["by_load"]
+            cap = r["pins"][pin]["capacitance"]
+            share = (cap - by_load[0]) / cap
+            lines.append(f"| {corner} | {pin} | " + " | ".join(f"{c * 1e3:.1f}" for c in by_load)
+                         + f" | {cap * 1e3:.1f} | {share * 100:.0f} % |")
+    claims = ", ".join(f"{c} {r['max_capacitance']} pF" for c, r in results.items())
+    lines += ["", f"max_capacitance of every output ({claims}): the largest index load whose output transition at "
+              "the reference slew stays within the inputs' max_transition (the largest index slew). The share through the pass devices is "
+              "the Liberty figure less the one at the smallest load."]
+    return "Input capacitance of the pass pins", lines
+
+
+def path_section(timed: dict, worst: dict) -> tuple:
+    """The path timed two ways (ubs.char.path) per corner, and the worst delay into inv_1 + 5 fF."""
+    lines = ["A kit sg13g2_inv_2 drives each input, each output drives a kit sg13g2_inv_1 with 10 fF; OpenSTA with the "
+             "kit's Liberty and ours against ngspice on the same path with this cell extracted, every arc, both "
+             "edges; the gate is 5 % or 3 ps.", "", "| corner | arcs x edges | worst STA - SPICE | where |",
+             "|---|---|---|---|"]
+    for corner, t in timed.items():
+        lines.append(f"| {corner} | {t['rows']} | {t['worst_error_ps']:+.1f} ps ({t['worst_error_pct']:+.2f} %) "
+                     f"| {t['worst_at']} |")
+    lines += ["", f"Worst delay into sg13g2_inv_1 + {worst['load_fF']:g} fF at {worst['corner']} (SPICE, this cell's "
+              f"own stage, driven by sg13g2_inv_2): {worst['ps']:.0f} ps, {worst['at']}."]
+    return "A path, timed two ways", lines
+
+
+def write_datasheet(cell, libs: dict, width_um: float, path, kit_figs=None, sections=()) -> Path:
+    return files.write_text(path, datasheet_text(cell, libs, width_um, kit_figs, sections))

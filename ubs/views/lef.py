@@ -3,7 +3,7 @@
 A pin is found from its Metal1 pin shapes (8/2) and named by the Metal1 text (8/25) lying on them. Its PORT holds
 those shapes plus the Metal1 (8/0) they sit on (as the kit's LEF does), so the router sees all of the pin's metal.
 Every other Metal1 shape, and any Via1/Metal2, goes into OBS. Antenna areas (gate area per input, diffusion
-area per output) are traced from the pin's Metal1 through Cont to GatPoly/Activ; wiring on Metal2 is not traced.
+area per signal pin: an output's drains, a pass input's sources and drains) are traced from the pin's Metal1 through Cont to GatPoly/Activ; wiring on Metal2 is not traced.
 """
 from pathlib import Path
 
@@ -126,7 +126,7 @@ def lef_text(gds, inputs, outputs, cell_name=None, power="VDD", ground="VSS"):
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         gate, diffusion = antenna[pin]
-        if direction == "OUTPUT" and diffusion:
+        if use == "SIGNAL" and diffusion:       # an output's drains, or a pass input's sources and drains
             lines.append(f"    ANTENNADIFFAREA {_area(diffusion)} LAYER Metal1 ;")
         if direction == "INPUT" and gate:
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER Metal1 ;"]

@@ -19,8 +19,8 @@ def within(value, reference, rel=DELAY_REL, abs_=DELAY_ABS) -> bool:
 
 def function_value(function: str, state: dict) -> int:
     """A Liberty function evaluated for {pin: 0|1} (its own evaluator: no code shared with ubs.char)."""
-    expr = re.sub(r"[A-Za-z_]\w*", lambda m: " 1 " if state[m.group(0)] else " 0 ", function)
-    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or ")):
+    expr = re.sub(r"[A-Za-z_]\w*", lambda m: " True " if state[m.group(0)] else " False ", function)
+    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or "), ("^", " != ")):
         expr = expr.replace(a, b)
     return int(bool(eval(expr, {"__builtins__": {}})))
 
@@ -36,14 +36,34 @@ def sensitizing_states(function: str, inputs, pin) -> list:
     return found
 
 
-def check_point(lib_cell, pin, out_edge, i, j, measured: dict, rel=DELAY_REL, abs_=DELAY_ABS) -> list:
-    """(a) one arc, one output edge, one index point: delay and transition against a second bench."""
-    arc = lib_cell["arcs"][pin]
+def when_of(side: dict) -> str:
+    """A side state in the Liberty's when spelling, pins in the given order: '!B', 'A&!C'."""
+    return "&".join(p if v else "!" + p for p, v in side.items())
+
+
+def check_point(arc, label, out_edge, i, j, measured: dict, rel=DELAY_REL, abs_=DELAY_ABS) -> list:
+    """(a) one timing set (an arc, or one of its when sets), one output edge, one index point: delay and
+    transition against a second bench."""
     bad = []
     for kind, key in ((f"cell_{out_edge}", "delay"), (f"{out_edge}_transition", "transition")):
         table = arc[kind][i][j]
         if not within(table, measured[key], rel, abs_):
-            bad.append(f"{pin} {kind}[{i}][{j}] = {table} vs second bench {measured[key]:.6g}")
+            bad.append(f"{label} {kind}[{i}][{j}] = {table} vs second bench {measured[key]:.6g}")
+    return bad
+
+
+def _check_set(arc, r, label, i, j) -> list:
+    bad = []
+    if "timing_sense" in r and arc.get("timing_sense") != r["timing_sense"]:
+        bad.append(f"{label}: timing_sense {arc.get('timing_sense')} vs observed {r['timing_sense']}")
+    for edge in ("rise", "fall"):
+        if edge not in r:
+            continue
+        bad += check_point(arc, label, edge, i, j, r[edge])
+        if "energy" in r[edge]:
+            e = arc.get(f"{edge}_power", [[None] * (j + 1)] * (i + 1))[i][j]
+            if e is None or not within(e, r[edge]["energy"], ENERGY_REL, 0.0):
+                bad.append(f"{label} {edge}_power[{i}][{j}] = {e} vs {r[edge]['energy']:.6g}")
     return bad
 
 
@@ -51,27 +71,25 @@ def check_liberty(lib_cell, ref: dict) -> list:
     """(b) every entry type against independent figures.
 
     ref = {'point': (i, j),
-           'arcs': {pin: {'timing_sense': str, 'rise': {'delay', 'transition', 'energy'}, 'fall': {...}}},
-                  (the worst over the sensitizing states, per output edge),
+           'arcs': {output: {pin: {'timing_sense': str, 'rise': {'delay', 'transition', 'energy'}, 'fall': {...},
+                                   'when': {condition: {'timing_sense', 'rise', 'fall'}}}}},
+                  (an arc's own figures: the worst over its sensitizing states, per output edge),
            'pin_cap': {pin: {'rise': pF, 'fall': pF}} (max over sensitizing states),
            'leakage': {when: pW}}; any part may be left out."""
     i, j = ref.get("point", (3, 3))
     bad = []
-    for pin, r in ref.get("arcs", {}).items():
-        arc = lib_cell["arcs"].get(pin)
-        if arc is None:
-            bad.append(f"{pin}: no timing arc")
-            continue
-        if "timing_sense" in r and arc.get("timing_sense") != r["timing_sense"]:
-            bad.append(f"{pin}: timing_sense {arc.get('timing_sense')} vs observed {r['timing_sense']}")
-        for edge in ("rise", "fall"):
-            if edge not in r:
+    for out, by_pin in ref.get("arcs", {}).items():
+        for pin, r in by_pin.items():
+            arc = lib_cell["arcs"].get(out, {}).get(pin)
+            if arc is None:
+                bad.append(f"{pin} -> {out}: no timing arc")
                 continue
-            bad += check_point(lib_cell, pin, edge, i, j, r[edge])
-            if "energy" in r[edge]:
-                e = arc[f"{edge}_power"][i][j]
-                if not within(e, r[edge]["energy"], ENERGY_REL, 0.0):
-                    bad.append(f"{pin} {edge}_power[{i}][{j}] = {e} vs {r[edge]['energy']:.6g}")
+            bad += _check_set(arc, r, f"{pin} -> {out}", i, j)
+            for when, w in r.get("when", {}).items():
+                if when not in arc.get("when", {}):
+                    bad.append(f"{pin} -> {out}: no arc when {when}")
+                    continue
+                bad += _check_set(arc["when"][when], w, f"{pin} -> {out} when {when}", i, j)
     for pin, caps in ref.get("pin_cap", {}).items():
         for edge, c in caps.items():
             got = lib_cell["pins"][pin][f"{edge}_capacitance"]
@@ -93,6 +111,17 @@ def _kind(table_name):
     return "energy" if table_name.endswith("_power") else "time"
 
 
+def _sets(lib_cell):
+    """{(output, pin, when or None): timing set} of a read_cell() result (own walk: no code shared)."""
+    found = {}
+    for out, by_pin in lib_cell["arcs"].items():
+        for pin, arc in by_pin.items():
+            found[(out, pin, None)] = arc
+            for when, w in arc.get("when", {}).items():
+                found[(out, pin, when)] = w
+    return found
+
+
 def compare_libs(committed, regenerated, rel=REPRO_REL, floor=None) -> list:
     """(d) every figure of `committed` within rel (or the floor of its kind) of `regenerated`."""
     floor = floor or REPRO_FLOOR
@@ -102,20 +131,28 @@ def compare_libs(committed, regenerated, rel=REPRO_REL, floor=None) -> list:
         if not within(a, b, rel, floor[kind]):
             bad.append(f"{label}: committed {a} vs regenerated {b}")
 
-    for pin, arc in committed["arcs"].items():
-        other = regenerated["arcs"].get(pin, {})
+    mine, theirs = _sets(committed), _sets(regenerated)
+    if set(mine) != set(theirs):
+        bad.append(f"timing sets differ: {sorted(map(str, set(mine) ^ set(theirs)))}")
+    for key, arc in mine.items():
+        other = theirs.get(key, {})
         if arc.get("timing_sense") != other.get("timing_sense"):
-            bad.append(f"{pin}: timing_sense {arc.get('timing_sense')} vs {other.get('timing_sense')}")
+            bad.append(f"{key}: timing_sense {arc.get('timing_sense')} vs {other.get('timing_sense')}")
         for name, table in arc.items():
-            if name == "timing_sense":
+            if name in ("timing_sense", "when"):
+                continue
+            if name not in other:
+                bad.append(f"{key} {name}: not regenerated")
                 continue
             for i, row in enumerate(table):
                 for j, v in enumerate(row):
-                    cmp(f"{pin} {name}[{i}][{j}]", v, other[name][i][j], _kind(name))
+                    cmp(f"{key} {name}[{i}][{j}]", v, other[name][i][j], _kind(name))
     for pin, caps in committed["pins"].items():
         for k, v in caps.items():
             cmp(f"{pin} {k}", v, regenerated["pins"][pin][k], "cap")
     for when, v in committed["leakage"].items():
         cmp(f"leakage {when}", v, regenerated["leakage"][when], "leak")
     cmp("cell_leakage_power", committed["cell_leakage_power"], regenerated["cell_leakage_power"], "leak")
+    if committed.get("functions") != regenerated.get("functions"):
+        bad.append(f"functions {committed.get('functions')} vs {regenerated.get('functions')}")
     return bad

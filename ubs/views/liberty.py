@@ -12,6 +12,7 @@ from ubs.char.driver import DRIVER_CELL
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
 
 
 def lib_path(out_dir, cell, corner_name) -> Path:
@@ -38,21 +39,83 @@ def _state_text(state):
     return f"input {state['in_edge']}s with {side}"
 
 
+def sdf_cond(side: dict) -> str:
+    """The kit's sdf_cond spelling of a side state: (B == 1'b0), joined by &&."""
+    return " && ".join(f"({p} == 1'b{v})" for p, v in side.items())
+
+
+def _timing(pin, arc, pad, comment, when=None, side=None):
+    out = [f"      timing () {{\n        /* {comment} */\n        related_pin : \"{pin}\";\n"]
+    if when:
+        out.append(f"        when : \"{when}\";\n        sdf_cond : \"{sdf_cond(side)}\";\n")
+    out.append(f"        timing_sense : {arc['timing_sense']};\n        timing_type : combinational;\n")
+    out += [_table(kind, DELAY_TEMPLATE, *arc["index"], arc[kind], pad) for kind in TABLES]
+    out.append("      }\n")
+    return "".join(out)
+
+
+def _power(pin, arc, pad, when=None):
+    out = [f"      internal_power () {{\n        related_pin : \"{pin}\";\n"]
+    if when:
+        out.append(f"        when : \"{when}\";\n")
+    out += [_table(kind, POWER_TEMPLATE, *arc["index"], arc[kind], pad) for kind in ("rise_power", "fall_power")]
+    out.append("      }\n")
+    return "".join(out)
+
+
+def output_pin_text(result, out) -> str:
+    """One output pin: its function, then per input its timing (when-conditioned sets and the default of a
+    non-unate arc) and the internal power of the events this output carries."""
+    i1, i2 = result["index_1"], result["index_2"]
+    pad = "        "
+    p = [f"    pin ({out}) {{\n      direction : output;\n      function : \"{result['outputs'][out]}\";\n"
+         "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+         f"      min_capacitance : {_num(i2[0])};\n      max_capacitance : {_num(result['max_capacitance'])};\n"]
+    arcs = result["arcs"].get(out, {})
+    power = []
+    for pin in result["inputs"]:
+        if pin not in arcs:
+            continue
+        arc = {**arcs[pin], "index": (i1, i2)}
+        if "when" in arc:
+            for when, w in arc["when"].items():
+                w = {**w, "index": (i1, i2)}
+                p.append(_timing(pin, w, pad, f"tables under {when}", when, w["side"]))
+                if w["energy"]:
+                    power.append(_power(pin, w, pad, when))
+            p.append(_timing(pin, arc, pad, "the worst of the conditioned tables, point by point"))
+        else:
+            st = arc["table_state"]
+            p.append(_timing(pin, arc, pad, f"rise tables: {_state_text(st['rise'])}; fall tables: {_state_text(st['fall'])}"))
+            if arc["energy"]:
+                power.append(_power(pin, arc, pad))
+    return "".join(p + power) + "    }\n"
+
+
 def liberty_text(result: dict, area: float, extractor: str) -> str:
     """The Liberty text of one corner. `area` in um^2; `extractor` names what made the netlist."""
     c = result["corner"]
     lib = f"ubs_{c['name']}"
     i1, i2 = result["index_1"], result["index_2"]
-    cell, out = result["cell"], result["output"]
+    cell = result["cell"]
+    live = result.get("pass_inputs", [])
     p = []
     p.append(f"/* {cell} at {c['name']} ({c['mos_section']}, {c['voltage']} V, {c['temperature']} C).\n"
              f"   Figures from ngspice on {Path(result['netlist']).name}, {extractor};\n"
              f"   characterized by urboothslice ubs.char:\n"
              f"   pins driven by captured {DRIVER_CELL} waveforms, delay 50/50 %, slew 20-80 %,\n"
-             f"   timing tables under the worst side-input state per output edge (named per arc);\n"
+             + (f"   pass pins {', '.join(live)} (they reach a source or drain) driven live by {DRIVER_CELL} in the deck,\n"
+                f"   its load tuned per point to the index slew at the pin, and held by it when not switching;\n" if live else "")
+             + f"   the timed output at the index load, any other output at {_num(i2[0])} pF;\n"
+             f"   timing tables under the worst side-input state per output edge (named per arc), or, for a\n"
+             f"   non-unate arc, one set per side state (when) and a default that is their worst point by point;\n"
              f"   pin capacitance = pin charge between its 20 % and 80 % crossings / (0.6 VDD), max over\n"
-             f"   sensitizing states at slew {i1[result['reference_index'][0]]} ns, load {i2[result['reference_index'][1]]} pF;\n"
-             f"   leakage counts input-pin gate leakage; internal energy = VDD * (Q(VDD) + Q(VSS) - Q(load)) / 2. */\n")
+             f"   sensitizing states at slew {i1[result['reference_index'][0]]} ns, load {i2[result['reference_index'][1]]} pF"
+             + (", and for pass pins over every load up to\n   max_capacitance (the largest whose output transition stays"
+                " within the inputs' max_transition)" if live else "") + ";\n"
+             f"   leakage counts input-pin gate leakage; internal energy = VDD * (Q(VDD) + Q(VSS)"
+             + (" + Q(pass pins)" if live else "") + " - Q(load)) / 2,\n"
+             f"   carried by the first output (in pin order) an event toggles. */\n")
     p.append(f"library ({lib}) {{\n")
     p.append("  delay_model : table_lookup;\n  capacitive_load_unit (1,pf);\n  current_unit : \"1uA\";\n"
              "  leakage_power_unit : \"1pW\";\n  pulling_resistance_unit : \"1kohm\";\n"
@@ -76,27 +139,8 @@ def liberty_text(result: dict, area: float, extractor: str) -> str:
         p.append(f"    leakage_power () {{\n      value : {_num(leak['value'])};\n      when : \"{leak['when']}\";\n    }}\n")
     p.append("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
              "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
-    p.append(f"    pin ({out}) {{\n      direction : output;\n      function : \"{result['function']}\";\n"
-             "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
-             f"      min_capacitance : {_num(i2[0])};\n      max_capacitance : {_num(i2[-1])};\n")
-    pad = "        "
-    for pin in result["inputs"]:
-        arc = result["arcs"][pin]
-        st = arc["table_state"]
-        p.append(f"      timing () {{\n        /* rise tables: {_state_text(st['rise'])};"
-                 f" fall tables: {_state_text(st['fall'])} */\n"
-                 f"        related_pin : \"{pin}\";\n        timing_sense : {arc['timing_sense']};\n"
-                 "        timing_type : combinational;\n")
-        for kind in TABLES:
-            p.append(_table(kind, DELAY_TEMPLATE, i1, i2, arc[kind], pad))
-        p.append("      }\n")
-    for pin in result["inputs"]:
-        arc = result["arcs"][pin]
-        p.append(f"      internal_power () {{\n        related_pin : \"{pin}\";\n")
-        for kind in ("rise_power", "fall_power"):
-            p.append(_table(kind, POWER_TEMPLATE, i1, i2, arc[kind], pad))
-        p.append("      }\n")
-    p.append("    }\n")
+    for out in result["outputs"]:
+        p.append(output_pin_text(result, out))
     for pin in result["inputs"]:
         cap = result["pins"][pin]
         p.append(f"    pin ({pin}) {{\n      direction : input;\n"
@@ -177,22 +221,26 @@ def reference_index(lib_cell) -> tuple:
 
 
 def read_cell(path, cell) -> dict:
-    """The figures of one cell: {'area', 'leakage', 'pins': {pin: caps}, 'arcs': {pin: {sense, tables}},
-    'index_1', 'index_2'}; tables as 7x7 lists (ns, pF, pJ)."""
+    """The figures of one cell: {'area', 'leakage', 'pins': {pin: caps}, 'functions': {output: function},
+    'arcs': {output: {pin: {timing_sense, tables, 'when': {condition: {timing_sense, tables}}}}}, 'index_1',
+    'index_2'}; tables as 7x7 lists (ns, pF, pJ). An arc's unconditioned timing and power go in the arc itself,
+    when-conditioned ones under 'when'."""
     lib = parse(Path(path).read_text())
     c = next(g for g in lib["groups"] if g["type"] == "cell" and g["name"] == cell)
     out = {"library": lib["name"], "area": float(c["attrs"]["area"]),
            "cell_leakage_power": float(c["attrs"]["cell_leakage_power"]),
            "leakage": {g["attrs"]["when"]: float(g["attrs"]["value"]) for g in c["groups"] if g["type"] == "leakage_power"},
-           "pins": {}, "arcs": {}}
+           "pins": {}, "functions": {}, "arcs": {}}
     for pin in (g for g in c["groups"] if g["type"] == "pin"):
         a = pin["attrs"]
         if a["direction"] == "input":
             out["pins"][pin["name"]] = {k: float(a[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
             continue
-        out["function"] = a["function"]
+        out["functions"][pin["name"]] = a["function"]
         for t in pin["groups"]:
-            arc = out["arcs"].setdefault(t["attrs"]["related_pin"], {})
+            arc = out["arcs"].setdefault(pin["name"], {}).setdefault(t["attrs"]["related_pin"], {})
+            if "when" in t["attrs"]:
+                arc = arc.setdefault("when", {}).setdefault(t["attrs"]["when"], {})
             if t["type"] == "timing":
                 arc["timing_sense"] = t["attrs"]["timing_sense"]
             for table in t["groups"]:
@@ -200,3 +248,12 @@ def read_cell(path, cell) -> dict:
                 out["index_1"] = numbers(table["complex"]["index_1"][0])[0]
                 out["index_2"] = numbers(table["complex"]["index_2"][0])[0]
     return out
+
+
+def each_arc(lib_cell):
+    """(output, pin, condition or None, arc) for every timing set of a read_cell() result."""
+    for output, by_pin in lib_cell["arcs"].items():
+        for pin, arc in by_pin.items():
+            yield output, pin, None, arc
+            for when, w in arc.get("when", {}).items():
+                yield output, pin, when, w

@@ -111,8 +111,8 @@ def layout_picture(gds, name, path) -> Path:
 def delay_picture(lib, cell, corner, path) -> Path:
     """Delay against load, rows = input slews (smallest, middle, largest), columns = output rise, fall."""
     figs = liberty.read_cell(need(lib, f"the Liberty of {cell.name} at {corner}"), cell.name)
-    (out, _), = cell.outputs.items()
-    missing = [p for p in cell.inputs if p not in figs["arcs"]]
+    pairs = [(o, p) for o in cell.outputs for p in cell.inputs if p in figs["arcs"].get(o, {})]
+    missing = [p for p in cell.inputs if not any(p == q for _, q in pairs)]
     if missing:
         raise ValueError(f"{lib}: {cell.name} has no timing arc from {', '.join(missing)}")
     slews, loads = figs["index_1"], figs["index_2"]
@@ -122,10 +122,10 @@ def delay_picture(lib, cell, corner, path) -> Path:
     for r, i in enumerate(rows):
         for c, (table, edge) in enumerate((("cell_rise", "rise"), ("cell_fall", "fall"))):
             ax = axes[r][c]
-            for k, pin in enumerate(cell.inputs):
-                ax.plot(loads, figs["arcs"][pin][table][i], color=f"C{k % 10}", marker=MARKERS[k % len(MARKERS)],
+            for k, (out, pin) in enumerate(pairs):
+                ax.plot(loads, figs["arcs"][out][pin][table][i], color=f"C{k % 10}", marker=MARKERS[k % len(MARKERS)],
                         ms=5, mfc="none", ls=LINES[k % len(LINES)], label=f"{pin} -> {out}" if r == c == 0 else None)
-            ax.set_title(f"{out} {edge} ({table}), input slew {slews[i]:g} ns", fontsize=11)
+            ax.set_title(f"output {edge} ({table}), input slew {slews[i]:g} ns", fontsize=11)
             ax.grid(True, alpha=0.3)
             ax.set_ylim(bottom=0)
             if c == 0:

@@ -17,19 +17,31 @@ SLOTS = ("min", "typ", "max")
 
 
 def reference_delays(lib_cell: dict, ref=None) -> dict:
-    """{pin: {'rise': ns, 'fall': ns}} of the output's cell_rise/cell_fall at the reference index."""
+    """{(output, pin, condition or None): {'rise': ns, 'fall': ns}} of cell_rise/cell_fall at the reference index."""
     i, j = ref or liberty.reference_index(lib_cell)
-    return {pin: {"rise": arc["cell_rise"][i][j], "fall": arc["cell_fall"][i][j]}
-            for pin, arc in lib_cell["arcs"].items()}
+    return {(out, pin, when): {"rise": arc["cell_rise"][i][j], "fall": arc["cell_fall"][i][j]}
+            for out, pin, when, arc in liberty.each_arc(lib_cell)}
 
 
 def verilog_expr(function: str) -> str:
     return function.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
-def verilog_text(cell: str, output: str, inputs, function: str, triple: dict, ref=None, lib_names=None) -> str:
-    """triple: {'min', 'typ', 'max'} -> liberty.read_cell() of the fast, typ and slow corners;
-    lib_names: the same slots -> the Liberty file names, for the header."""
+def condition_expr(when: str) -> str:
+    """A Liberty when ('!B', 'A&!B') as the kit's Verilog spells it: (B == 1'b0) && (A == 1'b1)."""
+    return liberty.sdf_cond({t.lstrip("!"): 0 if t.startswith("!") else 1 for t in when.split("&")})
+
+
+def path_line(out, pin, when, rise: str, fall: str, ifnone=False) -> str:
+    """One specify path: state-dependent (if) under a when, ifnone for the default beside conditioned ones."""
+    cond = f"if ({condition_expr(when)}) " if when else "ifnone " if ifnone else ""
+    return f"    {cond}({pin} => {out}) = ({rise}, {fall});"
+
+
+def verilog_text(cell: str, outputs: dict, inputs, triple: dict, ref=None, lib_names=None) -> str:
+    """outputs: {pin: Liberty function}; triple: {'min', 'typ', 'max'} -> liberty.read_cell() of the fast, typ and
+    slow corners; lib_names: the same slots -> the Liberty file names, for the header. A non-unate arc's
+    when-conditioned sets become state-dependent paths (if), its default an ifnone path."""
     delays = {slot: reference_delays(lib, ref) for slot, lib in triple.items()}
     i, j = ref or liberty.reference_index(triple["typ"])
     f = f"{{:.{DIGITS}f}}"
@@ -39,35 +51,41 @@ def verilog_text(cell: str, output: str, inputs, function: str, triple: dict, re
              f" index_2[{j}] = {triple['typ']['index_2'][j]} pF;",
              "// (rise min:typ:max, fall min:typ:max) from the fast, typ and slow corners.",
              "`timescale 1ns/1ps", "`celldefine",
-             f"module {cell} ({', '.join([output] + list(inputs))}",
+             f"module {cell} ({', '.join(list(outputs) + list(inputs))}",
              "`ifdef USE_POWER_PINS", "  , VDD, VSS", "`endif", ");",
-             f"  output {output};", f"  input {', '.join(inputs)};",
-             "`ifdef USE_POWER_PINS", "  inout VDD, VSS;", "`endif",
-             f"  assign {output} = {verilog_expr(function)};", "  specify"]
-    for pin in inputs:
-        r, fa = (":".join(f.format(delays[slot][pin][edge]) for slot in SLOTS) for edge in ("rise", "fall"))
-        lines.append(f"    ({pin} => {output}) = ({r}, {fa});")
+             f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};",
+             "`ifdef USE_POWER_PINS", "  inout VDD, VSS;", "`endif"]
+    lines += [f"  assign {out} = {verilog_expr(function)};" for out, function in outputs.items()]
+    lines.append("  specify")
+    conditioned = {(o, p) for o, p, w in delays["typ"] if w}
+    for out, pin, when in delays["typ"]:
+        r, fa = (":".join(f.format(delays[slot][(out, pin, when)][edge]) for slot in SLOTS) for edge in ("rise", "fall"))
+        lines.append(path_line(out, pin, when, r, fa, (out, pin) in conditioned))
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
-def write_verilog(out_path, cell, output, inputs, function, libs: dict, ref=None) -> Path:
+def write_verilog(out_path, cell, outputs, inputs, libs: dict, ref=None) -> Path:
     """libs: {'min', 'typ', 'max'} -> the Liberty files of the fast, typ and slow corners."""
     triple = {slot: liberty.read_cell(libs[slot], cell) for slot in SLOTS}
-    text = verilog_text(cell, output, inputs, function, triple, ref, {s: Path(libs[s]).name for s in SLOTS})
+    text = verilog_text(cell, outputs, inputs, triple, ref, {s: Path(libs[s]).name for s in SLOTS})
     return files.write_text(out_path, text)
 
 
-PATH = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([\d.:]+)\s*,\s*([\d.:]+)\s*\)\s*;")
+PATH = re.compile(r"(?:if\s*\((.*?)\)\s*|ifnone\s+)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*"
+                  r"\(\s*([\d.:]+)\s*,\s*([\d.:]+)\s*\)\s*;")
+COND = re.compile(r"\((\w+) == 1'b([01])\)")
 
 
 def parse_specify(text: str) -> dict:
-    """{input: {'rise': (min, typ, max), 'fall': (min, typ, max)}} from the specify block."""
+    """{(output, input, Liberty when or None): {'rise': (min, typ, max), 'fall': (min, typ, max)}} from the
+    specify block; a condition is read back into the Liberty's when spelling."""
     block = text[text.index("specify"):text.index("endspecify")]
     out = {}
     for m in PATH.finditer(block):
-        out[m.group(1)] = {"rise": tuple(float(x) for x in m.group(3).split(":")),
-                           "fall": tuple(float(x) for x in m.group(4).split(":"))}
+        when = "&".join(p if v == "1" else "!" + p for p, v in COND.findall(m.group(1))) if m.group(1) else None
+        out[(m.group(3), m.group(2), when)] = {"rise": tuple(float(x) for x in m.group(4).split(":")),
+                                               "fall": tuple(float(x) for x in m.group(5).split(":"))}
     return out
 
 
@@ -75,14 +93,14 @@ def specify_mismatches(specify: dict, triple: dict, ref=None, tol=TOLERANCE_NS) 
     """Where the specify block and the Liberty files (triple: {'min', 'typ', 'max'} -> read_cell()) disagree
     by more than tol (ns); empty when they agree."""
     delays = {slot: reference_delays(triple[slot], ref) for slot in SLOTS}
-    bad = []
-    for pin in delays["typ"]:
-        if pin not in specify:
-            bad.append(f"{pin}: no specify path")
+    bad = [f"{key}: a specify path the Liberty does not have" for key in specify if key not in delays["typ"]]
+    for key in delays["typ"]:
+        if key not in specify:
+            bad.append(f"{key}: no specify path")
             continue
         for edge in ("rise", "fall"):
-            want = [delays[slot][pin][edge] for slot in SLOTS]
-            for label, got, exp in zip(SLOTS, specify[pin][edge], want):
+            want = [delays[slot][key][edge] for slot in SLOTS]
+            for label, got, exp in zip(SLOTS, specify[key][edge], want):
                 if abs(got - exp) > tol:
-                    bad.append(f"{pin} {edge} {label}: specify {got} vs Liberty {exp}")
+                    bad.append(f"{key} {edge} {label}: specify {got} vs Liberty {exp}")
     return bad

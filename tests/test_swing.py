@@ -1,0 +1,313 @@
+"""The swing check of ratioed cells (ubs.char.swing): settled levels within 5 % of the rails after every ordered pair
+of input states, at every swing corner, with both kit drivers and over mismatch; glitch and static current; a copy
+with the restoring pull-down shrunk below its window must fail.
+
+Per-cell tests run only for the cells whose cell.yaml has `restoring` (RATIOED), on the session build's extracted
+netlist. The rest runs on the hand-written CDL of the first ratioed cell, or on a netlist written here in the shape
+of an extracted one (other device names, a restoring device split in two fingers, parasitic capacitors).
+"""
+import json
+import shutil
+
+import pytest
+import yaml
+
+from ubs import cells, spec
+from ubs.char import swing
+
+RATIOED = swing.ratioed_cells()
+SWING = spec.swing()
+TYP = spec.triple_corners()["typ"]
+SLOW = spec.triple_corners()["max"]
+
+
+def pytest_generate_tests(metafunc):
+    """conftest parametrizes `cell_name` over every cell of the stage; only the ratioed ones are let in here."""
+    if "cell_name" not in metafunc.fixturenames:
+        return
+    parametrize = metafunc.parametrize
+
+    def ratioed_only(argnames, argvalues, *args, **kwargs):
+        if argnames == "cell_name":
+            argvalues = [c for c in argvalues if c in RATIOED]
+        return parametrize(argnames, argvalues, *args, **kwargs)
+
+    metafunc.parametrize = ratioed_only
+
+
+# ---------------------------------------------------------------- per ratioed cell, on its extracted netlist
+
+@pytest.fixture(scope="session")
+def figures(one, tmp_path_factory):
+    """The swing check of the cell's extracted netlist: every corner, both drivers, mismatch."""
+    return swing.measure(one.extracted, one.cell.name, tmp_path_factory.mktemp(f"swing_{one.cell.name}"))
+
+
+def test_only_ratioed_cells_are_checked(one):
+    assert one.cell.name in RATIOED and swing.restoring(one.cell.name)
+
+
+def test_levels_hold_at_every_corner_and_over_mismatch(figures):
+    assert figures["passes"], "\n".join(figures["misses"])
+    assert list(figures["corners"]) == list(swing.corners())
+    n = len(cells.load(figures["cell"]).inputs)
+    assert figures["transitions"] == (1 << n) * ((1 << n) - 1)
+    assert figures["load_pf"] == swing.max_load_pf() and figures["drivers"] == SWING["drivers"]
+    for corner, fig in figures["corners"].items():
+        assert set(fig["drivers"]) == set(SWING["drivers"]), corner
+        assert len(fig["static_by_state_na"]) == 1 << n
+        mc = fig["mismatch"]
+        assert mc["samples"] == SWING["mismatch"]["samples"] and mc["seed"] == SWING["mismatch"]["seed"]
+        assert mc["distinct"] == mc["samples"], f"{corner}: mismatch samples repeat"
+    assert json.loads(json.dumps(figures)) == figures            # plain figures for the datasheet
+
+
+def test_shrunk_pull_down_fails_the_swing_check(one, tmp_path):
+    bad = swing.write_shrunk(one.extracted, one.cell.name, tmp_path / "shrunk.spice")
+    damaged = swing.load(bad, one.cell.name)
+    assert damaged["width_um"][SWING["damage"]["role"]] == pytest.approx(SWING["damage"]["width_um"])
+    got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False)
+    assert not got["passes"]
+    assert any(kind in m for m in got["misses"] for kind in ("stuck", "high", "low", "not settled"))
+
+
+# ---------------------------------------------------------------- the gates, just inside and just past
+
+def corner_figure(vdd=1.2, high=1.0, low=0.0, stuck=(), drift=0.0, glitch=0.0, static=0.0, mc_high=1.0, mc_low=0.0,
+                  mc_stuck=(), mc_drift=0.0):
+    """A corner's figures in measure()'s shape; levels as fractions of VDD, static in nA."""
+    at = {"output": "X", "transition": "01->10", "driver": "sg13g2_inv_1", "load_pf": 0.3}
+    levels = lambda hi, lo, st, dr: {"worst_high": hi * vdd, "worst_high_at": at, "worst_low": lo * vdd,
+                                     "worst_low_at": at, "stuck": list(st), "drift": dr * vdd}
+    fig = {"corner": "c", "voltage": vdd, **levels(high, low, stuck, drift), "glitch_peak": glitch * vdd,
+           "glitch_at": at, "static_current_na": static, "static_state": "01"}
+    fig["mismatch"] = levels(mc_high, mc_low, mc_stuck, mc_drift)
+    return fig
+
+
+LEVEL, DRIFT, GLITCH, STATIC = SWING["level"], SWING["drift"], SWING["glitch_max"], SWING["static_max_na"]
+STUCK = [{"output": "X", "transition": "00->01", "level": 0.1}]
+GATES = [  # (figure overrides, passes)
+    ({"high": 1 - LEVEL + 0.001}, True), ({"high": 1 - LEVEL - 0.001}, False),
+    ({"low": LEVEL - 0.001}, True), ({"low": LEVEL + 0.001}, False),
+    ({"mc_high": 1 - LEVEL + 0.001}, True), ({"mc_high": 1 - LEVEL - 0.001}, False),
+    ({"mc_low": LEVEL - 0.001}, True), ({"mc_low": LEVEL + 0.001}, False),
+    ({"drift": DRIFT * 0.99}, True), ({"drift": DRIFT * 1.01}, False),
+    ({"mc_drift": DRIFT * 0.99}, True), ({"mc_drift": DRIFT * 1.01}, False),
+    ({"glitch": GLITCH * 0.998}, True), ({"glitch": GLITCH * 1.002}, False),
+    ({"static": STATIC * 0.999}, True), ({"static": STATIC * 1.001}, False),
+    ({"stuck": []}, True), ({"stuck": STUCK}, False),
+    ({"mc_stuck": []}, True), ({"mc_stuck": STUCK}, False),
+]
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+@pytest.mark.parametrize("change, passes", GATES, ids=[f"{next(iter(c))}-{'in' if p else 'past'}" for c, p in GATES])
+def test_gate_just_inside_and_just_past(change, passes, vdd):
+    misses = swing.corner_misses(corner_figure(vdd, **change))
+    assert (not misses) == passes, misses
+
+
+def test_a_level_of_0951_vdd_passes_and_0949_fails():
+    for vdd in (1.08, 1.2, 1.32):
+        assert not swing.corner_misses(corner_figure(vdd, high=0.951, low=0.049))
+        assert swing.corner_misses(corner_figure(vdd, high=0.949))
+        assert swing.corner_misses(corner_figure(vdd, low=0.051))
+
+
+# ---------------------------------------------------------------- the walk, the corners, the spec
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_walk_takes_every_ordered_pair_of_states_once(n):
+    walk = swing.complete_walk(n)
+    steps = list(zip(walk, walk[1:]))
+    states = range(1 << n)
+    assert walk[0] == walk[-1] == 0
+    assert sorted(steps) == sorted((a, b) for a in states for b in states if a != b)
+
+
+def test_swing_corners_are_the_characterized_and_the_skewed():
+    got = swing.corners()
+    assert list(got) == spec.characterized() + list(SWING["skewed"])
+    for name, entry in SWING["skewed"].items():
+        assert got[name]["mos_section"] == entry["process"] in ("mos_sf", "mos_fs")
+    assert swing.max_load_pf() == 0.3 and swing.min_load_pf() == 0.001      # the kit Liberty's index ends
+
+
+def test_spec_without_the_section_is_refused(tmp_path):
+    bad = tmp_path / "ubs.yaml"
+    data = yaml.safe_load(spec.SPEC.read_text())
+    del data["swing_corners"]["mismatch"]
+    bad.write_text(yaml.safe_dump(data))
+    with pytest.raises(ValueError, match=rf"{bad}: section swing_corners lacks mismatch"):
+        spec.swing(bad)
+
+
+# ---------------------------------------------------------------- netlists: CDL and extracted shape
+
+@pytest.fixture(scope="module")
+def cdl():
+    """(cell name, hand-written CDL) of the first ratioed cell."""
+    if not RATIOED:
+        pytest.skip("no ratioed cell")
+    cell = cells.load(RATIOED[0])
+    return cell.name, cell.cdl
+
+
+def extracted_like(name, cdl_path, out):
+    """The CDL rewritten as Magic writes an extraction: X0.. devices with geometry, drain and source swapped on some,
+    each restoring device split into two fingers of half width, and parasitic capacitors; besides, a device placed
+    like the pull-down but on an internal node spelled like its output in lower case (it must not be taken)."""
+    lines = cdl_path.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.upper().startswith(f".SUBCKT {name.upper()} "))
+    end = next(i for i in range(start, len(lines)) if lines[i].upper().startswith(".ENDS"))
+    head, body = lines[start], [l for l in lines[start + 1:end] if l[:1].upper() == "M"]
+    restoring = swing.restoring(name)
+    out_lines, k = [f"* extracted-like copy of {cdl_path}", head.replace(".SUBCKT", ".subckt")], 0
+    for line in body:
+        f = line.split()
+        d, g, s, b, model = f[1:6]
+        w = swing.si(next(p for p in f if p.lower().startswith("w="))[2:])
+        geo = "ad=0.2p pd=1.6u as=0.2p ps=1.6u l=0.13u"
+        is_restoring = any(swing._matches(f, e, {}) for e in restoring.values())
+        for half in ([w / 2, w / 2] if is_restoring else [w]):
+            ds = (s, d) if k % 2 else (d, s)
+            out_lines.append(f"X{k} {ds[0]} {g} {ds[1]} {b} {model} {geo} w={half * 1e6:.4f}u")
+            k += 1
+    pd = restoring["pull_down"]
+    inner = pd["between"][0].lower()        # an internal node spelled like the restored output in lower case
+    assert inner != pd["between"][0]
+    out_lines += [f"X{k} {inner} {pd['gate']} {pd['between'][1]} VSS sg13_lv_nmos w=0.5u l=0.13u",
+                  f"C0 {pd['between'][0]} VSS 0.35f", f"C1 {inner} VSS 0.05f", ".ends"]
+    out.write_text("\n".join(out_lines) + "\n")
+    return out
+
+
+def test_restoring_devices_found_in_the_cdl(cdl):
+    name, path = cdl
+    loaded = swing.load(path, name)
+    assert set(loaded["devices"]) == set(swing.restoring(name))
+    assert all(len(devs) == 1 for devs in loaded["devices"].values())
+
+
+def test_restoring_devices_found_in_an_extracted_netlist(cdl, tmp_path):
+    name, path = cdl
+    ref = swing.load(path, name)
+    ext = swing.load(extracted_like(name, path, tmp_path / "ext.spice"), name)
+    for role in ref["devices"]:
+        assert len(ext["devices"][role]) == 2
+        assert ext["width_um"][role] == pytest.approx(ref["width_um"][role])
+
+
+def test_extracted_netlist_reads_like_the_cdl(cdl, tmp_path):
+    """The same code on either netlist: the extracted shape settles to the same levels (a typ walk, one driver)."""
+    name, path = cdl
+    runs = {}
+    for kind, net in (("cdl", path), ("ext", extracted_like(name, path, tmp_path / "ext.spice"))):
+        runs[kind] = swing.measure(net, name, tmp_path / kind, corner_names=[TYP], drivers=SWING["drivers"][:1],
+                                   mismatch=False)
+    assert runs["cdl"]["passes"] and runs["ext"]["passes"], runs["ext"]["misses"]
+    for key in ("worst_high", "worst_low"):
+        assert runs["ext"]["corners"][TYP][key] == pytest.approx(runs["cdl"]["corners"][TYP][key], abs=0.005)
+
+
+def test_shrunk_copy_changes_only_the_restoring_width(cdl, tmp_path):
+    name, path = cdl
+    for src in (path, extracted_like(name, path, tmp_path / "ext.spice")):
+        out = swing.write_shrunk(src, name, tmp_path / f"shrunk_{src.stem}.sp", role="pull_down", width_um=0.2)
+        before, after = swing.load(src, name), swing.load(out, name)
+        assert after["width_um"]["pull_down"] == pytest.approx(0.2)
+        assert after["width_um"]["pull_up"] == pytest.approx(before["width_um"]["pull_up"])
+        changed = set(before["net"]["text"].splitlines()) ^ set(after["net"]["text"].splitlines())
+        assert {l.split()[0] for l in changed} == set(before["devices"]["pull_down"])
+
+
+def test_shrunk_cdl_fails_and_the_cdl_passes_at_the_slow_corner(cdl, tmp_path):
+    """The damage on the schematic (where the window was found): the nominal passes, the shrunk copy does not."""
+    name, path = cdl
+    bad = swing.write_shrunk(path, name, tmp_path / "shrunk.cdl")
+    kw = dict(corner_names=[SLOW], drivers=SWING["drivers"][:1], mismatch=False)
+    assert swing.measure(path, name, tmp_path / "good", **kw)["passes"]
+    got = swing.measure(bad, name, tmp_path / "bad", **kw)
+    assert not got["passes"] and got["misses"]
+
+
+def test_mismatch_draws_differ_and_a_seed_repeats(cdl, tmp_path):
+    """Sample k of a run is seed + k: a second process asked for seed + 1 repeats sample 1 exactly."""
+    name, path = cdl
+    loaded = swing.load(path, name)
+    corner = swing.corners()[TYP]
+    three = swing.mismatch_walk(loaded, corner, tmp_path / "three", samples=3, seed=11)
+    again = swing.mismatch_walk(loaded, corner, tmp_path / "again", samples=1, seed=12)
+    assert len({s["probe"] for s in three["samples"]}) == 3
+    assert again["samples"][0]["probe"] == three["samples"][1]["probe"]
+    strip = lambda steps: [{k: v for k, v in r.items() if k != "sample"} for r in steps]
+    assert strip(again["samples"][0]["steps"]) == strip(three["samples"][1]["steps"])
+
+
+def test_window_brackets_the_nominal_pull_down(cdl, tmp_path):
+    """The window sweep on a few widths at the slow corner: the nominal passes, a quarter of it does not."""
+    name, path = cdl
+    nominal = swing.load(path, name)["width_um"]["pull_down"]
+    widths = [round(nominal / 4, 3), nominal]
+    got = swing.window(path, name, tmp_path, corner_names=[SLOW], widths=widths, roles=["pull_down"])
+    w = got["pull_down"]
+    assert w["smallest_pass_um"] == w["largest_pass_um"] == nominal and w["fail_below_um"] == widths[0]
+    assert "pull_up" not in got
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_missing_netlist_is_named(cdl, tmp_path):
+    name, _ = cdl
+    with pytest.raises(swing.SwingError, match=rf"{tmp_path / 'none.cdl'}: no such netlist file"):
+        swing.load(tmp_path / "none.cdl", name)
+
+
+def test_netlist_without_the_subckt_is_named(cdl, tmp_path):
+    name, _ = cdl
+    bad = tmp_path / "other.cdl"
+    bad.write_text(".SUBCKT other A Y\n.ENDS\n")
+    with pytest.raises(swing.SwingError, match=rf"{bad}: no .subckt {name}"):
+        swing.load(bad, name)
+
+
+def test_restoring_entry_matching_no_device_is_named(cdl, tmp_path):
+    name, path = cdl
+    entry = swing.restoring(name)["pull_down"]
+    text = path.read_text().splitlines()
+    fields = next(l.split() for l in text if swing._matches(l.split(), entry, {}))
+    bad = tmp_path / "regated.cdl"
+    other_gate = next(p for p in cells.load(name).inputs if p != entry["gate"])
+    bad.write_text("\n".join(l.replace(f" {entry['gate']} ", f" {other_gate} ", 1) if l.split() == fields else l
+                             for l in text) + "\n")
+    with pytest.raises(swing.SwingError, match=rf"{bad}: restoring pull_down .* matches no device"):
+        swing.load(bad, name)
+    with pytest.raises(swing.SwingError, match="matches no device"):
+        swing.write_shrunk(bad, name, tmp_path / "never.cdl")
+    assert not (tmp_path / "never.cdl").exists()
+
+
+def test_malformed_restoring_entry_is_named(cdl, tmp_path):
+    name, _ = cdl
+    folder = tmp_path / name
+    shutil.copytree(cells.CELLS / name, folder)
+    data = yaml.safe_load((folder / "cell.yaml").read_text())
+    data["restoring"]["pull_down"] = {"device": "nmos", "gate": "XN"}
+    (folder / "cell.yaml").write_text(yaml.safe_dump(data))
+    with pytest.raises(swing.SwingError, match=rf"{folder / 'cell.yaml'}: restoring 'pull_down' must be"):
+        swing.load(folder / f"{name}.cdl", name, cells_dir=tmp_path)
+
+
+def test_cell_without_restoring_is_refused(tmp_path):
+    plain = next((n for n in cells.names() if n not in RATIOED), None)
+    if plain is None:
+        pytest.skip("every cell is ratioed")
+    with pytest.raises(swing.SwingError, match=rf"{plain}/cell\.yaml: no `restoring` entry"):
+        swing.load(cells.load(plain).cdl, plain)
+
+
+def test_unknown_corner_is_named(cdl):
+    name, path = cdl
+    with pytest.raises(swing.SwingError, match="no swing corner nowhere"):
+        swing.measure(path, name, "/nonexistent", corner_names=["nowhere"])

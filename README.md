@@ -53,6 +53,7 @@ committed.
 | cell | function | sites | notes |
 |---|---|---|---|
 | ubs_mbedec_1 | PP = !(X1&A \| X2P&(ZP\|B)) | 12 | levelized MBE decoder, 16 transistors |
+| ubs_xor2c_1 | X = A^B, XN = !(A^B) | 6 | Vesterbacka's 6-transistor XOR/XNOR; ratioed, pass-transistor inputs |
 
 ## Using the library in your own design
 
@@ -107,8 +108,20 @@ damaged copies another, each placed apart and its violations attributed by locat
 - Function: ngspice on the extracted netlist at typ, slow and fast walks every input vector and every
   single-input transition; the settled outputs must equal Icarus on the Verilog model.
 - Liberty: our own ngspice runs on the extracted netlist at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C,
-  the kit's 7x7 index, inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
-  side-input state (named in each arc).
+  the kit's 7x7 index, gate inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
+  side-input state (named in each arc). An input that reaches a source or drain (a pass pin, found in the
+  hand-written CDL) is driven live: the smallest kit inverter that can make the index slew at the pin, its load
+  tuned per point, held pins held by a live inverter; its capacitance is the worst over the loads the outputs
+  claim (max_capacitance: where the output transition reaches the inputs' max_transition). Several outputs each
+  get their arcs (the timed one at the index load, the others at the smallest); a non-unate arc is written as
+  the kit writes sg13g2_xor2_1: one when-conditioned set per side state and a default that is their worst, with
+  state-dependent specify paths (if / ifnone) in the Verilog.
+- Ratioed cells (cell.yaml `restoring`, ubs/char/swing.py): every output level within 5 % of its rail after
+  every ordered pair of input states, driven by kit inv_1 and inv_2, at typ, slow, fast and mos_sf / mos_fs hot
+  and cold (spec/ubs.yaml `swing_corners`), and over 50 mismatch samples per corner (fixed seeds); the window of
+  restoring-device sizes that passes; glitch peak and static current.
+- A path, timed two ways (ubs/char/path.py): kit inv_2 -> cell -> kit inv_1 + 10 fF, every arc at typ and slow,
+  OpenSTA with our Liberty against ngspice on the extracted cell; a disagreement over 5 % is a figure in UNMET.md.
 - Block: `make block` places and routes a row slice of six decoders between kit flip-flops
   (`ubs/block/`) with lib/orfs.mk, then runs the kit's DRC and LVS on the merged GDS and OpenSTA at typ (nom RC),
   slow (max RC) and fast (min RC), as spec/ubs.yaml pairs them.

@@ -27,7 +27,7 @@ The kit's sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_inv_1 take 7
 
 ## Against the kit's own cells on the same bench
 
-The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 A1=ZP A2=B B1=X2P; sg13g2_nand2_1 Y=n3 A=n1 B=n2; sg13g2_inv_1 Y=PP A=n3` (VDD, VSS to the rails), each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the same engine at the same point under the worst side state per edge. Each entry: ours / kit (ratio); below 1, ours is faster or lower.
+The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 A1=ZP A2=B B1=X2P; sg13g2_nand2_1 Y=n3 A=n1 B=n2; sg13g2_inv_1 Y=PP A=n3` (VDD, VSS to the rails), each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the same engine at the same point under the worst side state per edge, their pins driven as ours are. Each entry: ours / kit (ratio); below 1, ours is faster or lower.
 
 | typ_1p20V_25C | rise | fall |
 |---|---|---|
@@ -38,6 +38,7 @@ The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 
 | ZP -> PP delay, ns | 0.4982 / 0.4738 (1.05) | 0.3942 / 0.3749 (1.05) |
 | internal energy, fJ (worst arc) | 14.88 / 18.32 (0.81) | 12.63 / 15.58 (0.81) |
 | leakage, pW (mean over input states) | 288.3 / 360.7 (0.80) | |
+| input capacitance, fF | A 3.76 / 4.84 (0.78), B 3.83 / 5.30 (0.72), X1 3.99 / 5.07 (0.79), X2P 4.07 / 5.49 (0.74), ZP 3.62 / 4.88 (0.74) | |
 
 | slow_1p08V_125C | rise | fall |
 |---|---|---|
@@ -48,6 +49,7 @@ The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 
 | ZP -> PP delay, ns | 0.7519 / 0.7046 (1.07) | 0.6060 / 0.5773 (1.05) |
 | internal energy, fJ (worst arc) | 11.76 / 14.50 (0.81) | 9.98 / 12.26 (0.81) |
 | leakage, pW (mean over input states) | 1256.9 / 1622.6 (0.77) | |
+| input capacitance, fF | A 3.32 / 4.16 (0.80), B 3.25 / 4.55 (0.71), X1 3.48 / 4.43 (0.79), X2P 3.53 / 4.78 (0.74), ZP 3.21 / 4.30 (0.75) | |
 
 | fast_1p32V_m40C | rise | fall |
 |---|---|---|
@@ -58,6 +60,7 @@ The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 
 | ZP -> PP delay, ns | 0.3281 / 0.3187 (1.03) | 0.2690 / 0.2551 (1.05) |
 | internal energy, fJ (worst arc) | 19.33 / 23.80 (0.81) | 16.39 / 20.16 (0.81) |
 | leakage, pW (mean over input states) | 659.6 / 873.8 (0.75) | |
+| input capacitance, fF | A 4.10 / 5.29 (0.78), B 4.35 / 5.77 (0.75), X1 4.38 / 5.52 (0.79), X2P 4.39 / 5.92 (0.74), ZP 4.03 / 5.40 (0.75) | |
 
 Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner (ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md).
 
