@@ -27,3 +27,19 @@ MNN1   n3  n1  s3  VSS sg13_lv_nmos m=1 w=0.66u l=0.13u ng=1
 MPINV  PP  n3  VDD VDD sg13_lv_pmos m=1 w=0.88u l=0.13u ng=1
 MNINV  PP  n3  VSS VSS sg13_lv_nmos m=1 w=0.66u l=0.13u ng=1
 .ENDS
+
+* ubs_xor2c_1: Vesterbacka's 6-transistor XOR/XNOR with complementary outputs (reference [11] of Chow & Wey).
+*   X = A^B from two PMOS passes, restored low by an NMOS gated by XN;
+*   XN = !(A^B) from two NMOS passes, restored high by a PMOS gated by X.
+* Written by hand; never derived from the layout. Ratioed: the restoring devices fight the passes.
+.SUBCKT ubs_xor2c_1 X XN A B VDD VSS
+*.PININFO A:I B:I X:O XN:O VDD:B VSS:B
+* X: PMOS passes (gate A passes B, gate B passes A) and the restoring pull-down
+MPA    X   A   B   VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+MPB    X   B   A   VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+MNR    X   XN  VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+* XN: NMOS passes (same pairing) and the restoring pull-up
+MNA    XN  A   B   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNB    XN  B   A   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPR    XN  X   VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+.ENDS

@@ -100,7 +100,9 @@ def second_bench(one, corner, check, result, run):
             carried = liberty_carries(one, corner, out, pin)
             for edge in ("rise", "fall"):
                 ms = [m for m in seen if m["out_edge"] == edge]
-                if (out, pin) == check or conditioned:
+                if conditioned:           # the default set: the worst of the conditioned ones, figure by figure
+                    r[edge] = {k: max(m[k] for m in ms) for k in ("delay", "transition")}
+                elif (out, pin) == check:  # the tables of the worst state
                     r[edge] = strip(max(ms, key=lambda m: m["delay"]), carried.get(None))
                 if (out, pin) == check:
                     best[edge] = min(ms, key=lambda m: m["delay"])
@@ -118,12 +120,13 @@ def second_bench(one, corner, check, result, run):
                 for e in ("rise", "fall"):
                     cap[e] = max([cap[e]] + [m["pin_cap"] for m in seen if m["in_edge"] == e])
     if full:                                          # a pass pin: the load shows through; also at the largest
-        for pin in spec["pass_inputs"]:
+        claimed = max(liberty.read_cell(one.view(f"__{corner}.lib"), one.cell.name)["max_capacitance"].values())
+        for pin in spec["pass_inputs"]:                 # load the Liberty claims
             for out, function in spec["outputs"].items():
                 others = {o: loads[0] for o in spec["outputs"] if o != out}
                 for side in libcheck.sensitizing_states(function, spec["inputs"], pin):
                     for e in ("rise", "fall"):
-                        m = crosscheck.measure(*args, pin, side, e, slews[REF[0]], loads[-1], run, out, None,
+                        m = crosscheck.measure(*args, pin, side, e, slews[REF[0]], claimed, run, out, None,
                                                spec["pass_inputs"], others)
                         caps[pin][e] = max(caps[pin][e], m["pin_cap"])
     leak = crosscheck.leakage(cell["text"], one.cell.name, cell["ports"], corner, spec["inputs"], run)
@@ -246,10 +249,11 @@ def test_second_bench_gate_just_past_fails(libs, check_arc):
     for factor, flagged in ((1.049, False), (1.051, True), (0.951, False), (0.949, True)):   # both sides
         got = libcheck.check_point(arc, pin, "fall", *REF, {"delay": table / factor, "transition": t_tr})
         assert bool(got) == flagged, factor
-    small = arc["fall_transition"][0][0]                                   # tens of ps: 2 ps rules
+    small = copy.deepcopy(arc)                                             # tens of ps: 2 ps rules (the
+    small["fall_transition"][0][0] = 0.02                                  # cell's own may all be larger)
     d0 = arc["cell_fall"][0][0]
     for delta, flagged in ((0.0019, False), (0.0021, True), (-0.0019, False), (-0.0021, True)):
-        got = libcheck.check_point(arc, pin, "fall", 0, 0, {"delay": d0, "transition": small + delta})
+        got = libcheck.check_point(small, pin, "fall", 0, 0, {"delay": d0, "transition": 0.02 + delta})
         assert bool(got) == flagged, delta
 
 
@@ -339,11 +343,12 @@ def test_reproducibility_gate_just_past_fails(libs, check_arc):
         d = copy.deepcopy(typ)
         d["arcs"][out][pin]["cell_rise"][REF[0]][REF[1]] = base * factor
         assert bool(libcheck.compare_libs(d, typ)) == flagged
-    small = typ["arcs"][out][pin]["rise_transition"][0][0]                 # 0.5 ps rules
+    small = copy.deepcopy(typ)                                             # 0.5 ps rules, on a value of
+    small["arcs"][out][pin]["rise_transition"][0][0] = 0.02                # tens of ps
     for delta, flagged in ((0.0004, False), (0.0006, True), (-0.0004, False), (-0.0006, True)):
-        d = copy.deepcopy(typ)
-        d["arcs"][out][pin]["rise_transition"][0][0] = small + delta
-        assert bool(libcheck.compare_libs(d, typ)) == flagged
+        d = copy.deepcopy(small)
+        d["arcs"][out][pin]["rise_transition"][0][0] = 0.02 + delta
+        assert bool(libcheck.compare_libs(d, small)) == flagged
 
 
 @pytest.mark.parametrize("corner", CORNERS)

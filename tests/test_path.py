@@ -184,15 +184,16 @@ def test_bad_input_is_named(one, tmp_path, monkeypatch):
     with pytest.raises(path.PathError, match=rf"other\.spice.*no \.subckt {one.cell.name}"):
         path.spice_paths(one.cell.name, other, corner, arcs, tmp_path, [a.pin, *a.side], [a.output])
     inputs = list(one.cell.inputs)
-    dead = next(path.Arc(pin, out, side) for out, fn in one.cell.outputs.items() for pin in inputs
-                for side in ({p: (k >> n) & 1 for n, p in enumerate(q for q in inputs if q != pin)}
-                             for k in range(2 ** (len(inputs) - 1)))
-                if side not in libcheck.sensitizing_states(fn, inputs, pin))
-    with pytest.raises(path.PathError, match=r"OpenSTA found no path"):
-        path.time_path(one.cell.name, one.extracted, corner, lib, [dead], tmp_path)
-    with pytest.raises(path.PathError, match=r"the path must switch"):
-        path.spice_paths(one.cell.name, one.extracted, corner, [dead], tmp_path, inputs, list(one.cell.outputs),
-                         window=0.5e-9)
+    dead = [path.Arc(pin, out, side) for out, fn in one.cell.outputs.items() for pin in inputs
+            for side in ({p: (k >> n) & 1 for n, p in enumerate(q for q in inputs if q != pin)}
+                         for k in range(2 ** (len(inputs) - 1)))
+            if side not in libcheck.sensitizing_states(fn, inputs, pin)]
+    for arc in dead[:1]:           # a side state that does not switch the path (an XOR has none)
+        with pytest.raises(path.PathError, match=r"OpenSTA found no path"):
+            path.time_path(one.cell.name, one.extracted, corner, lib, [arc], tmp_path)
+        with pytest.raises(path.PathError, match=r"the path must switch"):
+            path.spice_paths(one.cell.name, one.extracted, corner, [arc], tmp_path, inputs, list(one.cell.outputs),
+                             window=0.5e-9)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(path.PathError, match="OpenSTA .sta. is not on PATH"):
         path.sta_paths(one.cell.name, corner, lib, arcs, tmp_path)

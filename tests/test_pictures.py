@@ -112,9 +112,10 @@ def test_delay_pictures(doc, built, cell_name):
         assert png.is_file()
         assert blank_reason(png) is None, blank_reason(png)
         img = rgb(png)
-        for k, pin in enumerate(cell.inputs):
+        pairs = [(o, p) for o in cell.outputs for p in cell.inputs]       # one curve per arc, in this order
+        for k, (out, pin) in enumerate(pairs):
             colour = [int(255 * v) for v in matplotlib.colors.to_rgb(f"C{k % 10}")]
-            assert near(img, colour, 10).sum() > CURVE_PX, f"{png}: no curve for {pin}"
+            assert near(img, colour, 10).sum() > CURVE_PX, f"{png}: no curve for {pin} -> {out}"
 
 
 def test_pages(doc, built, cell_name):

@@ -35,7 +35,7 @@ def test_unmet_md_is_what_the_generator_writes():
 @pytest.mark.parametrize("doctor", ["row removed", "row added", "measured changed"])
 def test_doctored_unmet_md_differs(doctor):
     text = release.UNMET.read_text()
-    row = row_of(text, "ubs_xor2c_1")[0]
+    row = row_of(text, "ubs_mberec_1:")[0]           # a cell not built yet
     doctored = {"row removed": text.replace(row + "\n", ""),
                 "row added": text.replace(row, row + f"\n| {DECODER} sites | at most 12 | 13 | cells/ |"),
                 "measured changed": text.replace(row, row.replace("not built", "built"))}[doctor]
@@ -78,8 +78,8 @@ def test_datasheet_without_the_kit_comparison_has_a_row(cells_copy):
 
 def test_unmeasured_figure_has_a_row():
     doctored = copy.deepcopy(MANIFEST)
-    doctored["cells"][DECODER]["targets"]["worst_delay_typ_ps"] = {"max": 500}
-    assert "| not measured |" in row_of(release.unmet_text(doctored), f"{DECODER} worst_delay_typ_ps")[0]
+    doctored["cells"][DECODER]["targets"]["hold_margin_below_ck_to_q_ps"] = {"min": 20}    # a flip-flop's figure
+    assert "| not measured |" in row_of(release.unmet_text(doctored), f"{DECODER} hold_margin_below_ck_to_q_ps")[0]
 
 
 def test_figure_from_figures_yaml(cells_copy):

@@ -12,8 +12,9 @@ import shutil
 import pytest
 import yaml
 
-from ubs import cells, spec
+from ubs import cells, files, spec
 from ubs.char import swing
+from ubs.views import liberty
 
 RATIOED = swing.ratioed_cells()
 SWING = spec.swing()
@@ -37,22 +38,29 @@ def pytest_generate_tests(metafunc):
 
 # ---------------------------------------------------------------- per ratioed cell, on its extracted netlist
 
+def claimed_load_pf(one) -> float:
+    """The largest output load the cell's Liberty claims at any corner (read here from the regenerated files)."""
+    return max(max(liberty.read_cell(one.view(f"__{c}.lib"), one.cell.name)["max_capacitance"].values())
+               for c in spec.characterized())
+
+
 @pytest.fixture(scope="session")
-def figures(one, tmp_path_factory):
-    """The swing check of the cell's extracted netlist: every corner, both drivers, mismatch."""
-    return swing.measure(one.extracted, one.cell.name, tmp_path_factory.mktemp(f"swing_{one.cell.name}"))
+def figures(one):
+    """The swing check of the cell's extracted netlist, as the session's build ran it (every corner, both drivers,
+    mismatch, at the largest load the Liberty claims): the build fails on a miss and states these figures."""
+    return one.report["swing"]
 
 
 def test_only_ratioed_cells_are_checked(one):
     assert one.cell.name in RATIOED and swing.restoring(one.cell.name)
 
 
-def test_levels_hold_at_every_corner_and_over_mismatch(figures):
+def test_levels_hold_at_every_corner_and_over_mismatch(one, figures):
     assert figures["passes"], "\n".join(figures["misses"])
-    assert list(figures["corners"]) == list(swing.corners())
+    assert sorted(figures["corners"]) == sorted(swing.corners())
     n = len(cells.load(figures["cell"]).inputs)
     assert figures["transitions"] == (1 << n) * ((1 << n) - 1)
-    assert figures["load_pf"] == swing.max_load_pf() and figures["drivers"] == SWING["drivers"]
+    assert figures["load_pf"] == claimed_load_pf(one) and figures["drivers"] == SWING["drivers"]
     for corner, fig in figures["corners"].items():
         assert set(fig["drivers"]) == set(SWING["drivers"]), corner
         assert len(fig["static_by_state_na"]) == 1 << n
@@ -66,7 +74,7 @@ def test_shrunk_pull_down_fails_the_swing_check(one, tmp_path):
     bad = swing.write_shrunk(one.extracted, one.cell.name, tmp_path / "shrunk.spice")
     damaged = swing.load(bad, one.cell.name)
     assert damaged["width_um"][SWING["damage"]["role"]] == pytest.approx(SWING["damage"]["width_um"])
-    got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False)
+    got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False, load_pf=claimed_load_pf(one))
     assert not got["passes"]
     assert any(kind in m for m in got["misses"] for kind in ("stuck", "high", "low", "not settled"))
 
@@ -138,7 +146,7 @@ def test_spec_without_the_section_is_refused(tmp_path):
     bad = tmp_path / "ubs.yaml"
     data = yaml.safe_load(spec.SPEC.read_text())
     del data["swing_corners"]["mismatch"]
-    bad.write_text(yaml.safe_dump(data))
+    files.write_text(bad, yaml.safe_dump(data))
     with pytest.raises(ValueError, match=rf"{bad}: section swing_corners lacks mismatch"):
         spec.swing(bad)
 
@@ -148,8 +156,7 @@ def test_spec_without_the_section_is_refused(tmp_path):
 @pytest.fixture(scope="module")
 def cdl():
     """(cell name, hand-written CDL) of the first ratioed cell."""
-    if not RATIOED:
-        pytest.skip("no ratioed cell")
+    assert RATIOED, "no cell has `restoring`"
     cell = cells.load(RATIOED[0])
     return cell.name, cell.cdl
 
@@ -179,8 +186,7 @@ def extracted_like(name, cdl_path, out):
     assert inner != pd["between"][0]
     out_lines += [f"X{k} {inner} {pd['gate']} {pd['between'][1]} VSS sg13_lv_nmos w=0.5u l=0.13u",
                   f"C0 {pd['between'][0]} VSS 0.35f", f"C1 {inner} VSS 0.05f", ".ends"]
-    out.write_text("\n".join(out_lines) + "\n")
-    return out
+    return files.write_text(out, "\n".join(out_lines) + "\n")
 
 
 def test_restoring_devices_found_in_the_cdl(cdl):
@@ -205,8 +211,10 @@ def test_extracted_netlist_reads_like_the_cdl(cdl, tmp_path):
     runs = {}
     for kind, net in (("cdl", path), ("ext", extracted_like(name, path, tmp_path / "ext.spice"))):
         runs[kind] = swing.measure(net, name, tmp_path / kind, corner_names=[TYP], drivers=SWING["drivers"][:1],
-                                   mismatch=False)
+                                   mismatch=False, load_pf=0.15)
     assert runs["cdl"]["passes"] and runs["ext"]["passes"], runs["ext"]["misses"]
+    assert runs["ext"]["load_pf"] == 0.15 and set(runs["ext"]["corners"][TYP]["glitch_by_load_pf"]) == \
+        {"0.15", str(swing.min_load_pf())}
     for key in ("worst_high", "worst_low"):
         assert runs["ext"]["corners"][TYP][key] == pytest.approx(runs["cdl"]["corners"][TYP][key], abs=0.005)
 
@@ -267,7 +275,7 @@ def test_missing_netlist_is_named(cdl, tmp_path):
 def test_netlist_without_the_subckt_is_named(cdl, tmp_path):
     name, _ = cdl
     bad = tmp_path / "other.cdl"
-    bad.write_text(".SUBCKT other A Y\n.ENDS\n")
+    files.write_text(bad, ".SUBCKT other A Y\n.ENDS\n")
     with pytest.raises(swing.SwingError, match=rf"{bad}: no .subckt {name}"):
         swing.load(bad, name)
 
@@ -279,8 +287,8 @@ def test_restoring_entry_matching_no_device_is_named(cdl, tmp_path):
     fields = next(l.split() for l in text if swing._matches(l.split(), entry, {}))
     bad = tmp_path / "regated.cdl"
     other_gate = next(p for p in cells.load(name).inputs if p != entry["gate"])
-    bad.write_text("\n".join(l.replace(f" {entry['gate']} ", f" {other_gate} ", 1) if l.split() == fields else l
-                             for l in text) + "\n")
+    files.write_text(bad, "\n".join(l.replace(f" {entry['gate']} ", f" {other_gate} ", 1) if l.split() == fields
+                                    else l for l in text) + "\n")
     with pytest.raises(swing.SwingError, match=rf"{bad}: restoring pull_down .* matches no device"):
         swing.load(bad, name)
     with pytest.raises(swing.SwingError, match="matches no device"):
@@ -294,17 +302,26 @@ def test_malformed_restoring_entry_is_named(cdl, tmp_path):
     shutil.copytree(cells.CELLS / name, folder)
     data = yaml.safe_load((folder / "cell.yaml").read_text())
     data["restoring"]["pull_down"] = {"device": "nmos", "gate": "XN"}
-    (folder / "cell.yaml").write_text(yaml.safe_dump(data))
+    files.write_text(folder / "cell.yaml", yaml.safe_dump(data))
     with pytest.raises(swing.SwingError, match=rf"{folder / 'cell.yaml'}: restoring 'pull_down' must be"):
         swing.load(folder / f"{name}.cdl", name, cells_dir=tmp_path)
 
 
-def test_cell_without_restoring_is_refused(tmp_path):
-    plain = next((n for n in cells.names() if n not in RATIOED), None)
-    if plain is None:
-        pytest.skip("every cell is ratioed")
-    with pytest.raises(swing.SwingError, match=rf"{plain}/cell\.yaml: no `restoring` entry"):
-        swing.load(cells.load(plain).cdl, plain)
+def test_cell_without_restoring_is_refused(cdl, tmp_path):
+    name, _ = cdl
+    folder = tmp_path / name
+    shutil.copytree(cells.CELLS / name, folder)
+    data = yaml.safe_load((folder / "cell.yaml").read_text())
+    del data["restoring"]
+    files.write_text(folder / "cell.yaml", yaml.safe_dump(data))
+    with pytest.raises(swing.SwingError, match=rf"{name}/cell\.yaml: no `restoring` entry"):
+        swing.load(folder / f"{name}.cdl", name, cells_dir=tmp_path)
+
+
+def test_load_must_be_positive(cdl):
+    name, path = cdl
+    with pytest.raises(swing.SwingError, match="load must be positive"):
+        swing.measure(path, name, "/nonexistent", load_pf=0)
 
 
 def test_unknown_corner_is_named(cdl):

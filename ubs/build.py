@@ -116,9 +116,8 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
     report["path"] = {"timed": timed, "worst_delay": worst}
     if any(r["pass_inputs"] for r in made["results"].values()):
         sections.append(datasheet.pass_share_section(made["results"]))
-    if cell.name in swing.ratioed_cells():
-        typ = triple_corners(list(made["libs"]))["typ"]
-        claimed = made["results"][typ]["max_capacitance"]
+    if cell.name in swing.ratioed_cells():          # at the largest load any corner's Liberty claims
+        claimed = max(r["max_capacitance"] for r in made["results"].values())
         levels = swing.measure(pex_net, cell.name, work / "swing", load_pf=claimed)
         report["swing"] = levels
         if not levels["passes"]:

@@ -86,7 +86,7 @@ def build(probes=None):
     r_bot = max(low + a + r["Cnt.e"], low + a + r["Cnt.d"] + r["Gat.d"])   # MNR above XN's gate pad
     assert fits(low - r["Cnt.d"] - f.p_tie.y1, r["Gat.d"])
     r_top = r_bot + w["MNR"]
-    assert w["MPR"] <= w["MPA"]
+    assert w["MPR"] == w["MPA"], "MPR shares the PMOS strip's height: its gate reaches X only at the pass width"
     well_y = d.snap((max(n_top, r_top) + p_bot) / 2)         # NWell and pSD edge, mid-gap
     assert fits(well_y - max(n_top, r_top), r["pSD.j"]) and fits(p_bot - well_y, r["pSD.i"]), "gap too short"
 

@@ -110,7 +110,7 @@ class Characterizer:
         common = dict(name=name, pin=pin, in_edge=in_edge, output=output, out_edge=out_edge, side=side,
                       in_slew=self.slews[i], load=self.loads[j], other_load=self.loads[0],
                       est_out_slew=est, est_from=est_from, live_pins=self.live)
-        if pin in self.live:                 # the driver's input ramps the other way, 0-100 % in slew / 0.6
+        if pin in self.live:                 # the driver's input ramps the other way
             ramp = self.slews[i] * driver.LIVE_RAMP_PER_SLEW
             v_from = 0.0 if in_edge == "rise" else self.vdd
             pwl = [(0.0, self.vdd - v_from), (T_START, self.vdd - v_from), (T_START + ramp, v_from)]
@@ -295,13 +295,13 @@ class Characterizer:
         got = self.run_points(list(points.values()), f"table_{pin}_{output}")
         sets = {}
         for (k, i, j), pt in points.items():
-            key, oe = plans[k][0], plans[k][1]
+            key, oe, ie = plans[k][0], plans[k][1], plans[k][3]
             m = self.measures(got, pt)
-            t = sets.setdefault(key, {"pin_cap_by_load": [0.0] * len(self.loads)})
+            t = sets.setdefault(key, {"pin_cap_by_load": {e: [0.0] * len(self.loads) for e in ("rise", "fall")}})
             for kind, what in ((f"cell_{oe}", "delay"), (f"{oe}_transition", "transition"), (f"{oe}_power", "energy")):
                 t.setdefault(kind, [[None] * len(self.loads) for _ in self.slews])[i][j] = m[what]
             if i == self.ref[0]:
-                t["pin_cap_by_load"][j] = max(t["pin_cap_by_load"][j], m["pin_cap"])
+                t["pin_cap_by_load"][ie][j] = max(t["pin_cap_by_load"][ie][j], m["pin_cap"])
         return sets
 
     def max_capacitance(self, tables) -> float:
@@ -317,6 +317,44 @@ class Characterizer:
         if not ok[0]:
             raise spice.SpiceError(f"{self.cell['name']}: output transition over {limit} ns even at the smallest load")
         return self.loads_pf[ok.index(False) - 1 if False in ok else -1]
+
+    def pin_capacitance(self, pin, rows, table_sets, max_cap) -> dict:
+        """Pin capacitance per input edge: the max over the reference rows (every sensitizing state) and, for a
+        pass pin, over the table points at the reference slew of every load up to max_cap; the range is min..max.
+        by_load: the worst of either edge per index load."""
+        by_load = {e: [max([0.0] + [t["pin_cap_by_load"][e][j] for t in table_sets]) for j in range(len(self.loads))]
+                   for e in ("rise", "fall")}
+        cap = {}
+        for ie in ("rise", "fall"):
+            vals = [r["pin_cap"] for r in rows if r["in_edge"] == ie]
+            if pin in self.live:           # over the claimed loads (the reference one may lie beyond them)
+                claimed = [c for c, load in zip(by_load[ie], self.loads_pf) if load <= max_cap]
+                vals = claimed + (vals if self.loads_pf[self.ref[1]] <= max_cap else [])
+            cap[ie] = (max(vals), min(vals))
+        return {"rise_capacitance": cap["rise"][0], "fall_capacitance": cap["fall"][0],
+                "capacitance": (cap["rise"][0] + cap["fall"][0]) / 2,
+                "rise_capacitance_range": [cap["rise"][1], cap["rise"][0]],
+                "fall_capacitance_range": [cap["fall"][1], cap["fall"][0]],
+                "pass": pin in self.live, "by_load": [max(r, f) for r, f in zip(by_load["rise"], by_load["fall"])]}
+
+    def finish_arc(self, output, pin, arc, sets):
+        """Put the table sets into the arc: a unate arc takes its one set; a non-unate arc its when sets and a
+        default, their worst point by point. Each set says whether it carries its events' energy."""
+        for t in sets.values():
+            t.pop("pin_cap_by_load")
+        if arc["timing_sense"] != "non_unate":
+            arc.update(sets[None])
+            arc["energy"] = all(self.carrier(pin, s["side"]) == output for s in arc["table_state"].values())
+            return
+        arc["when"] = {}
+        for key, t in sets.items():
+            side = next(r["side"] for r in arc["reference"] if when_string(r["side"]) == key)
+            arc["when"][key] = {"side": side, "timing_sense": sense_of([r for r in arc["reference"] if r["side"] == side]),
+                                "energy": self.carrier(pin, side) == output, **t}
+        for kind in TABLES:
+            arc[kind] = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(self.loads))]
+                         for i in range(len(self.slews))]
+        arc["energy"] = any(w["energy"] for w in arc["when"].values())
 
     def parallel(self, fn, items):
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
@@ -358,41 +396,11 @@ class Characterizer:
         arcs = self.classify(refs)
         jobs = [(o, p) for o in arcs for p in arcs[o]]
         tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]].pop("plans")), jobs)
-        max_cap = self.max_capacitance({(o, p): tables[(o, p)] for o, p in jobs})
-        pins = {}
-        for pin in self.inputs:
-            rows = refs[pin]
-            by_load = [max([0.0] + [t["pin_cap_by_load"][j] for o, p in jobs if p == pin for t in tables[(o, p)].values()])
-                       for j in range(len(self.loads))]
-            claimed = [c for c, load in zip(by_load, self.loads_pf) if load <= max_cap]
-            cap = {}
-            for ie in ("rise", "fall"):
-                vals = [r["pin_cap"] for r in rows if r["in_edge"] == ie]
-                if pin in self.live:           # over the claimed loads (the reference one may lie beyond them)
-                    vals = claimed + (vals if self.loads_pf[self.ref[1]] <= max_cap else [])
-                cap[ie] = (max(vals), min(vals))
-            pins[pin] = {"rise_capacitance": cap["rise"][0], "fall_capacitance": cap["fall"][0],
-                         "capacitance": (cap["rise"][0] + cap["fall"][0]) / 2,
-                         "rise_capacitance_range": [cap["rise"][1], cap["rise"][0]],
-                         "fall_capacitance_range": [cap["fall"][1], cap["fall"][0]],
-                         "pass": pin in self.live, "by_load": by_load}
+        max_cap = self.max_capacitance(tables)
+        pins = {pin: self.pin_capacitance(pin, refs[pin], [t for (o, p), sets in tables.items() if p == pin
+                                                           for t in sets.values()], max_cap) for pin in self.inputs}
         for (o, p), sets in tables.items():
-            arc = arcs[o][p]
-            for t in sets.values():
-                t.pop("pin_cap_by_load")
-            if arc["timing_sense"] == "non_unate":
-                arc["when"] = {}
-                for key, t in sets.items():
-                    side = next(r["side"] for r in arc["reference"] if when_string(r["side"]) == key)
-                    arc["when"][key] = {"side": side, "timing_sense": sense_of(
-                        [r for r in arc["reference"] if r["side"] == side]), "energy": self.carrier(p, side) == o, **t}
-                for kind in TABLES:      # the default: the worst of the conditioned sets, point by point
-                    arc[kind] = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(self.loads))]
-                                 for i in range(len(self.slews))]
-                arc["energy"] = any(w["energy"] for w in arc["when"].values())
-            else:
-                arc.update(sets[None])
-                arc["energy"] = all(self.carrier(p, s["side"]) == o for s in arc["table_state"].values())
+            self.finish_arc(o, p, arcs[o][p], sets)
         return {"cell": self.cell["name"], "corner": self.corner, "netlist": str(self.netlist_path),
                 "renamed_nodes": self.cell["renamed"], "outputs": self.outputs, "inputs": self.inputs,
                 "pass_inputs": list(self.live), "driver": driver.DRIVER_CELL, "live_drivers_used": self.drivers_used,

@@ -78,7 +78,7 @@ def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns,
     v = corner["voltage"]
     run_dir = Path(run_dir).resolve()
     target, load = slew_ns * 1e-9, load_pf * 1e-12
-    ramp = target / 0.6
+    ramp = target if pin in pass_pins else target / 0.6     # a pass pin's driver ramps in one slew, as the Liberty says
     tstop = 20e-12 + 1.5 * ramp + 2e-9 + 15e3 * load
     tried = []
     fixed = c_drv is not None

@@ -6,8 +6,9 @@ driven by a kit driver (spec `drivers`: sg13g2_inv_1, and separately sg13g2_inv_
 libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice; its input an ideal ramp of `ramp_ns`, its own supply) and every
 output loaded alike. The inputs walk a closed walk over the complete directed graph of input states (every ordered
 pair of distinct states once: 12 steps for 2 inputs, single and simultaneous changes). The walk runs twice in one
-ngspice process: at the kit Liberty's largest index load (0.3 pF) with steps of `settle_ns`, and at its smallest
-index load (1 fF) with steps of `light_settle_ns`. Corners: the `characterized` kit corners and the spec's skewed ones
+ngspice process: at the largest load (the kit Liberty's largest index load, 0.3 pF, unless the caller gives load_pf,
+e.g. the cell's own claimed max_capacitance) with steps of `settle_ns`, and at the kit's smallest index load (1 fF)
+with steps of `light_settle_ns`. Corners: the `characterized` kit corners and the spec's skewed ones
 (`swing_corners.skewed`: mos_sf / mos_fs, hot at 1.08 V 125 C and cold at 1.32 V -40 C). Every number is in
 spec/ubs.yaml `swing_corners`. One ngspice process per corner and driver (both walks), one per corner for the
 static currents, one per corner for all mismatch samples; one thread each, side by side through ubs.jobs.
@@ -29,7 +30,8 @@ Figures (volts unless said; every value plain JSON):
                          simultaneous changes 01<->10 and 00<->11): how far the output moved toward the other rail
                          during the step (an output held high: its level before the step minus its minimum; held
                          low: its maximum minus its level before), the worst over drivers and both loads;
-                         glitch_peak_frac = / VDD; glitch_at {output, transition, driver, load_pf}.
+                         glitch_peak_frac = / VDD; glitch_at {output, transition, driver, load_pf};
+                         glitch_by_load_pf {load: the worst at that load}.
   static_current_na      the worst over input states of the cell's static current: the current into its VDD pin plus
                          the currents into the inputs held high (the power its sources deliver, over VDD), from an
                          operating point with ideal input levels and the outputs started at their logic values
@@ -43,9 +45,11 @@ Figures (volts unless said; every value plain JSON):
                          probe (the first output's voltage early in the walk's first step), to show draws differ.
   window                 (window(), for the datasheet) per restoring role, the total gate width of the role's
                          devices tried over spec `window.widths_um`, the other role nominal, no mismatch, at every
-                         swing corner with driver `window.driver`, at both loads: smallest_pass_um / largest_pass_um
-                         (passing at every corner), fail_below_um / fail_above_um (the tried widths just outside),
-                         and per corner the same.
+                         swing corner with driver `window.driver`, at the largest load (and at the smallest too when
+                         `window.light`; on the XOR's schematic that changed no outcome and costs 5x), judged by the
+                         level, stuck and drift gates: smallest_pass_um / largest_pass_um (the passing run around
+                         the drawn width, passing at every corner), fail_below_um / fail_above_um (the tried widths
+                         just outside), and per corner the same with each failing width's first miss.
 A corner passes when worst_high >= (1 - level) VDD, worst_low <= level VDD, nothing is stuck, drift <= drift VDD,
 glitch_peak <= glitch_max VDD and static_current <= static_max_na, and its mismatch worst levels pass the level
 gates with no stuck sample and drift within bounds.
@@ -111,8 +115,9 @@ def restoring(cell_name, cells_dir=None) -> dict:
     if not isinstance(entries, dict):
         raise SwingError(f"{path}: `restoring` must map a role to a device")
     for role, e in entries.items():
-        ok = (role in ROLES and isinstance(e, dict) and e.get("device") in MOS_MODEL and isinstance(e.get("gate"), str)
-              and isinstance(e.get("between"), list) and len(e["between"]) == 2)
+        ok = (role in ROLES and isinstance(e, dict) and isinstance(e.get("device"), str) and e["device"] in MOS_MODEL
+              and isinstance(e.get("gate"), str) and isinstance(e.get("between"), list) and len(e["between"]) == 2
+              and all(isinstance(n, str) for n in e["between"]))
         if not ok:
             raise SwingError(f"{path}: restoring {role!r} must be one of {ROLES} as "
                              "{device: nmos|pmos, gate: NET, between: [NET, NET]}")
@@ -345,8 +350,9 @@ def _walk_control(loaded, corner, walk, load_f, settle, tmax, suffix, glitch=Tru
 
 
 def _steps(loaded, corner, walk, plan, values, driver, load_f):
-    """Per-step records from a walk's printed values: [{from, to, output, expect, level, drift, glitch}]."""
-    cell, v, n = loaded["cell"], corner["voltage"], len(loaded["cell"].inputs)
+    """Per-step records from a walk's printed values: [{output, transition, expect, level, drift, glitch, driver,
+    load_pf}], glitch None where the output changes its logic value."""
+    cell, n = loaded["cell"], len(loaded["cell"].inputs)
     expect = _expect(cell, walk)
     got = {(kind, o, k): values[name.lower()] for name, kind, o, k in plan}
     out = []
@@ -390,28 +396,36 @@ def summarize(steps, vdd) -> dict:
 
 # ---------------------------------------------------------------- the runs
 
-def _walks(loaded, corner, walk, suffix="", mismatch=False):
-    """Control lines and plans of both walks (largest load, then smallest)."""
+def _walks(loaded, corner, walk, load_pf, suffix="", heavy_only=False):
+    """Control lines and [(load_pf, plan)] of both walks (load_pf, then the smallest index load), or the first alone."""
     s = settings()
-    heavy, plan_h = _walk_control(loaded, corner, walk, max_load_pf() * 1e-12, s["settle_ns"], s["tmax_ps"],
-                                  "_h" + suffix, glitch=not mismatch)
-    if mismatch:
-        return heavy, [(max_load_pf(), plan_h)]
+    heavy, plan_h = _walk_control(loaded, corner, walk, load_pf * 1e-12, s["settle_ns"], s["tmax_ps"],
+                                  "_h" + suffix, glitch=not heavy_only)
+    if heavy_only:
+        return heavy, [(load_pf, plan_h)]
     light, plan_l = _walk_control(loaded, corner, walk, min_load_pf() * 1e-12, s["light_settle_ns"],
                                   s["light_tmax_ps"], "_l" + suffix)
-    return heavy + ["destroy all"] + light, [(max_load_pf(), plan_h), (min_load_pf(), plan_l)]
+    return heavy + ["destroy all"] + light, [(load_pf, plan_h), (min_load_pf(), plan_l)]
 
 
-def nominal_walk(loaded, corner, driver, run_dir) -> list:
+def _load(load_pf):
+    """The walk's load: load_pf, else the kit Liberty's largest index load."""
+    load_pf = max_load_pf() if load_pf is None else float(load_pf)
+    if not load_pf > 0:
+        raise SwingError(f"swing: an output load must be positive, not {load_pf} pF")
+    return load_pf
+
+
+def nominal_walk(loaded, corner, driver, run_dir, load_pf=None) -> list:
     """Both walks at one corner with one driver, nominal models: step records."""
     walk = complete_walk(len(loaded["cell"].inputs))
-    control, plans = _walks(loaded, corner, walk)
+    control, plans = _walks(loaded, corner, walk, _load(load_pf))
     deck = _header(loaded, corner, driver) + [".control", "set numdgt=10"] + control + [".endc", ".end"]
     names = [p[0] for _, plan in plans for p in plan]
     values = run_deck("\n".join(deck) + "\n", run_dir, f"walk_{corner['name']}_{driver}", expect=names)
     steps = []
-    for load_pf, plan in plans:
-        steps += _steps(loaded, corner, walk, plan, values, driver, load_pf * 1e-12)
+    for load, plan in plans:
+        steps += _steps(loaded, corner, walk, plan, values, driver, load * 1e-12)
     return steps
 
 
@@ -444,12 +458,13 @@ def _mismatch_corner(corner):
     return dict(corner, mos_section=corner["mos_section"] + "_mismatch")
 
 
-def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None) -> dict:
+def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None, load_pf=None) -> dict:
     """The largest-load walk over mismatch samples in one ngspice process: {'samples': [{'seed', 'probe', 'steps'}]}."""
     m = settings()["mismatch"]
     samples = int(m["samples"] if samples is None else samples)
     seed = int(m["seed"] if seed is None else seed)
     driver = driver or m["driver"]
+    load_pf = _load(load_pf)
     mc = _mismatch_corner(corner)
     walk = complete_walk(len(loaded["cell"].inputs))
     s = settings()
@@ -457,7 +472,7 @@ def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None)
     out0 = _node(next(iter(loaded["cell"].outputs)), spec.load()["supply"])
     control, names, plans = [], [], []
     for k in range(samples):
-        lines, [(load_pf, plan)] = _walks(loaded, mc, walk, f"_s{k}", mismatch=True)
+        lines, [(_, plan)] = _walks(loaded, mc, walk, load_pf, f"_s{k}", heavy_only=True)
         probe = f"probe_s{k}"
         control += [f"setseed {seed + k}", "reset"] + lines + \
                    [f"meas tran {probe} find v({out0}) at={first * 1e-9:.6e}", f"print {probe}", "destroy all"]
@@ -471,7 +486,7 @@ def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None)
         for r in steps:
             r.update(sample=k, seed=seed + k)
         result.append({"seed": seed + k, "probe": values[probe], "steps": steps})
-    return {"driver": driver, "seed": seed, "samples": result}
+    return {"driver": driver, "seed": seed, "load_pf": load_pf, "samples": result}
 
 
 def _mismatch_figures(mc, vdd):
@@ -479,7 +494,7 @@ def _mismatch_figures(mc, vdd):
     worst = summarize(steps, vdd)
     stuck_samples = sorted({r["sample"] for r in worst["stuck"]})
     return {"samples": len(mc["samples"]), "seed": mc["seed"], "driver": mc["driver"],
-            "load_pf": max_load_pf(),
+            "load_pf": mc["load_pf"],
             "worst_high": worst["worst_high"], "worst_high_frac": worst["worst_high_frac"],
             "worst_high_at": worst["worst_high_at"], "worst_low": worst["worst_low"],
             "worst_low_frac": worst["worst_low_frac"], "worst_low_at": worst["worst_low_at"],
@@ -510,7 +525,8 @@ def corner_misses(fig, s=None) -> list:
     vdd = fig["voltage"]
     out = level_misses(fig, vdd, s, f"{fig['corner']}: ")
     if fig["glitch_peak"] > s["glitch_max"] * vdd:
-        out.append(f"{fig['corner']}: glitch {fig['glitch_peak']:.4f} V > {s['glitch_max']:g} VDD at {fig['glitch_at']}")
+        out.append(f"{fig['corner']}: glitch {fig['glitch_peak']:.4f} V > {s['glitch_max']:g} VDD "
+                   f"at {fig['glitch_at']}")
     if fig["static_current_na"] > s["static_max_na"]:
         out.append(f"{fig['corner']}: static current {fig['static_current_na']:.4g} nA > {s['static_max_na']:g} nA "
                    f"in state {fig['static_state']}")
@@ -535,12 +551,13 @@ def _run_dir(run_dir, *parts):
 
 
 def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, mismatch=True, samples=None,
-            cells_dir=None) -> dict:
+            load_pf=None, cells_dir=None) -> dict:
     """The swing check of a cell netlist: {'cell', 'netlist', 'load_pf', 'light_load_pf', 'restoring_um',
     'corners': {corner: figures}, 'misses': [...], 'passes': bool, 'runs': ngspice processes}. Figures per corner:
     voltage, temperature, process, the summary of summarize() over drivers and loads, per-driver summaries,
     static_current_na / static_state / static_by_state_na, and mismatch (when asked)."""
     loaded = load(netlist_path, cell_name, cells_dir)
+    load_pf = _load(load_pf)
     s = settings()
     all_corners, names = _corners_named(corner_names)
     drivers = list(drivers or s["drivers"])
@@ -549,11 +566,12 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
         for c in names:
             corner = all_corners[c]
             for d in drivers:
-                tasks[(c, "walk", d)] = pool.submit(nominal_walk, loaded, corner, d, _run_dir(run_dir, c, d))
+                tasks[(c, "walk", d)] = pool.submit(nominal_walk, loaded, corner, d, _run_dir(run_dir, c, d),
+                                                    load_pf)
             tasks[(c, "static", None)] = pool.submit(static_currents, loaded, corner, _run_dir(run_dir, c, "static"))
             if mismatch:
                 tasks[(c, "mismatch", None)] = pool.submit(mismatch_walk, loaded, corner,
-                                                           _run_dir(run_dir, c, "mismatch"), samples)
+                                                           _run_dir(run_dir, c, "mismatch"), samples, load_pf=load_pf)
         done = {k: f.result() for k, f in tasks.items()}
     out = {}
     for c in names:
@@ -562,6 +580,9 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
         steps = [r for d in drivers for r in done[(c, "walk", d)]]
         fig = {"corner": c, "voltage": vdd, "temperature": corner["temperature"], "process": corner["mos_section"]}
         fig.update(summarize(steps, vdd))
+        fig["glitch_by_load_pf"] = {str(load): max((r["glitch"] for r in steps if r["load_pf"] == load
+                                                    and r["glitch"] is not None), default=0.0)
+                                    for load in sorted({r["load_pf"] for r in steps})}
         fig["drivers"] = {d: summarize(done[(c, "walk", d)], vdd) for d in drivers}
         static = done[(c, "static", None)]
         worst_state = max(static, key=static.get)
@@ -572,7 +593,7 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
         fig["passes"] = not fig["misses"]
         out[c] = fig
     misses = [m for f in out.values() for m in f["misses"]]
-    return {"cell": cell_name, "netlist": str(loaded["path"]), "load_pf": max_load_pf(), "light_load_pf": min_load_pf(),
+    return {"cell": cell_name, "netlist": str(loaded["path"]), "load_pf": load_pf, "light_load_pf": min_load_pf(),
             "restoring_um": loaded["width_um"], "settle_ns": s["settle_ns"], "light_settle_ns": s["light_settle_ns"],
             "level": s["level"], "transitions": len(complete_walk(len(loaded["cell"].inputs))) - 1,
             "drivers": drivers, "corners": out, "misses": misses, "passes": not misses, "runs": len(tasks)}
@@ -580,7 +601,7 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
 
 # ---------------------------------------------------------------- the window of restoring sizes
 
-def _window_corner(loaded, corner, widths, driver, run_dir, roles):
+def _window_corner(loaded, corner, widths, driver, run_dir, roles, load_pf, light):
     """{role: {width_um: [misses]}} at one corner: one process, every width by alterparam + reset."""
     walk = complete_walk(len(loaded["cell"].inputs))
     params = {role: f"swing_k_{role}" for role in loaded["devices"]}
@@ -590,7 +611,7 @@ def _window_corner(loaded, corner, widths, driver, run_dir, roles):
         for j, w in enumerate(widths):
             k = w / loaded["width_um"][role]
             sets = [f"alterparam {p}={k if r == role else 1:.6g}" for r, p in params.items()]
-            lines, pl = _walks(loaded, corner, walk, f"_{role[5]}{j}")
+            lines, pl = _walks(loaded, corner, walk, load_pf, f"_{role[5]}{j}", heavy_only=not light)
             control += sets + ["reset"] + lines + ["destroy all"]
             names += [p[0] for _, plan in pl for p in plan]
             plans.append((role, w, pl))
@@ -600,8 +621,8 @@ def _window_corner(loaded, corner, widths, driver, run_dir, roles):
     out = {role: {} for role in roles}
     for role, w, pl in plans:
         steps = []
-        for load_pf, plan in pl:
-            steps += _steps(loaded, corner, walk, plan, values, driver, load_pf * 1e-12)
+        for load, plan in pl:
+            steps += _steps(loaded, corner, walk, plan, values, driver, load * 1e-12)
         out[role][w] = level_misses(summarize(steps, corner["voltage"]), corner["voltage"])
     return out
 
@@ -626,13 +647,14 @@ def _bounds(widths, passing, nominal):
             "other_passing_um": [w for w in ok if not widths[lo] <= w <= widths[hi]]}
 
 
-def window(netlist_path, cell_name, run_dir, corner_names=None, widths=None, driver=None, roles=None,
-           cells_dir=None) -> dict:
+def window(netlist_path, cell_name, run_dir, corner_names=None, widths=None, driver=None, roles=None, load_pf=None,
+           light=None, cells_dir=None) -> dict:
     """The window of restoring-device sizes that pass the level, stuck and drift gates at every swing corner.
     {'driver', 'widths_um', 'corners', 'runs', role: {'nominal_um', 'smallest_pass_um', 'largest_pass_um',
     'fail_below_um', 'fail_above_um', 'other_passing_um', 'per_corner': {corner: the same bounds and
     'failing_um': {width: its first miss}}}} for each role (default: every role of cell.yaml `restoring`)."""
     loaded = load(netlist_path, cell_name, cells_dir)
+    load_pf = _load(load_pf)
     roles = list(roles or loaded["devices"])
     unknown = [r for r in roles if r not in loaded["devices"]]
     if unknown:
@@ -640,12 +662,14 @@ def window(netlist_path, cell_name, run_dir, corner_names=None, widths=None, dri
     w_spec = settings()["window"]
     widths = sorted(float(w) for w in (widths or w_spec["widths_um"]))
     driver = driver or w_spec["driver"]
+    light = bool(w_spec.get("light", False) if light is None else light)
     all_corners, names = _corners_named(corner_names)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
         futures = {c: pool.submit(_window_corner, loaded, all_corners[c], widths, driver,
-                                  _run_dir(run_dir, c, "window"), roles) for c in names}
+                                  _run_dir(run_dir, c, "window"), roles, load_pf, light) for c in names}
         per = {c: f.result() for c, f in futures.items()}
-    out = {"driver": driver, "widths_um": widths, "corners": names, "runs": len(names)}
+    out = {"driver": driver, "widths_um": widths, "corners": names, "runs": len(names), "load_pf": load_pf,
+           "light_load": light}
     for role in roles:
         nominal = loaded["width_um"][role]
         everywhere = {w for w in widths if all(not per[c][role][w] for c in names)}

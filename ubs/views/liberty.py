@@ -105,7 +105,8 @@ def liberty_text(result: dict, area: float, extractor: str) -> str:
              f"   characterized by urboothslice ubs.char:\n"
              f"   pins driven by captured {DRIVER_CELL} waveforms, delay 50/50 %, slew 20-80 %,\n"
              + (f"   pass pins {', '.join(live)} (they reach a source or drain) driven live by {DRIVER_CELL} in the deck,\n"
-                f"   its load tuned per point to the index slew at the pin, and held by it when not switching;\n" if live else "")
+                f"   its input ramping in one slew, its load tuned per point to the index slew at the pin (a larger kit\n"
+                f"   inverter where it cannot make it), and held by it when not switching;\n" if live else "")
              + f"   the timed output at the index load, any other output at {_num(i2[0])} pF;\n"
              f"   timing tables under the worst side-input state per output edge (named per arc), or, for a\n"
              f"   non-unate arc, one set per side state (when) and a default that is their worst point by point;\n"
@@ -237,6 +238,7 @@ def read_cell(path, cell) -> dict:
             out["pins"][pin["name"]] = {k: float(a[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
             continue
         out["functions"][pin["name"]] = a["function"]
+        out.setdefault("max_capacitance", {})[pin["name"]] = float(a["max_capacitance"])
         for t in pin["groups"]:
             arc = out["arcs"].setdefault(pin["name"], {}).setdefault(t["attrs"]["related_pin"], {})
             if "when" in t["attrs"]:

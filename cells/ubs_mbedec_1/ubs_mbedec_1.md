@@ -25,6 +25,17 @@ The kit's sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_inv_1 take 7
 | slow_1p08V_125C | 3.32 | 3.25 | 3.48 | 3.53 | 3.21 | 1256.9 | 11.76 / 9.98 |
 | fast_1p32V_m40C | 4.10 | 4.35 | 4.38 | 4.39 | 4.03 | 659.6 | 19.33 / 16.39 |
 
+## A path, timed two ways
+
+A kit sg13g2_inv_2 drives each input, each output drives a kit sg13g2_inv_1 with 10 fF; OpenSTA with the kit's Liberty and ours against ngspice on the same path with this cell extracted, every arc, both edges; the gate is 5 % or 3 ps.
+
+| corner | arcs x edges | worst STA - SPICE | where |
+|---|---|---|---|
+| typ_1p20V_25C | 14 | +4.8 ps (+2.20 %) | X2P->PP A=1 B=0 X1=0 ZP=1, input fall |
+| slow_1p08V_125C | 14 | +6.3 ps (+1.89 %) | X2P->PP A=1 B=0 X1=0 ZP=1, input fall |
+
+Worst delay into sg13g2_inv_1 + 5 fF at typ_1p20V_25C (SPICE, this cell's own stage, driven by sg13g2_inv_2): 186 ps, ZP->PP A=1 B=0 X1=0 X2P=1, input rise.
+
 ## Against the kit's own cells on the same bench
 
 The kit cells above wired as `sg13g2_nand2_1 Y=n1 A=X1 B=A; sg13g2_o21ai_1 Y=n2 A1=ZP A2=B B1=X2P; sg13g2_nand2_1 Y=n3 A=n1 B=n2; sg13g2_inv_1 Y=PP A=n3` (VDD, VSS to the rails), each extracted by Magic as this cell is and abutted (no wiring between them), characterized by the same engine at the same point under the worst side state per edge, their pins driven as ours are. Each entry: ours / kit (ratio); below 1, ours is faster or lower.
