@@ -12,39 +12,39 @@ MACRO ubs_xor2c_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5916 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.629 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2405 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.94 1.355 2.58 ;
-        RECT 1.355 0.94 1.405 1.82 ;
-        RECT 0.515 1.79 0.675 1.84 ;
-        RECT 0.515 1.84 1.195 2 ;
-        RECT 0.515 2 0.675 2.05 ;
+        RECT 1.195 1.05 1.405 1.82 ;
+        RECT 1.195 1.82 1.355 2.58 ;
+        RECT 0.515 1.9 0.675 1.95 ;
+        RECT 0.515 1.95 1.195 2.11 ;
+        RECT 0.515 2.11 0.675 2.16 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5916 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.629 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2262 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2405 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.5 0.385 1.36 ;
-        RECT 0.855 1.31 1.015 1.57 ;
-        RECT 0.175 1.36 0.855 1.52 ;
-        RECT 0.175 1.52 0.335 3.26 ;
+        RECT 0.175 0.5 0.385 1.47 ;
+        RECT 0.855 1.42 1.015 1.68 ;
+        RECT 0.175 1.47 0.855 1.63 ;
+        RECT 0.175 1.63 0.335 3.26 ;
     END
   END B
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.584 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5908 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.875 1.06 2.035 2 ;
+        RECT 1.875 1.08 2.035 2 ;
         RECT 1.535 2 2.205 2.16 ;
         RECT 1.535 2.16 1.695 3.07 ;
         RECT 0.685 2.34 0.895 3.07 ;
@@ -58,7 +58,7 @@ MACRO ubs_xor2c_1
     ANTENNADIFFAREA 0.34 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.385 1.43 2.635 3.26 ;
+        RECT 2.385 1.45 2.635 3.26 ;
     END
   END XN
   PIN VDD

@@ -18,9 +18,9 @@ SLEW_NS = 0.05
 LOAD_F = 5e-15
 
 
-def cube_walk(n):
-    """A closed walk over the n-cube that takes every directed edge once (Hierholzer): 2^n * n steps."""
-    out_edges = {v: [v ^ (1 << b) for b in range(n)] for v in range(1 << n)}
+def closed_walk(out_edges: dict) -> list:
+    """A closed walk from state 0 that takes every directed edge of {state: [next states]} once (Hierholzer; each
+    state must have as many edges in as out). The lists are used up."""
     stack, walk = [0], []
     while stack:
         v = stack[-1]
@@ -29,6 +29,11 @@ def cube_walk(n):
         else:
             walk.append(stack.pop())
     return walk[::-1]
+
+
+def cube_walk(n):
+    """A closed walk over the n-cube that takes every directed edge once: 2^n * n steps."""
+    return closed_walk({v: [v ^ (1 << b) for b in range(n)] for v in range(1 << n)})
 
 
 def bits(v, n):

@@ -62,7 +62,7 @@ from pathlib import Path
 import yaml
 
 from ubs import cells, files, kit, spec
-from ubs.char import characterize, netlist
+from ubs.char import characterize, function, netlist
 from ubs.spice import model_lines, run_deck
 
 ROLES = ("pull_down", "pull_up")
@@ -247,21 +247,12 @@ def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, ce
 
 def complete_walk(n: int) -> list:
     """A closed walk over the complete directed graph of the 2^n input states taking every ordered pair of distinct
-    states once (Hierholzer): 2^n (2^n - 1) steps, starting and ending at state 0."""
+    states once: 2^n (2^n - 1) steps, starting and ending at state 0."""
     size = 1 << n
-    out_edges = {v: [u for u in range(size) if u != v][::-1] for v in range(size)}
-    stack, walk = [0], []
-    while stack:
-        v = stack[-1]
-        if out_edges[v]:
-            stack.append(out_edges[v].pop())
-        else:
-            walk.append(stack.pop())
-    return walk[::-1]
+    return function.closed_walk({v: [u for u in range(size) if u != v][::-1] for v in range(size)})
 
 
-def bits(state, n):
-    return [(state >> (n - 1 - i)) & 1 for i in range(n)]     # the first input is the most significant bit
+bits = function.bits          # the first input is the most significant bit
 
 
 def tag(state, n):

@@ -10,8 +10,8 @@ A row names the item, its target, what was measured (or "not built") and where.
 |---|---|---|---|
 | ubs_mberec_1: MBE recoder (Table 1): Y2I1, Y2I, Y2IM1 -> NEG, X1, X2P, ZP | built and signed off, every view | not built | cells/ubs_mberec_1/ (issue 7) |
 | ubs_xor2c_1 sites | at most 5 | 6 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_xor2c_1 worst_delay_typ_ps | at most 250 | 340.3 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 104.36 | cells/ubs_xor2c_1/ (issue 6) |
+| ubs_xor2c_1 worst_delay_typ_ps | at most 250 | 314.7 | cells/ubs_xor2c_1/ (issue 6) |
+| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 113.16 | cells/ubs_xor2c_1/ (issue 6) |
 | ubs_fa_1: 14-transistor full adder: A, B, CI -> S, CO | built and signed off, every view | not built | cells/ubs_fa_1/ (issue 9) |
 | ubs_fa_2: the full adder core with restoring output buffers | built and signed off, every view | not built | cells/ubs_fa_2/ (issue 9) |
 | ubs_pttff_1: pulse-triggered TSPC flip-flop with its pulse generator: D, CK -> Q | built and signed off, every view | not built | cells/ubs_pttff_1/ (issue 8) |
