@@ -10,8 +10,8 @@ export PYTHON_EXE ?= $(shell command -v $(PYTHON))
 PYTEST := $(PYTHON) -m pytest -p no:cacheprovider -ra
 STAGES := central sequential other
 
-.PHONY: all setup kit cells lib doc block unmet test bench clean
-all: kit setup cells lib doc block unmet
+.PHONY: all setup kit cells lib doc block model unmet test bench clean
+all: kit setup cells lib doc block model unmet
 
 kit:
 	@$(PYTHON) -m ubs.kit
@@ -33,6 +33,10 @@ doc: cells
 
 block: lib
 	@$(PYTHON) -m ubs.block
+
+# the radix-4 recoding model against every signed 8-bit product: reports/recoding_model.yaml
+model:
+	@$(PYTHON) -m ubs.booth
 
 # UNMET.md from spec/release.yaml and what was measured
 unmet:

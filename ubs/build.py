@@ -5,8 +5,10 @@
 Steps, each failing the build when it misses: layout from the recipe; the kit's DRC (one run over a panel of
 arrangements: between fill cells, rows of itself flipped beside kit cells, rows sharing each rail); the kit's LVS
 against the hand-written CDL; originality against every kit cell; Magic extraction; Liberty per characterized
-corner, Verilog, LEF and datasheet (set against the kit's own cells, ubs.char.kitref); the function of the
-extracted netlist against the Verilog model at each corner. Cells build in parallel, each in build/<cell>/ (or
+corner, Verilog and LEF; the function of the extracted netlist against the Verilog model at each corner; for a
+ratioed cell the swing over corners and mismatch (ubs.char.swing). Stated, not failing: the path timed two ways
+(ubs.char.path) and the worst delay, in figures.yaml (the figures spec/release.yaml targets) and the datasheet,
+which also sets the cell against the kit's own cells (ubs.char.kitref). Cells build in parallel, each in build/<cell>/ (or
 OUT_ROOT/<cell>); only a cell that passed copies its views into cells/<cell>/ (--install), so a failed run never
 replaces good views.
 """

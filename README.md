@@ -7,7 +7,8 @@ off with the kit's own decks, for a glitch-free pipelined radix-4 Booth multipli
 
 ## Two commands
 
-    make          # set up, then build and sign off the library: cells, lib/, pictures, the routed block, UNMET.md
+    make          # set up, then build and sign off the library: cells, lib/, pictures, the routed block, the
+                  # recoding model, UNMET.md
     make test     # set up, then run the tests in CI's stages (what CI runs: .ci/run)
 
 `make bench` prints, per cell, the CPU seconds of its build and of its tests (/usr/bin/time) and writes
@@ -24,11 +25,14 @@ or `UBS_JOBS`); ngspice runs one thread each.
 ## Layout of the repository
 
     ubs/kit.py        floor 1: rule values, layers, corners, device names, read from the kit's files
-    ubs/spec.py       floor 1: spec/ubs.yaml (corners, supply, constraints); ubs/jobs.py: the cores, shared
+    ubs/spec.py       floor 1: spec/ubs.yaml (corners, supply, constraints, swing corners); ubs/jobs.py: the cores
+    ubs/booth.py      floor 1: the radix-4 recoding model (Table 1, the decoder's function, every signed 8-bit
+                      product; `make model` writes reports/recoding_model.yaml)
     ubs/layout/       floor 2: primitives (MOS finger, contact stack, well tie), the cell frame, DRC arrangements
     ubs/signoff/      floor 2: the kit's run_drc.py and run_lvs.py, Magic extraction, originality XOR
     ubs/spice.py      floor 2: the ngspice deck runner
-    ubs/char/         floor 3: characterization and the function check
+    ubs/char/         floor 3: characterization and the function check; swing.py (ratioed cells), path.py (a
+                      path timed two ways), crosscheck.py (the second bench), kitref.py (the kit's own cells)
     ubs/views/        floor 4: LEF, Liberty, Verilog, datasheet; the merged library (library.py) and the
                       datasheet pictures (pictures.py)
     ubs/build.py      floor 5: build and sign off cells (what `make` calls)
