@@ -22,6 +22,7 @@ class Cell:
     ports: tuple           # subckt port order
     kit_equivalent_netlist: tuple = ()   # kit cells doing its job: one 'kit_cell PIN=net ...' line each
     damage: dict = field(default_factory=dict)   # what damage tests aim at: only_contact, inner_cut (probes), swap
+    row_load_ff: dict = field(default_factory=dict)   # output -> the load it drives in the array (fF), if stated
 
     @property
     def kit_equivalent(self):
@@ -71,7 +72,8 @@ def load(name: str, cells_dir=None) -> Cell:
     try:
         d = yaml.safe_load(path.read_text())
         cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
-                    tuple(d.get("kit_equivalent_netlist", ())), dict(d.get("damage") or {}))
+                    tuple(d.get("kit_equivalent_netlist", ())), dict(d.get("damage") or {}),
+                    dict(d.get("row_load_ff") or {}))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
     if cell.name != name:

@@ -36,6 +36,18 @@ def cube_walk(n):
     return closed_walk({v: [v ^ (1 << b) for b in range(n)] for v in range(1 << n)})
 
 
+def complete_walk(n: int) -> list:
+    """A closed walk over the complete directed graph of the 2^n input states taking every ordered pair of distinct
+    states once (single and simultaneous changes): 2^n (2^n - 1) steps, starting and ending at state 0."""
+    size = 1 << n
+    return closed_walk({v: [u for u in range(size) if u != v][::-1] for v in range(size)})
+
+
+def tag(v, n) -> str:
+    """A state's bits in the cell's input order: '10' is A=1, B=0 for inputs [A, B]."""
+    return "".join(map(str, bits(v, n)))
+
+
 def bits(v, n):
     return [(v >> (n - 1 - i)) & 1 for i in range(n)]     # first input is the most significant bit
 

@@ -245,18 +245,11 @@ def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, ce
 
 # ---------------------------------------------------------------- the walk
 
-def complete_walk(n: int) -> list:
-    """A closed walk over the complete directed graph of the 2^n input states taking every ordered pair of distinct
-    states once: 2^n (2^n - 1) steps, starting and ending at state 0."""
-    size = 1 << n
-    return function.closed_walk({v: [u for u in range(size) if u != v][::-1] for v in range(size)})
-
-
+complete_walk = function.complete_walk
 bits = function.bits          # the first input is the most significant bit
 
 
-def tag(state, n):
-    return "".join(map(str, bits(state, n)))
+tag = function.tag
 
 
 def _expect(cell, walk):
