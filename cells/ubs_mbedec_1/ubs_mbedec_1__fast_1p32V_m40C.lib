@@ -89,7 +89,7 @@ library (ubs_fast_1p32V_m40C) {
       when : "!A&B&!X1&!X2P&!ZP";
     }
     leakage_power () {
-      value : 699.349;
+      value : 699.348;
       when : "!A&B&!X1&!X2P&ZP";
     }
     leakage_power () {
@@ -105,7 +105,7 @@ library (ubs_fast_1p32V_m40C) {
       when : "!A&B&X1&!X2P&!ZP";
     }
     leakage_power () {
-      value : 649.339;
+      value : 649.338;
       when : "!A&B&X1&!X2P&ZP";
     }
     leakage_power () {
@@ -165,7 +165,7 @@ library (ubs_fast_1p32V_m40C) {
       when : "A&B&!X1&X2P&ZP";
     }
     leakage_power () {
-      value : 776.777;
+      value : 776.778;
       when : "A&B&X1&!X2P&!ZP";
     }
     leakage_power () {
@@ -378,7 +378,7 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0840601, 0.139392, 0.174213, 0.231459, 0.327124, 0.486451, 0.751926", \
+          "0.0840601, 0.139392, 0.174213, 0.231459, 0.327124, 0.48645, 0.751926", \
           "0.109776, 0.165253, 0.200054, 0.257293, 0.352974, 0.512302, 0.777777", \
           "0.12596, 0.181531, 0.216423, 0.273646, 0.369372, 0.528681, 0.794138", \
           "0.148718, 0.204598, 0.239622, 0.297025, 0.393005, 0.552292, 0.817782", \
@@ -579,9 +579,9 @@ library (ubs_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0159645, 0.0172147, 0.0172946, 0.0173461, 0.0173754, 0.0173927, 0.0174029", \
-          "0.0166848, 0.0170188, 0.0170955, 0.0171397, 0.0171756, 0.0171978, 0.0172098", \
+          "0.0166848, 0.0170188, 0.0170955, 0.0171397, 0.0171756, 0.0171977, 0.0172098", \
           "0.0170489, 0.0174757, 0.0175197, 0.0174997, 0.0175358, 0.017551, 0.0175699", \
-          "0.0181108, 0.0185304, 0.0186911, 0.0186284, 0.0185666, 0.0185808, 0.0186004", \
+          "0.0181108, 0.0185303, 0.0186911, 0.0186284, 0.0185666, 0.0185808, 0.0186004", \
           "0.0206745, 0.021026, 0.0211616, 0.0213802, 0.021285, 0.0212824, 0.0212899", \
           "0.0263026, 0.0265463, 0.0266312, 0.0266776, 0.0267386, 0.026952, 0.0270393", \
           "0.0379338, 0.0380701, 0.0381545, 0.038416, 0.038084, 0.0374921, 0.0386724" \

@@ -62,6 +62,18 @@ def ngspice_ready(text: str, source: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def canonical(text: str) -> str:
+    """Capacitors in one order, whatever order Magic wrote them in (it varies from run to run): sorted by their
+    nodes and value and numbered in that order, in the places the capacitor lines had. The same layout then gives
+    the same netlist, and the same simulation to the last digit."""
+    lines = text.splitlines()
+    where = [k for k, l in enumerate(lines) if l[:1].upper() == "C"]
+    caps = sorted(lines[k].split()[1:] for k in where)
+    for n, (k, fields) in enumerate(zip(where, caps)):
+        lines[k] = " ".join([f"C{n}"] + fields)
+    return "\n".join(lines) + "\n"
+
+
 def check_ports(text: str, top: str, ports: list, source: str):
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
     if not m:
@@ -95,7 +107,7 @@ def extract(gds, top: str, ports: list, out_dir) -> tuple:
             made = work / name
             if not made.is_file():
                 raise SignoffError(f"Magic on {gds} ({top}) wrote no {name}; see {work / 'magic.out'}")
-            text = ngspice_ready(made.read_text(), str(made))
+            text = canonical(ngspice_ready(made.read_text(), str(made)))
             check_ports(text, top, ports, str(made))
             tmp = out_dir / (name + ".tmp")
             tmp.write_text(f"* {top}: extracted by Magic {version} (extract style ngspice(), kit magicrc) "
