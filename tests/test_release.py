@@ -137,3 +137,17 @@ def test_next_release_listed_apart():
     release_1, next_release = release.unmet_text().split("## Next release")
     for name in MANIFEST["next"]:
         assert row_of(next_release, f"{name}:") and not row_of(release_1, f"{name}:")
+
+
+def test_figure_item_read_from_a_cells_figures(cells_copy):
+    """A figure the manifest reads from a cell's figures.yaml: a row while the cell is not built, none once each
+    figure meets its target, a row with the measured values when one misses."""
+    item = MANIFEST["figures"]["recoder_arrival_spread"]
+    label = f"figure recoder_arrival_spread: {' '.join(item['what'].split())}"
+    assert "| not built |" in row_of(release.unmet_text(cells_dir=cells_copy), label)[0]
+    doctored = copy.deepcopy(MANIFEST)
+    doctored["figures"]["recoder_arrival_spread"].update(cell=DECODER, figures={"worst_delay_typ_ps": {"max": 500}})
+    (cells_copy / DECODER / "figures.yaml").write_text(yaml.safe_dump({"worst_delay_typ_ps": 499}))
+    assert not row_of(release.unmet_text(doctored, cells_dir=cells_copy), label)
+    (cells_copy / DECODER / "figures.yaml").write_text(yaml.safe_dump({"worst_delay_typ_ps": 501}))
+    assert "| worst_delay_typ_ps 501 |" in row_of(release.unmet_text(doctored, cells_dir=cells_copy), label)[0]

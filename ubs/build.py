@@ -26,7 +26,7 @@ import yaml
 
 from ubs import cells, files, kit
 from ubs.spec import characterized, triple_corners
-from ubs.char import function, kitref, path, swing
+from ubs.char import function, kitref, path, spread, swing
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
 from ubs.views import cellviews, datasheet, lef
@@ -118,6 +118,13 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
     report["path"] = {"timed": timed, "worst_delay": worst}
     if any(r["pass_inputs"] for r in made["results"].values()):
         sections.append(datasheet.pass_share_section(made["results"]))
+    if cell.row_load_ff:                            # outputs that must change together: their arrival spread
+        ours = spread.measure(pex_net, cell, work / "spread")
+        kits = spread.measure(kitref.composite(cell, work / "spread_kit"), kitref.as_composite(cell),
+                              work / "spread_kit") if cell.kit_equivalent_netlist else {}
+        report["spread"] = ours
+        figures.update({f"arrival_spread_{kit.process(c)}_ps": round(f["worst_spread_ps"], 1) for c, f in ours.items()})
+        sections.append(datasheet.spread_section(cell, ours, kits))
     if cell.name in swing.ratioed_cells():          # at the largest load any corner's Liberty claims
         claimed = max(r["max_capacitance"] for r in made["results"].values())
         levels = swing.measure(pex_net, cell.name, work / "swing", load_pf=claimed)

@@ -146,6 +146,16 @@ def evidence_rows(m, root: Path, cells_dir: Path) -> list:
                 if not (built and swap and test_exists(root, caught["test"])):
                     rows.append((label, "caught", "not built", caught["test"]))
                 continue
+            if "figures" in item:              # a cell's own measured figures, each against its target
+                cell = item["cell"]
+                got = {f: cell_figure(cells_dir / cell, cell, f) if (cells_dir / cell / "cell.yaml").is_file() else None
+                       for f in item["figures"]}
+                where = f"cells/{cell}/figures.yaml"
+                if any(v is None for v in got.values()):
+                    rows.append((label, target, "not built", where))
+                elif any(misses(v, item["figures"][f]) for f, v in got.items()):
+                    rows.append((label, target, ", ".join(f"{f} {v}" for f, v in got.items()), where))
+                continue
             found = evidence(root, item["evidence"])
             if found is None:
                 rows.append((label, target, "not built", item["evidence"]))

@@ -12,6 +12,7 @@ kept, as our Liberty's default arcs are. Figures come in the shape reference_fig
 pJ, pW; energy only on the output that carries an event's energy (ubs.char.characterize).
 """
 import concurrent.futures
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -29,6 +30,11 @@ RAILS = ("VDD", "VSS")
 
 def composite_name(cell) -> str:
     return f"{cell.name}_kit"
+
+
+def as_composite(cell):
+    """The cell as its kit composite: the same pins and loads, the composite's subckt name."""
+    return dataclasses.replace(cell, name=composite_name(cell))
 
 
 def wiring(cell) -> list:

@@ -9,7 +9,7 @@ sets ours against theirs.
 from pathlib import Path
 
 from ubs import files, kit
-from ubs.char import kitref
+from ubs.char import kitref, spread
 from ubs.views import lef, liberty
 
 
@@ -134,6 +134,27 @@ def swing_section(report: dict) -> tuple:
                      f"({_at(f['worst_low_at'])}) | {len(f['stuck']) or 'none'} | {mm_text} | {f['glitch_peak']:.3f} "
                      f"({f['glitch_peak_frac'] * 100:.1f} %, {_at(f['glitch_at'])}) | {f['static_current_na']:.3f} |")
     return "Output levels (a ratioed cell)", lines
+
+
+def spread_section(cell, ours: dict, kits: dict) -> tuple:
+    """The arrival spread of outputs that must change together (ubs.char.spread), ours and the kit composite's."""
+    loads = ", ".join(f"{o} {cell.row_load_ff[o]:g} fF" for o in cell.outputs)
+    lines = [f"Every input transition (each single change from each state and every simultaneous one), inputs driven "
+             f"by sg13g2_inv_2, outputs at their row load ({loads}); per transition the outputs that change, their "
+             "50 % crossings from the transition's start; the spread is the latest minus the earliest. Glitch: the "
+             "largest non-monotonic excursion of an output within a transition (glitch-free: at most "
+             f"{spread.GLITCH_MAX * 100:.0f} % of VDD on single-input changes).", "",
+             "| corner | worst spread, ps (transition) | arrivals there, ps | worst arrival, ps | glitch, single change, "
+             "V (of VDD) | glitch, any change, V |" + (" kit composite spread, ps |" if kits else ""),
+             "|---|---|---|---|---|---|" + ("---|" if kits else "")]
+    for c, f in ours.items():
+        arr = ", ".join(f"{o} {a:.0f}" for o, a in f["arrivals_at_worst_ps"].items())
+        kit_col = f" {kits[c]['worst_spread_ps']:.1f} ({kits[c]['worst_spread_at']}) |" if kits else ""
+        lines.append(f"| {c} | {f['worst_spread_ps']:.1f} ({f['worst_spread_at']}) | {arr} | {f['worst_arrival_ps']:.0f} | "
+                     f"{f['glitch_single_v']:.3f} ({f['glitch_single_frac'] * 100:.1f} %, {f['glitch_single_at']}) | "
+                     f"{f['glitch_any_v']:.3f} ({f['glitch_any_at']}) |" + kit_col)
+    lines += ["", f"`make doc` draws the worst transition's waveforms ({cell.name}__<corner>_spread.png)."]
+    return "Arrival spread of the outputs", lines
 
 
 def window_section(window: dict) -> tuple:

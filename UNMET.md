@@ -25,7 +25,7 @@ A row names the item, its target, what was measured (or "not built") and where.
 | ubs_ckbuf_1: clock buffer, drive 1 | built and signed off, every view | not built | cells/ubs_ckbuf_1/ |
 | ubs_ckbuf_2: clock buffer, drive 2 | built and signed off, every view | not built | cells/ubs_ckbuf_2/ |
 | ubs_ckbuf_4: clock buffer, drive 4 | built and signed off, every view | not built | cells/ubs_ckbuf_4/ |
-| figure recoder_arrival_spread: recoder arrival-time spread per corner, on the extracted netlist at the row load | at most 20 ps typ, 40 ps slow | not built | reports/recoder_arrival_spread.yaml |
+| figure recoder_arrival_spread: recoder arrival-time spread per corner, on the extracted netlist at the row load | at most 20 ps typ, 40 ps slow | not built | cells/ubs_mberec_1/figures.yaml |
 | figure pulse_width: pulse width per corner, nonzero and wide enough to write at slow | writes both values at every corner and over mismatch | not built | reports/pulse_width.yaml |
 | figure bank_clock_skew: clock-pulse skew across a 16-bit bank, from the extracted netlist | stated per corner | not built | reports/bank_clock_skew.yaml |
 | figure pp_slice_transitions: output transitions of one partial-product slice, levelized against one-stage decoder, post-layout, on a fixed pseudo-random operand sequence | levelized fewer than one-stage | not built | reports/pp_slice_transitions.yaml |
