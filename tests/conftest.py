@@ -47,8 +47,12 @@ def pytest_collection_modifyitems(config, items):
 
 
 def pytest_generate_tests(metafunc):
+    """Per-cell tests run over the stage's cells; a module that checks only some kinds of cell names them with
+    CELLS_WITH, a test of a cells.Cell (a ratioed cell, a row cell)."""
     if "cell_name" in metafunc.fixturenames:
-        metafunc.parametrize("cell_name", stage_cells(metafunc.config), scope="session")
+        keep = getattr(metafunc.module, "CELLS_WITH", None)
+        names = [n for n in stage_cells(metafunc.config) if keep is None or keep(cells.load(n))]
+        metafunc.parametrize("cell_name", names, scope="session")
 
 
 @dataclass

@@ -22,18 +22,9 @@ TYP = spec.triple_corners()["typ"]
 SLOW = spec.triple_corners()["max"]
 
 
-def pytest_generate_tests(metafunc):
-    """conftest parametrizes `cell_name` over every cell of the stage; only the ratioed ones are let in here."""
-    if "cell_name" not in metafunc.fixturenames:
-        return
-    parametrize = metafunc.parametrize
-
-    def ratioed_only(argnames, argvalues, *args, **kwargs):
-        if argnames == "cell_name":
-            argvalues = [c for c in argvalues if c in RATIOED]
-        return parametrize(argnames, argvalues, *args, **kwargs)
-
-    metafunc.parametrize = ratioed_only
+def CELLS_WITH(cell):
+    """conftest parametrizes `cell_name` over the stage's cells this admits: the ratioed ones."""
+    return cell.name in RATIOED
 
 
 # ---------------------------------------------------------------- per ratioed cell, on its extracted netlist
