@@ -167,12 +167,12 @@ def extracted_like(name, cdl_path, out):
         d, g, s, b, model = f[1:6]
         w = swing.si(next(p for p in f if p.lower().startswith("w="))[2:])
         geo = "ad=0.2p pd=1.6u as=0.2p ps=1.6u l=0.13u"
-        is_restoring = any(swing._matches(f, e, {}) for e in restoring.values())
+        is_restoring = any(swing._matches(f, e, {}) for entries in restoring.values() for e in entries)
         for half in ([w / 2, w / 2] if is_restoring else [w]):
             ds = (s, d) if k % 2 else (d, s)
             out_lines.append(f"X{k} {ds[0]} {g} {ds[1]} {b} {model} {geo} w={half * 1e6:.4f}u")
             k += 1
-    pd = restoring["pull_down"]
+    pd = restoring["pull_down"][0]
     inner = pd["between"][0].lower()        # an internal node spelled like the restored output in lower case
     assert inner != pd["between"][0]
     out_lines += [f"X{k} {inner} {pd['gate']} {pd['between'][1]} VSS sg13_lv_nmos w=0.5u l=0.13u",
@@ -273,7 +273,7 @@ def test_netlist_without_the_subckt_is_named(cdl, tmp_path):
 
 def test_restoring_entry_matching_no_device_is_named(cdl, tmp_path):
     name, path = cdl
-    entry = swing.restoring(name)["pull_down"]
+    entry = swing.restoring(name)["pull_down"][0]
     text = path.read_text().splitlines()
     fields = next(l.split() for l in text if swing._matches(l.split(), entry, {}))
     bad = tmp_path / "regated.cdl"

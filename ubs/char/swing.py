@@ -108,20 +108,24 @@ def min_load_pf() -> float:
 # ---------------------------------------------------------------- the cell's restoring devices
 
 def restoring(cell_name, cells_dir=None) -> dict:
-    """cell.yaml `restoring`: {role: {'device': nmos|pmos, 'gate': net, 'between': [net, net]}}; {} when absent."""
+    """cell.yaml `restoring`: {role: [{'device': nmos|pmos, 'gate': net, 'between': [net, net]}, ...]} (a cell with
+    several ratioed blocks lists one device description per block); {} when absent."""
     cell = cells.load(cell_name, cells_dir)
     path = cell.folder / "cell.yaml"
     entries = (yaml.safe_load(path.read_text()) or {}).get("restoring") or {}
     if not isinstance(entries, dict):
         raise SwingError(f"{path}: `restoring` must map a role to a device")
-    for role, e in entries.items():
-        ok = (role in ROLES and isinstance(e, dict) and isinstance(e.get("device"), str) and e["device"] in MOS_MODEL
-              and isinstance(e.get("gate"), str) and isinstance(e.get("between"), list) and len(e["between"]) == 2
-              and all(isinstance(n, str) for n in e["between"]))
-        if not ok:
-            raise SwingError(f"{path}: restoring {role!r} must be one of {ROLES} as "
-                             "{device: nmos|pmos, gate: NET, between: [NET, NET]}")
-    return entries
+    out = {}
+    for role, given in entries.items():
+        out[role] = given if isinstance(given, list) else [given]
+        for e in out[role]:
+            ok = (role in ROLES and isinstance(e, dict) and isinstance(e.get("device"), str) and e["device"] in MOS_MODEL
+                  and isinstance(e.get("gate"), str) and isinstance(e.get("between"), list) and len(e["between"]) == 2
+                  and all(isinstance(n, str) for n in e["between"]))
+            if not ok:
+                raise SwingError(f"{path}: restoring {role!r} must be one of {ROLES} as "
+                                 "{device: nmos|pmos, gate: NET, between: [NET, NET]} (or a list of them)")
+    return out
 
 
 def ratioed_cells(cells_dir=None) -> list:
@@ -168,9 +172,11 @@ def _width(fields):
     return si(params["w"]) * si(params.get("m", "1"))
 
 
-def load(netlist_path, cell_name, cells_dir=None) -> dict:
+def load(netlist_path, cell_name, cells_dir=None, strict=True) -> dict:
     """A cell netlist ready for the swing decks: {'path', 'cell' (ubs.cells.Cell), 'net' (load_cell's dict),
-    'restoring' (cell.yaml's), 'devices' {role: [instance names]}, 'width_um' {role: total gate width}}."""
+    'restoring' (cell.yaml's), 'devices' {role: [instance names]}, 'width_um' {role: total gate width}}.
+    strict: every restoring description must match a device (the window and the shrunk copy need them); without,
+    a role whose nets the netlist does not name (an extraction of internal nodes) has width None."""
     path = Path(netlist_path)
     if not path.is_file():
         raise SwingError(f"{path}: no such netlist file")
@@ -188,13 +194,16 @@ def load(netlist_path, cell_name, cells_dir=None) -> dict:
         raise SwingError(f"{path}: .subckt {cell_name} has no port {', '.join(missing)}")
     lines = net["text"].splitlines()[1:-1]
     devices, width = {}, {}
-    for role, entry in entries.items():
-        found = [l.split() for l in lines if _matches(l.split(), entry, net["renamed"])]
-        if not found:
-            raise SwingError(f"{path}: restoring {role} ({entry['device']}, gate {entry['gate']}, between "
-                             f"{' and '.join(entry['between'])}) matches no device in .subckt {cell_name}")
+    for role, role_entries in entries.items():
+        found = []
+        for entry in role_entries:
+            mine = [l.split() for l in lines if _matches(l.split(), entry, net["renamed"])]
+            if not mine and strict:
+                raise SwingError(f"{path}: restoring {role} ({entry['device']}, gate {entry['gate']}, between "
+                                 f"{' and '.join(entry['between'])}) matches no device in .subckt {cell_name}")
+            found += mine
         devices[role] = [f[0] for f in found]
-        width[role] = round(sum(_width(f) for f in found) * 1e6, 6)
+        width[role] = round(sum(_width(f) for f in found) * 1e6, 6) if found else None
     return {"path": path, "cell": cell, "net": net, "restoring": entries, "devices": devices, "width_um": width}
 
 
@@ -220,7 +229,7 @@ def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, ce
     if role not in loaded["devices"]:
         raise SwingError(f"{loaded['cell'].folder / 'cell.yaml'}: no restoring {role}")
     factor = width_um / loaded["width_um"][role]
-    entry, renamed = loaded["restoring"][role], loaded["net"]["renamed"]
+    entries, renamed = loaded["restoring"][role], loaded["net"]["renamed"]
     logical = []
     for line in Path(netlist_path).read_text().splitlines():
         if line.startswith("+") and logical:
@@ -234,7 +243,7 @@ def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, ce
         elif inside and re.match(r"\.ends\b", line, re.I):
             inside = False
         fields = line.split()
-        if inside and _matches(fields, entry, renamed):
+        if inside and any(_matches(fields, e, renamed) for e in entries):
             fields = [f"{f[:2]}{si(f[2:]) * factor:.6e}" if f.lower().startswith("w=") else f for f in fields]
             line, changed = " ".join(fields), changed + 1
         out.append(line)
@@ -540,7 +549,7 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
     'corners': {corner: figures}, 'misses': [...], 'passes': bool, 'runs': ngspice processes}. Figures per corner:
     voltage, temperature, process, the summary of summarize() over drivers and loads, per-driver summaries,
     static_current_na / static_state / static_by_state_na, and mismatch (when asked)."""
-    loaded = load(netlist_path, cell_name, cells_dir)
+    loaded = load(netlist_path, cell_name, cells_dir, strict=False)     # levels need no device names
     load_pf = _load(load_pf)
     s = settings()
     all_corners, names = _corners_named(corner_names)
