@@ -122,7 +122,8 @@ def test_pages(doc, built, cell_name):
     page = (doc / f"{cell_name}.md").read_text()
     assert page.startswith(Path(built[cell_name].view(".md")).read_text().rstrip("\n"))
     linked = re.findall(r"!\[[^\]]*\]\(([^)]+)\)", page)
-    assert linked == [f"{cell_name}_layout.png"] + [f"{cell_name}__{c}_delay.png" for c in characterized()]
+    spreads = [f"{cell_name}__{c}_spread.png" for c in characterized()] if built[cell_name].cell.row_load_ff else []
+    assert linked == [f"{cell_name}_layout.png"] + [f"{cell_name}__{c}_delay.png" for c in characterized()] + spreads
     assert all((doc / f).is_file() for f in linked)
     index = (doc / "index.md").read_text()
     assert f"- [{cell_name}]({cell_name}.md): {' '.join(built[cell_name].cell.description.split())}" in index.splitlines()

@@ -130,3 +130,17 @@ def test_neg_doctored_early_is_caught(one, figures, tmp_path):
     assert early >= EARLY_PS, early
     assert abs(got["worst_spread_ps"] - figures[TYP]["worst_spread_ps"]) > SECOND_BENCH_PS or \
         got["worst_spread_at"] != figures[TYP]["worst_spread_at"]
+
+
+@pytest.mark.parametrize("corner", spec.characterized())
+def test_worst_transition_picture(one, figures, corner, tmp_path):
+    """The datasheet's picture of the worst transition (make doc): drawn, not blank, every output's curve."""
+    import matplotlib.colors
+    from test_pictures import blank_reason, near, rgb, CURVE_PX
+    from ubs.views import pictures
+    png = pictures.spread_picture(figures[corner], one.cell, corner, tmp_path / "spread.png")
+    assert blank_reason(png) is None, blank_reason(png)
+    img = rgb(png)
+    for k, out in enumerate(one.cell.outputs):
+        colour = [int(255 * v) for v in matplotlib.colors.to_rgb(f"C{k % 10}")]
+        assert near(img, colour, 10).sum() > CURVE_PX, f"{png}: no curve for {out}"

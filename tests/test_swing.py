@@ -62,7 +62,7 @@ def test_levels_hold_at_every_corner_and_over_mismatch(one, figures):
 
 
 def test_shrunk_pull_down_fails_the_swing_check(one, tmp_path):
-    bad = swing.write_shrunk(one.extracted, one.cell.name, tmp_path / "shrunk.spice")
+    bad = swing.write_shrunk(swing.named_netlist(one.extracted, one.cell.name), one.cell.name, tmp_path / "shrunk.spice")
     damaged = swing.load(bad, one.cell.name)
     assert damaged["width_um"][SWING["damage"]["role"]] == pytest.approx(SWING["damage"]["width_um"])
     got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False, load_pf=claimed_load_pf(one))

@@ -128,6 +128,16 @@ def restoring(cell_name, cells_dir=None) -> dict:
     return out
 
 
+def named_netlist(extracted, cell_name, cells_dir=None) -> Path:
+    """The netlist the window and the shrunk copy work on: the extraction when it names the restoring devices'
+    nets (they are ports), else the hand-written CDL (an extraction names internal nodes by place, not name)."""
+    try:
+        load(extracted, cell_name, cells_dir)
+        return Path(extracted)
+    except SwingError:
+        return cells.load(cell_name, cells_dir).cdl
+
+
 def ratioed_cells(cells_dir=None) -> list:
     """Every cell whose cell.yaml has `restoring`."""
     return [n for n in cells.names(cells_dir) if restoring(n, cells_dir)]
@@ -661,8 +671,8 @@ def window(netlist_path, cell_name, run_dir, corner_names=None, widths=None, dri
         futures = {c: pool.submit(_window_corner, loaded, all_corners[c], widths, driver,
                                   _run_dir(run_dir, c, "window"), roles, load_pf, light) for c in names}
         per = {c: f.result() for c, f in futures.items()}
-    out = {"driver": driver, "widths_um": widths, "corners": names, "runs": len(names), "load_pf": load_pf,
-           "light_load": light}
+    out = {"netlist": str(loaded["path"]), "driver": driver, "widths_um": widths, "corners": names,
+           "runs": len(names), "load_pf": load_pf, "light_load": light}
     for role in roles:
         nominal = loaded["width_um"][role]
         everywhere = {w for w in widths if all(not per[c][role][w] for c in names)}

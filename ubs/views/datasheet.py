@@ -159,8 +159,9 @@ def spread_section(cell, ours: dict, kits: dict) -> tuple:
 
 def window_section(window: dict) -> tuple:
     """The sizes of each restoring device that pass at every swing corner (ubs.char.swing.window)."""
-    lines = [f"Each restoring device's width swept over {', '.join(f'{w:g}' for w in window['widths_um'])} um, "
-             f"the other as drawn, no mismatch, driven by {window['driver']}, at {', '.join(window['corners'])}:", "",
+    lines = [f"Each restoring role's total width (every block's device together) swept over "
+             f"{', '.join(f'{w:g}' for w in window['widths_um'])} um, the other as drawn, no mismatch, driven by "
+             f"{window['driver']}, at {', '.join(window['corners'])}, on {Path(window['netlist']).name}:", "",
              "| device | as drawn, um | passes everywhere from, um | to, um | fails at, um |", "|---|---|---|---|---|"]
     for role in (r for r in window if isinstance(window[r], dict) and "nominal_um" in window[r]):
         w = window[role]

@@ -17,6 +17,7 @@ temporary name, so a picture that fails leaves nothing half-written.
 """
 import argparse
 import contextlib
+import json
 import os
 import sys
 from pathlib import Path
@@ -140,7 +141,28 @@ def delay_picture(lib, cell, corner, path) -> Path:
     return Path(path)
 
 
-def page_text(cell, datasheet, layout_png, delay_pngs: dict) -> str:
+def spread_picture(figures: dict, cell, corner, path) -> Path:
+    """The waveforms of every output over the transition that sets the worst arrival spread (ubs.char.spread)."""
+    w = figures["worst_waveform"]
+    fig = Figure(figsize=(10, 4.5), dpi=120, layout="constrained")
+    ax = fig.subplots()
+    for k, out in enumerate(cell.outputs):
+        ax.plot(w["t_ps"], w[out], color=f"C{k % 10}", ls=LINES[k % len(LINES)], label=out)
+        if out in figures["arrivals_at_worst_ps"]:
+            ax.axvline(figures["arrivals_at_worst_ps"][out], color=f"C{k % 10}", lw=0.8, alpha=0.6)
+    ax.axhline(figures["voltage"] / 2, color="grey", lw=0.6)
+    ax.set_xlabel("time from the transition's start (ps)")
+    ax.set_ylabel("V")
+    ax.grid(True, alpha=0.3)
+    ax.legend(title="output")
+    ax.set_title(f"{cell.name} at {corner}: worst spread {figures['worst_spread_ps']:.1f} ps on "
+                 f"{figures['worst_spread_at']} (inputs {', '.join(cell.inputs)}); lines at the 50 % crossings")
+    with written(path) as tmp:
+        fig.savefig(tmp, format="png", metadata={"Software": None})
+    return Path(path)
+
+
+def page_text(cell, datasheet, layout_png, delay_pngs: dict, spread_pngs=None) -> str:
     """The datasheet's text followed by the pictures (file names relative to the page)."""
     text = need(datasheet, "the datasheet").read_text().rstrip("\n")
     lines = [text, "", "## Pictures", "",
@@ -149,6 +171,9 @@ def page_text(cell, datasheet, layout_png, delay_pngs: dict) -> str:
     for corner, png in delay_pngs.items():
         lines += ["", f"Delay versus load at {corner} (Liberty cell_rise, cell_fall):", "",
                   f"![{cell.name} delay at {corner}]({Path(png).name})"]
+    for corner, png in (spread_pngs or {}).items():
+        lines += ["", f"The transition that sets the arrival spread at {corner}:", "",
+                  f"![{cell.name} spread at {corner}]({Path(png).name})"]
     return "\n".join(lines) + "\n"
 
 
@@ -163,8 +188,13 @@ def write_cell(name, out, gds=None, views=None, corners=None) -> list:
     libs = {c: need(views / f"{name}__{c}.lib", f"the Liberty of {name} at {c}") for c in corners or characterized()}
     layout_png = layout_picture(gds, name, out / f"{name}_layout.png")
     delays = {c: delay_picture(lib, cell, c, out / f"{name}__{c}_delay.png") for c, lib in libs.items()}
-    md = files.write_text(out / f"{name}.md", page_text(cell, page, layout_png, delays))
-    return [layout_png, *delays.values(), md]
+    spreads = {}
+    if cell.row_load_ff:                   # the build's record of the spread (build/<cell>/report.json)
+        report = need(gds.parent / "report.json", f"the build report of {name}")
+        figures = json.loads(report.read_text())["spread"]
+        spreads = {c: spread_picture(figures[c], cell, c, out / f"{name}__{c}_spread.png") for c in libs}
+    md = files.write_text(out / f"{name}.md", page_text(cell, page, layout_png, delays, spreads))
+    return [layout_png, *delays.values(), *spreads.values(), md]
 
 
 def index_text(names) -> str:
