@@ -86,6 +86,9 @@ def second_bench(one, corner, check, result, run):
                 continue
             if (out, pin) != check and not conditioned:
                 states = states[:1]
+            elif (out, pin) != check:          # a conditioned arc: the states its sets' tables were made under
+                named = [t["side"] for w in mine["when"].values() for t in w["table_state"].values()]
+                states = [s for s in states if s in named]
             elif not full and not conditioned:        # the states the Liberty names for its tables
                 states = [s for s in states if any(s == t["side"] for t in mine["table_state"].values())]
             seen = []
@@ -106,14 +109,16 @@ def second_bench(one, corner, check, result, run):
                     r[edge] = strip(max(ms, key=lambda m: m["delay"]), carried.get(None))
                 if (out, pin) == check:
                     best[edge] = min(ms, key=lambda m: m["delay"])
-            if conditioned:
+            if conditioned:               # one set per state of the side pins the output's function names
                 r["when"] = {}
+                support = set(re.findall(r"[A-Za-z_]\w*", function))
                 for side in states:
-                    ms = [m for m in seen if m["side"] == side]
-                    w = libcheck.when_of(side)
+                    w = libcheck.when_of({p: v for p, v in side.items() if p in support})
+                    ms = [m for m in seen if libcheck.when_of({p: v for p, v in m["side"].items() if p in support}) == w]
                     r["when"][w] = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in ms})}
-                    for m in ms:
-                        r["when"][w][m["out_edge"]] = strip(m, carried.get(w))
+                    for edge in ("rise", "fall"):
+                        r["when"][w][edge] = strip(max((m for m in ms if m["out_edge"] == edge),
+                                                       key=lambda m: m["delay"]), carried.get(w))
             arcs.setdefault(out, {})[pin] = r
             if full:                                  # the Liberty's capacitance is the max over every state
                 cap = caps.setdefault(pin, {"rise": 0.0, "fall": 0.0})
@@ -227,7 +232,9 @@ def test_non_unate_arcs_are_written_as_the_kit_writes_them(one, libs):
             if arc["timing_sense"] != "non_unate":
                 assert "when" not in arc
                 continue
-            assert sorted(arc["when"]) == sorted(libcheck.when_of(s) for s in states)
+            support = set(re.findall(r"[A-Za-z_]\w*", spec["outputs"][out]))
+            assert sorted(arc["when"]) == sorted({libcheck.when_of({p: v for p, v in s.items() if p in support})
+                                                  for s in states})
             assert {w["timing_sense"] for w in arc["when"].values()} == {"positive_unate", "negative_unate"}
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 worst = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(row))]

@@ -261,6 +261,16 @@ class Characterizer:
                 found.append((side, "fall", "rise" if lo > hi else "fall"))
         return found
 
+    def conditions(self, output, rows) -> dict:
+        """{when: reference rows} of a non-unate arc: its rows grouped by the side pins that appear in the output's
+        function (a pin the output does not depend on is no part of the condition)."""
+        support = set(re.findall(r"[A-Za-z_]\w*", self.outputs[output]))
+        groups = {}
+        for r in rows:
+            cond = when_string({p: v for p, v in r["side"].items() if p in support})
+            groups.setdefault(cond, []).append(r)
+        return groups
+
     def carrier(self, pin, side) -> str:
         """The output that carries the energy of pin's events under `side`: the first (cell order) they toggle."""
         lo = self.truth[state_tag({p: (0 if p == pin else side[p]) for p in self.inputs})]
@@ -342,14 +352,17 @@ class Characterizer:
         default, their worst point by point. Each set says whether it carries its events' energy."""
         for t in sets.values():
             t.pop("pin_cap_by_load")
+        plans = arc.pop("plans")
         if arc["timing_sense"] != "non_unate":
             arc.update(sets[None])
             arc["energy"] = all(self.carrier(pin, s["side"]) == output for s in arc["table_state"].values())
             return
         arc["when"] = {}
+        groups = self.conditions(output, arc["reference"])
         for key, t in sets.items():
-            side = next(r["side"] for r in arc["reference"] if when_string(r["side"]) == key)
-            arc["when"][key] = {"side": side, "timing_sense": sense_of([r for r in arc["reference"] if r["side"] == side]),
+            side = next(r["side"] for r in groups[key])
+            arc["when"][key] = {"side": side, "timing_sense": sense_of(groups[key]),
+                                "table_state": {oe: {"side": sd, "in_edge": ie} for k, oe, sd, ie in plans if k == key},
                                 "energy": self.carrier(pin, side) == output, **t}
         for kind in TABLES:
             arc[kind] = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(self.loads))]
@@ -372,11 +385,12 @@ class Characterizer:
                 if not rows:
                     continue
                 arc = {"timing_sense": sense_of(rows), "reference": rows}
-                if arc["timing_sense"] == "non_unate":      # one set per side state, each with its own sense
-                    plans = []
-                    for side in {state_tag(r["side"]): r["side"] for r in rows}.values():
-                        mine = [r for r in rows if r["side"] == side]
-                        plans += [(when_string(side), r["out_edge"], side, r["in_edge"]) for r in mine]
+                if arc["timing_sense"] == "non_unate":      # one set per state of the side pins the output
+                    plans = []                               # depends on, under the worst of the rest per edge
+                    for cond, mine in self.conditions(output, rows).items():
+                        for oe in ("rise", "fall"):
+                            worst = max((r for r in mine if r["out_edge"] == oe), key=lambda r: r["delay"])
+                            plans.append((cond, oe, worst["side"], worst["in_edge"]))
                 else:                                        # the worst state per output edge
                     plans = []
                     for oe in ("rise", "fall"):
@@ -395,7 +409,7 @@ class Characterizer:
         refs = self.parallel(self.reference_pass, self.inputs)
         arcs = self.classify(refs)
         jobs = [(o, p) for o in arcs for p in arcs[o]]
-        tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]].pop("plans")), jobs)
+        tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]]["plans"]), jobs)
         max_cap = self.max_capacitance(tables)
         pins = {pin: self.pin_capacitance(pin, refs[pin], [t for (o, p), sets in tables.items() if p == pin
                                                            for t in sets.values()], max_cap) for pin in self.inputs}

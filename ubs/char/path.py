@@ -201,13 +201,13 @@ def our_table(lib_path, cell: str, output: str, pin: str, kind: str) -> tuple:
 def table_arcs(result: dict) -> list:
     """The arcs a characterization result (ubs.char.characterize, result.json) made its tables under, per output
     and pin: each distinct side state of table_state[out_edge]['side'] (two arcs where the rise and fall tables
-    were made under different states), or, for a non-unate arc written as when-conditioned groups, the side
-    state of each group (arc['when'][when]['side'])."""
+    were made under different states), or, for a non-unate arc written as when-conditioned groups, the states
+    each group's tables were made under (arc['when'][when]['table_state'])."""
     out = []
     for output, by_pin in result["arcs"].items():
         for pin, arc in by_pin.items():
             states = [t["side"] for t in arc.get("table_state", {}).values()]
-            states += [w["side"] for w in arc.get("when", {}).values()]
+            states += [t["side"] for w in arc.get("when", {}).values() for t in w.get("table_state", {}).values()]
             if not states:
                 raise PathError(f"result of {result.get('cell')}: arc {pin} -> {output} names no side state")
             seen = []
