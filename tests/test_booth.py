@@ -60,3 +60,4 @@ def test_a_faulty_model_fails(monkeypatch, fault):
         monkeypatch.setattr(booth, "recode", lambda a, b, c: {**recode(a, b, c), "X2P": recode(a, b, c)["X1"]})
     result = booth.check()
     assert not result["met"] and (result["wrong"] or result["table1_rows_differing"])
+

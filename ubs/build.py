@@ -131,9 +131,11 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
         report["swing"] = levels
         if not levels["passes"]:
             raise BuildError(f"{cell.name}: output levels miss: {levels['misses'][:5]}")
-        window = swing.window(swing.named_netlist(pex_net, cell.name), cell.name, work / "window", load_pf=claimed)
-        report["window"] = window
-        sections += [datasheet.swing_section(levels), datasheet.window_section(window)]
+        sections.append(datasheet.swing_section(levels))
+        if all(len(e) == 1 for e in swing.restoring(cell.name).values()):   # one ratioed block: its window
+            window = swing.window(swing.named_netlist(pex_net, cell.name), cell.name, work / "window", load_pf=claimed)
+            report["window"] = window
+            sections.append(datasheet.window_section(window))
         figures.update(swing_worst_high_frac=round(min(f["worst_high_frac"] for f in levels["corners"].values()), 4),
                        swing_worst_low_frac=round(max(f["worst_low_frac"] for f in levels["corners"].values()), 4))
     return figures, sections

@@ -42,10 +42,11 @@ def ngspice_exe() -> str:
     return exe
 
 
-def run_deck(deck: str, run_dir, name: str, expect=()) -> dict:
+def run_deck(deck: str, run_dir, name: str, expect=(), partial=False) -> dict:
     """Write run_dir/name.sp, run it in batch mode, return its printed values (lower-case names).
 
-    Raises SpiceError naming the deck when ngspice fails or any name in `expect` was not printed."""
+    Raises SpiceError naming the deck when ngspice fails or any name in `expect` was not printed; with partial,
+    a failing run gives what it printed (the caller sees what is missing and retries it)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     init = run_dir / ".spiceinit"           # runs share a folder: never leave it half-copied for another
@@ -54,7 +55,7 @@ def run_deck(deck: str, run_dir, name: str, expect=()) -> dict:
     deck_path = files.write_text(run_dir / f"{name}.sp", deck)
     proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(), capture_output=True, text=True)
     log = files.write_text(run_dir / f"{name}.out", proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    if proc.returncode != 0:
+    if proc.returncode != 0 and not partial:
         tail = "\n".join((proc.stderr or proc.stdout).splitlines()[-15:])
         raise SpiceError(f"ngspice failed (exit {proc.returncode}) on deck {deck_path}:\n{tail}")
     values = parse_values(proc.stdout)

@@ -57,6 +57,14 @@ def load_cell(path, cell: str) -> dict:
     return {"name": cell, "text": text, "ports": ports, "renamed": renamed}
 
 
+def load_hierarchy(path, cell: str) -> dict:
+    """load_cell() of `cell`, its text preceded by every other subckt of the file (a composite of kit cells)."""
+    top = load_cell(path, cell)
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(path).read_text(), re.M | re.I)
+    others = [load_cell(path, n)["text"] for n in dict.fromkeys(names) if n.lower() != cell.lower()]
+    return {**top, "text": "".join(others) + top["text"]}
+
+
 def pass_inputs(path, cell: str, inputs) -> list:
     """The inputs that reach a MOS source or drain in the subckt (not pure gates): their driver feeds the output
     through the cell, so they are characterized with a live driver in the deck (ubs.char.bench)."""

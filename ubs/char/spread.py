@@ -134,7 +134,7 @@ def summarize(rows, vdd, t, waves, step) -> dict:
 
 def measure_corner(netlist_path, cell, corner_name, run_dir) -> dict:
     corner = kit.corner(corner_name)
-    loaded = netlist.load_cell(netlist_path, cell.name)
+    loaded = netlist.load_hierarchy(netlist_path, cell.name)
     step = STEP_NS[kit.process(corner_name)] * 1e-9
     walk = function.complete_walk(len(cell.inputs))
     run_dir = Path(run_dir) / corner_name

@@ -69,6 +69,7 @@ ROLES = ("pull_down", "pull_up")
 MOS_MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS}
 READ_BEFORE = 1e-12          # a step's level is read this long before the next step's ramp starts
 PROBE_AT = 0.05              # mismatch probe: fraction of the first step
+RETRY_STEP = 10              # a mismatch sample whose transient gives up runs again with its max step divided by this
 
 
 class SwingError(ValueError):
@@ -136,6 +137,14 @@ def named_netlist(extracted, cell_name, cells_dir=None) -> Path:
         return Path(extracted)
     except SwingError:
         return cells.load(cell_name, cells_dir).cdl
+
+
+def settle_ns(loaded) -> float:
+    """The heavy walk's step: the spec's, or the cell's own (cell.yaml `swing_settle_ns`, for outputs restored by
+    buffers, which settle in a few ns); the drift gate shows whether the outputs settled within it."""
+    path = loaded["cell"].folder / "cell.yaml"
+    own = (yaml.safe_load(path.read_text()) or {}).get("swing_settle_ns")
+    return float(own) if own else float(settings()["settle_ns"])
 
 
 def ratioed_cells(cells_dir=None) -> list:
@@ -399,10 +408,11 @@ def summarize(steps, vdd) -> dict:
 
 # ---------------------------------------------------------------- the runs
 
-def _walks(loaded, corner, walk, load_pf, suffix="", heavy_only=False):
-    """Control lines and [(load_pf, plan)] of both walks (load_pf, then the smallest index load), or the first alone."""
+def _walks(loaded, corner, walk, load_pf, suffix="", heavy_only=False, tmax_ps=None):
+    """Control lines and [(load_pf, plan)] of both walks (load_pf, then the smallest index load), or the first alone;
+    tmax_ps overrides the heavy walk's maximum step."""
     s = settings()
-    heavy, plan_h = _walk_control(loaded, corner, walk, load_pf * 1e-12, s["settle_ns"], s["tmax_ps"],
+    heavy, plan_h = _walk_control(loaded, corner, walk, load_pf * 1e-12, settle_ns(loaded), tmax_ps or s["tmax_ps"],
                                   "_h" + suffix, glitch=not heavy_only)
     if heavy_only:
         return heavy, [(load_pf, plan_h)]
@@ -471,25 +481,34 @@ def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None,
     mc = _mismatch_corner(corner)
     walk = complete_walk(len(loaded["cell"].inputs))
     s = settings()
-    first = s["settle_ns"] / 10 + PROBE_AT * s["settle_ns"]
+    first = settle_ns(loaded) / 10 + PROBE_AT * settle_ns(loaded)
     out0 = _node(next(iter(loaded["cell"].outputs)), spec.load()["supply"])
-    control, names, plans = [], [], []
-    for k in range(samples):
-        lines, [(_, plan)] = _walks(loaded, mc, walk, load_pf, f"_s{k}", heavy_only=True)
-        probe = f"probe_s{k}"
-        control += [f"setseed {seed + k}", "reset"] + lines + \
-                   [f"meas tran {probe} find v({out0}) at={first * 1e-9:.6e}", f"print {probe}", "destroy all"]
-        names += [p[0] for p in plan] + [probe]
-        plans.append((k, plan, probe))
-    deck = _header(loaded, mc, driver) + [".control", "set numdgt=10"] + control + [".endc", ".end"]
-    values = run_deck("\n".join(deck) + "\n", run_dir, f"mismatch_{corner['name']}", expect=names)
+
+    def deck(ks, tmax_ps=None):
+        control, names, plans = [], [], []
+        for k in ks:
+            lines, [(_, plan)] = _walks(loaded, mc, walk, load_pf, f"_s{k}", heavy_only=True, tmax_ps=tmax_ps)
+            probe = f"probe_s{k}"
+            control += [f"setseed {seed + k}", "reset"] + lines + \
+                       [f"meas tran {probe} find v({out0}) at={first * 1e-9:.6e}", f"print {probe}", "destroy all"]
+            names += [p[0] for p in plan] + [probe]
+            plans.append((k, plan, probe))
+        text = "\n".join(_header(loaded, mc, driver) + [".control", "set numdgt=10"] + control + [".endc", ".end"])
+        return text + "\n", names, plans
+
+    text, names, plans = deck(range(samples))
+    values = run_deck(text, run_dir, f"mismatch_{corner['name']}", partial=True)
+    failed = sorted({k for k, plan, probe in plans if any(n.lower() not in values for n in [probe] + [p[0] for p in plan])})
+    if failed:          # a sample whose transient gave up (time step too small): again, with a tenth of the step
+        text, again, _ = deck(failed, s["tmax_ps"] / RETRY_STEP)
+        values.update(run_deck(text, run_dir, f"mismatch_{corner['name']}_again", expect=again))
     result = []
     for k, plan, probe in plans:
         steps = _steps(loaded, corner, walk, plan, values, driver, load_pf * 1e-12)
         for r in steps:
             r.update(sample=k, seed=seed + k)
         result.append({"seed": seed + k, "probe": values[probe], "steps": steps})
-    return {"driver": driver, "seed": seed, "load_pf": load_pf, "samples": result}
+    return {"driver": driver, "seed": seed, "load_pf": load_pf, "samples": result, "retried": failed}
 
 
 def _mismatch_figures(mc, vdd):
@@ -502,7 +521,8 @@ def _mismatch_figures(mc, vdd):
             "worst_high_at": worst["worst_high_at"], "worst_low": worst["worst_low"],
             "worst_low_frac": worst["worst_low_frac"], "worst_low_at": worst["worst_low_at"],
             "stuck_samples": len(stuck_samples), "stuck": worst["stuck"][:5], "drift": worst["drift"],
-            "distinct": len({round(smp["probe"], 9) for smp in mc["samples"]})}
+            "distinct": len({round(smp["probe"], 9) for smp in mc["samples"]}),
+            "retried_at_a_tenth_step": [mc["seed"] + k for k in mc.get("retried", [])]}
 
 
 # ---------------------------------------------------------------- gates
@@ -597,7 +617,7 @@ def measure(netlist_path, cell_name, run_dir, corner_names=None, drivers=None, m
         out[c] = fig
     misses = [m for f in out.values() for m in f["misses"]]
     return {"cell": cell_name, "netlist": str(loaded["path"]), "load_pf": load_pf, "light_load_pf": min_load_pf(),
-            "restoring_um": loaded["width_um"], "settle_ns": s["settle_ns"], "light_settle_ns": s["light_settle_ns"],
+            "restoring_um": loaded["width_um"], "settle_ns": settle_ns(loaded), "light_settle_ns": s["light_settle_ns"],
             "level": s["level"], "transitions": len(complete_walk(len(loaded["cell"].inputs))) - 1,
             "drivers": drivers, "corners": out, "misses": misses, "passes": not misses, "runs": len(tasks)}
 
@@ -620,9 +640,12 @@ def _window_corner(loaded, corner, widths, driver, run_dir, roles, load_pf, ligh
             plans.append((role, w, pl))
     deck = _header(loaded, corner, driver, text, params.values()) + [".control", "set numdgt=10"] + control + \
         [".endc", ".end"]
-    values = run_deck("\n".join(deck) + "\n", run_dir, f"window_{corner['name']}", expect=names)
+    values = run_deck("\n".join(deck) + "\n", run_dir, f"window_{corner['name']}", partial=True)
     out = {role: {} for role in roles}
     for role, w, pl in plans:
+        if any(p[0].lower() not in values for _, plan in pl for p in plan):   # the transient gave up: not shown
+            out[role][w] = [f"{corner['name']}: {role} {w:g} um: the transient gave up (time step too small)"]
+            continue
         steps = []
         for load, plan in pl:
             steps += _steps(loaded, corner, walk, plan, values, driver, load * 1e-12)

@@ -15,7 +15,8 @@ lower-left on the kit's 0.48 um site, rows 3.78 um tall. N = the cell as drawn, 
 
 A panel holds several arrangements (of one cell, or of damaged copies) in one GDS, stacked apart and flattened, so
 one run of the kit's deck checks them all (its start-up dominates); each arrangement's violations are attributed by
-location (Panel.regions; flat, because deep mode reports a marker in the cell where it lies). Fill_1 between segments keeps every segment within the latch-up reach (LU.a/LU.b).
+location (Panel.regions; flat, because deep mode reports a marker in the cell where it lies). Fill_1 between segments keeps every
+run of kit cells (which carry no ties) within the latch-up reach (LU.a/LU.b); our cells carry their own.
 """
 from collections import namedtuple
 from pathlib import Path
@@ -132,17 +133,25 @@ class _Builder:
         return gds.resolve()
 
 
+OWN_TIES = ("N", "F")     # our cells carry substrate and NWell ties under their rails (ubs.layout.frame)
+
+
 def row_entries(segments=SEGMENTS, width_of=None):
     """The row as a flat list: fill_1, segment, fill_1, segment, ..., fill_1.
 
-    With width_of (name -> um), refuses a segment wider than the latch-up reach LU.b.
+    With width_of (name -> um), refuses a segment whose run of kit cells (no ties of their own) between two tied
+    neighbours (a fill_1 or our cell) is wider than the latch-up reach LU.b. The kit's DRC checks LU.a and LU.b
+    on the panel itself; this keeps a panel from being built that only it could refuse.
     """
     entries = [FILL]
     for seg in segments:
         if width_of:
-            span = sum(width_of(e) for e in seg)
-            if span > kit.rule("LU.b"):
-                raise ValueError(f"segment {seg} is {span:.2f} um, beyond the latch-up reach LU.b")
+            run = 0.0
+            for e in seg:
+                run = 0.0 if e in OWN_TIES else run + width_of(e)
+                if run > kit.rule("LU.b"):
+                    raise ValueError(f"segment {seg}: kit cells without ties run {run:.2f} um, beyond the "
+                                     "latch-up reach LU.b")
         entries += list(seg) + [FILL]
     return entries
 

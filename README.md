@@ -124,6 +124,10 @@ damaged copies another, each placed apart and its violations attributed by locat
   every ordered pair of input states, driven by kit inv_1 and inv_2, at typ, slow, fast and mos_sf / mos_fs hot
   and cold (spec/ubs.yaml `swing_corners`), and over 50 mismatch samples per corner (fixed seeds); the window of
   restoring-device sizes that passes; glitch peak and static current.
+- Arrival spread (cells with cell.yaml `row_load_ff`, ubs/char/spread.py; the recoder in wip/ is the first): every ordered pair of input states,
+  kit inv_2 drivers, the outputs at their row load; per transition the latest minus the earliest 50 % crossing
+  of the outputs that change, and the glitches (at most 10 % of VDD on a single-input change), at typ, slow and
+  fast, against the kit composite and a second bench of its own on the hand-written CDL.
 - A path, timed two ways (ubs/char/path.py): kit inv_2 -> cell -> kit inv_1 + 10 fF, every arc at typ and slow,
   OpenSTA with our Liberty against ngspice on the extracted cell; a disagreement over 5 % is a figure in UNMET.md.
 - Block: `make block` places and routes a row slice of six decoders between kit flip-flops

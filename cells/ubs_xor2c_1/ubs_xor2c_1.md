@@ -74,7 +74,7 @@ Every output settled in each input state reached from every other one (12 transi
 
 ## Restoring-device window
 
-Each restoring device's width swept over 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.5, 2, 3 um, the other as drawn, no mismatch, driven by sg13g2_inv_1, at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, sf_hot, sf_cold, fs_hot, fs_cold:
+Each restoring role's total width (every block's device together) swept over 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.5, 2, 3 um, the other as drawn, no mismatch, driven by sg13g2_inv_1, at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, sf_hot, sf_cold, fs_hot, fs_cold, on ubs_xor2c_1.pex.spice:
 
 | device | as drawn, um | passes everywhere from, um | to, um | fails at, um |
 |---|---|---|---|---|
