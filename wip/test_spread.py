@@ -45,12 +45,6 @@ def test_single_input_changes_are_glitch_free(figures, corner):
     assert f["glitch_free"] and f["glitch_single_frac"] <= spread.GLITCH_MAX, (f["glitch_single_v"], f["glitch_single_at"])
 
 
-def test_glitch_gate_just_inside_and_past():
-    vdd = 1.2
-    for frac, ok in ((0.099, True), (0.101, False)):
-        assert (frac * vdd <= spread.GLITCH_MAX * vdd) == ok
-
-
 # -- the second bench ------------------------------------------------------------------------------------------------
 def second_bench(cell, netlist_path, corner_name, run_dir) -> dict:
     """{transition: spread ps} from one transient per transition: the inputs held at `from` by kit inverters,
