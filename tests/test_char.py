@@ -411,7 +411,8 @@ def test_liberty_header_and_cell(one, libs, corner):
     assert cell["cell_leakage_power"] == pytest.approx(sum(cell["leakage"].values()) / n, rel=1e-4)
     assert (cell["index_1"], cell["index_2"]) == kit_index(corner)
     for pin in spec["inputs"]:
-        assert 0.001 < cell["pins"][pin]["capacitance"] < (0.3 if pin in spec["pass_inputs"] else 0.01)
+        # a pass pin carries the load through: at most the largest index load, a gate pin a few fF
+        assert 0.001 < cell["pins"][pin]["capacitance"] < (kit_index(corner)[1][-1] if pin in spec["pass_inputs"] else 0.01)
     assert f"Figures from ngspice on {one.cell.name}.pex.spice" in text and "extracted by Magic" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
     assert ("driven live" in text) == bool(spec["pass_inputs"])
