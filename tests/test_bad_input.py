@@ -65,3 +65,15 @@ def test_missing_tool(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SignoffError, match="magic"):
         pex.magic_version()
+
+
+def test_profile_records_each_run(tmp_path, monkeypatch):
+    """UBS_PROFILE=FILE: each tool run's CPU seconds, folder and command, one line each (make bench's breakdown)."""
+    from ubs import jobs
+    log = tmp_path / "profile.txt"
+    monkeypatch.setenv("UBS_PROFILE", str(log))
+    assert jobs.run(["true"], cwd=tmp_path).returncode == 0
+    assert jobs.run(["false"], cwd=tmp_path).returncode == 1          # the tool's own exit code comes through
+    rows = [line.split("\t") for line in log.read_text().splitlines()]
+    assert [r[2:] for r in rows] == [[str(tmp_path), "true"], [str(tmp_path), "false"]]
+    assert all(float(r[0]) >= 0 and float(r[1]) >= 0 for r in rows)

@@ -1,6 +1,7 @@
 """Every cell in cells/ through the per-cell checks: the kit's DRC in every arrangement, LVS, originality, ports,
 function at every corner, committed views reproduced and agreeing with one another, and the damage each check must
 catch. Damage targets come from the cell's own folder (cell.yaml `damage`, boxes from its recipe's probes)."""
+import itertools
 import re
 
 import pytest
@@ -112,13 +113,30 @@ def test_inner_node_cut_fails_lvs(one, probes, tmp_path):
     assert not lvs_of(one, bad, tmp_path).match
 
 
+def swap_changes_function(cell, a, b) -> bool:
+    """Whether swapping pins a and b changes any output's function (over every input state)."""
+    if a in cell.outputs and b in cell.outputs:
+        return any(libcheck.function_value(cell.outputs[a], s) != libcheck.function_value(cell.outputs[b], s)
+                   for s in all_states(cell))
+    return any(libcheck.function_value(f, s) != libcheck.function_value(f, {**s, a: s[b], b: s[a]})
+               for f in cell.outputs.values() for s in all_states(cell))
+
+
+def all_states(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
 def test_swapped_inputs_fail_lvs_and_function(one, tmp_path):
-    """Two pins of the cell whose swap changes its function (two inputs of an asymmetric cell, or two outputs of
-    a symmetric one) swapped: in the layout's labels LVS sees it, in the model the function walk that signed the
-    cell off sees it."""
+    """Two pins of the cell not interchangeable in its layout swapped: in the layout's labels LVS sees it; where
+    the swap changes the function (two inputs of an asymmetric cell, two outputs), the function walk that signed
+    the cell off sees it in the model too. A full adder's inputs are symmetric in function: LVS alone catches
+    A and CI swapped, and the swapped model is the same function (checked here, so nothing hides behind it)."""
     a, b = one.cell.damage["swap"]
     bad = damage.swap_labels(one.gds, one.cell.name, a, b, tmp_path / "s.gds")
     assert not lvs_of(one, bad, tmp_path).match
+    if not swap_changes_function(one.cell, a, b):
+        assert a in one.cell.inputs and b in one.cell.inputs
+        return
     model = one.cell.view(".v").read_text()
     start, end = model.index("  assign"), model.index("  specify")
     body = model[start:end]

@@ -17,7 +17,7 @@ import subprocess
 import pytest
 
 from ubs import kit, spice
-from ubs.char import crosscheck, facts, netlist
+from ubs.char import characterize, crosscheck, facts, netlist
 from ubs.spec import characterized, triple_corners
 from ubs.views import liberty, libcheck
 
@@ -176,6 +176,14 @@ def test_runner_says_when_ngspice_is_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run_deck("* x\n.end\n", tmp_path, "x")
+
+
+def test_live_point_read_at_the_index_slew_between_its_two_nearest_runs():
+    """A live point's figures are interpolated to the index slew; a run far from it does not weigh in."""
+    runs = [(1e-13, {"s": 1.30, "d": 9.0}), (2e-13, {"s": 0.98, "d": 2.0}), (3e-13, {"s": 1.01, "d": 5.0})]
+    assert characterize.at_slew(runs, 1.00)["d"] == pytest.approx(4.0)
+    assert characterize.at_slew(runs, 1.01)["d"] == pytest.approx(5.0)
+    assert characterize.at_slew([(1e-13, {"s": 1.0, "d": 3.0})] * 2, 1.0)["d"] == 3.0
 
 
 def test_netlist_case_collision_renamed(one):

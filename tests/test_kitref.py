@@ -4,9 +4,11 @@ corner, and a miswired composite is refused."""
 import dataclasses
 import json
 import re
+from pathlib import Path
 
 import pytest
 
+from ubs import cells
 from ubs.char import crosscheck, facts, kitref
 from ubs.char.characterize import kit_index
 from ubs.spec import characterized, triple_corners
@@ -114,3 +116,28 @@ def test_miswired_composite_is_refused(one, tmp_path):
                                 + cell.kit_equivalent_netlist[1:])
     with pytest.raises(ValueError, match="kit_equivalent_netlist line"):
         kitref.wiring(short)
+
+
+# ---- the full adders' composition is what Yosys and ABC make of a one-bit adder today
+
+FULL_ADDER = Path(__file__).parent / "cases" / "full_adder.v"
+MAPPED = Path(__file__).parent / "fixtures" / "full_adder_abc_sg13g2.v"
+ADDERS = ("ubs_fa_1", "ubs_fa_2")  # parked in wip/ (issue 9), compared with the same composition
+
+
+def test_full_adder_mapping_reproduced():
+    """A fresh mapping uses the fixture's cells, wired the same way."""
+    fresh = kitref.abc_mapping(FULL_ADDER, "full_adder", TYP)
+    assert kitref.mapped_lines(fresh) == kitref.mapped_lines(MAPPED.read_text())
+
+
+@pytest.mark.parametrize("name", ADDERS)
+def test_adder_composition_is_the_mapping(name):
+    assert list(cells.load(name, cells.ROOT / "wip").kit_equivalent_netlist) == kitref.mapped_lines(MAPPED.read_text())
+
+
+def test_mapping_names_the_file_and_cause_on_bad_verilog(tmp_path):
+    bad = tmp_path / "bad.v"
+    bad.write_text("module full_adder (input A; endmodule\n")
+    with pytest.raises(RuntimeError, match=r"bad\.v: yosys failed"):
+        kitref.abc_mapping(bad, "full_adder", TYP)

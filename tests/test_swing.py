@@ -84,7 +84,7 @@ def corner_figure(vdd=1.2, high=1.0, low=0.0, stuck=(), drift=0.0, glitch=0.0, s
     return fig
 
 
-LEVEL, DRIFT, GLITCH, STATIC = SWING["level"], SWING["drift"], SWING["glitch_max"], SWING["static_max_na"]
+LEVEL, DRIFT, STATIC = SWING["level"], SWING["drift"], SWING["static_max_na"]
 STUCK = [{"output": "X", "transition": "00->01", "level": 0.1}]
 GATES = [  # (figure overrides, passes)
     ({"high": 1 - LEVEL + 0.001}, True), ({"high": 1 - LEVEL - 0.001}, False),
@@ -93,8 +93,8 @@ GATES = [  # (figure overrides, passes)
     ({"mc_low": LEVEL - 0.001}, True), ({"mc_low": LEVEL + 0.001}, False),
     ({"drift": DRIFT * 0.99}, True), ({"drift": DRIFT * 1.01}, False),
     ({"mc_drift": DRIFT * 0.99}, True), ({"mc_drift": DRIFT * 1.01}, False),
-    ({"glitch": GLITCH * 0.998}, True), ({"glitch": GLITCH * 1.002}, False),
     ({"static": STATIC * 0.999}, True), ({"static": STATIC * 1.001}, False),
+    ({"glitch": 1.0}, True),                 # stated, not gated (a full adder's sum pulses on two changes)
     ({"stuck": []}, True), ({"stuck": STUCK}, False),
     ({"mc_stuck": []}, True), ({"mc_stuck": STUCK}, False),
 ]

@@ -26,10 +26,10 @@ import yaml
 
 from ubs import cells, files, kit
 from ubs.spec import characterized, triple_corners
-from ubs.char import function, kitref, path, spread, swing
+from ubs.char import chain, function, kitref, path, spread, swing
 from ubs.layout import arrange
 from ubs.signoff import drc, lvs, originality, pex
-from ubs.views import cellviews, datasheet, lef
+from ubs.views import cellviews, datasheet, lef, liberty
 
 
 class BuildError(RuntimeError):
@@ -108,7 +108,9 @@ def path_checks(cell, pex_net, made, work) -> tuple:
 
 def cell_checks(cell, pex_net, made, work, report) -> tuple:
     """The checks a cell states besides its views: the path timed two ways, and for a ratioed cell (cell.yaml
-    `restoring`) the swing over corners and mismatch and the window of restoring sizes; for a cell with pass pins
+    `restoring`) the swing over corners and mismatch, and where cell.yaml asks (`restoring_window`) the window of
+    restoring sizes; for a chaining cell (cell.yaml
+    `chain`) four in ripple, its carry glitch and the chain timed two ways (ubs.char.chain); for a cell with pass pins
     the share of their capacitance that comes through the pass devices. BuildError on a miss.
     Returns (figures for spec/release.yaml's targets, datasheet sections)."""
     timed, worst = path_checks(cell, pex_net, made, work)
@@ -125,6 +127,15 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
         report["spread"] = ours
         figures.update({f"arrival_spread_{kit.process(c)}_ps": round(f["worst_spread_ps"], 1) for c, f in ours.items()})
         sections.append(datasheet.spread_section(cell, ours, kits))
+    if cell.chain:                                  # a chaining cell: in ripple, its carry glitch, timed two ways
+        chained = chain.measure(pex_net, cell, work / "chain")
+        timed_chain = chain.timed_two_ways(pex_net, cell, made["libs"], work / "chain", measured=chained)
+        report["chain"] = {"measured": chained, "timed": timed_chain}
+        if not chained["passes"] or not timed_chain["passes"]:
+            raise BuildError(f"{cell.name}: in ripple: {(chained['misses'] + [timed_chain['corners']])[:5]}")
+        figures.update(chain_sta_vs_spice_pct=round(abs(timed_chain["worst_error_pct"]), 2),
+                       carry_glitch_pct=round(max(g["worst_frac"] for g in chained["glitch"].values()) * 100, 1))
+        sections.append(datasheet.chain_section(chained, timed_chain))
     if cell.name in swing.ratioed_cells():          # at the largest load any corner's Liberty claims
         claimed = max(r["max_capacitance"] for r in made["results"].values())
         levels = swing.measure(pex_net, cell.name, work / "swing", load_pf=claimed)
@@ -132,7 +143,7 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
         if not levels["passes"]:
             raise BuildError(f"{cell.name}: output levels miss: {levels['misses'][:5]}")
         sections.append(datasheet.swing_section(levels))
-        if all(len(e) == 1 for e in swing.restoring(cell.name).values()):   # one ratioed block: its window
+        if cell.restoring_window:                   # the sizes of its restoring devices that keep full swing
             window = swing.window(swing.named_netlist(pex_net, cell.name), cell.name, work / "window", load_pf=claimed)
             report["window"] = window
             sections.append(datasheet.window_section(window))
@@ -181,7 +192,12 @@ def build(name, out=None, log=print):
         if bad:
             raise BuildError(f"{name}: extracted netlist differs from the Verilog model: {bad[:3]}")
     log(f"{name}: extracted netlist computes the model's function at {', '.join(corners)}")
-    datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", theirs.result(), sections)
+    kit_figs = theirs.result()
+    if kit_figs:                                    # against what the kit's cells do of the same job, at typ
+        typ = triple_corners(list(made["libs"]))["typ"]
+        figures.update(kitref.ratios(cell, width, sum(datasheet.kit_cell_width(n) for n in cell.kit_equivalent),
+                                     liberty.read_cell(made["libs"][typ], name), kit_figs[typ]))
+    datasheet.write_datasheet(cell, made["libs"], width, views / f"{name}.md", kit_figs, sections)
     files.write_text(views / "figures.yaml", "# written by ubs.build: the figures spec/release.yaml targets\n"
                      + yaml.safe_dump(figures, sort_keys=True))
     log(f"{name}: datasheet and figures in {views}")

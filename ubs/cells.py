@@ -23,6 +23,9 @@ class Cell:
     kit_equivalent_netlist: tuple = ()   # kit cells doing its job: one 'kit_cell PIN=net ...' line each
     damage: dict = field(default_factory=dict)   # what damage tests aim at: only_contact, inner_cut (probes), swap
     row_load_ff: dict = field(default_factory=dict)   # output -> the load it drives in the array (fF), if stated
+    restoring_window: bool = False       # a ratioed cell whose datasheet states the window of restoring sizes
+    chain: dict = field(default_factory=dict)   # a chaining cell (ubs.char.chain): carry_in, carry_out, carry_node,
+    #                                             stages; optional gates glitch_max (of VDD), sta_within_pct
 
     @property
     def kit_equivalent(self):
@@ -73,12 +76,33 @@ def load(name: str, cells_dir=None) -> Cell:
         d = yaml.safe_load(path.read_text())
         cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
                     tuple(d.get("kit_equivalent_netlist", ())), dict(d.get("damage") or {}),
-                    dict(d.get("row_load_ff") or {}))
+                    dict(d.get("row_load_ff") or {}), bool(d.get("restoring_window", False)),
+                    dict(d.get("chain") or {}))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None
+    if cell.chain:
+        check_chain(cell, path)
     if cell.name != name:
         raise ValueError(f"{path}: name {cell.name!r} differs from its folder {name!r}")
     return cell
+
+
+CHAIN_KEYS = {"carry_in", "carry_out", "carry_node", "stages"}
+CHAIN_GATES = {"glitch_max", "sta_within_pct"}
+
+
+def check_chain(cell, path):
+    """cell.yaml `chain`: the carry pins are an input and an output of the cell, the carry node a net name, at least
+    two stages, the optional gates numbers."""
+    c = cell.chain
+    missing, unknown = CHAIN_KEYS - set(c), set(c) - CHAIN_KEYS - CHAIN_GATES
+    ok = (not missing and not unknown and c["carry_in"] in cell.inputs and c["carry_out"] in cell.outputs
+          and isinstance(c["carry_node"], str) and isinstance(c["stages"], int) and c["stages"] >= 2
+          and all(isinstance(c[k], (int, float)) and c[k] > 0 for k in CHAIN_GATES & set(c)))
+    if not ok:
+        raise ValueError(f"{path}: malformed chain entry {c}: it needs {sorted(CHAIN_KEYS)} (carry_in an input, "
+                         f"carry_out an output, stages >= 2), optionally {sorted(CHAIN_GATES)} as positive numbers"
+                         + (f"; unknown {sorted(unknown)}" if unknown else ""))
 
 
 def cdl_ports(cdl_path: Path, name: str) -> list:

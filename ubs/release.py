@@ -132,6 +132,9 @@ def cell_rows(m, root: Path, cells_dir: Path) -> list:
     return rows
 
 
+DAMAGE_KINDS = ("swap", "inner_cut", "only_contact")   # cell.yaml `damage` keys a caught_by may name
+
+
 def evidence_rows(m, root: Path, cells_dir: Path) -> list:
     rows = []
     for section in ("figures", "checks", "faults"):
@@ -142,8 +145,11 @@ def evidence_rows(m, root: Path, cells_dir: Path) -> list:
             if caught:
                 cell = caught["cell"]
                 built = (cells_dir / cell / "cell.yaml").is_file()
-                swap = built and list(cells.load(cell, cells_dir).damage.get("swap", [])) == caught["swap"]
-                if not (built and swap and test_exists(root, caught["test"])):
+                aimed = {k: v for k, v in caught.items() if k in DAMAGE_KINDS}   # what the cell's damage must aim at
+                damage = cells.load(cell, cells_dir).damage if built else {}
+                same = all((list(damage.get(k, [])) if isinstance(v, list) else damage.get(k)) == v
+                           for k, v in aimed.items())
+                if not (built and same and test_exists(root, caught["test"])):
                     rows.append((label, "caught", "not built", caught["test"]))
                 continue
             if "figures" in item:              # a cell's own measured figures, each against its target

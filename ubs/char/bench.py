@@ -20,6 +20,7 @@ from ubs.char.driver import DRIVER_CELL, stdcell_spice
 SETTLE = 0.95        # the output fraction at which a tran may stop
 TSTEP = 1e-12
 LIVE_DRIVERS = (DRIVER_CELL, "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_inv_16")   # smallest first
+LIVE_TMAX = 20e-12   # the largest time step of a point with a live (pass) pin
 R_ON, R_OFF = 1e-3, 1e12     # ohm: the resistor joining a candidate driver to the pin, in use and not
 
 
@@ -59,8 +60,10 @@ def node(pin):
     return pin.lower()
 
 
-def header(cell, corner, subckt_path, inputs, outputs, live=(), supply=("VDD", "VSS")):
-    """Deck head: models, the cell, supplies, one source (or live driver) per input, one load per output."""
+def header(cell, corner, subckt_path, inputs, outputs, live=(), supply=("VDD", "VSS"), drives=(0,)):
+    """Deck head: models, the cell, supplies, one source (or live drivers) per input, one load per output.
+    A live pin gets the candidates of LIVE_DRIVERS numbered in `drives` (the deck's points need no others:
+    each driver in the deck costs its devices at every time step), the first joined to the pin."""
     rails = {supply[0].lower(): "vdd", supply[1].lower(): "vss"}
     nodes = [rails.get(p.lower(), p.lower()) for p in cell["ports"]]
     lines = [f"* ubs char bench {corner['name']}", spice.model_lines(corner).rstrip()]
@@ -73,8 +76,9 @@ def header(cell, corner, subckt_path, inputs, outputs, live=(), supply=("VDD", "
         n = node(p)
         if p in live:
             lines += [f"VR{n} r{n} 0 pwl(0 0 1 0)", f"CDRV{n} d{n} 0 1e-15", f"VI{n} d{n} {n} 0"]
-            for k, cell_name in enumerate(LIVE_DRIVERS):
-                lines += [f"XDRV{k}{n} o{k}{n} r{n} vdrv 0 {cell_name}", f"RDRV{k}{n} o{k}{n} d{n} {R_ON if k == 0 else R_OFF}"]
+            for k in sorted(drives):
+                lines += [f"XDRV{k}{n} o{k}{n} r{n} vdrv 0 {LIVE_DRIVERS[k]}",
+                          f"RDRV{k}{n} o{k}{n} d{n} {R_ON if k == min(drives) else R_OFF}"]
         else:
             lines.append(f"V{n} {n} 0 pwl(0 0 1 0)")
     lines.append(f"XDUT {' '.join(nodes)} {cell['name']}")
@@ -86,9 +90,12 @@ def _flat(source, level):
     return f"alter @{source}[pwl] = [ 0 {level} 1 {level} ]"
 
 
-def point_lines(pt: Point, vdd: float, outputs):
+def point_lines(pt: Point, vdd: float, outputs, drives=(0,)):
     out, pin, n = node(pt.output), node(pt.pin), pt.name
     lines = []
+    for p in pt.live_pins:                # the switching pin by its point's driver, held pins by the smallest
+        use = pt.drive if p == pt.pin else min(drives)
+        lines += [f"alter rdrv{k}{node(p)} {R_ON if k == use else R_OFF}" for k in sorted(drives)]
     for s, lvl in sorted(pt.side.items()):
         if s in pt.live_pins:             # the driver inverts: its input holds the other level
             lines.append(_flat(f"vr{node(s)}", 0.0 if lvl else vdd))
@@ -98,7 +105,6 @@ def point_lines(pt: Point, vdd: float, outputs):
     lines.append(f"alter @{source}[pwl] = [ " + " ".join(f"{t:.6e} {u:.6f}" for t, u in pt.pwl) + " ]")
     if pt.live:
         lines.append(f"alter cdrv{pin} {max(pt.c_drv, 1e-18):.6e}")
-        lines += [f"alter rdrv{k}{pin} {R_ON if k == pt.drive else R_OFF}" for k in range(len(LIVE_DRIVERS))]
     for o in outputs:
         lines.append(f"alter cload{node(o)} {pt.load if node(o) == out else pt.other_load:.6e}")
     if pt.est_from:
@@ -106,6 +112,8 @@ def point_lines(pt: Point, vdd: float, outputs):
         lines.append(f"let tm = ({s_in} + {s_out} - abs({s_in} - {s_out}))/20")   # min(in, out) / 10
     else:
         lines.append(f"let tm = {min(pt.in_slew, pt.est_out_slew) / 10:.6e}")
+    if pt.live:        # a pass-driven output also moves inside a slow edge, at its restoring devices' pace
+        lines.append(f"let tm = (tm + {LIVE_TMAX:.1e} - abs(tm - {LIVE_TMAX:.1e}))/2")
     lines.append("set tmv = $&tm")
     rel, cmp = (">", SETTLE * vdd) if pt.out_edge == "rise" else ("<", (1 - SETTLE) * vdd)
     lines.append(f"stop when v({out}) {rel} {cmp:.6f} when time > {pt.t_end:.6e}")
@@ -146,10 +154,17 @@ def deck(head_lines, points, vdd, outputs, inputs, live=()):
     meters = " ".join(f"v({node(p)}) i(vi{node(p)})" if p in live else f"v({node(p)}) i(v{node(p)})" for p in inputs)
     lines = list(head_lines) + [".control", "set numdgt=8",
                                 f"save {' '.join(f'v({node(o)})' for o in outputs)} i(vdd) i(vss) {meters}"]
+    drives = deck_drives(points)
     for pt in points:
-        lines += point_lines(pt, vdd, outputs)
+        lines += point_lines(pt, vdd, outputs, drives)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck_drives(points) -> tuple:
+    """The LIVE_DRIVERS (by number) a deck of these points needs: the smallest, which holds side pins, and each
+    point's own."""
+    return tuple(sorted({0} | {pt.drive for pt in points if pt.live}))
 
 
 def expect(points):

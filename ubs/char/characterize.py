@@ -13,8 +13,9 @@ Steps (every ngspice run one thread; the arcs run side by side, ubs.jobs shares 
 
 Pure-gate pins are driven by captured driver waveforms. A pass pin (it reaches a source or drain: its driver
 feeds the output through the cell) is driven live (ubs.char.bench): the driver's output capacitor is tuned per
-point, in rounds, until the pin's slew is the index within MAX_PIN_SLEW_ERROR; held pass pins are held by the
-same driver.
+point, in rounds, until the pin's slew is within MAX_PIN_SLEW_ERROR of the index; the figures are read at the
+index, interpolated between the two nearest runs (at least two a point). Held pass pins are held by the same
+driver.
 
 Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
   delay 50 %/50 %, transition 20-80 %. The timed output carries the index load, every other output the smallest.
@@ -43,12 +44,23 @@ from ubs.char import bench, driver, netlist
 INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
 T_START = 20e-12                 # the input waveform starts here
 TSTOP_MARGIN = 15e-9             # tran stop time past the input's end (the stop condition ends it earlier)
-MAX_PIN_SLEW_ERROR = 0.02        # the pin's 20-80 % slew must be within this of the index
+MAX_PIN_SLEW_ERROR = 0.02        # a live pin's last run is this near the index before interpolating to it
+CAPTURED_SLEW_ERROR = 0.02       # a captured waveform's slew at the pin is this near the index
 LIVE_ROUNDS = 8                  # live driver: tuning rounds of the driver's capacitor (and size) at most
 LIVE_TAIL = 2.0                  # live driver: the pin has finished its edge this many index slews past the ramp
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SENSE = {("rise", "rise"): "positive_unate", ("fall", "fall"): "positive_unate",
          ("rise", "fall"): "negative_unate", ("fall", "rise"): "negative_unate"}
+
+
+def at_slew(runs, target) -> dict:
+    """A live point's figures at the pin slew `target`, linear in the slew between the two runs nearest to it
+    (runs: [(capacitor, {figure: value})], each with the pin slew 's')."""
+    (_, a), (_, b) = sorted(runs, key=lambda run: abs(run[1]["s"] - target))[:2]
+    if a["s"] == b["s"]:
+        return dict(a)
+    w = (target - a["s"]) / (b["s"] - a["s"])
+    return {k: a[k] + w * (b[k] - a[k]) for k in a}
 
 
 def kit_index(corner_name: str):
@@ -103,8 +115,8 @@ class Characterizer:
         self.drivers_used = {}            # live driver -> points it drove
 
     # -- shared pieces -------------------------------------------------------------------------------------
-    def head(self):
-        return bench.header(self.cell, self.corner, self.subckt, self.inputs, self.outputs, self.live)
+    def head(self, drives=(0,)):
+        return bench.header(self.cell, self.corner, self.subckt, self.inputs, self.outputs, self.live, drives=drives)
 
     def point(self, name, pin, in_edge, output, out_edge, side, i, j, est_from=None, est=None):
         common = dict(name=name, pin=pin, in_edge=in_edge, output=output, out_edge=out_edge, side=side,
@@ -124,59 +136,77 @@ class Characterizer:
                            t20=min(t20, t80), t80=max(t20, t80), **common)
 
     def _run(self, points, name):
-        deck = bench.deck(self.head(), points, self.vdd, self.outputs, self.inputs, self.live)
+        deck = bench.deck(self.head(bench.deck_drives(points)), points, self.vdd, self.outputs, self.inputs, self.live)
         return spice.run_deck(deck, self.run_dir, name, bench.expect(points))
 
     def run_points(self, points, name):
-        """Run the points; a live pin's driver capacitor is retuned in rounds until its slew is the index."""
+        """Run the points; a live pin's driver capacitor is tuned in rounds toward the index slew (secant). Each
+        live point runs at least twice, and once its last run is within MAX_PIN_SLEW_ERROR of the index, its
+        figures are interpolated linearly in the pin's slew to the index between the two runs closest to it. So
+        no figure hangs on which side of the gate a run's last digit falls: results reproduce on another host."""
         got, todo, tried, final = {}, list(points), {}, {}
         for rnd in range(LIVE_ROUNDS if self.live else 1):
             found = self._run(todo, name if rnd == 0 else f"{name}_r{rnd}")
-            got.update(found)
             retry = []
             for pt in todo:
                 final[pt.name] = pt
-                s = found[f"{pt.name}_s"]
-                if abs(s / pt.in_slew - 1) <= MAX_PIN_SLEW_ERROR or not pt.live:
+                res = {r: found[f"{pt.name}_{r}"] for r in pt.results}
+                error = abs(res["s"] / pt.in_slew - 1)
+                if not pt.live:             # a captured waveform: its slew was trimmed to the index
+                    if error > CAPTURED_SLEW_ERROR:
+                        raise spice.SpiceError(f"deck {name}: pin slew {res['s']:.4e} at {pt.name} is not the index "
+                                               f"{pt.in_slew:.4e}")
+                    got.update({f"{pt.name}_{r}": v for r, v in res.items()})
+                    self.max_pin_slew_error = max(self.max_pin_slew_error, error)
                     continue
-                tried.setdefault(pt.name, []).append((pt.c_drv, s))
-                retry.append(self._retuned(pt, tried[pt.name], found))
+                runs = tried.setdefault(pt.name, [])
+                runs.append((pt.c_drv, res))
+                if len(runs) >= 2 and error <= MAX_PIN_SLEW_ERROR:
+                    got.update({f"{pt.name}_{r}": v for r, v in at_slew(runs, pt.in_slew).items()})
+                    self.max_pin_slew_error = max(self.max_pin_slew_error, error)
+                    continue
+                retry.append(self._retuned(pt, runs))
             todo = retry
             if not todo:
                 break
+        if todo:
+            pt = todo[0]
+            raise spice.SpiceError(f"deck {name}: pin slew at {pt.name} not within {MAX_PIN_SLEW_ERROR:.1%} of the "
+                                   f"index {pt.in_slew:.4e} after {LIVE_ROUNDS} rounds: {tried[pt.name]}")
         for pt in final.values():
-            s = got[f"{pt.name}_s"]
-            if abs(s / pt.in_slew - 1) > MAX_PIN_SLEW_ERROR:
-                raise spice.SpiceError(f"deck {name}: pin slew {s:.4e} at {pt.name} is not the index {pt.in_slew:.4e}")
-            self.max_pin_slew_error = max(self.max_pin_slew_error, abs(s / pt.in_slew - 1))
             if pt.live:
                 used = bench.LIVE_DRIVERS[pt.drive]
                 self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
         return got
 
-    def _retuned(self, pt, tried, found):
-        """The point again with the driver capacitor moved toward the index slew (secant; first step: the slew
-        taken proportional to the driver's whole load, its pin part estimated from the pin's charge). A driver
-        that cannot make the slew with no capacitor at all gives way to the next larger one."""
+    def _retuned(self, pt, runs):
+        """The point again with the driver capacitor moved toward the index slew (secant; first step: along the
+        driver's own slew-per-load at this slew, or for a larger driver the slew taken proportional to its whole
+        load, its pin part estimated from the pin's charge). A driver that cannot make the slew with no capacitor
+        at all gives way to the next larger one (its runs start over)."""
         target, drive = pt.in_slew, pt.drive
-        if len(tried) == 1:
-            c, s = tried[0]
-            pin_c = abs(found[f"{pt.name}_qinall"]) / self.vdd
-            c_new = (c + pin_c) * target / s - pin_c
+        c, last = runs[-1]
+        slope = self.live_loads.get(("slope", self.slews.index(target), pt.in_edge)) if drive == 0 else None
+        if len(runs) == 1 and slope:        # the driver's own slew-per-load (the pin's load adds to its capacitor)
+            c_new = c + (target - last["s"]) / slope
+        elif len(runs) == 1:
+            pin_c = abs(last["qinall"]) / self.vdd
+            c_new = (c + pin_c) * target / last["s"] - pin_c
         else:
-            (c1, s1), (c2, s2) = tried[-2], tried[-1]
-            c_new = c2 + (target - s2) * (c2 - c1) / (s2 - s1) if s2 != s1 else c2 * target / s2
+            c1, s1 = runs[-2][0], runs[-2][1]["s"]
+            s2 = last["s"]
+            c_new = c + (target - s2) * (c - c1) / (s2 - s1) if s2 != s1 else c * target / s2
         if c_new < 0:                       # none at all is this driver's limit; past it, the next driver
             c_new = 0.0
-            if tried[-1][0] == 0.0:
+            if c == 0.0:
                 drive += 1
                 if drive == len(bench.LIVE_DRIVERS):
                     raise spice.SpiceError(f"{pt.name}: no driver of {bench.LIVE_DRIVERS} makes slew {target:.4e} at "
-                                           f"pin {pt.pin} (tried {tried})")
-                tried.clear()
+                                           f"pin {pt.pin} (tried {[(c, r['s']) for c, r in runs]})")
+                runs.clear()
                 c_new = self.live_loads[("load", self.slews.index(pt.in_slew), pt.in_edge)]
-        est = found[f"{pt.name}_t"]
-        return bench.Point(**{**pt.__dict__, "c_drv": c_new, "drive": drive, "est_from": None, "est_out_slew": est})
+        return bench.Point(**{**pt.__dict__, "c_drv": c_new, "drive": drive, "est_from": None,
+                              "est_out_slew": last["t"]})
 
     def measures(self, got, pt):
         """One point's figures in Liberty units."""
@@ -196,7 +226,7 @@ class Characterizer:
         """Captured waveforms for gate pins at the given slew indices; for live pins the driver's load alone at
         each (the first guess of its capacitor). Keys as driver.capture's, with the index into self.slews."""
         def at(got):
-            return {(k[0], indices[k[1]], k[2]) if k[0] in ("load", "stretch") else (indices[k[0]], k[1]): v
+            return {(k[0], indices[k[1]], k[2]) if k[0] in ("load", "stretch", "slope") else (indices[k[0]], k[1]): v
                     for k, v in got.items()}
         slews = [self.slews[i] for i in indices]
         self.shapes, self.live_loads = {}, {}

@@ -62,7 +62,8 @@ def _run(corner, cases, run_dir, name):
 
 def capture(corner: dict, slews, run_dir, ramp_per_slew=RAMP_PER_SLEW, label="") -> dict:
     """{(slew_index, edge): [(time_s, fraction_of_swing), ...]} whose 20-80 % slew == slews[slew_index];
-    also {('load', slew_index, edge): load_F} with the driver load found. The driver's input ramps in
+    also {('load', slew_index, edge): load_F} with the driver load found and {('slope', slew_index, edge)} the
+    slew's change with that load there (s/F). The driver's input ramps in
     ramp_per_slew x the slew (0-100 %)."""
     keys = [(i, e) for i in range(len(slews)) for e in EDGES]
     tried = {k: [] for k in keys}      # (load, measured slew)
@@ -93,6 +94,8 @@ def capture(corner: dict, slews, run_dir, ramp_per_slew=RAMP_PER_SLEW, label="")
         out[(i, e)] = [(t - first, f) for t, f in pts]
         out[("load", i, e)] = cases[f"{i}{e[0]}"][2]
         out[("stretch", i, e)] = scale
+        (c1, m1), (c2, m2) = sorted(tried[(i, e)], key=lambda cm: abs(cm[1] - slews[i]))[:2]
+        out[("slope", i, e)] = (m2 - m1) / (c2 - c1) if c2 != c1 else None   # d(slew)/d(load) there, s/F
     return out
 
 

@@ -15,6 +15,9 @@ import concurrent.futures
 import dataclasses
 import json
 import re
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 from ubs import files, kit
@@ -49,6 +52,32 @@ def wiring(cell) -> list:
                              f"each of {want} once as PIN=net")
         rows.append((name, pins))
     return rows
+
+
+def abc_mapping(verilog, top, corner_name) -> str:
+    """What a user gets today: Yosys (synth, then abc on the kit's Liberty at corner_name) maps the module `top` of
+    `verilog` onto kit cells. Returns the mapped structural Verilog."""
+    exe = shutil.which("yosys")
+    if exe is None:
+        raise FileNotFoundError("yosys is not on PATH: the kit mapping needs it")
+    lib = kit.liberty(corner_name)
+    with tempfile.TemporaryDirectory() as tmp:
+        out = Path(tmp) / "mapped.v"
+        script = (f"read_verilog {verilog}; synth -top {top}; abc -liberty {lib}; opt_clean; "
+                  f"write_verilog -noattr {out}")
+        run = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True)
+        if run.returncode != 0:
+            raise RuntimeError(f"{verilog}: yosys failed: {run.stderr.strip()[-400:]}")
+        return out.read_text()
+
+
+def mapped_lines(mapped_verilog: str) -> list:
+    """kit_equivalent_netlist lines ('kit_cell PIN=net ...', in instance order) of a mapped netlist."""
+    lines = []
+    for m in re.finditer(r"^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);", mapped_verilog, re.M | re.S):
+        pins = re.findall(r"\.(\w+)\((\w+)\)", m.group(2))
+        lines.append(" ".join([m.group(1)] + [f"{p}={n}" for p, n in pins]))
+    return lines
 
 
 def composite(cell, run_dir) -> Path:
@@ -123,6 +152,18 @@ def reference_figures(lib_cell) -> dict:
             arcs.setdefault(out, {})[pin] = a
     return {"index": [lib_cell["index_1"][i], lib_cell["index_2"][j]], "arcs": arcs,
             "cell_leakage_power": lib_cell["cell_leakage_power"]}
+
+
+def ratios(cell, width_um, kit_width_um, our_lib_cell, kit_fig) -> dict:
+    """Ours over the composite's: area, and the worst delay of each output (over pins and edges at the reference
+    point), the largest ratio over outputs. The figures spec/release.yaml targets as *_vs_kit_composition."""
+    ours = reference_figures(our_lib_cell)
+
+    def worst(arcs, out):
+        return max(a[k] for a in arcs[out].values() for k in ("cell_rise", "cell_fall"))
+
+    delay = max(worst(ours["arcs"], o) / worst(kit_fig["arcs"], o) for o in cell.outputs)
+    return {"area_vs_kit_composition": round(width_um / kit_width_um, 3), "delay_vs_kit_composition": round(delay, 3)}
 
 
 def compare(cell, corners, run_dir) -> dict:

@@ -50,9 +50,11 @@ Figures (volts unless said; every value plain JSON):
                          level, stuck and drift gates: smallest_pass_um / largest_pass_um (the passing run around
                          the drawn width, passing at every corner), fail_below_um / fail_above_um (the tried widths
                          just outside), and per corner the same with each failing width's first miss.
-A corner passes when worst_high >= (1 - level) VDD, worst_low <= level VDD, nothing is stuck, drift <= drift VDD,
-glitch_peak <= glitch_max VDD and static_current <= static_max_na, and its mismatch worst levels pass the level
-gates with no stuck sample and drift within bounds.
+A corner passes when worst_high >= (1 - level) VDD, worst_low <= level VDD, nothing is stuck, drift <= drift VDD
+and static_current <= static_max_na, and its mismatch worst levels pass the level gates with no stuck sample and
+drift within bounds. The glitch peak is stated, not gated: on simultaneous input changes it is the function's own
+hazard (a full adder's sum pulses whatever its circuit), and a full adder's carry glitches by design on single
+changes (ubs.char.chain states that per cell).
 """
 import concurrent.futures
 import functools
@@ -432,10 +434,18 @@ def _load(load_pf):
 def nominal_walk(loaded, corner, driver, run_dir, load_pf=None) -> list:
     """Both walks at one corner with one driver, nominal models: step records."""
     walk = complete_walk(len(loaded["cell"].inputs))
-    control, plans = _walks(loaded, corner, walk, _load(load_pf))
-    deck = _header(loaded, corner, driver) + [".control", "set numdgt=10"] + control + [".endc", ".end"]
+
+    def deck(tmax_ps=None):
+        control, plans = _walks(loaded, corner, walk, _load(load_pf), tmax_ps=tmax_ps)
+        return "\n".join(_header(loaded, corner, driver) + [".control", "set numdgt=10"] + control +
+                         [".endc", ".end"]) + "\n", plans
+    text, plans = deck()
     names = [p[0] for _, plan in plans for p in plan]
-    values = run_deck("\n".join(deck) + "\n", run_dir, f"walk_{corner['name']}_{driver}", expect=names)
+    name = f"walk_{corner['name']}_{driver}"
+    values = run_deck(text, run_dir, name, partial=True)
+    if any(n.lower() not in values for n in names):    # the transient gave up (time step too small): a tenth of the step
+        text, plans = deck(settings()["tmax_ps"] / RETRY_STEP)
+        values = run_deck(text, run_dir, f"{name}_again", expect=names)
     steps = []
     for load, plan in plans:
         steps += _steps(loaded, corner, walk, plan, values, driver, load * 1e-12)
@@ -543,13 +553,10 @@ def level_misses(fig, vdd, s=None, where="") -> list:
 
 
 def corner_misses(fig, s=None) -> list:
-    """Every gate of one corner's figures (levels, stuck, drift, glitch, static current, mismatch)."""
+    """Every gate of one corner's figures (levels, stuck, drift, static current, mismatch)."""
     s = s or settings()
     vdd = fig["voltage"]
     out = level_misses(fig, vdd, s, f"{fig['corner']}: ")
-    if fig["glitch_peak"] > s["glitch_max"] * vdd:
-        out.append(f"{fig['corner']}: glitch {fig['glitch_peak']:.4f} V > {s['glitch_max']:g} VDD "
-                   f"at {fig['glitch_at']}")
     if fig["static_current_na"] > s["static_max_na"]:
         out.append(f"{fig['corner']}: static current {fig['static_current_na']:.4g} nA > {s['static_max_na']:g} nA "
                    f"in state {fig['static_state']}")

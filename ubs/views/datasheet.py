@@ -205,5 +205,52 @@ def path_section(timed: dict, worst: dict) -> tuple:
     return "A path, timed two ways", lines
 
 
+def chain_section(chained: dict, timed: dict = None) -> tuple:
+    """A chaining cell in ripple (ubs.char.chain.measure): per corner, the vectors' check, the carry's delay and
+    slowest edge through the chain, and the carry's glitch where it must hold; with timed (chain.timed_two_ways),
+    OpenSTA against ngspice on the same chain."""
+    n = chained["stages"]
+    lines = [f"{n} cells in ripple (CO of each into CI of the next), every input driven by a kit {chained['driver']}, "
+             f"each S and the last CO into a kit {chained['load']}: {chained['random_vectors']} pseudo-random vectors "
+             f"(seed {chained['seed']}) and the full carry propagation (every stage propagating, CI0 0 -> 1 -> 0), "
+             f"each S and CO read at the end of its step against the sum a + b + ci, within "
+             f"{chained['level'] * 100:.0f} % of its rail. Delay: CI0 -> CO{n} at 50 %/50 %. Slowest carry edge: "
+             "the largest 20-80 % transition of any CO while the carry propagates.", "",
+             "| corner | vectors | worst level error, of VDD | CI0 -> CO delay rise / fall, ns | "
+             "slowest carry edge, ns |",
+             "|---|---|---|---|---|"]
+    for c, f in chained["corners"].items():
+        d = f["delay_ns"]
+        delay = " / ".join("-" if d[e] is None else f"{d[e]:.3f}" for e in ("rise", "fall"))
+        edge = "-" if f["slowest_carry_edge_ns"] is None else f"{f['slowest_carry_edge_ns']:.3f}"
+        verdict = "all right" if f["passes"] else f"{f['miss_count']} missed"
+        level = "-" if f["worst_level_error_frac"] is None else f"{f['worst_level_error_frac'] * 100:.2f} %"
+        lines.append(f"| {c} | {f['vectors']}, {verdict} | {level} | {delay} | {edge} ({f['slowest_carry_edge_at']}) |")
+    glitch = chained.get("glitch") or {}
+    if glitch:
+        first = next(iter(glitch.values()))
+        limit = first["glitch_max"]
+        tags = list(first["peaks"])
+        lines += ["", "Carry glitch: one cell, inputs driven as above, CO into a kit "
+                  f"{chained['load']}; every single-input change that leaves the majority alone, from every state "
+                  f"(inputs {' '.join(first['inputs'])}); the largest move of CO toward the other rail, of VDD"
+                  + (f" (at most {limit * 100:g} %)." if limit is not None else " (stated, no limit)."), "",
+                  "| corner | " + " | ".join(tags) + " | worst |", "|---|" + "---|" * (len(tags) + 1)]
+        for c, g in glitch.items():
+            lines.append(f"| {c} | " + " | ".join(f"{g['peaks'][t] * 100:.1f} %" for t in tags)
+                         + f" | {g['worst_frac'] * 100:.1f} % ({g['worst_at']}) |")
+    if timed:
+        gate = "a gate" if timed["gate"] is not None else "stated, not a gate for this cell"
+        lines += ["", f"The same chain, propagating, timed by OpenSTA with the kit's Liberty and ours against ngspice: "
+                  f"CI0 -> CO{n}, within {timed['tolerance_pct']:g} % ({gate}).", "",
+                  "| corner | STA rise / fall, ns | SPICE rise / fall, ns | STA - SPICE rise / fall |",
+                  "|---|---|---|---|"]
+        for c, t in timed["corners"].items():
+            fmt = lambda key, f: " / ".join("-" if t[e][key] is None else format(t[e][key], f)
+                                            for e in ("rise", "fall"))
+            lines.append(f"| {c} | {fmt('sta_ns', '.3f')} | {fmt('spice_ns', '.3f')} | {fmt('error_pct', '+.1f')} % |")
+    return "Chained in ripple", lines
+
+
 def write_datasheet(cell, libs: dict, width_um: float, path, kit_figs=None, sections=()) -> Path:
     return files.write_text(path, datasheet_text(cell, libs, width_um, kit_figs, sections))

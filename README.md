@@ -32,7 +32,8 @@ or `UBS_JOBS`); ngspice runs one thread each.
     ubs/signoff/      floor 2: the kit's run_drc.py and run_lvs.py, Magic extraction, originality XOR
     ubs/spice.py      floor 2: the ngspice deck runner
     ubs/char/         floor 3: characterization and the function check; swing.py (ratioed cells), path.py (a
-                      path timed two ways), crosscheck.py (the second bench), kitref.py (the kit's own cells)
+                      path timed two ways), crosscheck.py (the second bench), kitref.py (the kit's own cells),
+                      chain.py (chaining cells: full adders in ripple, their carry glitch, the chain timed two ways)
     ubs/views/        floor 4: LEF, Liberty, Verilog, datasheet; the merged library (library.py) and the
                       datasheet pictures (pictures.py)
     ubs/build.py      floor 5: build and sign off cells (what `make` calls)
@@ -115,7 +116,9 @@ damaged copies another, each placed apart and its violations attributed by locat
   the kit's 7x7 index, gate inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
   side-input state (named in each arc). An input that reaches a source or drain (a pass pin, found in the
   hand-written CDL) is driven live: the smallest kit inverter that can make the index slew at the pin, its load
-  tuned per point, held pins held by a live inverter; its capacitance is the worst over the loads the outputs
+  tuned per point (at least two runs, the figures interpolated to the index slew between the two nearest, so no
+  figure hangs on a threshold; time step at most 20 ps, as a pass-driven output moves inside a slow edge), held
+  pins held by a live inverter; its capacitance is the worst over the loads the outputs
   claim (max_capacitance: where the output transition reaches the inputs' max_transition). Several outputs each
   get their arcs (the timed one at the index load, the others at the smallest); a non-unate arc is written as
   the kit writes sg13g2_xor2_1: one when-conditioned set per side state and a default that is their worst, with
@@ -128,6 +131,13 @@ damaged copies another, each placed apart and its violations attributed by locat
   kit inv_2 drivers, the outputs at their row load; per transition the latest minus the earliest 50 % crossing
   of the outputs that change, and the glitches (at most 10 % of VDD on a single-input change), at typ, slow and
   fast, against the kit composite and a second bench of its own on the hand-written CDL.
+- Chaining cells (cell.yaml `chain`, ubs/char/chain.py; the full adders, parked in wip/): four in ripple on the
+  extracted netlist, kit inv_1 drivers and loads, 64 pseudo-random vectors (fixed seed) and the full carry
+  propagation at typ, slow and fast, every sum and carry settled to a + b + ci within 5 % of its rails; the
+  chain's CI0 -> CO4 delay and slowest carry edge; the carry's glitch on every input change that leaves it; the
+  chain timed two ways (OpenSTA with our Liberty against ngspice, typ and slow); a copy with the carry node cut
+  must fail. The kit composition they are compared with is what Yosys and ABC make of a one-bit adder
+  (tests/fixtures/full_adder_abc_sg13g2.v).
 - A path, timed two ways (ubs/char/path.py): kit inv_2 -> cell -> kit inv_1 + 10 fF, every arc at typ and slow,
   OpenSTA with our Liberty against ngspice on the extracted cell; a disagreement over 5 % is a figure in UNMET.md.
 - Block: `make block` places and routes a row slice of six decoders between kit flip-flops
