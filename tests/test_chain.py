@@ -1,5 +1,6 @@
 """The checks a chaining cell needs (ubs.char.chain), on the hand-written CDLs of the full adders parked in wip/
-(issue 9: drawn and signed off there, parked for the CI budget; the same code takes their extracted netlists).
+(issue 9: drawn and signed off there once; wip/README.md says what keeps them out of the catalogue). The same code
+takes their extracted netlists in the build (ubs.build runs it for a cell with cell.yaml `chain`).
 
 Four cells in ripple at typ: the 67 vectors (64 pseudo-random, then the full carry propagation) settle to the sum
 a + b + ci within 5 % of the rails on both cells, and the carry is timed; a copy with the carry node cut fails; the
@@ -25,7 +26,8 @@ TYP = spec.triple_corners()["typ"]
 
 
 def fa(name) -> cells.Cell:
-    return cells.load(name, WIP)
+    """A full adder from the catalogue, or parked in wip/."""
+    return cells.load(name) if name in cells.names() else cells.load(name, WIP)
 
 
 # ---------------------------------------------------------------- the runs (one module fixture, side by side)
@@ -247,7 +249,7 @@ def test_malformed_chain_entry_is_refused(tmp_path, change):
 
 
 def test_cell_without_a_chain_entry_is_refused():
-    plain = cells.load(cells.names()[0])
+    plain = next(c for c in map(cells.load, cells.names()) if not c.chain)
     assert not plain.chain
     with pytest.raises(chain.ChainError, match="no `chain` entry"):
         chain.measure(plain.cdl, plain, "/nonexistent")

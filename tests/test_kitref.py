@@ -122,7 +122,7 @@ def test_miswired_composite_is_refused(one, tmp_path):
 
 FULL_ADDER = Path(__file__).parent / "cases" / "full_adder.v"
 MAPPED = Path(__file__).parent / "fixtures" / "full_adder_abc_sg13g2.v"
-ADDERS = ("ubs_fa_1", "ubs_fa_2")  # parked in wip/ (issue 9), compared with the same composition
+ADDERS = ("ubs_fa_1", "ubs_fa_2")  # ubs_fa_2 parked in wip/ (issue 9): the same composition
 
 
 def test_full_adder_mapping_reproduced():
@@ -133,7 +133,8 @@ def test_full_adder_mapping_reproduced():
 
 @pytest.mark.parametrize("name", ADDERS)
 def test_adder_composition_is_the_mapping(name):
-    assert list(cells.load(name, cells.ROOT / "wip").kit_equivalent_netlist) == kitref.mapped_lines(MAPPED.read_text())
+    cell = cells.load(name) if name in cells.names() else cells.load(name, cells.ROOT / "wip")
+    assert list(cell.kit_equivalent_netlist) == kitref.mapped_lines(MAPPED.read_text())
 
 
 def test_mapping_names_the_file_and_cause_on_bad_verilog(tmp_path):

@@ -1,10 +1,12 @@
 """The swing check of ratioed cells (ubs.char.swing): settled levels within 5 % of the rails after every ordered pair
 of input states, at every swing corner, with both kit drivers and over mismatch; glitch and static current; a copy
-with the restoring pull-down shrunk below its window must fail.
+with the restoring devices out of their window (spec: the pull-down shrunk; cell.yaml `swing_damage` where that does
+not reach the outputs) must fail.
 
 Per-cell tests run only for the cells whose cell.yaml has `restoring` (RATIOED), on the session build's extracted
-netlist. The rest runs on the hand-written CDL of the first ratioed cell, or on a netlist written here in the shape
-of an extracted one (other device names, a restoring device split in two fingers, parasitic capacitors).
+netlist. The rest runs on the hand-written CDL of the first ratioed cell with a restoring window, or on a netlist
+written here in the shape of an extracted one (other device names, a restoring device split in two fingers,
+parasitic capacitors).
 """
 import json
 import shutil
@@ -62,9 +64,12 @@ def test_levels_hold_at_every_corner_and_over_mismatch(one, figures):
 
 
 def test_shrunk_pull_down_fails_the_swing_check(one, tmp_path):
+    """The restoring devices out of their window (spec: the pull-down shrunk; a full adder, whose outputs come from
+    transmission gates, its own: the pull-down grown until the passes cannot flip H) fail the check."""
     bad = swing.write_shrunk(swing.named_netlist(one.extracted, one.cell.name), one.cell.name, tmp_path / "shrunk.spice")
-    damaged = swing.load(bad, one.cell.name)
-    assert damaged["width_um"][SWING["damage"]["role"]] == pytest.approx(SWING["damage"]["width_um"])
+    damaged, damage = swing.load(bad, one.cell.name), swing.damage_of(one.cell)
+    assert damage == {**SWING["damage"], **one.cell.swing_damage}
+    assert damaged["width_um"][damage["role"]] == pytest.approx(damage["width_um"])
     got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False, load_pf=claimed_load_pf(one))
     assert not got["passes"]
     assert any(kind in m for m in got["misses"] for kind in ("stuck", "high", "low", "not settled"))
@@ -146,10 +151,11 @@ def test_spec_without_the_section_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def cdl():
-    """(cell name, hand-written CDL) of the first ratioed cell."""
-    assert RATIOED, "no cell has `restoring`"
-    cell = cells.load(RATIOED[0])
-    return cell.name, cell.cdl
+    """(cell name, hand-written CDL) of the first ratioed cell whose restoring window the datasheet states (its
+    restoring devices set its output levels; a full adder's come from transmission gates)."""
+    windowed = [c for c in map(cells.load, RATIOED) if c.restoring_window]
+    assert windowed, "no cell has `restoring` and `restoring_window`"
+    return windowed[0].name, windowed[0].cdl
 
 
 def extracted_like(name, cdl_path, out):

@@ -24,6 +24,8 @@ class Cell:
     damage: dict = field(default_factory=dict)   # what damage tests aim at: only_contact, inner_cut (probes), swap
     row_load_ff: dict = field(default_factory=dict)   # output -> the load it drives in the array (fF), if stated
     restoring_window: bool = False       # a ratioed cell whose datasheet states the window of restoring sizes
+    swing_damage: dict = field(default_factory=dict)   # role, width_um: the copy its swing check must fail, where
+    #                                                    spec/ubs.yaml `swing_corners.damage` does not reach it
     chain: dict = field(default_factory=dict)   # a chaining cell (ubs.char.chain): carry_in, carry_out, carry_node,
     #                                             stages; optional gates glitch_max (of VDD), sta_within_pct
 
@@ -77,6 +79,7 @@ def load(name: str, cells_dir=None) -> Cell:
         cell = Cell(d["name"], folder, d.get("description", ""), tuple(d["inputs"]), dict(d["outputs"]), tuple(d["ports"]),
                     tuple(d.get("kit_equivalent_netlist", ())), dict(d.get("damage") or {}),
                     dict(d.get("row_load_ff") or {}), bool(d.get("restoring_window", False)),
+                    dict(d.get("swing_damage") or {}),
                     dict(d.get("chain") or {}))
     except (yaml.YAMLError, KeyError, TypeError, ValueError) as e:
         raise ValueError(f"{path}: malformed cell definition ({type(e).__name__}: {e})") from None

@@ -240,13 +240,19 @@ def _scaled(loaded, factors: dict) -> str:
     return "\n".join(out) + "\n"
 
 
+def damage_of(cell) -> dict:
+    """{'role', 'width_um'}: the restoring devices' size the cell's swing check must fail at: spec `damage`, or the
+    cell's own (cell.yaml `swing_damage`) where a shrunk restoring device does not reach its outputs."""
+    return {**settings()["damage"], **cell.swing_damage}
+
+
 def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, cells_dir=None) -> Path:
-    """A damaged copy of the netlist file: the `role` restoring devices (default spec `damage.role`) scaled so their
-    total gate width is width_um (default spec `damage.width_um`); every other line as it was (continuations joined)."""
-    damage = settings()["damage"]
+    """A damaged copy of the netlist file: the `role` restoring devices (default damage_of the cell) scaled so their
+    total gate width is width_um; every other line as it was (continuations joined)."""
+    loaded = load(netlist_path, cell_name, cells_dir)
+    damage = damage_of(loaded["cell"])
     role = role or damage["role"]
     width_um = float(width_um if width_um is not None else damage["width_um"])
-    loaded = load(netlist_path, cell_name, cells_dir)
     if role not in loaded["devices"]:
         raise SwingError(f"{loaded['cell'].folder / 'cell.yaml'}: no restoring {role}")
     factor = width_um / loaded["width_um"][role]
@@ -268,7 +274,7 @@ def write_shrunk(netlist_path, cell_name, out_path, role=None, width_um=None, ce
             fields = [f"{f[:2]}{si(f[2:]) * factor:.6e}" if f.lower().startswith("w=") else f for f in fields]
             line, changed = " ".join(fields), changed + 1
         out.append(line)
-    head = (f"* damaged copy of {netlist_path}: restoring {role} of {cell_name} shrunk from "
+    head = (f"* damaged copy of {netlist_path}: restoring {role} of {cell_name} scaled from "
             f"{loaded['width_um'][role]:.4g} um to {width_um:.4g} um total width ({changed} device lines)")
     return files.write_text(out_path, "\n".join([head] + out) + "\n")
 

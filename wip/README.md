@@ -10,15 +10,19 @@ and tests/test_kitref.py read the full adders' CDL and cell.yaml from here.
   To finish: move the folder to cells/, put test_spread.py back in tests/ and test_booth_recoder.py's test back
   into tests/test_booth.py, and settle the second bench: on the hand-written CDL it reads the schematic's spread
   (61 ps at typ), over 10 ps from the extracted one, so issue 7's "within 10 ps" cannot hold for this layout.
-- ubs_fa_1/ and ubs_fa_2/ (issue 9): the 14-transistor full adder and its buffered drive (22 transistors). Both
-  drawn (11 and 17 sites, ubs_fa_2 drawing ubs_fa_1's core), DRC clean in every arrangement, LVS match, and built
-  and signed off once here with every check of the catalogue and the chain checks (ubs/char/chain.py; the views
-  beside them are that build's). Measured: area 0.41x / 0.63x the Yosys-ABC kit composition, delay 1.74x / 1.32x
-  of it; chain timed two ways 173 % / 9.4 %; carry glitch 88 % / 105 % of VDD; path check 342 % / 213 %.
-  Parked for two reasons: CI time (their builds cost about 5,400 and 6,900 CPU s on this loaded 8-core machine,
-  more than the 60-minute 2-core budget leaves), and ubs_fa_1's swing damage (the restoring pull-down or pull-up
-  shrunk to 0.15 um) still passes the swing check: the outputs are formed by transmission gates, so the catalogue's
-  damage for a ratioed cell does not reach them; the cell needs a damage of its own that the check catches.
-  tests/test_chain.py and tests/test_kitref.py read their CDL and cell.yaml here; wip/test_chain_fa2.py holds a
-  test of ubs_fa_2's carry node to restore when it lands. To land: move the folders to cells/, point those tests at
-  cells/, and rebuild (the build runs the chain checks for a cell with cell.yaml `chain`).
+- ubs_fa_1/ and ubs_fa_2/ (issue 9): the 14-transistor full adder (11 sites) and its buffered drive (22
+  transistors, 17 sites; its recipe draws ubs_fa_1's core). Both DRC clean in every arrangement, LVS match, built
+  and signed off once here with every check of the catalogue and the chain checks (the views beside them are that
+  build's). Measured: area 0.41x / 0.63x the Yosys-ABC kit composition, delay 1.74x / 1.32x of it; chain timed two
+  ways 173 % / 9.4 % (ubs_fa_2 within its 10 % gate); carry glitch 88 % / 105 % of VDD (A rises with B = CI = 0:
+  the carry node follows A until H flips); path check 342 % / 213 %.
+  Why parked: (1) CI time: their builds cost about 5,400 and 6,900 CPU s on this loaded 8-core machine, and both
+  do not fit the 60-minute 2-core budget; (2) ubs_fa_1's per-cell tests, run on its build here (pytest --cell
+  ubs_fa_1 --built-from), fail 8 checks written around two-input cells: test_char's every-sensitizing-state,
+  non-unate-as-the-kit, second bench at typ and fast, and min-for-max; test_kitref's miswired composite;
+  test_path's dead side state (CO has them; OpenSTA still found a path); test_swing's mismatch-draws-differ (49
+  distinct probes of 50 at fast: the probe sits on a settled rail). Each needs a look before the cell lands.
+  A shrunk restoring device does not reach ubs_fa_1's outputs (they come from transmission gates): its cell.yaml
+  `swing_damage` grows the pull-down to 3 um instead, which its swing check fails (stuck states), as measured here.
+  tests/test_chain.py and tests/test_kitref.py read their CDL and cell.yaml here; wip/test_chain_fa2.py holds the
+  tests to restore when they land. To land: move the folders to cells/, put those tests back, rebuild.
