@@ -424,3 +424,11 @@ def test_liberty_header_and_cell(one, libs, corner):
     assert f"Figures from ngspice on {one.cell.name}.pex.spice" in text and "extracted by Magic" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
     assert ("driven live" in text) == bool(spec["pass_inputs"])
+
+
+def test_function_evaluator_reads_a_three_input_xor():
+    """The checks' own evaluator: A^B^CI is odd parity (a chain of != would read it as A!=B and B!=CI)."""
+    for bits in range(8):
+        state = {"A": bits >> 2 & 1, "B": bits >> 1 & 1, "CI": bits & 1}
+        assert libcheck.function_value("(A^B^CI)", state) == bin(bits).count("1") % 2
+        assert libcheck.function_value("!(A^B^CI)", state) == 1 - bin(bits).count("1") % 2

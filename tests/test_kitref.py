@@ -2,6 +2,7 @@
 a second bench (crosscheck) agrees with the composite's slowest arc, the datasheet shows kitref's figures at every
 corner, and a miswired composite is refused."""
 import dataclasses
+import itertools
 import json
 import re
 from pathlib import Path
@@ -101,8 +102,15 @@ def test_datasheet_shows_kitref_figures(one, kit_figs):
 
 
 def test_miswired_composite_is_refused(one, tmp_path):
+    """Two nets of the composite swapped: the damage's pair where that changes the function, else (a cell symmetric
+    in those inputs, a full adder's A and CI) its two outputs."""
     cell = one.cell
     a, b = cell.damage["swap"]
+    symmetric = a in cell.inputs and not any(
+        libcheck.function_value(f, s) != libcheck.function_value(f, {**s, a: s[b], b: s[a]})
+        for f in cell.outputs.values() for s in all_states(cell))
+    if symmetric:
+        a, b = list(cell.outputs)[:2]
     swap = {a: b, b: a}
     lines = [re.sub(rf"=({a}|{b})\b", lambda m: "=" + swap[m.group(1)], l) for l in cell.kit_equivalent_netlist]
     bad = dataclasses.replace(cell, kit_equivalent_netlist=tuple(lines))
@@ -116,6 +124,10 @@ def test_miswired_composite_is_refused(one, tmp_path):
                                 + cell.kit_equivalent_netlist[1:])
     with pytest.raises(ValueError, match="kit_equivalent_netlist line"):
         kitref.wiring(short)
+
+
+def all_states(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
 # ---- the full adders' composition is what Yosys and ABC make of a one-bit adder today

@@ -42,7 +42,8 @@ Figures (volts unless said; every value plain JSON):
                          drawn anew), driver `mismatch.driver`; sample k uses ngspice `setseed seed+k` then `reset`.
                          worst_high / worst_low (and _frac, _at with its sample and seed), stuck (count of samples
                          with a stuck step, and the first few), drift, and `distinct`: how many samples differ in a
-                         probe (the first output's voltage early in the walk's first step), to show draws differ.
+                         probe (the cell's supply current early in the walk's first step: leakage follows each
+                         draw's thresholds, where a settled output need not move), to show draws differ.
   window                 (window(), for the datasheet) per restoring role, the total gate width of the role's
                          devices tried over spec `window.widths_um`, the other role nominal, no mismatch, at every
                          swing corner with driver `window.driver`, at the largest load (and at the smallest too when
@@ -498,7 +499,6 @@ def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None,
     walk = complete_walk(len(loaded["cell"].inputs))
     s = settings()
     first = settle_ns(loaded) / 10 + PROBE_AT * settle_ns(loaded)
-    out0 = _node(next(iter(loaded["cell"].outputs)), spec.load()["supply"])
 
     def deck(ks, tmax_ps=None):
         control, names, plans = [], [], []
@@ -506,7 +506,7 @@ def mismatch_walk(loaded, corner, run_dir, samples=None, seed=None, driver=None,
             lines, [(_, plan)] = _walks(loaded, mc, walk, load_pf, f"_s{k}", heavy_only=True, tmax_ps=tmax_ps)
             probe = f"probe_s{k}"
             control += [f"setseed {seed + k}", "reset"] + lines + \
-                       [f"meas tran {probe} find v({out0}) at={first * 1e-9:.6e}", f"print {probe}", "destroy all"]
+                       [f"meas tran {probe} find i(vdd) at={first * 1e-9:.6e}", f"print {probe}", "destroy all"]
             names += [p[0] for p in plan] + [probe]
             plans.append((k, plan, probe))
         text = "\n".join(_header(loaded, mc, driver) + [".control", "set numdgt=10"] + control + [".endc", ".end"])
@@ -537,7 +537,7 @@ def _mismatch_figures(mc, vdd):
             "worst_high_at": worst["worst_high_at"], "worst_low": worst["worst_low"],
             "worst_low_frac": worst["worst_low_frac"], "worst_low_at": worst["worst_low_at"],
             "stuck_samples": len(stuck_samples), "stuck": worst["stuck"][:5], "drift": worst["drift"],
-            "distinct": len({round(smp["probe"], 9) for smp in mc["samples"]}),
+            "distinct": len({f"{smp['probe']:.6e}" for smp in mc["samples"]}),
             "retried_at_a_tenth_step": [mc["seed"] + k for k in mc.get("retried", [])]}
 
 

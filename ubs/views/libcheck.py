@@ -18,9 +18,10 @@ def within(value, reference, rel=DELAY_REL, abs_=DELAY_ABS) -> bool:
 
 
 def function_value(function: str, state: dict) -> int:
-    """A Liberty function evaluated for {pin: 0|1} (its own evaluator: no code shared with ubs.char)."""
+    """A Liberty function evaluated for {pin: 0|1} (its own evaluator: no code shared with ubs.char). XOR is Python's
+    ^ on booleans (a chain of != would read A^B^C as A!=B and B!=C); an unparenthesized !X^Y reads as !(X^Y)."""
     expr = re.sub(r"[A-Za-z_]\w*", lambda m: " True " if state[m.group(0)] else " False ", function)
-    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or "), ("^", " != ")):
+    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or "), ("^", " ^ ")):
         expr = expr.replace(a, b)
     return int(bool(eval(expr, {"__builtins__": {}})))
 

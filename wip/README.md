@@ -18,13 +18,13 @@ and tests/test_kitref.py read the full adders' CDL and cell.yaml from here.
   the carry node follows A until H flips); path check 342 % / 213 %.
   Why parked: (1) CI time: their builds cost about 5,400 and 6,900 CPU s on this loaded 8-core machine, and both
   do not fit the 60-minute 2-core budget; (2) ubs_fa_1's per-cell tests, run on its build here (pytest --cell
-  ubs_fa_1 --built-from), fail 8 checks written around two-input or asymmetric cells: test_char's
-  every-sensitizing-state and non-unate-as-the-kit (their expected condition sets assume one side pin: S has four
-  states per pin), second bench at typ (it compares one state's sense with the default non_unate arc) and at fast
-  (CI -> S fall_transition[3][3] 0.377 vs 0.359 ns, just past 5 %), min-for-max; test_kitref's miswired composite
-  (swapping two pins of a symmetric function changes nothing); test_path's dead side state (OpenSTA still found a
-  path for CO); test_swing's mismatch-draws-differ (49 distinct probes of 50 at fast: the probe sits on a settled
-  rail). Each needs a look before the cell lands.
+  ubs_fa_1 --built-from), first failed 8 checks. Six came from the checks' own function evaluator reading A^B^CI as
+  a chain of != (fixed: libcheck.function_value), from the kit-composite miswiring test swapping two inputs of a
+  symmetric function (it now swaps the outputs there) and from the mismatch probe (a settled output does not move
+  with the draws; the probe is now the supply current). Left: the second bench disagrees on CI -> S cell_fall at
+  the reference point under some side states, 0.528 vs 0.496 ns at typ (6.6 %), 0.770 vs 0.728 slow, 0.399 vs
+  0.377 fast (5 items at typ): the characterizer or the second bench drives CI differently there; find which before
+  the cell lands.
   A shrunk restoring device does not reach ubs_fa_1's outputs (they come from transmission gates): its cell.yaml
   `swing_damage` grows the pull-down to 3 um instead, which its swing check fails (stuck states), as measured here.
   tests/test_chain.py and tests/test_kitref.py read their CDL and cell.yaml here; wip/test_chain_fa2.py holds the
