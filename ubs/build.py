@@ -107,11 +107,11 @@ def path_checks(cell, pex_net, made, work) -> tuple:
 
 
 def cell_checks(cell, pex_net, made, work, report) -> tuple:
-    """The checks a cell states besides its views: the path timed two ways, and for a ratioed cell (cell.yaml
+    """The checks a cell states besides its views: the path timed two ways; for a ratioed cell (cell.yaml
     `restoring`) the swing over corners and mismatch, and where cell.yaml asks (`restoring_window`) the window of
-    restoring sizes; for a chaining cell (cell.yaml
-    `chain`) four in ripple, its carry glitch and the chain timed two ways (ubs.char.chain); for a cell with pass pins
-    the share of their capacitance that comes through the pass devices. BuildError on a miss.
+    restoring sizes; for a chaining cell (cell.yaml `chain`) four in ripple, its carry glitch and the chain timed two
+    ways (ubs.char.chain); for a cell with pass pins the share of their capacitance that comes through the pass
+    devices. BuildError on a miss.
     Returns (figures for spec/release.yaml's targets, datasheet sections)."""
     timed, worst = path_checks(cell, pex_net, made, work)
     figures = {"worst_delay_typ_ps": round(worst["ps"], 1),
