@@ -648,16 +648,6 @@ def timed_two_ways(netlist_path, cell, libs: dict, run_dir, measured=None, cells
 
 # ---------------------------------------------------------------- check 4: the carry node cut
 
-def _logical(text) -> list:
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip())
-    return out
-
-
 def _mos_nodes(fields):
     """(drain, gate, source) of a MOS line (M, or X of a kit MOS model), else None."""
     if not fields or fields[0][0].upper() not in "MX":
@@ -722,7 +712,7 @@ def cut_carry(netlist_path, cell, out_path, cells_dir=None) -> Path:
     here = group(node.lower())
     cut_net = f"{node}_cut"
     inside, moved, out = False, [], []
-    for line in _logical(Path(netlist_path).read_text()):
+    for line in netlist._logical_lines(Path(netlist_path).read_text()):
         if re.match(rf"\.subckt\s+{re.escape(cell.name)}\b", line, re.I):
             inside = True
         elif inside and re.match(r"\.ends\b", line, re.I):
