@@ -1,5 +1,6 @@
 """Shared fixtures. Every cell in cells/ is rebuilt from source once per session, in parallel, into
-build/test/<cell>/ (never into cells/).
+build/test/<cell>/ (never into cells/): CI's sampled build (ubs.build --sampled), its Liberty tables made at the
+reference slew and the rest taken from the committed views, which test_cells compares with them.
 
 Per-cell tests take the `cell_name` argument (or the `one` fixture): they are parametrized over the cells, so a
 new cell gets every check by existing. Options:
@@ -83,7 +84,7 @@ def built(request) -> dict:
     if root:
         return {n: Built(cells.load(n), Path(root) / n, json.loads((Path(root) / n / "report.json").read_text()))
                 for n in names}
-    done, failed = build.build_many(names, TEST_BUILD, log=lambda *_: None)
+    done, failed = build.build_many(names, TEST_BUILD, log=lambda *_: None, sampled=True)
     if failed:
         pytest.fail("; ".join(f"{n} did not build and sign off: {e}" for n, e in failed.items()), pytrace=False)
     return {n: Built(cells.load(n), TEST_BUILD / n, done[n]) for n in names}

@@ -77,3 +77,10 @@ def test_profile_records_each_run(tmp_path, monkeypatch):
     rows = [line.split("\t") for line in log.read_text().splitlines()]
     assert [r[2:] for r in rows] == [[str(tmp_path), "true"], [str(tmp_path), "false"]]
     assert all(float(r[0]) >= 0 and float(r[1]) >= 0 for r in rows)
+
+
+def test_sampled_build_refuses_to_install(capsys):
+    """A sampled build's Liberty is completed from the committed views: installing it over them is refused."""
+    from ubs import build
+    assert build.main(["ubs_xor2c_1", "--sampled", "--install"]) == 2
+    assert "cannot install" in capsys.readouterr().err

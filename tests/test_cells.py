@@ -168,9 +168,13 @@ def test_committed_datasheet_equals_regenerated(one):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_reproduced(one, corner):
+    """CI's build (sampled) makes the reference row of every table, every pin capacitance, the leakage and the load
+    limit afresh (its other rows are the committed ones): each as committed, within the reproducibility gate."""
     name = one.cell.name
     committed = liberty.read_cell(one.cell.view(f"__{corner}.lib"), name)
-    assert libcheck.compare_libs(committed, liberty.read_cell(one.view(f"__{corner}.lib"), name)) == []
+    regenerated = liberty.read_cell(one.view(f"__{corner}.lib"), name)
+    assert libcheck.compare_libs(committed, regenerated) == []
+    assert committed["max_capacitance"] == regenerated["max_capacitance"]
 
 
 def _numbers_masked(text):

@@ -1,12 +1,12 @@
-"""The checks a chaining cell needs (ubs.char.chain), on the hand-written CDLs of the full adders parked in wip/
-(issue 9: drawn and signed off there once; wip/README.md says what keeps them out of the catalogue). The same code
-takes their extracted netlists in the build (ubs.build runs it for a cell with cell.yaml `chain`).
+"""The checks a chaining cell needs (ubs.char.chain): on the hand-written CDLs of the full adders, and per built
+chaining cell (cell.yaml `chain`) on the extracted netlist the session's build measured (ubs.build runs it).
 
 Four cells in ripple at typ: the 67 vectors (64 pseudo-random, then the full carry propagation) settle to the sum
 a + b + ci within 5 % of the rails on both cells, and the carry is timed; a copy with the carry node cut fails; the
 model is really compared (a model with the sum or a carry inverted fails on the same waveforms); the carry glitch
-where the carry must hold is stated. Without ngspice: the vectors and the model, the walk of the glitch bench, the carry node found and cut in a netlist shaped like an extraction, the
-`chain` entry of cell.yaml, the OpenSTA bench's text and the datasheet section.
+where the carry must hold is stated. Without ngspice: the vectors and the model, the walk of the glitch bench, the
+carry node found and cut in a netlist shaped like an extraction, the `chain` entry of cell.yaml, the OpenSTA
+bench's text and the datasheet section.
 """
 import concurrent.futures
 import json
@@ -20,14 +20,13 @@ from ubs.char import chain, characterize
 from ubs.char import netlist as netlist_mod
 from ubs.views import datasheet
 
-WIP = cells.ROOT / "wip"
+CELLS_WITH = lambda cell: bool(cell.chain)       # noqa: E731  (the per-cell tests: chaining cells)
 FULL_ADDERS = ("ubs_fa_1", "ubs_fa_2")
 TYP = spec.triple_corners()["typ"]
 
 
 def fa(name) -> cells.Cell:
-    """A full adder from the catalogue, or parked in wip/."""
-    return cells.load(name) if name in cells.names() else cells.load(name, WIP)
+    return cells.load(name)
 
 
 # ---------------------------------------------------------------- the runs (one module fixture, side by side)
@@ -278,3 +277,45 @@ def test_sta_bench_is_the_spice_chain():
         assert f"set_case_analysis {(b >> k) & 1} [get_pins u_s{k}/B]" in tcl
     assert "-fall_from [get_ports in_c0]" in tcl and "-rise_from [get_ports in_c0]" in tcl
     assert f"set_input_transition {0.6 * chain.RAMP_NS:g}" in tcl
+
+
+# ---------------------------------------------------------------- per catalogue cell, as the session built it
+
+@pytest.fixture(scope="session")
+def chained(one) -> dict:
+    """The build's chain.measure() of the extracted netlist at every characterized corner (the build fails on a
+    miss of the vectors or of a chain.sta_within_pct gate)."""
+    return one.report["chain"]["measured"]
+
+
+def test_built_chain_settles_to_the_sum_at_every_corner(chained):
+    assert chained["chain_passes"] and set(chained["corners"]) == set(spec.characterized())
+    for corner, fig in chained["corners"].items():
+        assert fig["passes"] and fig["vectors"] == chain.VECTORS + 3, (corner, fig["misses"])
+        assert fig["worst_level_error_frac"] < chain.LEVEL
+        for edge in ("rise", "fall"):
+            arrivals = fig["carry_arrivals_ns"][edge]
+            assert all(0 < a < b for a, b in zip(arrivals, arrivals[1:])) and fig["delay_ns"][edge] == arrivals[-1]
+
+
+def test_carry_cut_fails_chain(one, tmp_path):
+    """The planted fault of the brief in a copy of the extracted netlist (its layout copy: test_cells' inner cut)."""
+    cut = chain.cut_carry(one.extracted, one.cell, tmp_path / "cut.spice")
+    got = chain.measure(cut, one.cell, tmp_path / "run", corners=[TYP], glitches=False)
+    fig = got["corners"][TYP]
+    assert not got["passes"] and not fig["passes"] and fig["vectors"] == 0
+    assert fig["misses"][0]["why"].startswith("the propagating carry did not switch"), fig["misses"]
+
+
+def test_built_chain_figures_recorded_and_stated(one, chained):
+    """The chain timed two ways (typ and slow, both edges) and the carry glitch: in figures.yaml (spec/release.yaml
+    targets them; a miss is a row of UNMET.md) and in the datasheet."""
+    timed = one.report["chain"]["timed"]
+    assert set(timed["corners"]) == {spec.triple_corners()["typ"], spec.triple_corners()["max"]}
+    figures = yaml.safe_load((one.out / "views" / "figures.yaml").read_text())
+    assert figures["chain_sta_vs_spice_pct"] == round(abs(timed["worst_error_pct"]), 2)
+    assert figures["carry_glitch_pct"] == round(max(g["worst_frac"] for g in chained["glitch"].values()) * 100, 1)
+    sheet = one.view(".md").read_text()
+    assert "## Chained in ripple" in sheet
+    for corner, fig in chained["corners"].items():
+        assert f"| {corner} | {fig['vectors']}, all right |" in sheet and f"{fig['delay_ns']['rise']:.3f}" in sheet

@@ -13,13 +13,14 @@ import json
 import re
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
-from ubs import kit, spice
+from ubs import cells, kit, spice
 from ubs.char import characterize, crosscheck, facts, netlist
 from ubs.spec import characterized, triple_corners
-from ubs.views import liberty, libcheck
+from ubs.views import cellviews, liberty, libcheck
 
 CORNERS = characterized()
 TYP = triple_corners()["typ"]
@@ -94,10 +95,11 @@ def second_bench(one, corner, check, result, run):
             seen = []
             for in_edge in ("rise", "fall"):
                 c_drv = None
-                for side in states:
-                    m = crosscheck.measure(*args, pin, side, in_edge, slews[REF[0]], loads[REF[1]], run, out, c_drv,
-                                           spec["pass_inputs"], others)
-                    c_drv = m["driver_load_pf"]      # tuned on the first state, kept for the others
+                for side in states:          # a pass pin's load changes with the side state: tuned in each
+                    m = crosscheck.measure(*args, pin, side, in_edge, slews[REF[0]], loads[REF[1]], run, out,
+                                           None if pin in spec["pass_inputs"] else c_drv, spec["pass_inputs"],
+                                           others, start_pf=c_drv)
+                    c_drv = m["driver_load_pf"]      # tuned on the first state, kept for a gate pin's others
                     seen.append({**m, "in_edge": in_edge, "side": side})
             r = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in seen})} if full else {}
             carried = liberty_carries(one, corner, out, pin)
@@ -127,12 +129,14 @@ def second_bench(one, corner, check, result, run):
     if full:                                          # a pass pin: the load shows through; also at the largest
         claimed = max(liberty.read_cell(one.view(f"__{corner}.lib"), one.cell.name)["max_capacitance"].values())
         for pin in spec["pass_inputs"]:                 # load the Liberty claims
+            start = {}                                  # each tuning starts where the last of its edge ended
             for out, function in spec["outputs"].items():
                 others = {o: loads[0] for o in spec["outputs"] if o != out}
                 for side in libcheck.sensitizing_states(function, spec["inputs"], pin):
                     for e in ("rise", "fall"):
                         m = crosscheck.measure(*args, pin, side, e, slews[REF[0]], claimed, run, out, None,
-                                               spec["pass_inputs"], others)
+                                               spec["pass_inputs"], others, start_pf=start.get(e))
+                        start[e] = m["driver_load_pf"]
                         caps[pin][e] = max(caps[pin][e], m["pin_cap"])
     leak = crosscheck.leakage(cell["text"], one.cell.name, cell["ports"], corner, spec["inputs"], run)
     return {"point": REF, "arcs": arcs, "pin_cap": caps, "leakage": leak, "best": best}
@@ -184,6 +188,47 @@ def test_live_point_read_at_the_index_slew_between_its_two_nearest_runs():
     assert characterize.at_slew(runs, 1.00)["d"] == pytest.approx(4.0)
     assert characterize.at_slew(runs, 1.01)["d"] == pytest.approx(5.0)
     assert characterize.at_slew([(1e-13, {"s": 1.0, "d": 3.0})] * 2, 1.0)["d"] == 3.0
+
+
+def test_one_run_point_taken_to_the_index_along_its_table():
+    """A live point that stopped at one run, off the index slew, is moved to it along the chord of its table's
+    neighbouring slews (a figure linear in the slew comes out exact); a point at its index is left alone."""
+    table = SimpleNamespace(rows=[0, 1, 2], slews_ns=[1.0, 2.0, 3.0])
+    figs = {(0, i, 0): {"pin_slew": s, **{f: 2 * s + 1 for f in characterize.SLOPED}}
+            for i, s in enumerate((1.0, 2.008, 3.0))}
+    moved = characterize.Characterizer.to_index_slew(table, figs)
+    assert moved[(0, 1, 0)]["delay"] == pytest.approx(5.0) and moved[(0, 1, 0)]["pin_slew"] == 2.0
+    assert moved[(0, 0, 0)]["energy"] == figs[(0, 0, 0)]["energy"] == 3.0
+
+
+def _sparse(lib_cell, keep):
+    """A characterization result shaped as the characterizer writes it, from a Liberty cell, with only row `keep`."""
+    arcs = {}
+    for out, pin, when, arc in liberty.each_arc(lib_cell):
+        sets = arcs.setdefault(out, {}).setdefault(pin, {})
+        target = sets.setdefault("when", {}).setdefault(when, {}) if when else sets
+        target["energy"] = "rise_power" in arc
+        for kind in characterize.TABLES:
+            rows = arc.get(kind) or [[0.0] * len(lib_cell["index_2"])] * len(lib_cell["index_1"])
+            target[kind] = [list(r) if i == keep else [None] * len(r) for i, r in enumerate(rows)]
+    return {"cell": "ubs_xor2c_1", "arcs": arcs}
+
+
+def test_sampled_build_completes_its_liberty_from_the_committed_one(tmp_path):
+    """CI's sampled build keeps its own reference row and takes every other row from the committed Liberty; with
+    no committed Liberty to take them from it names the file and says to regenerate."""
+    cell = cells.load("ubs_xor2c_1")
+    lib = cell.view(f"__{TYP}.lib")
+    committed = liberty.read_cell(lib, cell.name)
+    ref = liberty.reference_index(committed)[0]
+    result = _sparse(committed, ref)
+    cellviews.complete_from(result, lib, keep=ref)
+    for out, pin, when, arc in liberty.each_arc(committed):
+        ours = result["arcs"][out][pin]
+        ours = ours["when"][when] if when else ours
+        assert all(ours[k] == arc[k] for k in characterize.TABLES if k in arc)
+    with pytest.raises(cellviews.CommittedViewMissing, match=r"nowhere\.lib: no cell_rise for A -> X .*regenerate"):
+        cellviews.complete_from(_sparse(committed, ref), tmp_path / "nowhere.lib", keep=ref)
 
 
 def test_netlist_case_collision_renamed(one):

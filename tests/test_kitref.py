@@ -134,7 +134,7 @@ def all_states(cell):
 
 FULL_ADDER = Path(__file__).parent / "cases" / "full_adder.v"
 MAPPED = Path(__file__).parent / "fixtures" / "full_adder_abc_sg13g2.v"
-ADDERS = ("ubs_fa_1", "ubs_fa_2")  # ubs_fa_2 parked in wip/ (issue 9): the same composition
+ADDERS = ("ubs_fa_1", "ubs_fa_2")  # the same composition
 
 
 def test_full_adder_mapping_reproduced():
@@ -145,7 +145,7 @@ def test_full_adder_mapping_reproduced():
 
 @pytest.mark.parametrize("name", ADDERS)
 def test_adder_composition_is_the_mapping(name):
-    cell = cells.load(name) if name in cells.names() else cells.load(name, cells.ROOT / "wip")
+    cell = cells.load(name)
     assert list(cell.kit_equivalent_netlist) == kitref.mapped_lines(MAPPED.read_text())
 
 

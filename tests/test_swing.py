@@ -65,12 +65,17 @@ def test_levels_hold_at_every_corner_and_over_mismatch(one, figures):
 
 def test_shrunk_pull_down_fails_the_swing_check(one, tmp_path):
     """The restoring devices out of their window (spec: the pull-down shrunk; a full adder, whose outputs come from
-    transmission gates, its own: the pull-down grown until the passes cannot flip H) fail the check."""
+    transmission gates, its own: the pull-down grown until the passes cannot flip H) fail the check: at typ, or
+    where typ does not show it, at the other swing corners (a miss at any corner fails the cell)."""
     bad = swing.write_shrunk(swing.named_netlist(one.extracted, one.cell.name), one.cell.name, tmp_path / "shrunk.spice")
     damaged, damage = swing.load(bad, one.cell.name), swing.damage_of(one.cell)
     assert damage == {**SWING["damage"], **one.cell.swing_damage}
     assert damaged["width_um"][damage["role"]] == pytest.approx(damage["width_um"])
-    got = swing.measure(bad, one.cell.name, tmp_path / "run", mismatch=False, load_pf=claimed_load_pf(one))
+    for corners in ([TYP], [c for c in swing.corners() if c != TYP]):
+        got = swing.measure(bad, one.cell.name, tmp_path / "run", corners, mismatch=False,
+                            load_pf=claimed_load_pf(one))
+        if not got["passes"]:
+            break
     assert not got["passes"]
     assert any(kind in m for m in got["misses"] for kind in ("stuck", "high", "low", "not settled"))
 

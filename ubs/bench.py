@@ -2,9 +2,9 @@
 
     python3 -m ubs.bench [CELL...]      (make bench)
 
-Per cell: the CPU seconds (user + system, ngspice and the kit's decks included) of its build, then of its
-per-cell tests on that build (pytest --cell C --built-from build/bench). Prints a table and writes
-reports/bench.yaml, the evidence of the manifest's ci_cost_per_cell figure.
+Per cell: the CPU seconds (user + system, ngspice and the kit's decks included) of its build as CI makes it
+(ubs.build --sampled), then of its per-cell tests on that build (pytest --cell C --built-from build/bench).
+Prints a table and writes reports/bench.yaml, the evidence of the manifest's ci_cost_per_cell figure.
 """
 import os
 import re
@@ -40,7 +40,7 @@ def bench(names) -> dict:
     py = sys.executable
     out = {}
     for name in names:
-        build = timed([py, "-m", "ubs.build", name, "--out-root", BENCH], BENCH / f"{name}.build.log")
+        build = timed([py, "-m", "ubs.build", name, "--sampled", "--out-root", BENCH], BENCH / f"{name}.build.log")
         tests = timed([py, "-m", "pytest", "-p", "no:cacheprovider", "-q", "tests", "--cell", name,
                        "--built-from", BENCH], BENCH / f"{name}.tests.log")
         out[name] = {"build": build, "tests": tests, "cpu_s": round(build["cpu_s"] + tests["cpu_s"], 1)}

@@ -1,6 +1,6 @@
 """Floor 5: build and sign off a cell, the entry that `make` calls.
 
-    python3 -m ubs.build CELL... [--out-root DIR] [--install]
+    python3 -m ubs.build CELL... [--out-root DIR] [--install | --sampled]
 
 Steps, each failing the build when it misses: layout from the recipe; the kit's DRC (one run over a panel of
 arrangements: between fill cells, rows of itself flipped beside kit cells, rows sharing each rail); the kit's LVS
@@ -10,7 +10,8 @@ ratioed cell the swing over corners and mismatch (ubs.char.swing). Stated, not f
 (ubs.char.path) and the worst delay, in figures.yaml (the figures spec/release.yaml targets) and the datasheet,
 which also sets the cell against the kit's own cells (ubs.char.kitref). Cells build in parallel, each in build/<cell>/ (or
 OUT_ROOT/<cell>); only a cell that passed copies its views into cells/<cell>/ (--install), so a failed run never
-replaces good views.
+replaces good views. --sampled is CI's build (the tests' session build): every step, but the Liberty tables made
+only at the reference slew and completed from the committed views (ubs.views.cellviews); it never installs.
 """
 import argparse
 import concurrent.futures
@@ -152,12 +153,14 @@ def cell_checks(cell, pex_net, made, work, report) -> tuple:
     return figures, sections
 
 
-def build(name, out=None, log=print):
+def build(name, out=None, log=print, sampled=False):
+    """Build and sign off one cell into out/ (default build/<cell>/); sampled: CI's build, its Liberty tables made
+    only at the reference slew and completed from the committed views (ubs.views.cellviews)."""
     cell = cells.load(name)
     kit.root()
     out = (Path(out) if out else cell.build_dir).resolve()
     work = out / "work"
-    report = {"cell": name, "drc": {}, "function": {}, "steps": {}}
+    report = {"cell": name, "drc": {}, "function": {}, "steps": {}, "sampled": sampled}
     t0 = time.time()
 
     gds = write_gds(cell, out / f"{name}.gds")
@@ -176,7 +179,7 @@ def build(name, out=None, log=print):
     extractor = pex_net.read_text().splitlines()[0].lstrip("* ")
     corners = characterized()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:   # ours and the kit's, side by side
-        ours = pool.submit(cellviews.build, pex_net, views, width, extractor, cell, work / "char", corners)
+        ours = pool.submit(cellviews.build, pex_net, views, width, extractor, cell, work / "char", corners, sampled)
         theirs = pool.submit(kitref.compare, cell, corners, work / "kitref")
     made = ours.result()
     lef.write_lef(gds, views / f"{name}.lef", list(cell.inputs), list(cell.outputs), name)
@@ -206,12 +209,12 @@ def build(name, out=None, log=print):
     return report
 
 
-def build_many(names, out_root, log=print) -> tuple:
+def build_many(names, out_root, log=print, sampled=False) -> tuple:
     """Build every named cell into out_root/<cell>/ in parallel threads (each tool run waits for a free core,
     ubs.jobs). Returns ({cell: report} of those signed off, {cell: error} of those that missed)."""
     out_root = Path(out_root)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
-        futures = {n: pool.submit(build, n, out_root / n, log=log) for n in names}
+        futures = {n: pool.submit(build, n, out_root / n, log=log, sampled=sampled) for n in names}
     done = {n: f.result() for n, f in futures.items() if not f.exception()}
     return done, {n: f.exception() for n, f in futures.items() if f.exception()}
 
@@ -227,7 +230,12 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+", metavar="CELL")
     ap.add_argument("--out-root", default=str(cells.BUILD), help="each cell goes to OUT_ROOT/<cell> (default build/)")
     ap.add_argument("--install", action="store_true", help="copy the views of each signed-off cell into cells/<cell>/")
+    ap.add_argument("--sampled", action="store_true", help="CI's build: tables at the reference slew only")
     a = ap.parse_args(argv)
+    if a.install and a.sampled:
+        print("error: a sampled build completes its Liberty from the committed views: it cannot install them",
+              file=sys.stderr)
+        return 2
     try:
         kit.root()
         for name in a.cells:
@@ -235,7 +243,7 @@ def main(argv=None):
     except (kit.NoKit, FileNotFoundError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    done, failed = build_many(a.cells, a.out_root)
+    done, failed = build_many(a.cells, a.out_root, sampled=a.sampled)
     for name, report in done.items():
         if a.install:
             install(cells.load(name), Path(a.out_root) / name)

@@ -205,12 +205,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.117091, 0.202417, 0.257214, 0.34744, 0.498275, 0.749511, 1.16814", \
-          "0.151424, 0.236824, 0.291631, 0.381835, 0.532679, 0.783917, 1.20255", \
-          "0.175969, 0.261521, 0.316385, 0.406582, 0.557397, 0.808611, 1.22725", \
-          "0.212043, 0.29795, 0.353065, 0.443543, 0.594376, 0.845551, 1.26413", \
-          "0.261776, 0.348048, 0.403333, 0.494446, 0.644655, 0.895933, 1.31458", \
-          "0.326684, 0.414144, 0.469397, 0.560425, 0.714446, 0.963316, 1.3847", \
-          "0.407679, 0.497389, 0.552607, 0.642375, 0.792985, 1.0387, 1.45171" \
+          "0.151479, 0.23672, 0.291631, 0.381835, 0.532679, 0.783917, 1.20255", \
+          "0.17617, 0.261305, 0.316339, 0.406582, 0.557397, 0.808611, 1.22725", \
+          "0.212894, 0.297528, 0.352701, 0.443253, 0.594376, 0.845551, 1.26413", \
+          "0.263629, 0.34774, 0.402924, 0.4936, 0.645099, 0.896021, 1.31458", \
+          "0.332704, 0.413886, 0.469021, 0.559607, 0.711057, 0.965705, 1.38188", \
+          "0.379499, 0.497369, 0.552507, 0.642794, 0.793107, 1.04388, 1.45679" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -218,12 +218,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.021821, 0.130309, 0.208667, 0.338898, 0.557228, 0.92118, 1.52779", \
-          "0.0219839, 0.130457, 0.208684, 0.338921, 0.557264, 0.921189, 1.5278", \
-          "0.0221623, 0.130583, 0.208912, 0.338965, 0.557289, 0.921241, 1.52782", \
-          "0.0226181, 0.130753, 0.209154, 0.339407, 0.557624, 0.921376, 1.52794", \
-          "0.0236449, 0.13082, 0.208894, 0.339439, 0.558346, 0.92175, 1.52833", \
-          "0.025995, 0.13148, 0.209379, 0.33976, 0.557909, 0.922586, 1.52964", \
-          "0.0302789, 0.132965, 0.210199, 0.339749, 0.558103, 0.922275, 1.52971" \
+          "0.0221218, 0.130327, 0.208684, 0.338921, 0.557264, 0.921189, 1.5278", \
+          "0.0225054, 0.130369, 0.208753, 0.338965, 0.557289, 0.921241, 1.52782", \
+          "0.0241751, 0.130473, 0.208869, 0.339166, 0.557624, 0.921376, 1.52794", \
+          "0.0319947, 0.130747, 0.208993, 0.339234, 0.55766, 0.921703, 1.52833", \
+          "0.0511458, 0.131413, 0.209375, 0.339319, 0.557436, 0.921898, 1.52849", \
+          "0.0751073, 0.132805, 0.210227, 0.339713, 0.557626, 0.921765, 1.52883" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -231,12 +231,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.114622, 0.176948, 0.215912, 0.280031, 0.387222, 0.56577, 0.863284", \
-          "0.144958, 0.20742, 0.246383, 0.31049, 0.417683, 0.59623, 0.893745", \
-          "0.167377, 0.22996, 0.268943, 0.333071, 0.440284, 0.618825, 0.916331", \
-          "0.201504, 0.264464, 0.303537, 0.367885, 0.474936, 0.653495, 0.951016", \
-          "0.249981, 0.31379, 0.352981, 0.41733, 0.524945, 0.703108, 1.00043", \
-          "0.316765, 0.382458, 0.421743, 0.486185, 0.594273, 0.776474, 1.07718", \
-          "0.407743, 0.476769, 0.516277, 0.58048, 0.687013, 0.863243, 1.16187" \
+          "0.144966, 0.207351, 0.246397, 0.31049, 0.417683, 0.59623, 0.893745", \
+          "0.167356, 0.229901, 0.268915, 0.333041, 0.440284, 0.618825, 0.916331", \
+          "0.201736, 0.264365, 0.303439, 0.367642, 0.47503, 0.653495, 0.951016", \
+          "0.251757, 0.313641, 0.352813, 0.417117, 0.524587, 0.703359, 1.00049", \
+          "0.323258, 0.382384, 0.421628, 0.485898, 0.593363, 0.772737, 1.07391", \
+          "0.382744, 0.476736, 0.516258, 0.580525, 0.687552, 0.865392, 1.1608" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -244,12 +244,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0163105, 0.0881792, 0.140053, 0.226569, 0.371793, 0.613926, 1.0175", \
-          "0.0164856, 0.0882874, 0.140188, 0.226611, 0.371837, 0.613956, 1.01751", \
-          "0.0167029, 0.088432, 0.140276, 0.226647, 0.371898, 0.613958, 1.01755", \
-          "0.017254, 0.0885907, 0.140246, 0.226873, 0.37207, 0.614097, 1.01757", \
-          "0.0184601, 0.0888769, 0.140632, 0.227085, 0.372, 0.615097, 1.01816", \
-          "0.021143, 0.0899005, 0.14122, 0.22737, 0.372462, 0.614189, 1.0194", \
-          "0.0255485, 0.0920058, 0.142508, 0.228014, 0.372739, 0.61483, 1.01951" \
+          "0.0168087, 0.0882149, 0.140151, 0.226611, 0.371837, 0.613956, 1.01751", \
+          "0.0176227, 0.0882748, 0.140121, 0.226643, 0.371898, 0.613958, 1.01755", \
+          "0.0196741, 0.0884224, 0.14023, 0.226663, 0.372011, 0.614097, 1.01757", \
+          "0.0229885, 0.088801, 0.14044, 0.226793, 0.37187, 0.614276, 1.01768", \
+          "0.0496339, 0.0898728, 0.141015, 0.227028, 0.372043, 0.614266, 1.01809", \
+          "0.0679745, 0.0919655, 0.14238, 0.227833, 0.372389, 0.614288, 1.01829" \
           );
         }
       }
@@ -263,12 +263,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.172375, 0.258049, 0.312876, 0.403117, 0.553949, 0.805175, 1.22379", \
-          "0.204464, 0.290345, 0.345142, 0.435378, 0.586201, 0.837425, 1.25604", \
-          "0.231607, 0.317525, 0.372312, 0.462572, 0.613398, 0.86462, 1.28323", \
-          "0.273656, 0.359754, 0.414821, 0.50494, 0.655701, 0.906856, 1.32547", \
-          "0.333709, 0.420175, 0.475407, 0.566571, 0.719795, 0.968095, 1.38654", \
-          "0.415921, 0.503227, 0.558437, 0.649057, 0.797455, 1.04816, 1.46561", \
-          "0.526125, 0.615353, 0.670519, 0.761516, 0.914799, 1.16403, 1.58096" \
+          "0.204514, 0.290148, 0.345142, 0.435378, 0.586201, 0.837425, 1.25604", \
+          "0.231753, 0.31736, 0.372269, 0.462572, 0.613398, 0.86462, 1.28323", \
+          "0.273948, 0.359557, 0.414523, 0.505088, 0.655701, 0.906856, 1.32547", \
+          "0.33494, 0.419971, 0.475041, 0.565636, 0.717376, 0.971031, 1.38654", \
+          "0.410672, 0.50307, 0.55813, 0.648601, 0.799932, 1.04833, 1.46702", \
+          "0.542556, 0.615189, 0.670327, 0.760823, 0.912364, 1.16586, 1.58254" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -276,12 +276,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0224797, 0.130434, 0.208717, 0.338914, 0.557233, 0.921183, 1.52779", \
-          "0.0225973, 0.130557, 0.208815, 0.338968, 0.557248, 0.921202, 1.5278", \
-          "0.0227228, 0.13058, 0.208932, 0.339065, 0.557296, 0.921249, 1.52783", \
-          "0.0230334, 0.13082, 0.208849, 0.339173, 0.557521, 0.921288, 1.52792", \
-          "0.0236699, 0.131018, 0.209241, 0.339369, 0.557461, 0.922202, 1.52819", \
-          "0.0251445, 0.131376, 0.209353, 0.339115, 0.557941, 0.921583, 1.52884", \
-          "0.0279292, 0.132206, 0.209923, 0.339904, 0.558436, 0.921461, 1.52838" \
+          "0.022862, 0.13045, 0.208815, 0.338968, 0.557248, 0.921202, 1.5278", \
+          "0.0237064, 0.130478, 0.208861, 0.339065, 0.557296, 0.921249, 1.52783", \
+          "0.0248713, 0.130552, 0.208805, 0.339058, 0.557521, 0.921288, 1.52792", \
+          "0.0315718, 0.130721, 0.209011, 0.339112, 0.557373, 0.921644, 1.52819", \
+          "0.0490599, 0.131094, 0.209186, 0.339184, 0.557647, 0.92134, 1.52863", \
+          "0.0746951, 0.131985, 0.209652, 0.339512, 0.557717, 0.921435, 1.52887" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -289,12 +289,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.123524, 0.186411, 0.225497, 0.28972, 0.397003, 0.575635, 0.873229", \
-          "0.155212, 0.218235, 0.257287, 0.321518, 0.428798, 0.607424, 0.905017", \
-          "0.178462, 0.241579, 0.280741, 0.344988, 0.452264, 0.630913, 0.928497", \
-          "0.213842, 0.277261, 0.316569, 0.381181, 0.488811, 0.667457, 0.96501", \
-          "0.262893, 0.326766, 0.366057, 0.430728, 0.538396, 0.716582, 1.01378", \
-          "0.326217, 0.391448, 0.430825, 0.49554, 0.603886, 0.7867, 1.08459", \
-          "0.405621, 0.473492, 0.512968, 0.57726, 0.683767, 0.860117, 1.1589" \
+          "0.155234, 0.218149, 0.257299, 0.321518, 0.428798, 0.607424, 0.905017", \
+          "0.17867, 0.241489, 0.280667, 0.344941, 0.452264, 0.630913, 0.928497", \
+          "0.215023, 0.277076, 0.31636, 0.380807, 0.488465, 0.667457, 0.96501", \
+          "0.263166, 0.32665, 0.365904, 0.430346, 0.537976, 0.716959, 1.01412", \
+          "0.33167, 0.391353, 0.430691, 0.49512, 0.602775, 0.782508, 1.0842", \
+          "0.376373, 0.473467, 0.512934, 0.57731, 0.684523, 0.862323, 1.1578" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -302,12 +302,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0167116, 0.0885636, 0.140406, 0.226886, 0.372078, 0.614186, 1.01775", \
-          "0.0168481, 0.088764, 0.140546, 0.226927, 0.372131, 0.61422, 1.01776", \
-          "0.0170152, 0.088669, 0.140686, 0.22709, 0.37219, 0.614282, 1.01781", \
-          "0.0173621, 0.0888331, 0.140555, 0.227015, 0.372697, 0.614457, 1.01798", \
-          "0.0182372, 0.0890459, 0.140879, 0.227081, 0.372388, 0.615222, 1.01803", \
-          "0.0204274, 0.0898147, 0.141179, 0.227524, 0.372391, 0.614564, 1.01961", \
-          "0.0243932, 0.0914007, 0.142241, 0.228199, 0.372976, 0.615013, 1.01981" \
+          "0.0172015, 0.0885903, 0.140448, 0.226927, 0.372131, 0.61422, 1.01776", \
+          "0.0175397, 0.0886315, 0.14054, 0.227008, 0.37219, 0.614282, 1.01781", \
+          "0.0205148, 0.0887329, 0.140552, 0.227019, 0.372366, 0.614457, 1.01798", \
+          "0.0330949, 0.0889949, 0.140722, 0.22713, 0.37225, 0.614442, 1.01838", \
+          "0.0435805, 0.0897435, 0.141126, 0.227317, 0.372488, 0.614681, 1.01807", \
+          "0.0675972, 0.0913852, 0.142177, 0.227962, 0.372593, 0.614708, 1.01859" \
           );
         }
       }
@@ -321,12 +321,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.112043, 0.197346, 0.252099, 0.342269, 0.493045, 0.744234, 1.16283", \
-          "0.144065, 0.229397, 0.284156, 0.37435, 0.525132, 0.776327, 1.19492", \
-          "0.166302, 0.251715, 0.306432, 0.39663, 0.547432, 0.798652, 1.21724", \
-          "0.198493, 0.284169, 0.338976, 0.42932, 0.580128, 0.831335, 1.24995", \
-          "0.242696, 0.328912, 0.383881, 0.474082, 0.624959, 0.876979, 1.29556", \
-          "0.300076, 0.387846, 0.442932, 0.533829, 0.684554, 0.938543, 1.35271", \
-          "0.369952, 0.460706, 0.516044, 0.606781, 0.757297, 1.01401, 1.42067" \
+          "0.144118, 0.229332, 0.284156, 0.37435, 0.525132, 0.776327, 1.19492", \
+          "0.166491, 0.251623, 0.306495, 0.39663, 0.547432, 0.798652, 1.21724", \
+          "0.198728, 0.284002, 0.338936, 0.429222, 0.580128, 0.831335, 1.24995", \
+          "0.242514, 0.328767, 0.383769, 0.474103, 0.62493, 0.876114, 1.29556", \
+          "0.297016, 0.387648, 0.44272, 0.533252, 0.684456, 0.93596, 1.35682", \
+          "0.370156, 0.460547, 0.515885, 0.606362, 0.757536, 1.00847, 1.43221" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -334,12 +334,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0217665, 0.130295, 0.20866, 0.338895, 0.557226, 0.921178, 1.52779", \
-          "0.0219194, 0.13039, 0.20873, 0.338943, 0.557252, 0.921198, 1.5278", \
-          "0.0221475, 0.130414, 0.208785, 0.339079, 0.557331, 0.921238, 1.52782", \
-          "0.0227042, 0.13076, 0.209021, 0.339562, 0.557486, 0.921366, 1.52781", \
-          "0.0238815, 0.131027, 0.209012, 0.339069, 0.557786, 0.921471, 1.52837", \
-          "0.0265797, 0.131677, 0.209578, 0.339591, 0.558345, 0.922917, 1.52824", \
-          "0.0317612, 0.133242, 0.210753, 0.339875, 0.558552, 0.921979, 1.52854" \
+          "0.0220896, 0.130318, 0.20873, 0.338943, 0.557252, 0.921198, 1.5278", \
+          "0.0226416, 0.130369, 0.208724, 0.339079, 0.557331, 0.921238, 1.52782", \
+          "0.0259992, 0.130484, 0.208851, 0.338982, 0.557486, 0.921366, 1.52781", \
+          "0.032776, 0.130769, 0.208974, 0.339111, 0.557548, 0.921367, 1.52837", \
+          "0.0636975, 0.131621, 0.209463, 0.339338, 0.557515, 0.921617, 1.52898", \
+          "0.067733, 0.133164, 0.21056, 0.339783, 0.557613, 0.92193, 1.52807" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -347,12 +347,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.110348, 0.172621, 0.211549, 0.275633, 0.382795, 0.561322, 0.858821", \
-          "0.142063, 0.204563, 0.243505, 0.307578, 0.414736, 0.593264, 0.890759", \
-          "0.16483, 0.227426, 0.266434, 0.330533, 0.437728, 0.616244, 0.913731", \
-          "0.199105, 0.262127, 0.301166, 0.365497, 0.472595, 0.651127, 0.948642", \
-          "0.248028, 0.312046, 0.351207, 0.415603, 0.522977, 0.701186, 0.998773", \
-          "0.315237, 0.381524, 0.420793, 0.485229, 0.593211, 0.77522, 1.07646", \
-          "0.405119, 0.4753, 0.514912, 0.579109, 0.685604, 0.861922, 1.16061" \
+          "0.142093, 0.204453, 0.243481, 0.307578, 0.414736, 0.593264, 0.890759", \
+          "0.16485, 0.227382, 0.266395, 0.330502, 0.437728, 0.616244, 0.913731", \
+          "0.199401, 0.262036, 0.30109, 0.365289, 0.472609, 0.651127, 0.948642", \
+          "0.249976, 0.311918, 0.351081, 0.415351, 0.522782, 0.701394, 0.998553", \
+          "0.320936, 0.381454, 0.420692, 0.48494, 0.592389, 0.771646, 1.07265", \
+          "0.378532, 0.475285, 0.514873, 0.579127, 0.686149, 0.863979, 1.15946" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -360,12 +360,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0163117, 0.0881832, 0.140058, 0.226572, 0.371792, 0.613925, 1.0175", \
-          "0.0165396, 0.0882893, 0.140135, 0.226657, 0.371818, 0.61394, 1.01752", \
-          "0.0168354, 0.088474, 0.14022, 0.22666, 0.371848, 0.614001, 1.01756", \
-          "0.0174573, 0.0885694, 0.140259, 0.226801, 0.371952, 0.614048, 1.01761", \
-          "0.0188707, 0.088988, 0.140624, 0.227055, 0.371995, 0.615101, 1.01821", \
-          "0.0219172, 0.090186, 0.141299, 0.227374, 0.372487, 0.614241, 1.0194", \
-          "0.0268444, 0.0926901, 0.142792, 0.228217, 0.372741, 0.61476, 1.01952" \
+          "0.0168961, 0.0882311, 0.140182, 0.226657, 0.371818, 0.61394, 1.01752", \
+          "0.0179531, 0.0883083, 0.140185, 0.226639, 0.371848, 0.614001, 1.01756", \
+          "0.0191128, 0.088462, 0.140211, 0.226716, 0.37207, 0.614048, 1.01761", \
+          "0.0248752, 0.088891, 0.140403, 0.226824, 0.371874, 0.614326, 1.01776", \
+          "0.05472, 0.0901376, 0.141158, 0.227005, 0.372008, 0.614245, 1.01812", \
+          "0.0678305, 0.0926002, 0.142755, 0.228018, 0.372357, 0.614313, 1.01829" \
           );
         }
       }
@@ -379,12 +379,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.124138, 0.20941, 0.264204, 0.354421, 0.505235, 0.756449, 1.17506", \
-          "0.157824, 0.243248, 0.298044, 0.388257, 0.539074, 0.79029, 1.2089", \
-          "0.181949, 0.267556, 0.32228, 0.412515, 0.563332, 0.814568, 1.23318", \
-          "0.217453, 0.303193, 0.358191, 0.448505, 0.599336, 0.850525, 1.26909", \
-          "0.266467, 0.352731, 0.407995, 0.49869, 0.64899, 0.899374, 1.31793", \
-          "0.330671, 0.418235, 0.473451, 0.564514, 0.718159, 0.968024, 1.38716", \
-          "0.410528, 0.500461, 0.555523, 0.645214, 0.795676, 1.04064, 1.44318" \
+          "0.157868, 0.243096, 0.298044, 0.388257, 0.539074, 0.79029, 1.2089", \
+          "0.182066, 0.267282, 0.322318, 0.412515, 0.563332, 0.814568, 1.23318", \
+          "0.217976, 0.302976, 0.358044, 0.448445, 0.599336, 0.850525, 1.26909", \
+          "0.267005, 0.352525, 0.407579, 0.498174, 0.649343, 0.900408, 1.31793", \
+          "0.33646, 0.418028, 0.473095, 0.563638, 0.715175, 0.969373, 1.38662", \
+          "0.381045, 0.500421, 0.555458, 0.645816, 0.795919, 1.04653, 1.45875" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -392,12 +392,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0218527, 0.130249, 0.208627, 0.338884, 0.557224, 0.921179, 1.52779", \
-          "0.0220325, 0.130404, 0.208716, 0.338932, 0.557248, 0.921194, 1.52779", \
-          "0.0221994, 0.130492, 0.208749, 0.339055, 0.557316, 0.921252, 1.52783", \
-          "0.022639, 0.130473, 0.209009, 0.339124, 0.557645, 0.92143, 1.52794", \
-          "0.0236519, 0.130694, 0.208815, 0.339294, 0.55833, 0.921815, 1.52829", \
-          "0.025745, 0.131426, 0.209403, 0.339692, 0.557668, 0.922349, 1.52969", \
-          "0.0295026, 0.132499, 0.21001, 0.339613, 0.558228, 0.922108, 1.52934" \
+          "0.0222375, 0.130267, 0.208716, 0.338932, 0.557248, 0.921194, 1.52779", \
+          "0.0233866, 0.130303, 0.208811, 0.339055, 0.557316, 0.921252, 1.52783", \
+          "0.023953, 0.130388, 0.208827, 0.339031, 0.557645, 0.92143, 1.52794", \
+          "0.035008, 0.130609, 0.208787, 0.339183, 0.55766, 0.92171, 1.52829", \
+          "0.0493355, 0.131181, 0.209145, 0.339189, 0.55735, 0.921894, 1.52832", \
+          "0.075643, 0.132456, 0.209913, 0.339558, 0.557705, 0.921806, 1.52886" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -405,12 +405,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.122496, 0.185432, 0.224527, 0.288755, 0.396042, 0.574676, 0.87227", \
-          "0.156659, 0.219746, 0.258802, 0.323046, 0.430328, 0.608953, 0.906549", \
-          "0.181732, 0.244928, 0.284081, 0.348379, 0.455641, 0.634292, 0.931876", \
-          "0.219827, 0.283223, 0.322568, 0.387087, 0.49479, 0.673436, 0.971017", \
-          "0.274227, 0.338004, 0.377319, 0.441983, 0.549663, 0.729006, 1.02648", \
-          "0.34985, 0.414821, 0.454178, 0.518877, 0.627085, 0.806598, 1.1043", \
-          "0.450911, 0.518307, 0.557868, 0.622642, 0.730805, 0.910046, 1.2059" \
+          "0.156709, 0.219649, 0.258809, 0.323046, 0.430328, 0.608953, 0.906549", \
+          "0.181907, 0.244801, 0.284038, 0.348322, 0.455641, 0.634292, 0.931876", \
+          "0.220194, 0.283064, 0.32235, 0.386787, 0.494414, 0.673436, 0.971017", \
+          "0.27702, 0.337906, 0.37718, 0.441579, 0.54931, 0.728261, 1.0267", \
+          "0.339267, 0.414737, 0.454038, 0.518477, 0.62612, 0.805617, 1.10418", \
+          "0.455111, 0.518217, 0.557703, 0.622194, 0.729895, 0.909307, 1.20762" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -418,12 +418,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0168036, 0.0885919, 0.140425, 0.226897, 0.372083, 0.61419, 1.01775", \
-          "0.0169603, 0.0887212, 0.140554, 0.226968, 0.372138, 0.614218, 1.01777", \
-          "0.0170927, 0.0888342, 0.140726, 0.227089, 0.372141, 0.614253, 1.01781", \
-          "0.0174259, 0.0889421, 0.140777, 0.227285, 0.372613, 0.614385, 1.01797", \
-          "0.0181988, 0.0891358, 0.140659, 0.227342, 0.372429, 0.614821, 1.01834", \
-          "0.0201272, 0.0896392, 0.141219, 0.22744, 0.372897, 0.614529, 1.01913", \
-          "0.0236539, 0.0910358, 0.141915, 0.227971, 0.373015, 0.61491, 1.01843" \
+          "0.0172692, 0.0886231, 0.140505, 0.226968, 0.372138, 0.614218, 1.01777", \
+          "0.0186258, 0.0886691, 0.14055, 0.226957, 0.372141, 0.614253, 1.01781", \
+          "0.0189964, 0.0887449, 0.140614, 0.227082, 0.372369, 0.614385, 1.01797", \
+          "0.0313758, 0.0889706, 0.140629, 0.227152, 0.372307, 0.614672, 1.01853", \
+          "0.0533391, 0.0896097, 0.141026, 0.227293, 0.372447, 0.614357, 1.01838", \
+          "0.0445163, 0.0909559, 0.14189, 0.227683, 0.372454, 0.614462, 1.01804" \
           );
         }
       }
@@ -437,12 +437,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.176716, 0.262391, 0.317217, 0.407458, 0.55829, 0.809516, 1.22813", \
-          "0.206131, 0.291977, 0.346788, 0.437012, 0.58784, 0.839062, 1.25768", \
-          "0.229606, 0.315513, 0.370344, 0.460572, 0.611425, 0.862631, 1.28124", \
-          "0.26666, 0.352822, 0.407928, 0.498195, 0.648963, 0.900147, 1.31878", \
-          "0.320296, 0.406778, 0.462057, 0.552752, 0.704896, 0.954003, 1.37292", \
-          "0.394965, 0.482226, 0.537448, 0.628607, 0.780364, 1.03314, 1.45103", \
-          "0.496819, 0.58556, 0.640833, 0.731729, 0.882864, 1.13377, 1.55016" \
+          "0.206183, 0.291811, 0.346788, 0.437012, 0.58784, 0.839062, 1.25768", \
+          "0.229707, 0.315341, 0.370277, 0.460572, 0.611425, 0.862631, 1.28124", \
+          "0.26719, 0.352537, 0.407631, 0.498226, 0.648963, 0.900147, 1.31878", \
+          "0.322055, 0.406526, 0.461632, 0.552282, 0.703651, 0.956055, 1.37292", \
+          "0.402988, 0.481982, 0.537087, 0.627613, 0.779294, 1.03148, 1.45184", \
+          "0.49042, 0.585423, 0.640527, 0.731051, 0.882615, 1.13422, 1.55198" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -450,12 +450,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0224732, 0.13043, 0.208716, 0.338915, 0.557234, 0.921183, 1.52779", \
-          "0.0225704, 0.130589, 0.208797, 0.338956, 0.557261, 0.921196, 1.52779", \
-          "0.0226787, 0.130578, 0.20898, 0.339015, 0.557272, 0.921245, 1.52782", \
-          "0.0229549, 0.130712, 0.208831, 0.339346, 0.557392, 0.921295, 1.52786", \
-          "0.0235451, 0.130953, 0.208925, 0.339636, 0.557707, 0.922025, 1.52834", \
-          "0.0248225, 0.131201, 0.209441, 0.339766, 0.557925, 0.922021, 1.52942", \
-          "0.0271885, 0.132133, 0.209836, 0.339859, 0.558218, 0.921423, 1.53002" \
+          "0.0227612, 0.130445, 0.208797, 0.338956, 0.557261, 0.921196, 1.52779", \
+          "0.0236609, 0.130469, 0.208788, 0.339015, 0.557272, 0.921245, 1.52782", \
+          "0.0252995, 0.130535, 0.208831, 0.339092, 0.557392, 0.921295, 1.52786", \
+          "0.0337304, 0.130697, 0.209007, 0.339153, 0.557343, 0.921928, 1.52834", \
+          "0.0477824, 0.131063, 0.209169, 0.339197, 0.557382, 0.921712, 1.52887", \
+          "0.0689897, 0.13185, 0.209499, 0.339321, 0.557639, 0.921601, 1.52894" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -463,12 +463,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.129705, 0.192645, 0.231739, 0.295966, 0.403254, 0.581887, 0.879482", \
-          "0.163262, 0.226389, 0.265471, 0.329697, 0.436984, 0.615615, 0.913208", \
-          "0.188325, 0.251502, 0.29077, 0.354999, 0.462267, 0.640897, 0.938494", \
-          "0.227155, 0.290495, 0.329769, 0.394239, 0.502055, 0.680666, 0.978232", \
-          "0.282027, 0.345824, 0.385121, 0.449693, 0.557279, 0.737684, 1.0348", \
-          "0.355083, 0.42, 0.459417, 0.524086, 0.632502, 0.811555, 1.11011", \
-          "0.450619, 0.517768, 0.55733, 0.622115, 0.730221, 0.90927, 1.20433" \
+          "0.163313, 0.226242, 0.265473, 0.329697, 0.436984, 0.615615, 0.913208", \
+          "0.188572, 0.251378, 0.290611, 0.354963, 0.462267, 0.640897, 0.938494", \
+          "0.22783, 0.290386, 0.329631, 0.394009, 0.501505, 0.680666, 0.978232", \
+          "0.282663, 0.34571, 0.384982, 0.449362, 0.556914, 0.735826, 1.03538", \
+          "0.342841, 0.41995, 0.459239, 0.523667, 0.631352, 0.811098, 1.10903", \
+          "0.454549, 0.51768, 0.557169, 0.621674, 0.729374, 0.908713, 1.20685" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -476,12 +476,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0168076, 0.0885905, 0.140425, 0.226898, 0.372083, 0.61419, 1.01775", \
-          "0.0169302, 0.0887616, 0.140554, 0.226936, 0.372127, 0.614222, 1.01775", \
-          "0.0170274, 0.0887622, 0.14052, 0.227045, 0.372262, 0.614281, 1.01778", \
-          "0.017355, 0.0889258, 0.140581, 0.22736, 0.372369, 0.614391, 1.0179", \
-          "0.0181225, 0.0890996, 0.140689, 0.227158, 0.372626, 0.614575, 1.01852", \
-          "0.0199546, 0.0897427, 0.141064, 0.227292, 0.372731, 0.614508, 1.0189", \
-          "0.0232707, 0.0909441, 0.141889, 0.228007, 0.373054, 0.614943, 1.01852" \
+          "0.0173054, 0.0886119, 0.140534, 0.226936, 0.372127, 0.614222, 1.01775", \
+          "0.017536, 0.0886497, 0.140555, 0.227085, 0.372262, 0.614281, 1.01778", \
+          "0.0196951, 0.0887312, 0.1406, 0.227043, 0.372204, 0.614391, 1.0179", \
+          "0.0264509, 0.0889539, 0.140677, 0.227015, 0.372385, 0.614662, 1.01853", \
+          "0.0624924, 0.089647, 0.141058, 0.22726, 0.37238, 0.614342, 1.01847", \
+          "0.0447767, 0.0908787, 0.141876, 0.22773, 0.372462, 0.614439, 1.01804" \
           );
         }
       }
@@ -492,12 +492,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0112427, 0.0122169, 0.0122912, 0.0123412, 0.0123783, 0.0124062, 0.012428", \
-          "0.0115216, 0.0118859, 0.0119593, 0.0120014, 0.0120429, 0.0120711, 0.012094", \
-          "0.0115604, 0.0118397, 0.0119258, 0.0119732, 0.0120131, 0.0120436, 0.0120694", \
-          "0.0117731, 0.0121455, 0.012198, 0.0121801, 0.0122157, 0.0122468, 0.0122714", \
-          "0.012464, 0.0128323, 0.012897, 0.0128616, 0.0128628, 0.0128541, 0.012877", \
-          "0.0141674, 0.0144642, 0.0145835, 0.01469, 0.0146534, 0.0147453, 0.0148903", \
-          "0.0179102, 0.0181146, 0.0181541, 0.0182247, 0.0182017, 0.0182426, 0.0184737" \
+          "0.0115209, 0.011863, 0.0119593, 0.0120014, 0.0120429, 0.0120711, 0.012094", \
+          "0.0115584, 0.0118272, 0.0119239, 0.0119732, 0.0120131, 0.0120436, 0.0120694", \
+          "0.0118176, 0.0121339, 0.0121921, 0.0121572, 0.0122157, 0.0122468, 0.0122714", \
+          "0.0119795, 0.012793, 0.0128993, 0.0129453, 0.0128591, 0.0128513, 0.012877", \
+          "0.0151438, 0.0144521, 0.014537, 0.0146378, 0.0147218, 0.0147367, 0.0147063", \
+          "0.0179123, 0.0181308, 0.0181907, 0.0182093, 0.0182772, 0.0182315, 0.0182576" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -505,12 +505,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0112059, 0.0121709, 0.0122171, 0.0122468, 0.0122651, 0.012276, 0.0122831", \
-          "0.0115204, 0.0118403, 0.0118615, 0.0119013, 0.0119157, 0.0119298, 0.0119343", \
-          "0.0114111, 0.0118086, 0.0118551, 0.011813, 0.0118242, 0.0118344, 0.0118419", \
-          "0.0113967, 0.011799, 0.0118488, 0.0118849, 0.0118555, 0.0118227, 0.0118288", \
-          "0.0117379, 0.0121434, 0.012216, 0.0122301, 0.0122287, 0.0121628, 0.0121207", \
-          "0.0130571, 0.0134173, 0.0134716, 0.0135533, 0.0137682, 0.0145989, 0.0136688", \
-          "0.0164138, 0.0167096, 0.0167714, 0.016797, 0.0166616, 0.0163441, 0.0168711" \
+          "0.0115267, 0.0118117, 0.0118787, 0.0119013, 0.0119157, 0.0119298, 0.0119343", \
+          "0.0113912, 0.0118211, 0.0118295, 0.0118115, 0.0118242, 0.0118344, 0.0118419", \
+          "0.0114128, 0.0117997, 0.0118419, 0.0118788, 0.0118671, 0.0118227, 0.0118288", \
+          "0.011007, 0.0121259, 0.0121966, 0.0122493, 0.0122638, 0.0122454, 0.0121361", \
+          "0.0138448, 0.0134137, 0.0134784, 0.0135186, 0.0135717, 0.0137833, 0.0146093", \
+          "0.016463, 0.0167124, 0.0167792, 0.016823, 0.0168225, 0.0167095, 0.0163358" \
           );
         }
       }
@@ -521,12 +521,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0130591, 0.0141179, 0.0142111, 0.014277, 0.0143264, 0.0143644, 0.0143955", \
-          "0.0128674, 0.013825, 0.0139203, 0.013987, 0.0140346, 0.0140725, 0.0141056", \
-          "0.013503, 0.013804, 0.0138683, 0.0139334, 0.0139861, 0.0140311, 0.0140601", \
-          "0.0136991, 0.0140579, 0.014097, 0.0140962, 0.0141491, 0.0141907, 0.0142231", \
-          "0.0142847, 0.0146373, 0.0146468, 0.0146983, 0.0147672, 0.0147708, 0.0147987", \
-          "0.0157389, 0.0160634, 0.0161532, 0.0162075, 0.0158806, 0.0161976, 0.01625", \
-          "0.0189957, 0.0192701, 0.0193648, 0.0196328, 0.0194484, 0.0195207, 0.0197516" \
+          "0.0128715, 0.0138163, 0.0139203, 0.013987, 0.0140346, 0.0140725, 0.0141056", \
+          "0.0135087, 0.0137844, 0.0138749, 0.0139334, 0.0139861, 0.0140311, 0.0140601", \
+          "0.0136312, 0.0140679, 0.0140926, 0.0140851, 0.0141491, 0.0141907, 0.0142231", \
+          "0.0145238, 0.0146333, 0.0147051, 0.0146949, 0.0146739, 0.0147623, 0.0147987", \
+          "0.0153578, 0.0160551, 0.0161362, 0.0162051, 0.0162374, 0.0159019, 0.0161685", \
+          "0.0193247, 0.0192649, 0.0193445, 0.0194088, 0.0195726, 0.0194712, 0.0195447" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -534,12 +534,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0112794, 0.0122027, 0.0122597, 0.0123021, 0.012332, 0.0123538, 0.0123719", \
-          "0.0115, 0.0118054, 0.0118882, 0.0119214, 0.0119464, 0.0119707, 0.0119879", \
-          "0.0113925, 0.0117979, 0.0118346, 0.0117839, 0.0118263, 0.0118428, 0.0118584", \
-          "0.0113566, 0.011782, 0.0118273, 0.0118328, 0.0118186, 0.0117898, 0.0118057", \
-          "0.0115931, 0.0119846, 0.0120885, 0.0121738, 0.012105, 0.0120263, 0.0119867", \
-          "0.0126498, 0.0130074, 0.0130643, 0.0132128, 0.0132301, 0.0142268, 0.0132721", \
-          "0.0156219, 0.0159108, 0.0159693, 0.0160045, 0.0158583, 0.0155092, 0.0162014" \
+          "0.0114999, 0.0117957, 0.0118653, 0.0119214, 0.0119464, 0.0119707, 0.0119879", \
+          "0.011447, 0.0118016, 0.0118228, 0.0118007, 0.0118263, 0.0118428, 0.0118584", \
+          "0.0114228, 0.0117594, 0.0118284, 0.0118595, 0.0118086, 0.0117898, 0.0118057", \
+          "0.0108816, 0.0119807, 0.0120418, 0.0121273, 0.0121837, 0.0121219, 0.0119962", \
+          "0.0145676, 0.0130034, 0.0130723, 0.0131163, 0.0132342, 0.0132444, 0.0142319", \
+          "0.0156306, 0.015914, 0.0159838, 0.0160265, 0.0160584, 0.0159072, 0.0154906" \
           );
         }
       }
@@ -550,12 +550,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0107439, 0.011662, 0.0117124, 0.0117385, 0.0117513, 0.0117568, 0.0117593", \
-          "0.0109111, 0.0112208, 0.01128, 0.0113101, 0.0113233, 0.0113299, 0.0113328", \
-          "0.0109158, 0.011192, 0.0112428, 0.0112859, 0.0113031, 0.0113109, 0.0113154", \
-          "0.0111235, 0.0114657, 0.0115542, 0.011538, 0.0115373, 0.011557, 0.0115595", \
-          "0.0118286, 0.012156, 0.0122073, 0.0122174, 0.0122566, 0.012232, 0.0122318", \
-          "0.0135952, 0.0138746, 0.0139167, 0.0142543, 0.014067, 0.0140614, 0.0141811", \
-          "0.0175458, 0.0177477, 0.0178479, 0.0177413, 0.0174924, 0.0180144, 0.0182987" \
+          "0.0109114, 0.011208, 0.01128, 0.0113101, 0.0113233, 0.0113299, 0.0113328", \
+          "0.0109244, 0.0111883, 0.011243, 0.0112859, 0.0113031, 0.0113109, 0.0113154", \
+          "0.0111239, 0.0114791, 0.0115134, 0.011513, 0.0115373, 0.011557, 0.0115595", \
+          "0.0117036, 0.0121522, 0.012222, 0.0122554, 0.0122142, 0.0122179, 0.0122318", \
+          "0.0122956, 0.0138715, 0.0139481, 0.0139722, 0.0142918, 0.0141093, 0.0140163", \
+          "0.0182708, 0.0177471, 0.0178215, 0.0178902, 0.0177912, 0.0175307, 0.018022" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -563,12 +563,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0103346, 0.0112544, 0.0112933, 0.0113092, 0.0113192, 0.0113248, 0.0113268", \
-          "0.0105789, 0.0108646, 0.0109073, 0.010936, 0.0109405, 0.0109422, 0.0109455", \
-          "0.0105538, 0.0109397, 0.010973, 0.0109268, 0.0109293, 0.0109319, 0.0109336", \
-          "0.0107321, 0.0111182, 0.0111589, 0.0112133, 0.0111931, 0.0111549, 0.011155", \
-          "0.0113815, 0.0117738, 0.0118476, 0.0118654, 0.0118422, 0.0118081, 0.0117802", \
-          "0.013058, 0.0134051, 0.0134809, 0.0135342, 0.0137491, 0.014573, 0.0136499", \
-          "0.0168514, 0.0171291, 0.0171871, 0.0172401, 0.0170749, 0.016702, 0.0173515" \
+          "0.0105813, 0.010862, 0.0109064, 0.010936, 0.0109405, 0.0109422, 0.0109455", \
+          "0.0105155, 0.0109523, 0.0109586, 0.0109263, 0.0109293, 0.0109319, 0.0109336", \
+          "0.0107331, 0.0111246, 0.0111613, 0.0111859, 0.0111911, 0.0111549, 0.011155", \
+          "0.0107455, 0.0117589, 0.0118281, 0.0118806, 0.0118865, 0.0118533, 0.0117755", \
+          "0.013655, 0.0134024, 0.0134691, 0.0135307, 0.0135516, 0.013762, 0.0145795", \
+          "0.0168281, 0.0171307, 0.0171989, 0.0172432, 0.0172664, 0.0171221, 0.0166913" \
           );
         }
       }
@@ -579,12 +579,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0130055, 0.0138861, 0.0139497, 0.0139856, 0.014006, 0.0140171, 0.0140228", \
-          "0.0131988, 0.0135421, 0.0135929, 0.0136326, 0.0136534, 0.013668, 0.0136736", \
-          "0.0132271, 0.0134959, 0.0135645, 0.0136146, 0.0136373, 0.0136495, 0.0136544", \
-          "0.0134347, 0.0137946, 0.0138554, 0.0138256, 0.0138469, 0.0138626, 0.0138706", \
-          "0.0141177, 0.0144869, 0.0145663, 0.0144886, 0.0145494, 0.0145008, 0.0145071", \
-          "0.0158248, 0.0161251, 0.0162523, 0.0163349, 0.0162882, 0.0163631, 0.0163807", \
-          "0.0196708, 0.0198803, 0.0199222, 0.0199805, 0.0199381, 0.0198993, 0.020011" \
+          "0.013198, 0.0135104, 0.0135929, 0.0136326, 0.0136534, 0.013668, 0.0136736", \
+          "0.0132215, 0.0134981, 0.0135628, 0.0136146, 0.0136373, 0.0136495, 0.0136544", \
+          "0.0134326, 0.0138028, 0.0138436, 0.0138239, 0.0138469, 0.0138626, 0.0138706", \
+          "0.0135726, 0.0144556, 0.0145572, 0.0146166, 0.0144867, 0.0145263, 0.0145071", \
+          "0.0171105, 0.0161175, 0.0161977, 0.0163103, 0.0163698, 0.0163187, 0.016319", \
+          "0.0197119, 0.0198954, 0.019956, 0.0199914, 0.0200364, 0.0199689, 0.0199217" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -592,12 +592,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0107762, 0.0117447, 0.0118238, 0.0118808, 0.0119235, 0.0119612, 0.0119931", \
-          "0.0111137, 0.0114151, 0.0115189, 0.0115682, 0.0116089, 0.0116483, 0.0116801", \
-          "0.0111391, 0.0115489, 0.0115749, 0.0115539, 0.0115902, 0.011622, 0.0116525", \
-          "0.0113391, 0.011753, 0.011789, 0.0118162, 0.0117966, 0.0117808, 0.0118222", \
-          "0.0119741, 0.0123546, 0.0124217, 0.0125712, 0.0125813, 0.0124425, 0.0124078", \
-          "0.0135909, 0.0139425, 0.0140279, 0.0141173, 0.0139003, 0.0148099, 0.014202", \
-          "0.0172698, 0.0175692, 0.0176656, 0.0178287, 0.017866, 0.0176588, 0.017451" \
+          "0.0111191, 0.0114129, 0.0114957, 0.0115682, 0.0116089, 0.0116483, 0.0116801", \
+          "0.0111889, 0.0115426, 0.0115704, 0.011547, 0.0115902, 0.011622, 0.0116525", \
+          "0.0113533, 0.0117345, 0.0118015, 0.0118238, 0.0117919, 0.0117808, 0.0118222", \
+          "0.0120124, 0.012354, 0.0124119, 0.0124601, 0.0126044, 0.0125993, 0.0124138", \
+          "0.0157598, 0.0139404, 0.0140106, 0.0140573, 0.0141404, 0.0139203, 0.0148159", \
+          "0.0178519, 0.0175661, 0.0176416, 0.0177142, 0.0178633, 0.0179151, 0.0176504" \
           );
         }
       }
@@ -608,12 +608,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0139336, 0.0149842, 0.0150737, 0.01514, 0.0151896, 0.0152278, 0.0152592", \
-          "0.013791, 0.0148173, 0.0148931, 0.0149602, 0.0150077, 0.0150483, 0.0150786", \
-          "0.0144361, 0.0147146, 0.0148056, 0.0148691, 0.0149203, 0.0149595, 0.0149927", \
-          "0.0144678, 0.0148597, 0.0148731, 0.0148752, 0.0149083, 0.0149615, 0.0149919", \
-          "0.014753, 0.0151188, 0.0151136, 0.015358, 0.0152292, 0.0152306, 0.0152659", \
-          "0.015872, 0.0162002, 0.0163378, 0.0166013, 0.0160763, 0.0163207, 0.0164703", \
-          "0.0187953, 0.019084, 0.0191539, 0.0194296, 0.0191713, 0.0192269, 0.0195956" \
+          "0.0137961, 0.014793, 0.0148931, 0.0149602, 0.0150077, 0.0150483, 0.0150786", \
+          "0.0144396, 0.0147181, 0.0148105, 0.0148691, 0.0149203, 0.0149595, 0.0149927", \
+          "0.0144185, 0.0148427, 0.0148966, 0.014862, 0.0149083, 0.0149615, 0.0149919", \
+          "0.0151001, 0.0151105, 0.0151852, 0.0151571, 0.0153385, 0.0152273, 0.0152659", \
+          "0.0169457, 0.0161994, 0.0162705, 0.0163881, 0.0166304, 0.0160949, 0.0162859", \
+          "0.0188448, 0.0190792, 0.0191583, 0.0191969, 0.0194798, 0.0191999, 0.0192475" \
           );
         }
         fall_power (POWER_7x7ds1) {
@@ -621,12 +621,12 @@ library (ubs_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
           "0.0117526, 0.0127089, 0.0127905, 0.0128445, 0.0128898, 0.0129274, 0.0129593", \
-          "0.0121802, 0.0125076, 0.0125841, 0.0126526, 0.0126918, 0.0127303, 0.0127584", \
-          "0.0121467, 0.0125739, 0.012578, 0.012547, 0.0125888, 0.0126235, 0.0126611", \
-          "0.0121556, 0.0125632, 0.0126111, 0.0126297, 0.012596, 0.0125834, 0.012629", \
-          "0.0123982, 0.0127926, 0.0128288, 0.0130032, 0.0131253, 0.0129427, 0.0128752", \
-          "0.0134059, 0.0137641, 0.0138279, 0.0138964, 0.0136843, 0.0144413, 0.0140042", \
-          "0.0162324, 0.0165467, 0.0166415, 0.0168025, 0.016831, 0.0166493, 0.0163469" \
+          "0.0121902, 0.0124867, 0.012569, 0.0126526, 0.0126918, 0.0127303, 0.0127584", \
+          "0.0121715, 0.0125556, 0.0125918, 0.0125446, 0.0125888, 0.0126235, 0.0126611", \
+          "0.0121663, 0.0125577, 0.012609, 0.0126432, 0.0126018, 0.0125834, 0.012629", \
+          "0.0130075, 0.0127856, 0.0128463, 0.0128649, 0.013021, 0.0131404, 0.012912", \
+          "0.0154872, 0.0137641, 0.0138336, 0.0138967, 0.0139196, 0.0137021, 0.0144464", \
+          "0.0168831, 0.0165406, 0.0166183, 0.0166891, 0.0167181, 0.0168784, 0.0166404" \
           );
         }
       }

@@ -13,15 +13,17 @@ Steps (every ngspice run one thread; the arcs run side by side, ubs.jobs shares 
 
 Pure-gate pins are driven by captured driver waveforms. A pass pin (it reaches a source or drain: its driver
 feeds the output through the cell) is driven live (ubs.char.bench): the driver's output capacitor is tuned per
-point, in rounds, until the pin's slew is within MAX_PIN_SLEW_ERROR of the index; the figures are read at the
-index, interpolated between the two nearest runs (at least two a point). Held pass pins are held by the same
-driver.
+point, in rounds, until the pin's slew is within MAX_PIN_SLEW_ERROR of the index (two runs at least, or one within
+ONE_RUN_SLEW_ERROR); the figures are read at the index, interpolated between the two nearest runs or, after one
+run, along the table's slope. Held pass pins are held by the same driver. `rows` limits the tables to some slew
+rows (CI's sampled build: ubs.views.cellviews).
 
 Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
   delay 50 %/50 %, transition 20-80 %. The timed output carries the index load, every other output the smallest.
   Pin capacitance = charge into the pin between its own 20 % and 80 % crossings / (0.6 VDD) at the reference
   slew, max over the pin's sensitizing states (range = min..max) and, for a pass pin, over every load the outputs
-  are claimed for (the load shows at it through the pass devices; `by_load` keeps the worst per index load).
+  are claimed for (the load shows at it through the pass devices: every sensitizing state at the largest claimed
+  load, besides the tables' points; `by_load` keeps the tables' worst per index load).
   Max capacitance: a cell with pass pins claims its outputs only up to the largest index load whose output
   transitions at the reference slew stay within the inputs' max_transition (the largest index slew); other
   cells, the whole index.
@@ -45,9 +47,12 @@ INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
 T_START = 20e-12                 # the input waveform starts here
 TSTOP_MARGIN = 15e-9             # tran stop time past the input's end (the stop condition ends it earlier)
 MAX_PIN_SLEW_ERROR = 0.02        # a live pin's last run is this near the index before interpolating to it
+ONE_RUN_SLEW_ERROR = 0.005       # a live table point whose first run is this near stops there
 CAPTURED_SLEW_ERROR = 0.02       # a captured waveform's slew at the pin is this near the index
 LIVE_ROUNDS = 8                  # live driver: tuning rounds of the driver's capacitor (and size) at most
 LIVE_TAIL = 2.0                  # live driver: the pin has finished its edge this many index slews past the ramp
+ANCHOR_LOADS = (0, 3, 6)         # live pin: the load columns tuned first; the others start from them
+SLOPED = ("delay", "transition", "energy", "pin_cap", "pin_cap_whole")   # taken to the index slew along the table
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SENSE = {("rise", "rise"): "positive_unate", ("fall", "fall"): "positive_unate",
          ("rise", "fall"): "negative_unate", ("fall", "rise"): "negative_unate"}
@@ -95,7 +100,7 @@ def sense_of(rows) -> str:
 
 
 class Characterizer:
-    def __init__(self, netlist_path, corner_name, run_dir, cell, outputs: dict, inputs, pass_inputs=()):
+    def __init__(self, netlist_path, corner_name, run_dir, cell, outputs: dict, inputs, pass_inputs=(), rows=None):
         self.netlist_path = Path(netlist_path).resolve()
         self.corner = kit.corner(corner_name)
         self.vdd = self.corner["voltage"]
@@ -108,11 +113,13 @@ class Characterizer:
         self.slews = [s * 1e-9 for s in slews]
         self.loads = [c * 1e-12 for c in loads]
         self.ref = (len(slews) // 2, len(loads) // 2)
+        self.rows = list(range(len(slews))) if rows is None else sorted(rows)   # the slew rows tabulated
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.subckt = self.run_dir / f"{cell}.ngspice"
         self.subckt.write_text(f"* from {self.netlist_path}\n" + self.cell["text"])
         self.max_pin_slew_error = 0.0
         self.drivers_used = {}            # live driver -> points it drove
+        self.tuned = {}                   # (deck, point name) -> the point as last run (live: its capacitor, driver)
 
     # -- shared pieces -------------------------------------------------------------------------------------
     def head(self, drives=(0,)):
@@ -139,17 +146,20 @@ class Characterizer:
         deck = bench.deck(self.head(bench.deck_drives(points)), points, self.vdd, self.outputs, self.inputs, self.live)
         return spice.run_deck(deck, self.run_dir, name, bench.expect(points))
 
-    def run_points(self, points, name):
-        """Run the points; a live pin's driver capacitor is tuned in rounds toward the index slew (secant). Each
-        live point runs at least twice, and once its last run is within MAX_PIN_SLEW_ERROR of the index, its
-        figures are interpolated linearly in the pin's slew to the index between the two runs closest to it. So
-        no figure hangs on which side of the gate a run's last digit falls: results reproduce on another host."""
-        got, todo, tried, final = {}, list(points), {}, {}
+    def run_points(self, points, name, one_run=()):
+        """Run the points; a live pin's driver capacitor is tuned in rounds toward the index slew (secant). Once a
+        live point has run twice and its last run is within MAX_PIN_SLEW_ERROR of the index, its figures are
+        interpolated linearly in the pin's slew to the index between the two runs closest to it. A point named in
+        one_run whose first run is within ONE_RUN_SLEW_ERROR stops there with that run's figures (the caller takes
+        them to the index: table_pass along its table's own slope). So no figure hangs on which side of a gate a
+        run's last digit falls: results reproduce on another host. Returns {point_result: value}; the last run's
+        point (its capacitor and driver) is in self.tuned."""
+        got, todo, tried = {}, list(points), {}
         for rnd in range(LIVE_ROUNDS if self.live else 1):
             found = self._run(todo, name if rnd == 0 else f"{name}_r{rnd}")
             retry = []
             for pt in todo:
-                final[pt.name] = pt
+                self.tuned[(name, pt.name)] = pt
                 res = {r: found[f"{pt.name}_{r}"] for r in pt.results}
                 error = abs(res["s"] / pt.in_slew - 1)
                 if not pt.live:             # a captured waveform: its slew was trimmed to the index
@@ -161,9 +171,13 @@ class Characterizer:
                     continue
                 runs = tried.setdefault(pt.name, [])
                 runs.append((pt.c_drv, res))
-                if len(runs) >= 2 and error <= MAX_PIN_SLEW_ERROR:
-                    got.update({f"{pt.name}_{r}": v for r, v in at_slew(runs, pt.in_slew).items()})
+                if (len(runs) >= 2 and error <= MAX_PIN_SLEW_ERROR) or (pt.name in one_run and
+                                                                        error <= ONE_RUN_SLEW_ERROR):
+                    final = at_slew(runs, pt.in_slew) if len(runs) >= 2 else res
+                    got.update({f"{pt.name}_{r}": v for r, v in final.items()})
                     self.max_pin_slew_error = max(self.max_pin_slew_error, error)
+                    used = bench.LIVE_DRIVERS[pt.drive]
+                    self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
                     continue
                 retry.append(self._retuned(pt, runs))
             todo = retry
@@ -173,10 +187,6 @@ class Characterizer:
             pt = todo[0]
             raise spice.SpiceError(f"deck {name}: pin slew at {pt.name} not within {MAX_PIN_SLEW_ERROR:.1%} of the "
                                    f"index {pt.in_slew:.4e} after {LIVE_ROUNDS} rounds: {tried[pt.name]}")
-        for pt in final.values():
-            if pt.live:
-                used = bench.LIVE_DRIVERS[pt.drive]
-                self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
         return got
 
     def _retuned(self, pt, runs):
@@ -307,9 +317,10 @@ class Characterizer:
         hi = self.truth[state_tag({p: (1 if p == pin else side[p]) for p in self.inputs})]
         return next(o for o in self.outputs if lo[o] != hi[o])
 
-    def reference_pass(self, pin):
-        """Every sensitizing state of every output of `pin`, both edges, at the reference point."""
-        i, j = self.ref
+    def reference_pass(self, pin, j=None, deck="ref"):
+        """Every sensitizing state of every output of `pin`, both edges, at the reference point (or at the reference
+        slew and load index j)."""
+        i, j = self.ref[0], self.ref[1] if j is None else j
         points, prev, meta = [], {}, []
         for output in self.outputs:
             for side, ie, oe in self.sensitizing(output, pin):
@@ -319,30 +330,93 @@ class Characterizer:
                                          est=None if key in prev else 0.1 * self.slews[i]))
                 prev[key] = name
                 meta.append(output)
-        got = self.run_points(points, f"ref_{pin}")
+        got = self.run_points(points, f"{deck}_{pin}")
         return [dict(output=o, side=pt.side, in_edge=pt.in_edge, out_edge=pt.out_edge, **self.measures(got, pt))
                 for o, pt in zip(meta, points)]
 
+    def claimed_load_pass(self, pin, max_cap):
+        """A pass pin at the largest load the outputs are claimed for, every sensitizing state: the output's load
+        shows at the pin through the pass devices, most at that load and not only in the states the tables use."""
+        return self.reference_pass(pin, self.loads_pf.index(max_cap), "claimed")
+
     def table_pass(self, pin, output, plans):
-        """plans: [(key, out_edge, side, in_edge)]; 7x7 tables per plan, {key: {table: rows, 'pin_cap_by_load'}}."""
-        points = {}
-        for k, (key, oe, side, ie) in enumerate(plans):
-            for j in range(len(self.loads)):
-                for i in range(len(self.slews)):
-                    prev = f"p{k}_{i - 1}_{j}" if i else (f"p{k}_0_{j - 1}" if j else None)
-                    points[(k, i, j)] = self.point(f"p{k}_{i}_{j}", pin, ie, output, oe, side, i, j, est_from=prev,
-                                                   est=None if prev else 0.5 * self.slews[i])
-        got = self.run_points(list(points.values()), f"table_{pin}_{output}")
+        """plans: [(key, out_edge, side, in_edge)]; 7x7 tables per plan, {key: {table: rows, 'pin_cap_by_load'}}.
+        A live pin's tables run in two phases: the ANCHOR_LOADS columns, then the other columns, each starting from
+        its anchors' tuned capacitors (live_start). A point off the reference row may stop at one run
+        (ONE_RUN_SLEW_ERROR); its figures are taken the rest of the way to the index slew along the table's own
+        slope (the neighbouring slews, same load). The reference row runs twice a point at least and needs no
+        other row, so a table of that row alone (CI's sampled build) comes out as in the whole table: each point
+        also estimates its time step from the point before it in the same row."""
+        name = f"table_{pin}_{output}"
+        columns = range(len(self.loads))
+        phases = [[j for j in columns if j in ANCHOR_LOADS], [j for j in columns if j not in ANCHOR_LOADS]] \
+            if pin in self.live else [list(columns)]
+        points, got = {}, {}
+        for phase, loads in enumerate(phases):
+            batch = []
+            for k, (key, oe, side, ie) in enumerate(plans):
+                for i in self.rows:
+                    for n, j in enumerate(loads):
+                        prev = f"p{k}_{i}_{loads[n - 1]}" if n else None
+                        pt = self.point(f"p{k}_{i}_{j}", pin, ie, output, oe, side, i, j, est_from=prev,
+                                        est=None if prev else 0.5 * self.slews[i])
+                        if pt.live:
+                            pt = self.live_start(pt, name, k, i, j, phase)
+                        points[(k, i, j)] = pt
+                        batch.append(pt)
+            single = {pt.name for (k, i, j), pt in points.items() if i != self.ref[0]}
+            got.update(self.run_points(batch, name if phase == 0 else f"{name}_b", one_run=single))
+        figures = {kij: self.measures(got, pt) for kij, pt in points.items()}
+        if pin in self.live:
+            figures = self.to_index_slew(figures)
         sets = {}
-        for (k, i, j), pt in points.items():
+        for (k, i, j), m in figures.items():
             key, oe, ie = plans[k][0], plans[k][1], plans[k][3]
-            m = self.measures(got, pt)
             t = sets.setdefault(key, {"pin_cap_by_load": {e: [0.0] * len(self.loads) for e in ("rise", "fall")}})
+            for kind in (f"cell_{oe}", f"{oe}_transition", f"{oe}_power"):    # rows not tabulated stay None
+                t.setdefault(kind, [[None] * len(self.loads) for _ in self.slews])
             for kind, what in ((f"cell_{oe}", "delay"), (f"{oe}_transition", "transition"), (f"{oe}_power", "energy")):
-                t.setdefault(kind, [[None] * len(self.loads) for _ in self.slews])[i][j] = m[what]
+                t[kind][i][j] = m[what]
             if i == self.ref[0]:
                 t["pin_cap_by_load"][ie][j] = max(t["pin_cap_by_load"][ie][j], m["pin_cap"])
         return sets
+
+    def live_start(self, pt, name, k, i, j, phase):
+        """A live table point's first capacitor: on an anchor column the driver's own load less what the pin added
+        at the reference point (the driver's own load there minus the capacitor tuned there, same output, state and
+        edge); elsewhere its anchors' tuned capacitors, interpolated in load, on the smaller of their drivers."""
+        if phase == 0:
+            ref = next((r for (deck, _), r in self.tuned.items() if deck == f"ref_{pt.pin}" and
+                        (r.output, r.side, r.in_edge, r.drive) == (pt.output, pt.side, pt.in_edge, 0)), None)
+            if not ref:
+                return pt
+            pin_c = self.live_loads[("load", self.ref[0], pt.in_edge)] - ref.c_drv
+            return bench.Point(**{**pt.__dict__, "c_drv": max(pt.c_drv - pin_c, 0.0)})
+        lo = max(a for a in ANCHOR_LOADS if a < j)
+        hi = min(a for a in ANCHOR_LOADS if a > j)
+        a, b = self.tuned[(name, f"p{k}_{i}_{lo}")], self.tuned[(name, f"p{k}_{i}_{hi}")]
+        if a.drive != b.drive:
+            low = min((a, b), key=lambda p: p.drive)
+            return bench.Point(**{**pt.__dict__, "c_drv": low.c_drv, "drive": low.drive})
+        w = (self.loads[j] - self.loads[lo]) / (self.loads[hi] - self.loads[lo])
+        return bench.Point(**{**pt.__dict__, "c_drv": a.c_drv + w * (b.c_drv - a.c_drv), "drive": a.drive})
+
+    def to_index_slew(self, figures) -> dict:
+        """{(k, i, j): figures} of a live table with each figure moved from its run's pin slew to the index, along
+        the chord of the neighbouring slews at the same load (one-sided at the table's ends)."""
+        out = {}
+        rows = self.rows
+        for (k, i, j), m in figures.items():
+            off = self.slews_ns[i] - m["pin_slew"]
+            if abs(off) <= 1e-9 * self.slews_ns[i]:         # at the index already (interpolated between two runs)
+                out[(k, i, j)] = m
+                continue
+            n = rows.index(i)
+            lo, hi = figures[(k, rows[max(n - 1, 0)], j)], figures[(k, rows[min(n + 1, len(rows) - 1)], j)]
+            ds = hi["pin_slew"] - lo["pin_slew"]
+            moved = {f: m[f] + (hi[f] - lo[f]) / ds * off for f in SLOPED}
+            out[(k, i, j)] = {**m, **moved, "pin_slew": self.slews_ns[i]}
+        return out
 
     def max_capacitance(self, tables) -> float:
         """The largest load (pF) the outputs are claimed for. A cell with pass pins (its outputs are not restored):
@@ -358,10 +432,11 @@ class Characterizer:
             raise spice.SpiceError(f"{self.cell['name']}: output transition over {limit} ns even at the smallest load")
         return self.loads_pf[ok.index(False) - 1 if False in ok else -1]
 
-    def pin_capacitance(self, pin, rows, table_sets, max_cap) -> dict:
+    def pin_capacitance(self, pin, rows, table_sets, max_cap, claimed_rows=()) -> dict:
         """Pin capacitance per input edge: the max over the reference rows (every sensitizing state) and, for a
-        pass pin, over the table points at the reference slew of every load up to max_cap; the range is min..max.
-        by_load: the worst of either edge per index load."""
+        pass pin, over the table points at the reference slew of every load up to max_cap and every sensitizing
+        state at max_cap (claimed_rows); the range is min..max. by_load: the worst of either edge per index load
+        among the tables' states."""
         by_load = {e: [max([0.0] + [t["pin_cap_by_load"][e][j] for t in table_sets]) for j in range(len(self.loads))]
                    for e in ("rise", "fall")}
         cap = {}
@@ -369,7 +444,8 @@ class Characterizer:
             vals = [r["pin_cap"] for r in rows if r["in_edge"] == ie]
             if pin in self.live:           # over the claimed loads (the reference one may lie beyond them)
                 claimed = [c for c, load in zip(by_load[ie], self.loads_pf) if load <= max_cap]
-                vals = claimed + (vals if self.loads_pf[self.ref[1]] <= max_cap else [])
+                vals = claimed + (vals if self.loads_pf[self.ref[1]] <= max_cap else []) + \
+                    [r["pin_cap"] for r in claimed_rows if r["in_edge"] == ie]
             cap[ie] = (max(vals), min(vals))
         return {"rise_capacitance": cap["rise"][0], "fall_capacitance": cap["fall"][0],
                 "capacitance": (cap["rise"][0] + cap["fall"][0]) / 2,
@@ -395,8 +471,8 @@ class Characterizer:
                                 "table_state": {oe: {"side": sd, "in_edge": ie} for k, oe, sd, ie in plans if k == key},
                                 "energy": self.carrier(pin, side) == output, **t}
         for kind in TABLES:
-            arc[kind] = [[max(w[kind][i][j] for w in arc["when"].values()) for j in range(len(self.loads))]
-                         for i in range(len(self.slews))]
+            arc[kind] = [[None if i not in self.rows else max(w[kind][i][j] for w in arc["when"].values())
+                          for j in range(len(self.loads))] for i in range(len(self.slews))]
         arc["energy"] = any(w["energy"] for w in arc["when"].values())
 
     def parallel(self, fn, items):
@@ -436,20 +512,22 @@ class Characterizer:
         self.max_pin_slew_error = 0.0
         self.capture_drivers(list(range(len(self.slews))))
         leakage = self.dc_pass()
-        refs = self.parallel(self.reference_pass, self.inputs)
+        refs = self.refs = self.parallel(self.reference_pass, self.inputs)
         arcs = self.classify(refs)
         jobs = [(o, p) for o in arcs for p in arcs[o]]
         tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]]["plans"]), jobs)
         max_cap = self.max_capacitance(tables)
+        at_claimed = self.parallel(lambda pin: self.claimed_load_pass(pin, max_cap), self.live)
         pins = {pin: self.pin_capacitance(pin, refs[pin], [t for (o, p), sets in tables.items() if p == pin
-                                                           for t in sets.values()], max_cap) for pin in self.inputs}
+                                                           for t in sets.values()], max_cap, at_claimed.get(pin, ()))
+                for pin in self.inputs}
         for (o, p), sets in tables.items():
             self.finish_arc(o, p, arcs[o][p], sets)
         return {"cell": self.cell["name"], "corner": self.corner, "netlist": str(self.netlist_path),
                 "renamed_nodes": self.cell["renamed"], "outputs": self.outputs, "inputs": self.inputs,
                 "pass_inputs": list(self.live), "driver": driver.DRIVER_CELL, "live_drivers_used": self.drivers_used,
                 "index_1": self.slews_ns, "index_2": self.loads_pf,
-                "reference_index": list(self.ref), "pins": pins, "arcs": arcs, "leakage": leakage,
+                "reference_index": list(self.ref), "rows": self.rows, "pins": pins, "arcs": arcs, "leakage": leakage,
                 "max_capacitance": max_cap,
                 "cell_leakage_power": sum(x["value"] for x in leakage) / len(leakage),
                 "max_pin_slew_error": self.max_pin_slew_error,
@@ -459,8 +537,9 @@ class Characterizer:
                 "runtime_s": time.time() - t0}
 
 
-def characterize(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs=()) -> dict:
-    """Characterize `cell` in `netlist_path` at a kit corner; writes run_dir/<corner>/result.json too."""
-    result = Characterizer(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs).run()
+def characterize(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs=(), rows=None) -> dict:
+    """Characterize `cell` in `netlist_path` at a kit corner; writes run_dir/<corner>/result.json too. rows: the
+    slew rows of the tables to make (None: all; the others are None)."""
+    result = Characterizer(netlist_path, corner_name, run_dir, cell, outputs, inputs, pass_inputs, rows).run()
     files.write_text(Path(run_dir).resolve() / corner_name / "result.json", json.dumps(result, indent=1))
     return result

@@ -68,9 +68,10 @@ def _slew(t, y, v, edge):
 
 
 def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns, load_pf, run_dir,
-            output, c_drv=None, pass_pins=(), others_pf=None) -> dict:
+            output, c_drv=None, pass_pins=(), others_pf=None, start_pf=None) -> dict:
     """One arc at one point, in Liberty units (ns, pF, pJ); also the out edge seen and the pin slew.
-    With c_drv (pF) given, the driver load is not tuned (one run; the pin slew is returned as measured).
+    With c_drv (pF) given, the driver load is not tuned (one run; the pin slew is returned as measured);
+    start_pf is a tuned driver load's first guess (a neighbouring state's).
     pass_pins: held among them are held by a live inverter, and their charge counts in the energy;
     others_pf: {other output: load in pF}."""
     others = {o: c * 1e-12 for o, c in (others_pf or {}).items()}
@@ -82,7 +83,7 @@ def measure(netlist_text, cell, ports, corner_name, pin, side, in_edge, slew_ns,
     tstop = 20e-12 + 1.5 * ramp + 2e-9 + 15e3 * load
     tried = []
     fixed = c_drv is not None
-    c_drv = c_drv * 1e-12 if fixed else 0.55e-12 * slew_ns     # a first guess: about 0.55 pF per ns
+    c_drv = c_drv * 1e-12 if fixed else start_pf * 1e-12 if start_pf else 0.55e-12 * slew_ns   # about 0.55 pF/ns
     tag = "_".join(f"{p}{b}" for p, b in side.items())
     for it in range(ITERATIONS):
         data = run_dir / f"xc_{pin}_{in_edge}_{tag}_{it}.data"

@@ -84,7 +84,11 @@ PRE_FLOORPLAN_TCL sources $::env(UBS_PRE_FLOORPLAN_TCL) from it. The demo block 
 `make test` runs CI's stages in spec/release.yaml's order, each only after the one before passed: `central`
 (every check that is not about one cell, the central cells and the routed block), then `sequential`, then
 `other` (their per-cell checks); a stage with no cell built yet is said and passed over. Each stage rebuilds its
-cells from source, in parallel, into `build/test/` (never over the committed views). Every per-cell check is
+cells from source, in parallel, into `build/test/` (never over the committed views), as `make` does but for the
+Liberty tables: CI makes them at the reference slew only (`python3 -m ubs.build --sampled`) and takes their
+other rows from the committed Liberty, so the committed
+Liberty is checked against the sources at the reference row of every table and at every capacitance, leakage and
+load limit; a full characterization of the release would not fit CI's hour on 2 cores. Every per-cell check is
 parametrized over the cells in cells/, so a new cell gets all of it by existing; what its damage tests aim at
 comes from its own folder (cell.yaml `damage`, boxes from its recipe's probes). Per cell: the kit's DRC in every
 arrangement, LVS, originality, extraction and function at typ, slow and fast, the committed LEF, Liberty,
@@ -116,10 +120,11 @@ damaged copies another, each placed apart and its violations attributed by locat
   the kit's 7x7 index, gate inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
   side-input state (named in each arc). An input that reaches a source or drain (a pass pin, found in the
   hand-written CDL) is driven live: the smallest kit inverter that can make the index slew at the pin, its load
-  tuned per point (at least two runs, the figures interpolated to the index slew between the two nearest, so no
-  figure hangs on a threshold; time step at most 20 ps, as a pass-driven output moves inside a slow edge), held
-  pins held by a live inverter; its capacitance is the worst over the loads the outputs
-  claim (max_capacitance: where the output transition reaches the inputs' max_transition). Several outputs each
+  tuned per point (loads 0, 3 and 6 first, the others starting from them; a point stops at two runs within 2 %
+  of the index slew, its figures interpolated to it between its two nearest runs, or off the reference row at
+  one run within 0.5 %, taken to it along its table's slope, so no figure hangs on a threshold; time step at
+  most 20 ps, as a pass-driven output moves inside a slow edge), held pins held by a live inverter; its
+  capacitance is the worst over the loads the outputs claim (max_capacitance: where the output transition reaches the inputs' max_transition). Several outputs each
   get their arcs (the timed one at the index load, the others at the smallest); a non-unate arc is written as
   the kit writes sg13g2_xor2_1: one when-conditioned set per side state and a default that is their worst, with
   state-dependent specify paths (if / ifnone) in the Verilog.
@@ -131,7 +136,7 @@ damaged copies another, each placed apart and its violations attributed by locat
   kit inv_2 drivers, the outputs at their row load; per transition the latest minus the earliest 50 % crossing
   of the outputs that change, and the glitches (at most 10 % of VDD on a single-input change), at typ, slow and
   fast, against the kit composite and a second bench of its own on the hand-written CDL.
-- Chaining cells (cell.yaml `chain`, ubs/char/chain.py; the full adders, parked in wip/): four in ripple on the
+- Chaining cells (cell.yaml `chain`, ubs/char/chain.py; the full adders ubs_fa_1 and ubs_fa_2): four in ripple on the
   extracted netlist, kit inv_1 drivers and loads, 64 pseudo-random vectors (fixed seed) and the full carry
   propagation at typ, slow and fast, every sum and carry settled to a + b + ci within 5 % of its rails; the
   chain's CI0 -> CO4 delay and slowest carry edge; the carry's glitch on every input change that leaves it; the

@@ -11,9 +11,12 @@ A row names the item, its target, what was measured (or "not built") and where.
 | ubs_mberec_1: MBE recoder (Table 1): Y2I1, Y2I, Y2IM1 -> NEG, X1, X2P, ZP | built and signed off, every view | not built | cells/ubs_mberec_1/ (issue 7) |
 | ubs_xor2c_1 sites | at most 5 | 6 | cells/ubs_xor2c_1/ (issue 6) |
 | ubs_xor2c_1 worst_delay_typ_ps | at most 250 | 314.7 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 113.62 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_fa_1: 14-transistor full adder: A, B, CI -> S, CO | built and signed off, every view | not built | cells/ubs_fa_1/ (issue 9) |
-| ubs_fa_2: the full adder core with restoring output buffers | built and signed off, every view | not built | cells/ubs_fa_2/ (issue 9) |
+| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 113.6 | cells/ubs_xor2c_1/ (issue 6) |
+| ubs_fa_1 path_sta_vs_spice_pct | at most 5 | 342.46 | cells/ubs_fa_1/ (issue 9) |
+| ubs_fa_1 chain_sta_vs_spice_pct | at most 10 | 173.51 | cells/ubs_fa_1/ (issue 9) |
+| ubs_fa_2 delay_vs_kit_composition | at most 1.0 | 1.317 | cells/ubs_fa_2/ (issue 9) |
+| ubs_fa_2 path_sta_vs_spice_pct | at most 5 | 212.71 | cells/ubs_fa_2/ (issue 9) |
+| ubs_fa_2 carry_glitch_pct | at most 10 | 104.6 | cells/ubs_fa_2/ (issue 9) |
 | ubs_pttff_1: pulse-triggered TSPC flip-flop with its pulse generator: D, CK -> Q | built and signed off, every view | not built | cells/ubs_pttff_1/ (issue 8) |
 | ubs_mbedec1s_1: one-stage MBE decoder (reference) | built and signed off, every view | not built | cells/ubs_mbedec1s_1/ |
 | ubs_fatg_1: 16-transistor transmission-gate full adder (reference) | built and signed off, every view | not built | cells/ubs_fatg_1/ |
@@ -33,7 +36,6 @@ A row names the item, its target, what was measured (or "not built") and where.
 | check block_every_row_cell: an OpenROAD block that uses every row cell, merged GDS DRC and LVS clean, timed at every corner | passes | DRC 0, LVS match, timed at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C; uses ubs_mbedec_1; lacks ubs_mberec_1, ubs_xor2c_1, ubs_fa_1, ubs_fa_2 | reports/block.yaml |
 | check macro_8x8: the tiled 8x8 macro ubs_mul8x8 wired by our own Metal2/Metal3 channel router, its Icarus run equal to the model | passes | not built | reports/ubs_mul8x8.yaml |
 | check ci_within_budget: CI of the whole release (16 cells x 3 corners, the block, the macro) within 60 minutes on 2 cores | passes | not built | reports/ci_release.yaml |
-| fault fa_carry_node_cut: the full adder's carry node cut | caught | not built | tests/test_cells.py::test_inner_node_cut_fails_lvs |
 | fault pulse_delay_chain_shorted: the pulse delay chain shorted | caught | not built | reports/fault_pulse_chain_shorted.yaml |
 | fault router_nets_merged: two nets merged by the router | caught | not built | reports/fault_router_nets_merged.yaml |
 

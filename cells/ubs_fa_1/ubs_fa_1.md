@@ -11,32 +11,32 @@ The kit's sg13g2_a22oi_1 + sg13g2_inv_1 + sg13g2_nor2_1 + sg13g2_a21oi_1 + sg13g
 
 | arc | sense | typ_1p20V_25C rise / fall | slow_1p08V_125C rise / fall | fast_1p32V_m40C rise / fall |
 |---|---|---|---|---|
-| A -> S | non_unate | 1.1695 / 1.0975 | 2.2024 / 2.0969 | 0.6760 / 0.5620 |
-| A -> S when !B&!CI | positive_unate | 0.9313 / 1.0975 | 1.3265 / 2.0969 | 0.6760 / 0.5489 |
-| A -> S when !B&CI | negative_unate | 1.0132 / 0.6919 | 1.8480 / 0.9940 | 0.5008 / 0.5379 |
-| A -> S when B&!CI | negative_unate | 0.9084 / 0.9341 | 1.2978 / 1.7218 | 0.6547 / 0.4679 |
-| A -> S when B&CI | positive_unate | 1.1695 / 0.7104 | 2.2024 / 1.0077 | 0.5945 / 0.5620 |
-| B -> S | non_unate | 1.1589 / 1.0892 | 2.1768 / 2.0760 | 0.6687 / 0.5566 |
-| B -> S when !A&!CI | positive_unate | 0.9196 / 1.0892 | 1.3069 / 2.0760 | 0.6687 / 0.5467 |
-| B -> S when !A&CI | negative_unate | 1.0381 / 0.7008 | 1.8732 / 1.0083 | 0.5195 / 0.5442 |
-| B -> S when A&!CI | negative_unate | 0.9219 / 0.9760 | 1.3179 / 1.7587 | 0.6636 / 0.4981 |
-| B -> S when A&CI | positive_unate | 1.1589 / 0.7020 | 2.1768 / 0.9926 | 0.5914 / 0.5566 |
-| CI -> S | non_unate | 0.7103 / 0.5283 | 1.0412 / 0.7704 | 0.4920 / 0.3991 |
-| CI -> S when !A&!B | positive_unate | 0.2487 / 0.2413 | 0.3660 / 0.3430 | 0.1685 / 0.1703 |
-| CI -> S when !A&B | negative_unate | 0.7100 / 0.5283 | 1.0406 / 0.7704 | 0.4918 / 0.3991 |
-| CI -> S when A&!B | negative_unate | 0.7103 / 0.5281 | 1.0412 / 0.7700 | 0.4920 / 0.3990 |
-| CI -> S when A&B | positive_unate | 0.2487 / 0.2413 | 0.3661 / 0.3430 | 0.1686 / 0.1703 |
-| A -> CO | positive_unate | 0.6564 / 0.6056 | 1.1721 / 1.1027 | 0.3687 / 0.3427 |
-| B -> CO | positive_unate | 0.6893 / 0.6303 | 1.2149 / 1.1372 | 0.4437 / 0.4278 |
-| CI -> CO | positive_unate | 0.2640 / 0.2730 | 0.3911 / 0.3937 | 0.1828 / 0.1926 |
+| A -> S | non_unate | 1.1694 / 1.0977 | 2.2024 / 2.0968 | 0.6762 / 0.5620 |
+| A -> S when !B&!CI | positive_unate | 0.9312 / 1.0977 | 1.3266 / 2.0968 | 0.6762 / 0.5490 |
+| A -> S when !B&CI | negative_unate | 1.0132 / 0.6918 | 1.8480 / 0.9941 | 0.5010 / 0.5382 |
+| A -> S when B&!CI | negative_unate | 0.9085 / 0.9341 | 1.2977 / 1.7219 | 0.6548 / 0.4680 |
+| A -> S when B&CI | positive_unate | 1.1694 / 0.7105 | 2.2024 / 1.0076 | 0.5944 / 0.5620 |
+| B -> S | non_unate | 1.1588 / 1.0892 | 2.1768 / 2.0761 | 0.6689 / 0.5566 |
+| B -> S when !A&!CI | positive_unate | 0.9195 / 1.0892 | 1.3070 / 2.0761 | 0.6689 / 0.5467 |
+| B -> S when !A&CI | negative_unate | 1.0381 / 0.7008 | 1.8732 / 1.0084 | 0.5198 / 0.5444 |
+| B -> S when A&!CI | negative_unate | 0.9221 / 0.9760 | 1.3178 / 1.7587 | 0.6636 / 0.4989 |
+| B -> S when A&CI | positive_unate | 1.1588 / 0.7022 | 2.1768 / 0.9925 | 0.5913 / 0.5566 |
+| CI -> S | non_unate | 0.7103 / 0.5284 | 1.0412 / 0.7704 | 0.4920 / 0.3991 |
+| CI -> S when !A&!B | positive_unate | 0.2487 / 0.2413 | 0.3660 / 0.3430 | 0.1686 / 0.1703 |
+| CI -> S when !A&B | negative_unate | 0.7100 / 0.5284 | 1.0406 / 0.7704 | 0.4918 / 0.3991 |
+| CI -> S when A&!B | negative_unate | 0.7103 / 0.5282 | 1.0412 / 0.7700 | 0.4920 / 0.3990 |
+| CI -> S when A&B | positive_unate | 0.2487 / 0.2413 | 0.3661 / 0.3429 | 0.1686 / 0.1703 |
+| A -> CO | positive_unate | 0.6565 / 0.6058 | 1.1721 / 1.1028 | 0.3689 / 0.3429 |
+| B -> CO | positive_unate | 0.6896 / 0.6307 | 1.2149 / 1.1374 | 0.4438 / 0.4278 |
+| CI -> CO | positive_unate | 0.2640 / 0.2731 | 0.3911 / 0.3937 | 0.1828 / 0.1926 |
 
 ## Pins and power
 
 | corner | C(A) fF | C(B) fF | C(CI) fF | leakage pW | internal energy per output edge, rise / fall fJ (worst arc) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 49.21 | 41.50 | 72.46 | 291.7 | 60.28 / 59.51 |
+| typ_1p20V_25C | 71.81 | 41.50 | 72.47 | 291.7 | 60.31 / 59.51 |
 | slow_1p08V_125C | 38.28 | 24.42 | 36.85 | 2027.6 | 40.98 / 40.00 |
-| fast_1p32V_m40C | 68.08 | 61.73 | 119.18 | 464.5 | 92.21 / 91.66 |
+| fast_1p32V_m40C | 113.34 | 61.73 | 119.20 | 464.5 | 92.29 / 91.72 |
 
 ## A path, timed two ways
 
@@ -44,8 +44,8 @@ A kit sg13g2_inv_2 drives each input, each output drives a kit sg13g2_inv_1 with
 
 | corner | arcs x edges | worst STA - SPICE | where |
 |---|---|---|---|
-| typ_1p20V_25C | 36 | +505.4 ps (+309.08 %) | A->CO B=0 CI=1, input fall |
-| slow_1p08V_125C | 36 | +860.3 ps (+342.48 %) | A->CO B=0 CI=1, input fall |
+| typ_1p20V_25C | 36 | +544.7 ps (+333.09 %) | A->CO B=0 CI=1, input fall |
+| slow_1p08V_125C | 36 | +860.3 ps (+342.46 %) | A->CO B=0 CI=1, input fall |
 
 Worst delay into sg13g2_inv_1 + 5 fF at typ_1p20V_25C (SPICE, this cell's own stage, driven by sg13g2_inv_2): 459 ps, A->CO B=1 CI=0, input fall.
 
@@ -55,15 +55,15 @@ The pins below reach a source or drain: the output load shows at them through th
 
 | corner | pin | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF | Liberty | through the pass devices |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | 20.7 | 21.4 | 26.6 | 33.2 | 40.8 | 47.9 | 53.9 | 49.2 | 58 % |
+| typ_1p20V_25C | A | 20.7 | 21.4 | 26.6 | 33.2 | 40.7 | 47.9 | 53.9 | 71.8 | 71 % |
 | typ_1p20V_25C | B | 15.2 | 20.9 | 26.1 | 32.7 | 40.2 | 47.4 | 53.3 | 41.5 | 63 % |
-| typ_1p20V_25C | CI | 13.7 | 28.5 | 35.9 | 46.6 | 61.0 | 78.5 | 98.6 | 72.5 | 81 % |
+| typ_1p20V_25C | CI | 13.7 | 28.5 | 35.9 | 46.6 | 61.0 | 78.6 | 98.6 | 72.5 | 81 % |
 | slow_1p08V_125C | A | 15.9 | 18.9 | 22.7 | 26.9 | 31.2 | 34.8 | 37.5 | 38.3 | 59 % |
 | slow_1p08V_125C | B | 11.2 | 18.4 | 22.2 | 26.4 | 30.6 | 34.1 | 36.8 | 24.4 | 54 % |
 | slow_1p08V_125C | CI | 12.5 | 24.1 | 30.2 | 38.6 | 48.7 | 59.6 | 70.7 | 36.9 | 66 % |
-| fast_1p32V_m40C | A | 29.6 | 29.6 | 30.6 | 39.2 | 49.7 | 60.7 | 70.4 | 68.1 | 56 % |
+| fast_1p32V_m40C | A | 29.6 | 29.6 | 30.6 | 39.2 | 49.8 | 60.7 | 70.4 | 113.3 | 74 % |
 | fast_1p32V_m40C | B | 24.0 | 24.4 | 30.1 | 38.7 | 49.2 | 60.1 | 69.8 | 61.7 | 61 % |
-| fast_1p32V_m40C | CI | 14.1 | 34.2 | 43.9 | 56.5 | 75.0 | 99.0 | 127.6 | 119.2 | 88 % |
+| fast_1p32V_m40C | CI | 14.1 | 34.3 | 43.9 | 56.5 | 75.0 | 99.0 | 127.6 | 119.2 | 88 % |
 
 max_capacitance of every output (typ_1p20V_25C 0.18 pF, slow_1p08V_125C 0.0648 pF, fast_1p32V_m40C 0.3 pF): the largest index load whose output transition at the reference slew stays within the inputs' max_transition (the largest index slew). The share through the pass devices is the Liberty figure less the one at the smallest load.
 
@@ -89,8 +89,8 @@ The same chain, propagating, timed by OpenSTA with the kit's Liberty and ours ag
 
 | corner | STA rise / fall, ns | SPICE rise / fall, ns | STA - SPICE rise / fall |
 |---|---|---|---|
-| typ_1p20V_25C | 1.150 / 0.902 | 0.421 / 0.390 | +173.4 / +131.6 % |
-| slow_1p08V_125C | 1.104 / 0.966 | 0.697 / 0.646 | +58.5 / +49.5 % |
+| typ_1p20V_25C | 1.150 / 0.903 | 0.421 / 0.390 | +173.5 / +131.7 % |
+| slow_1p08V_125C | 1.104 / 0.966 | 0.697 / 0.646 | +58.5 / +49.6 % |
 
 ## Output levels (a ratioed cell)
 
@@ -98,12 +98,12 @@ Every output settled in each input state reached from every other one (56 transi
 
 | corner | worst high, V (of VDD) | worst low, V | stuck | mismatch worst high / low, V | glitch peak, V (of VDD) | static current, nA |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C (mos_tt, 1.2 V, 25.0 C) | 1.2000 (100.0 %, S on 111->010) | 0.0000 (S on 111->011) | none | 1.2000 / 0.0000 | 1.211 (100.9 %, S on 001->100) | 0.343 |
-| slow_1p08V_125C (mos_ss, 1.08 V, 125.0 C) | 1.0800 (100.0 %, S on 000->100) | 0.0000 (S on 000->011) | none | 1.0800 / 0.0000 | 1.087 (100.7 %, S on 001->100) | 2.409 |
-| fast_1p32V_m40C (mos_ff, 1.32 V, -40.0 C) | 1.3200 (100.0 %, S on 111->100) | 0.0000 (S on 110->011) | none | 1.3200 / 0.0000 | 1.327 (100.5 %, S on 001->100) | 0.412 |
-| sf_hot (mos_sf, 1.08 V, 125.0 C) | 1.0799 (100.0 %, S on 101->100) | 0.0001 (S on 111->011) | none | 1.0799 / 0.0001 | 1.093 (101.2 %, S on 110->011) | 29.316 |
+| typ_1p20V_25C (mos_tt, 1.2 V, 25.0 C) | 1.2000 (100.0 %, S on 111->010) | 0.0000 (S on 110->101) | none | 1.2000 / 0.0000 | 1.211 (100.9 %, S on 001->100) | 0.343 |
+| slow_1p08V_125C (mos_ss, 1.08 V, 125.0 C) | 1.0800 (100.0 %, S on 000->100) | 0.0000 (S on 110->101) | none | 1.0800 / 0.0000 | 1.087 (100.7 %, S on 001->100) | 2.409 |
+| fast_1p32V_m40C (mos_ff, 1.32 V, -40.0 C) | 1.3200 (100.0 %, CO on 000->101) | 0.0000 (S on 110->011) | none | 1.3200 / 0.0000 | 1.327 (100.5 %, S on 001->100) | 0.412 |
+| sf_hot (mos_sf, 1.08 V, 125.0 C) | 1.0799 (100.0 %, S on 101->100) | 0.0001 (S on 100->011) | none | 1.0799 / 0.0001 | 1.093 (101.2 %, S on 110->011) | 29.316 |
 | sf_cold (mos_sf, 1.32 V, -40.0 C) | 1.3200 (100.0 %, S on 111->010) | 0.0000 (S on 110->011) | none | 1.3200 / 0.0000 | 1.336 (101.2 %, S on 110->011) | 0.109 |
-| fs_hot (mos_fs, 1.08 V, 125.0 C) | 1.0799 (100.0 %, S on 111->100) | 0.0000 (S on 110->011) | none | 1.0799 / 0.0000 | 1.092 (101.1 %, S on 001->100) | 14.270 |
+| fs_hot (mos_fs, 1.08 V, 125.0 C) | 1.0799 (100.0 %, S on 011->100) | 0.0000 (S on 110->011) | none | 1.0799 / 0.0001 | 1.092 (101.1 %, S on 001->100) | 14.270 |
 | fs_cold (mos_fs, 1.32 V, -40.0 C) | 1.3200 (100.0 %, S on 111->010) | 0.0000 (CO on 111->010) | none | 1.3200 / 0.0000 | 1.346 (101.9 %, S on 001->100) | 0.148 |
 
 ## Against the kit's own cells on the same bench
@@ -112,23 +112,23 @@ The kit cells above wired as `sg13g2_a22oi_1 A1=_1_ A2=_2_ B1=CO B2=_0_ Y=S; sg1
 
 | typ_1p20V_25C | rise | fall |
 |---|---|---|
-| A -> S delay, ns | 1.1695 / 0.6735 (1.74) | 1.0975 / 0.5570 (1.97) |
-| B -> S delay, ns | 1.1589 / 0.6401 (1.81) | 1.0892 / 0.5113 (2.13) |
-| CI -> S delay, ns | 0.7103 / 0.6648 (1.07) | 0.5283 / 0.5582 (0.95) |
-| A -> CO delay, ns | 0.6564 / 0.5966 (1.10) | 0.6056 / 0.4030 (1.50) |
-| B -> CO delay, ns | 0.6893 / 0.5570 (1.24) | 0.6303 / 0.3659 (1.72) |
-| CI -> CO delay, ns | 0.2640 / 0.5965 (0.44) | 0.2730 / 0.3940 (0.69) |
-| internal energy, fJ (worst arc) | 60.28 / 29.72 (2.03) | 59.51 / 32.37 (1.84) |
+| A -> S delay, ns | 1.1694 / 0.6735 (1.74) | 1.0977 / 0.5570 (1.97) |
+| B -> S delay, ns | 1.1588 / 0.6401 (1.81) | 1.0892 / 0.5113 (2.13) |
+| CI -> S delay, ns | 0.7103 / 0.6648 (1.07) | 0.5284 / 0.5582 (0.95) |
+| A -> CO delay, ns | 0.6565 / 0.5966 (1.10) | 0.6058 / 0.4030 (1.50) |
+| B -> CO delay, ns | 0.6896 / 0.5570 (1.24) | 0.6307 / 0.3659 (1.72) |
+| CI -> CO delay, ns | 0.2640 / 0.5965 (0.44) | 0.2731 / 0.3940 (0.69) |
+| internal energy, fJ (worst arc) | 60.31 / 29.72 (2.03) | 59.51 / 32.37 (1.84) |
 | leakage, pW (mean over input states) | 291.7 / 557.2 (0.52) | |
-| input capacitance, fF | A 49.21 / 11.82 (4.16), B 41.50 / 13.60 (3.05), CI 72.46 / 11.93 (6.08) | |
+| input capacitance, fF | A 71.81 / 11.82 (6.08), B 41.50 / 13.60 (3.05), CI 72.47 / 11.93 (6.08) | |
 
 | slow_1p08V_125C | rise | fall |
 |---|---|---|
-| A -> S delay, ns | 2.2024 / 1.0144 (2.17) | 2.0969 / 0.8696 (2.41) |
-| B -> S delay, ns | 2.1768 / 0.9676 (2.25) | 2.0760 / 0.7990 (2.60) |
+| A -> S delay, ns | 2.2024 / 1.0144 (2.17) | 2.0968 / 0.8696 (2.41) |
+| B -> S delay, ns | 2.1768 / 0.9676 (2.25) | 2.0761 / 0.7990 (2.60) |
 | CI -> S delay, ns | 1.0412 / 1.0115 (1.03) | 0.7704 / 0.8658 (0.89) |
-| A -> CO delay, ns | 1.1721 / 0.9071 (1.29) | 1.1027 / 0.5957 (1.85) |
-| B -> CO delay, ns | 1.2149 / 0.8465 (1.44) | 1.1372 / 0.5468 (2.08) |
+| A -> CO delay, ns | 1.1721 / 0.9071 (1.29) | 1.1028 / 0.5957 (1.85) |
+| B -> CO delay, ns | 1.2149 / 0.8465 (1.44) | 1.1374 / 0.5468 (2.08) |
 | CI -> CO delay, ns | 0.3911 / 0.9017 (0.43) | 0.3937 / 0.5923 (0.66) |
 | internal energy, fJ (worst arc) | 40.98 / 23.13 (1.77) | 40.00 / 24.96 (1.60) |
 | leakage, pW (mean over input states) | 2027.6 / 2386.5 (0.85) | |
@@ -136,15 +136,15 @@ The kit cells above wired as `sg13g2_a22oi_1 A1=_1_ A2=_2_ B1=CO B2=_0_ Y=S; sg1
 
 | fast_1p32V_m40C | rise | fall |
 |---|---|---|
-| A -> S delay, ns | 0.6760 / 0.4443 (1.52) | 0.5620 / 0.3841 (1.46) |
-| B -> S delay, ns | 0.6687 / 0.4203 (1.59) | 0.5566 / 0.3519 (1.58) |
+| A -> S delay, ns | 0.6762 / 0.4443 (1.52) | 0.5620 / 0.3841 (1.46) |
+| B -> S delay, ns | 0.6689 / 0.4203 (1.59) | 0.5566 / 0.3519 (1.58) |
 | CI -> S delay, ns | 0.4920 / 0.4321 (1.14) | 0.3991 / 0.3900 (1.02) |
-| A -> CO delay, ns | 0.3687 / 0.3921 (0.94) | 0.3427 / 0.2809 (1.22) |
-| B -> CO delay, ns | 0.4437 / 0.3645 (1.22) | 0.4278 / 0.2537 (1.69) |
+| A -> CO delay, ns | 0.3689 / 0.3921 (0.94) | 0.3429 / 0.2809 (1.22) |
+| B -> CO delay, ns | 0.4438 / 0.3645 (1.22) | 0.4278 / 0.2537 (1.69) |
 | CI -> CO delay, ns | 0.1828 / 0.3979 (0.46) | 0.1926 / 0.2687 (0.72) |
-| internal energy, fJ (worst arc) | 92.21 / 40.26 (2.29) | 91.66 / 43.83 (2.09) |
+| internal energy, fJ (worst arc) | 92.29 / 40.26 (2.29) | 91.72 / 43.83 (2.09) |
 | leakage, pW (mean over input states) | 464.5 / 1340.2 (0.35) | |
-| input capacitance, fF | A 68.08 / 12.70 (5.36), B 61.73 / 14.68 (4.20), CI 119.18 / 12.80 (9.31) | |
+| input capacitance, fF | A 113.34 / 12.70 (8.92), B 61.73 / 14.68 (4.20), CI 119.20 / 12.80 (9.31) | |
 
 Views: CDL (hand-written), LEF, Verilog with specify (from the Liberty), Liberty per corner (ngspice on Magic's C-only extraction). Layout and sign-off: `make` (README.md).
 
