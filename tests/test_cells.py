@@ -162,8 +162,25 @@ def test_committed_figures_reproduced(one):
     assert all(libcheck.within(committed[k], regenerated[k], 0.02, 0.0) for k in committed), (committed, regenerated)
 
 
+def _rounding_flips(committed: str, regenerated: str) -> list:
+    """The decimals of two texts that differ by more than one unit of their last printed digit (a figure that
+    reproduces to 1e-6 may still round the other way)."""
+    pairs = zip(re.findall(r"\d+\.\d+", committed), re.findall(r"\d+\.\d+", regenerated))
+    return [(a, b) for a, b in pairs if abs(float(a) - float(b)) > 1.0001 * 10 ** -len(a.split(".")[1])]
+
+
 def test_committed_datasheet_equals_regenerated(one):
-    assert one.cell.view(".md").read_text() == one.view(".md").read_text()
+    """The same text; each decimal the same, or one unit of its last digit apart (CI's sampled build reproduces the
+    reference row to about 1e-6, not bit for bit)."""
+    committed, regenerated = one.cell.view(".md").read_text(), one.view(".md").read_text()
+    assert _numbers_masked(committed) == _numbers_masked(regenerated)
+    assert _rounding_flips(committed, regenerated) == []
+
+
+def test_datasheet_comparison_allows_a_rounding_flip_only():
+    assert _rounding_flips("| 0.7007 | 12.5 |", "| 0.7008 | 12.4 |") == []
+    assert _rounding_flips("| 0.7007 |", "| 0.7009 |") == [("0.7007", "0.7009")]
+    assert _rounding_flips("| 12.5 |", "| 12.3 |") == [("12.5", "12.3")]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -238,7 +238,7 @@ def test_chain_entry_of_both_full_adders():
 @pytest.mark.parametrize("change", [{"carry_in": "X"}, {"carry_out": "A"}, {"stages": 1}, {"stages": "4"},
                                     {"glitch_max": -0.1}, {"colour": "red"}, {"carry_node": None}])
 def test_malformed_chain_entry_is_refused(tmp_path, change):
-    data = yaml.safe_load((WIP / "ubs_fa_2" / "cell.yaml").read_text())
+    data = yaml.safe_load((fa("ubs_fa_2").folder / "cell.yaml").read_text())
     data["chain"].update(change)
     if change.get("carry_node", 0) is None:
         del data["chain"]["carry_node"]

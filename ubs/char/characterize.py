@@ -402,13 +402,15 @@ class Characterizer:
         return bench.Point(**{**pt.__dict__, "c_drv": a.c_drv + w * (b.c_drv - a.c_drv), "drive": a.drive})
 
     def to_index_slew(self, figures) -> dict:
-        """{(k, i, j): figures} of a live table with each figure moved from its run's pin slew to the index, along
-        the chord of the neighbouring slews at the same load (one-sided at the table's ends)."""
+        """{(k, i, j): figures} of a live table with each figure off the reference row moved from its run's pin slew
+        to the index, along the chord of the neighbouring slews at the same load (one-sided at the table's ends).
+        The reference row's points ran twice at least and were interpolated to the index (run_points), or, where
+        two runs made the same slew, are taken as measured: they depend on no other row."""
         out = {}
         rows = self.rows
         for (k, i, j), m in figures.items():
             off = self.slews_ns[i] - m["pin_slew"]
-            if abs(off) <= 1e-9 * self.slews_ns[i]:         # at the index already (interpolated between two runs)
+            if i == self.ref[0] or abs(off) <= 1e-9 * self.slews_ns[i]:
                 out[(k, i, j)] = m
                 continue
             n = rows.index(i)
