@@ -192,13 +192,15 @@ def test_live_point_read_at_the_index_slew_between_its_two_nearest_runs():
 
 def test_one_run_point_taken_to_the_index_along_its_table():
     """A live point that stopped at one run, off the index slew, is moved to it along the chord of its table's
-    neighbouring slews (a figure linear in the slew comes out exact); a point at its index is left alone."""
-    table = SimpleNamespace(rows=[0, 1, 2], slews_ns=[1.0, 2.0, 3.0])
+    neighbouring slews (a figure linear in the slew comes out exact); a point at its index, and any point of the
+    reference row (it depends on no other row), is left alone."""
+    table = SimpleNamespace(rows=[0, 1, 2], slews_ns=[1.0, 2.0, 3.0], ref=(2, 0))
     figs = {(0, i, 0): {"pin_slew": s, **{f: 2 * s + 1 for f in characterize.SLOPED}}
-            for i, s in enumerate((1.0, 2.008, 3.0))}
+            for i, s in enumerate((1.0, 2.008, 3.01))}
     moved = characterize.Characterizer.to_index_slew(table, figs)
     assert moved[(0, 1, 0)]["delay"] == pytest.approx(5.0) and moved[(0, 1, 0)]["pin_slew"] == 2.0
     assert moved[(0, 0, 0)]["energy"] == figs[(0, 0, 0)]["energy"] == 3.0
+    assert moved[(0, 2, 0)] == figs[(0, 2, 0)]
 
 
 def _sparse(lib_cell, keep):

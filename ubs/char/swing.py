@@ -42,8 +42,9 @@ Figures (volts unless said; every value plain JSON):
                          drawn anew), driver `mismatch.driver`; sample k uses ngspice `setseed seed+k` then `reset`.
                          worst_high / worst_low (and _frac, _at with its sample and seed), stuck (count of samples
                          with a stuck step, and the first few), drift, and `distinct`: how many samples differ in a
-                         probe (the cell's supply current early in the walk's first step: leakage follows each
-                         draw's thresholds, where a settled output need not move), to show draws differ.
+                         probe (the cell's supply current late in the walk's first step, once settled: leakage
+                         follows each draw's thresholds, where a settled output need not move), to show draws
+                         differ.
   window                 (window(), for the datasheet) per restoring role, the total gate width of the role's
                          devices tried over spec `window.widths_um`, the other role nominal, no mismatch, at every
                          swing corner with driver `window.driver`, at the largest load (and at the smallest too when
@@ -71,7 +72,7 @@ from ubs.spice import model_lines, run_deck
 ROLES = ("pull_down", "pull_up")
 MOS_MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS}
 READ_BEFORE = 1e-12          # a step's level is read this long before the next step's ramp starts
-PROBE_AT = 0.05              # mismatch probe: fraction of the first step
+PROBE_AT = 0.9               # mismatch probe: fraction of the first step (settled: the supply current is leakage)
 RETRY_STEP = 10              # a mismatch sample whose transient gives up runs again with its max step divided by this
 
 
