@@ -32,7 +32,7 @@ A row names the item, its target, what was measured (or "not built") and where.
 | figure pulse_width: pulse width per corner, nonzero and wide enough to write at slow | writes both values at every corner and over mismatch | not built | reports/pulse_width.yaml |
 | figure bank_clock_skew: clock-pulse skew across a 16-bit bank, from the extracted netlist | stated per corner | not built | reports/bank_clock_skew.yaml |
 | figure pp_slice_transitions: output transitions of one partial-product slice, levelized against one-stage decoder, post-layout, on a fixed pseudo-random operand sequence | levelized fewer than one-stage | not built | reports/pp_slice_transitions.yaml |
-| figure ci_cost_per_cell: CPU time of each cell's build and tests (make bench) | at most 300 CPU s a cell | ubs_xor2c_1 1550.1 CPU s (build 1289.1, tests 261.0); budget 300 | reports/bench.yaml |
+| figure ci_cost_per_cell: CPU time of each cell's build and tests (make bench) | at most 300 CPU s a cell | ubs_fa_2 1997.7 CPU s (build 1381.6, tests 616.1); budget 300 | reports/bench.yaml |
 | check block_every_row_cell: an OpenROAD block that uses every row cell, merged GDS DRC and LVS clean, timed at every corner | passes | DRC 0, LVS match, timed at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C; uses ubs_mbedec_1; lacks ubs_mberec_1, ubs_xor2c_1, ubs_fa_1, ubs_fa_2 | reports/block.yaml |
 | check macro_8x8: the tiled 8x8 macro ubs_mul8x8 wired by our own Metal2/Metal3 channel router, its Icarus run equal to the model | passes | not built | reports/ubs_mul8x8.yaml |
 | check ci_within_budget: CI of the whole release (16 cells x 3 corners, the block, the macro) within 60 minutes on 2 cores | passes | not built | reports/ci_release.yaml |
