@@ -162,10 +162,13 @@ def test_committed_figures_reproduced(one):
     assert all(libcheck.within(committed[k], regenerated[k], 0.02, 0.0) for k in committed), (committed, regenerated)
 
 
+DECIMAL = r"\d+\.\d+"
+
+
 def _rounding_flips(committed: str, regenerated: str) -> list:
     """The decimals of two texts that differ by more than one unit of their last printed digit (a figure that
     reproduces to 1e-6 may still round the other way)."""
-    pairs = zip(re.findall(r"\d+\.\d+", committed), re.findall(r"\d+\.\d+", regenerated))
+    pairs = zip(re.findall(DECIMAL, committed), re.findall(DECIMAL, regenerated))
     return [(a, b) for a, b in pairs if abs(float(a) - float(b)) > 1.0001 * 10 ** -len(a.split(".")[1])]
 
 
@@ -195,7 +198,7 @@ def test_committed_liberty_reproduced(one, corner):
 
 
 def _numbers_masked(text):
-    return re.sub(r"\d+\.\d+", "#", text)
+    return re.sub(DECIMAL, "#", text)
 
 
 def test_committed_verilog_reproduced(one):

@@ -203,7 +203,7 @@ def test_one_run_point_taken_to_the_index_along_its_table():
     assert moved[(0, 2, 0)] == figs[(0, 2, 0)]
 
 
-def _sparse(lib_cell, keep):
+def _sparse(name, lib_cell, keep):
     """A characterization result shaped as the characterizer writes it, from a Liberty cell, with only row `keep`."""
     arcs = {}
     for out, pin, when, arc in liberty.each_arc(lib_cell):
@@ -213,7 +213,7 @@ def _sparse(lib_cell, keep):
         for kind in characterize.TABLES:
             rows = arc.get(kind) or [[0.0] * len(lib_cell["index_2"])] * len(lib_cell["index_1"])
             target[kind] = [list(r) if i == keep else [None] * len(r) for i, r in enumerate(rows)]
-    return {"cell": "ubs_xor2c_1", "arcs": arcs}
+    return {"cell": name, "arcs": arcs}
 
 
 def test_sampled_build_completes_its_liberty_from_the_committed_one(tmp_path):
@@ -223,14 +223,14 @@ def test_sampled_build_completes_its_liberty_from_the_committed_one(tmp_path):
     lib = cell.view(f"__{TYP}.lib")
     committed = liberty.read_cell(lib, cell.name)
     ref = liberty.reference_index(committed)[0]
-    result = _sparse(committed, ref)
+    result = _sparse(cell.name, committed, ref)
     cellviews.complete_from(result, lib, keep=ref)
     for out, pin, when, arc in liberty.each_arc(committed):
         ours = result["arcs"][out][pin]
         ours = ours["when"][when] if when else ours
         assert all(ours[k] == arc[k] for k in characterize.TABLES if k in arc)
     with pytest.raises(cellviews.CommittedViewMissing, match=r"nowhere\.lib: no cell_rise for A -> X .*regenerate"):
-        cellviews.complete_from(_sparse(committed, ref), tmp_path / "nowhere.lib", keep=ref)
+        cellviews.complete_from(_sparse(cell.name, committed, ref), tmp_path / "nowhere.lib", keep=ref)
 
 
 def test_netlist_case_collision_renamed(one):

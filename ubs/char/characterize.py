@@ -68,6 +68,11 @@ def at_slew(runs, target) -> dict:
     return {k: a[k] + w * (b[k] - a[k]) for k in a}
 
 
+def reference_index(slews, loads) -> tuple:
+    """(i, j): the reference point of a table, the middle of its slew and load indices."""
+    return len(slews) // 2, len(loads) // 2
+
+
 def kit_index(corner_name: str):
     """(index_1 slews in ns, index_2 loads in pF) of INDEX_CELL's cell_rise table in the kit Liberty."""
     text = kit.liberty(corner_name).read_text()
@@ -112,7 +117,7 @@ class Characterizer:
         self.slews_ns, self.loads_pf = slews, loads
         self.slews = [s * 1e-9 for s in slews]
         self.loads = [c * 1e-12 for c in loads]
-        self.ref = (len(slews) // 2, len(loads) // 2)
+        self.ref = reference_index(slews, loads)
         self.rows = list(range(len(slews))) if rows is None else sorted(rows)   # the slew rows tabulated
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.subckt = self.run_dir / f"{cell}.ngspice"
@@ -514,7 +519,7 @@ class Characterizer:
         self.max_pin_slew_error = 0.0
         self.capture_drivers(list(range(len(self.slews))))
         leakage = self.dc_pass()
-        refs = self.refs = self.parallel(self.reference_pass, self.inputs)
+        refs = self.parallel(self.reference_pass, self.inputs)
         arcs = self.classify(refs)
         jobs = [(o, p) for o in arcs for p in arcs[o]]
         tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]]["plans"]), jobs)

@@ -10,18 +10,13 @@ from pathlib import Path
 
 from ubs import kit
 from ubs.char import facts
-from ubs.char.characterize import TABLES, characterize, kit_index
+from ubs.char.characterize import TABLES, characterize, kit_index, reference_index
 from ubs.spec import characterized as characterized_corners, triple_corners
 from ubs.views import liberty, verilog
 
 
 class CommittedViewMissing(ValueError):
     """A sampled build found no committed table to complete its Liberty from (run `make` to regenerate)."""
-
-
-def sampled_rows(n_slews: int) -> list:
-    """The slew rows a sampled build tabulates: the reference row."""
-    return [n_slews // 2]
 
 
 def complete_from(result: dict, committed_lib: Path, keep: int):
@@ -54,7 +49,7 @@ def build(netlist, out_dir, width_um: float, extractor: str, cell, run_dir, corn
     corners = corners or characterized_corners()
     area = round(width_um * kit.row_height(), 6)
     results, libs = {}, {}
-    rows = sampled_rows(len(kit_index(corners[0])[0])) if sampled else None
+    rows = [reference_index(*kit_index(corners[0]))[0]] if sampled else None   # the reference row
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:   # ubs.jobs shares the cores
         runs = {c: pool.submit(characterize, netlist, c, run_dir, cell.name, spec["outputs"], spec["inputs"],
                                spec["pass_inputs"], rows) for c in corners}
