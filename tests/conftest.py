@@ -6,6 +6,7 @@ Per-cell tests take the `cell_name` argument (or the `one` fixture): they are pa
 new cell gets every check by existing. Options:
   --stage S        the cells of CI stage S only (spec/release.yaml); after the first stage, per-cell tests only
   --cell C         one cell only, per-cell tests only (make bench times a cell's tests so)
+  --shared-only    the tests that are not about one cell only (make bench times them so)
   --built-from D   take the cells as already built in D/<cell>/ (make bench: the build it just timed)
 """
 import json
@@ -26,6 +27,7 @@ TEST_BUILD = cells.BUILD / "test"
 def pytest_addoption(parser):
     parser.addoption("--stage", default=None, help="test only the cells of this CI stage (spec/release.yaml)")
     parser.addoption("--cell", default=None, help="test only this cell, per-cell tests only")
+    parser.addoption("--shared-only", action="store_true", help="only the tests that are not about one cell")
     parser.addoption("--built-from", default=None, help="use the builds in DIR/<cell>/ instead of rebuilding")
 
 
@@ -38,13 +40,18 @@ def stage_cells(config) -> list:
 
 
 def pytest_collection_modifyitems(config, items):
-    """Past the first stage, and for one cell, only the per-cell tests run."""
+    """Past the first stage, and for one cell, only the per-cell tests run; with --shared-only, only the others."""
     stage = config.getoption("--stage")
     first = next(iter(release.load()["stages"]))
-    if config.getoption("--cell") or (stage and stage != first):
-        keep = [i for i in items if "cell_name" in getattr(i, "fixturenames", ())]
-        config.hook.pytest_deselected(items=[i for i in items if i not in keep])
-        items[:] = keep
+    per_cell = [i for i in items if "cell_name" in getattr(i, "fixturenames", ())]
+    if config.getoption("--shared-only"):
+        keep = [i for i in items if i not in per_cell]
+    elif config.getoption("--cell") or (stage and stage != first):
+        keep = per_cell
+    else:
+        return
+    config.hook.pytest_deselected(items=[i for i in items if i not in keep])
+    items[:] = keep
 
 
 def pytest_generate_tests(metafunc):

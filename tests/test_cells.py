@@ -129,8 +129,9 @@ def all_states(cell):
 def test_swapped_inputs_fail_lvs_and_function(one, tmp_path):
     """Two pins of the cell not interchangeable in its layout swapped: in the layout's labels LVS sees it; where
     the swap changes the function (two inputs of an asymmetric cell, two outputs), the function walk that signed
-    the cell off sees it in the model too. A full adder's inputs are symmetric in function: LVS alone catches
-    A and CI swapped, and the swapped model is the same function (checked here, so nothing hides behind it)."""
+    the cell off sees it in the model too (the walk the build simulated, read from beside its run, against Icarus on
+    the swapped model). A full adder's inputs are symmetric in function: LVS alone catches A and CI swapped, and
+    the swapped model is the same function (checked here, so nothing hides behind it)."""
     a, b = one.cell.damage["swap"]
     bad = damage.swap_labels(one.gds, one.cell.name, a, b, tmp_path / "s.gds")
     assert not lvs_of(one, bad, tmp_path).match
@@ -144,7 +145,9 @@ def test_swapped_inputs_fail_lvs_and_function(one, tmp_path):
     assert swapped != body
     wrong = tmp_path / "wrong.v"
     wrong.write_text(model.replace(body, swapped))
-    assert function.check(one.extracted, wrong, one.cell, CORNERS[0], tmp_path / "walk")
+    walked = one.out / "work" / "function" / CORNERS[0]
+    assert function.check_saved(walked, wrong, one.cell, CORNERS[0], one.extracted, tmp_path / "icarus")
+    assert function.check_saved(walked, one.view(".v"), one.cell, CORNERS[0], one.extracted, tmp_path / "own") == []
 
 
 # ---- the committed views are what the source regenerates, and agree with one another

@@ -5,7 +5,8 @@ every cell is rebuilt from source once). The second bench (ubs.char.crosscheck) 
 at typ every sensitizing state of the cell's check arc (the arc whose side states differ most), every state of a
 when-conditioned arc, one state of each other unate arc for its sense, and the pin capacitance (the max over
 those states; for a pass pin also at the largest load); at the other corners the check arc under the states the
-Liberty names. Leakage in every input state at every corner.
+Liberty names. Leakage in every input state at every corner. Every cell's second bench runs at once, the cells and
+corners side by side (second_benches).
 """
 import concurrent.futures
 import copy
@@ -47,10 +48,14 @@ def sense(pairs) -> str:
     return "non_unate"
 
 
-@pytest.fixture(scope="session")
-def results(one):
+def char_results(one) -> dict:
     """The characterizer's own record per corner (result.json of the session build)."""
     return {c: json.loads((one.out / "work" / "char" / c / "result.json").read_text()) for c in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def results(one):
+    return char_results(one)
 
 
 @pytest.fixture(scope="session")
@@ -60,6 +65,10 @@ def libs(one):
 
 @pytest.fixture(scope="session")
 def check_arc(results):
+    return check_arc_of(results)
+
+
+def check_arc_of(results) -> tuple:
     """(output, pin): the arc whose sensitizing states differ most in delay at typ, where taking the wrong state
     shows."""
     def spread(arc):
@@ -70,12 +79,14 @@ def check_arc(results):
 
 
 def second_bench(one, corner, check, result, run):
-    """Independent figures at one corner in the shape libcheck.check_liberty reads, plus the best state's."""
+    """Independent figures at one corner in the shape libcheck.check_liberty reads, plus the best state's. Every
+    tuning of the driver load starts from what the corner's earlier ones found (crosscheck.Tuning)."""
     spec = facts(one.cell)
     cell = netlist.load_cell(one.extracted, one.cell.name)
     slews, loads = kit_index(corner)
     args = (cell["text"], one.cell.name, cell["ports"], corner)
     full = corner == TYP
+    tuning = crosscheck.Tuning()
     arcs, caps, best = {}, {}, {}
     for out, function in spec["outputs"].items():
         others = {o: loads[0] for o in spec["outputs"] if o != out}
@@ -98,7 +109,7 @@ def second_bench(one, corner, check, result, run):
                 for side in states:          # a pass pin's load changes with the side state: tuned in each
                     m = crosscheck.measure(*args, pin, side, in_edge, slews[REF[0]], loads[REF[1]], run, out,
                                            None if pin in spec["pass_inputs"] else c_drv, spec["pass_inputs"],
-                                           others, start_pf=c_drv)
+                                           others, tuning=tuning)
                     c_drv = m["driver_load_pf"]      # tuned on the first state, kept for a gate pin's others
                     seen.append({**m, "in_edge": in_edge, "side": side})
             r = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in seen})} if full else {}
@@ -116,7 +127,8 @@ def second_bench(one, corner, check, result, run):
                 support = set(re.findall(r"[A-Za-z_]\w*", function))
                 for side in states:
                     w = libcheck.when_of({p: v for p, v in side.items() if p in support})
-                    ms = [m for m in seen if libcheck.when_of({p: v for p, v in m["side"].items() if p in support}) == w]
+                    ms = [m for m in seen
+                          if libcheck.when_of({p: v for p, v in m["side"].items() if p in support}) == w]
                     r["when"][w] = {"timing_sense": sense({(m["in_edge"], m["out_edge"]) for m in ms})}
                     for edge in ("rise", "fall"):
                         r["when"][w][edge] = strip(max((m for m in ms if m["out_edge"] == edge),
@@ -129,14 +141,12 @@ def second_bench(one, corner, check, result, run):
     if full:                                          # a pass pin: the load shows through; also at the largest
         claimed = max(liberty.read_cell(one.view(f"__{corner}.lib"), one.cell.name)["max_capacitance"].values())
         for pin in spec["pass_inputs"]:                 # load the Liberty claims
-            start = {}                                  # each tuning starts where the last of its edge ended
             for out, function in spec["outputs"].items():
                 others = {o: loads[0] for o in spec["outputs"] if o != out}
                 for side in libcheck.sensitizing_states(function, spec["inputs"], pin):
                     for e in ("rise", "fall"):
                         m = crosscheck.measure(*args, pin, side, e, slews[REF[0]], claimed, run, out, None,
-                                               spec["pass_inputs"], others, start_pf=start.get(e))
-                        start[e] = m["driver_load_pf"]
+                                               spec["pass_inputs"], others, tuning=tuning)
                         caps[pin][e] = max(caps[pin][e], m["pin_cap"])
     leak = crosscheck.leakage(cell["text"], one.cell.name, cell["ports"], corner, spec["inputs"], run)
     return {"point": REF, "arcs": arcs, "pin_cap": caps, "leakage": leak, "best": best}
@@ -158,14 +168,32 @@ def strip(m, carries_energy) -> dict:
 
 
 @pytest.fixture(scope="session")
-def independent(one, results, check_arc, tmp_path_factory):
-    """{corner: second-bench figures}, the corners side by side (ubs.jobs shares the cores)."""
-    runs = {c: tmp_path_factory.mktemp(f"xc_{one.cell.name}_{c}") for c in CORNERS}     # not in threads
+def second_benches(built, tmp_path_factory):
+    """{cell: {corner: second-bench figures, or the error that stopped them}} for every cell of the session, all
+    cells and corners side by side (ubs.jobs shares the cores), so no cell's bench waits for another's."""
+    jobs = [(name, c) for name in built for c in CORNERS]
+    runs = {(name, c): tmp_path_factory.mktemp(f"xc_{name}_{c}") for name, c in jobs}     # not in threads
 
-    def at(corner):
-        return second_bench(one, corner, check_arc, results[corner], runs[corner])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        return dict(zip(CORNERS, pool.map(at, CORNERS)))
+    def at(job):
+        one, corner = built[job[0]], job[1]
+        try:
+            found = char_results(one)
+            return second_bench(one, corner, check_arc_of(found), found[corner], runs[job])
+        except Exception as e:                 # the cell's own tests raise it (independent)
+            return e
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        done = dict(zip(jobs, pool.map(at, jobs)))
+    return {name: {c: done[(name, c)] for c in CORNERS} for name in built}
+
+
+@pytest.fixture(scope="session")
+def independent(one, second_benches):
+    """{corner: second-bench figures} of this cell."""
+    got = second_benches[one.cell.name]
+    for corner, figures in got.items():
+        if isinstance(figures, Exception):
+            raise RuntimeError(f"{one.cell.name} at {corner}: the second bench stopped") from figures
+    return got
 
 
 # -- the runner ----------------------------------------------------------------------------------------------
@@ -182,25 +210,91 @@ def test_runner_says_when_ngspice_is_missing(tmp_path, monkeypatch):
         spice.run_deck("* x\n.end\n", tmp_path, "x")
 
 
-def test_live_point_read_at_the_index_slew_between_its_two_nearest_runs():
-    """A live point's figures are interpolated to the index slew; a run far from it does not weigh in."""
-    runs = [(1e-13, {"s": 1.30, "d": 9.0}), (2e-13, {"s": 0.98, "d": 2.0}), (3e-13, {"s": 1.01, "d": 5.0})]
-    assert characterize.at_slew(runs, 1.00)["d"] == pytest.approx(4.0)
-    assert characterize.at_slew(runs, 1.01)["d"] == pytest.approx(5.0)
-    assert characterize.at_slew([(1e-13, {"s": 1.0, "d": 3.0})] * 2, 1.0)["d"] == 3.0
-
-
-def test_one_run_point_taken_to_the_index_along_its_table():
-    """A live point that stopped at one run, off the index slew, is moved to it along the chord of its table's
-    neighbouring slews (a figure linear in the slew comes out exact); a point at its index, and any point of the
-    reference row (it depends on no other row), is left alone."""
-    table = SimpleNamespace(rows=[0, 1, 2], slews_ns=[1.0, 2.0, 3.0], ref=(2, 0))
+def test_live_point_taken_to_the_index_along_its_table():
+    """A live point runs once in full at the capacitor its tuning found (near the index slew, not on it); its figures
+    are moved to the index along the chord of its table's neighbouring slews at the same load, one-sided at the
+    table's ends (a figure linear in the slew comes out exact); a point on its index, and the reference row (tuned
+    to within TUNE_REF_ERROR, it needs no other row), are left alone."""
+    table = SimpleNamespace(rows=[0, 1, 2, 3], slews_ns=[1.0, 2.0, 3.0, 4.0], ref=(2, 0))
     figs = {(0, i, 0): {"pin_slew": s, **{f: 2 * s + 1 for f in characterize.SLOPED}}
-            for i, s in enumerate((1.0, 2.008, 3.01))}
+            for i, s in enumerate((1.0, 2.008, 3.01, 4.02))}
     moved = characterize.Characterizer.to_index_slew(table, figs)
     assert moved[(0, 1, 0)]["delay"] == pytest.approx(5.0) and moved[(0, 1, 0)]["pin_slew"] == 2.0
-    assert moved[(0, 0, 0)]["energy"] == figs[(0, 0, 0)]["energy"] == 3.0
-    assert moved[(0, 2, 0)] == figs[(0, 2, 0)]
+    assert moved[(0, 3, 0)]["energy"] == pytest.approx(9.0) and moved[(0, 3, 0)]["pin_slew"] == 4.0
+    assert moved[(0, 0, 0)] == figs[(0, 0, 0)] and moved[(0, 2, 0)] == figs[(0, 2, 0)]
+
+
+class _Tuned(characterize.Characterizer):
+    """A characterizer whose tuning runs are a formula: the pin slew grows with the driver's capacitor."""
+    def __init__(self, slew_of):
+        self.slew_of, self.tuned, self.decks = slew_of, {}, 0
+        self.slews, self.ref = [1e-10, 2e-10], (1, 0)          # the point's slew is not the reference slew
+        self.live_loads = {("slope", 0, "rise"): 1e3, ("load", 0, "rise"): 1e-13}
+
+    def _run(self, points, name):
+        self.decks += 1
+        return {f"{pt.name}_{r}": (self.slew_of(pt.c_drv) if r == "s" else 1e-15)
+                for pt in points for r in pt.results}
+
+
+def _live_point(c_drv=0.5e-13):
+    from ubs.char import bench
+    return bench.Point(name="p0_0_0", pin="A", in_edge="rise", output="X", out_edge="fall", side={}, pwl=[],
+                       t_end=0.0, in_slew=1e-10, load=1e-15, other_load=1e-15, tstop=1e-9, c_drv=c_drv,
+                       live_pins=("A",))
+
+
+def test_live_tuning_ends_within_its_gate_and_fails_when_it_cannot():
+    """Tuning runs move the capacitor until the pin slew is within TUNE_SLEW_ERROR of the index, TUNE_REF_ERROR at
+    the reference slew (just inside: one run; just past: another); a slew the capacitor cannot move is an error
+    naming the point, after LIVE_ROUNDS."""
+    gate = characterize.TUNE_SLEW_ERROR
+    for off, runs in ((0.99 * gate, 1), (1.01 * gate, 2), (-0.99 * gate, 1), (-1.01 * gate, 2)):
+        c = _Tuned(lambda c: 1e-10 * (1 + off) + 1e3 * (c - 0.5e-13))
+        done = c.tune([_live_point()], "t")
+        assert c.decks == runs, off
+        assert abs(c.slew_of(done["p0_0_0"].c_drv) / 1e-10 - 1) <= gate
+    tight = characterize.TUNE_REF_ERROR                       # at the reference slew
+    for off, runs in ((0.99 * tight, 1), (1.01 * tight, 2)):
+        c = _Tuned(lambda c: 1e-10 * (1 + off) + 1e3 * (c - 0.5e-13))
+        c.ref = (0, 0)
+        c.tune([_live_point()], "t")
+        assert c.decks == runs, off
+    stuck = _Tuned(lambda c: 2e-10)
+    with pytest.raises(spice.SpiceError, match=rf"p0_0_0 not within .* after {characterize.LIVE_ROUNDS} rounds"):
+        stuck.tune([_live_point()], "t")
+
+
+def test_step_gate():
+    """A run whose steps were coarser than its edges runs again. With a fast output's window: the window must hold
+    the edge with a transition to spare on each side, at a fine step of at most STEP_SLACK of the edge's share of
+    its transition; just inside passes (None), just past on either side or in the step asks for the window the edge
+    made. Without a window: its largest step at most STEP_SLACK of the edge's share, or of the cap; just past asks
+    for that edge's slew expected. A missing reading is an error."""
+    from ubs.char import bench
+    pt = _live_point()
+    per, cap = pt.steps
+    slack = bench.STEP_SLACK
+    t, lo, hi = 1e-10, 1e-9, 1.5e-9
+    ok = {"t": t, "a05": lo, "a95": hi, "tm": 1e-11, "fo": t / per, "wa": lo - t, "wb": hi + t}
+    assert bench.step_misses(pt, ok) is None
+    assert bench.step_misses(pt, {**ok, "a05": hi, "a95": lo}) is None          # a falling output
+    for change in ({"wa": lo - 0.99 * t}, {"wb": hi + 0.99 * t}, {"fo": 1.01 * slack * t / per}):
+        again = bench.step_misses(pt, {**ok, **change})
+        assert again.out_window == pytest.approx((lo - 2 * t, hi + 2 * t, min(bench.AGAIN_FINER * t / per, cap)))
+        assert again.est_from is None and again.name == pt.name
+    assert bench.step_misses(pt, {**ok, "fo": 0.99 * slack * t / per}) is None
+    bare = {**ok, "fo": 0.0}
+    assert bench.step_misses(pt, {**bare, "tm": 0.99 * slack * t / per}) is None
+    again = bench.step_misses(pt, {**bare, "tm": 1.01 * slack * t / per})
+    assert again.est_out_slew == bench.AGAIN_FINER * t and again.out_window is None and again.est_from is None
+    slow = {**bare, "t": 10 * cap * per}                                        # an edge the cap resolves
+    assert bench.step_misses(pt, {**slow, "tm": cap}) is None
+    assert bench.step_misses(pt, {**slow, "tm": 1.01 * slack * cap}) is not None
+    with pytest.raises(KeyError):
+        bench.step_misses(pt, {k: v for k, v in ok.items() if k != "wb"})
+    with pytest.raises(KeyError):
+        bench.step_misses(pt, {k: v for k, v in bare.items() if k != "tm"})
 
 
 def _sparse(name, lib_cell, keep):
@@ -317,6 +411,46 @@ def test_second_bench_gate_just_past_fails(libs, check_arc):
     for delta, flagged in ((0.0019, False), (0.0021, True), (-0.0019, False), (-0.0021, True)):
         got = libcheck.check_point(small, pin, "fall", 0, 0, {"delay": d0, "transition": 0.02 + delta})
         assert bool(got) == flagged, delta
+
+
+def test_second_bench_tuning_stops_short_and_resumes_the_run_it_keeps(tmp_path):
+    """On the kit's sg13g2_nand2_1 (its schematic, in the bench's own include): a tuning run whose pin slew misses
+    stops at the pin's edge and writes the pin alone; the run kept went on to the end, the same simulation resumed,
+    and gives what one uninterrupted run at its driver load gives; a second tuning of the same pin, edge and state
+    (another load) starts from the first's load and keeps its first run."""
+    args = ("", "sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"], TYP, "A", {"B": 1}, "fall")
+    slews, loads = kit_index(TYP)
+    tuning = crosscheck.Tuning()
+    m = crosscheck.measure(*args, slews[REF[0]], loads[REF[1]], tmp_path / "tuned", "Y", tuning=tuning)
+    assert m["runs"] > 1 and abs(m["pin_slew"] / slews[REF[0]] - 1) <= crosscheck.SLEW_TOL
+    widths = [len(f.read_text().split("\n")[0].split()) for f in sorted((tmp_path / "tuned").glob("*.data"))]
+    assert widths == [2] * (m["runs"] - 1) + [10], widths       # time and pin; every wave of the run kept
+    once = crosscheck.measure(*args, slews[REF[0]], loads[REF[1]], tmp_path / "once", "Y", m["driver_load_pf"])
+    assert all(once[k] == m[k] for k in ("delay", "transition", "energy", "pin_cap", "pin_slew")), (once, m)
+    again = crosscheck.measure(*args, slews[REF[0]], loads[REF[1] + 1], tmp_path / "again", "Y", tuning=tuning)
+    assert again["runs"] == 1 and abs(again["pin_slew"] / slews[REF[0]] - 1) <= crosscheck.SLEW_TOL
+
+
+def test_second_bench_tuning_guesses_from_the_nearest_tuning_done():
+    """Latest first: the same pin, edge and state at this load (another output), then at another load; the same pin
+    and edge at this load, then at any; the same edge (another pin). The step per load is the pin's, else the edge's."""
+    t = crosscheck.Tuning()
+    assert t.guess("A", "rise", {"B": 0}, 0.06) is None and t.slope("A", "rise") is None
+    t.record("C", "rise", {"A": 0}, "X", 0.3, 9.0, [(1e-13, 2e-10), (2e-13, 4e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 9.0 and t.guess("A", "fall", {"B": 0}, 0.06) is None
+    assert t.slope("A", "rise") == pytest.approx(2e3)
+    t.record("C", "rise", {"A": 1}, "X", 0.06, 8.0, [(1e-13, 3e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 8.0
+    t.record("A", "rise", {"B": 1}, "X", 0.3, 7.0, [(1e-13, 2e-10), (3e-13, 3e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 7.0 and t.slope("A", "rise") == pytest.approx(5e2)
+    t.record("A", "rise", {"B": 1}, "X", 0.06, 6.0, [(1e-13, 3e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 6.0
+    t.record("A", "rise", {"B": 0}, "X", 0.3, 5.0, [(1e-13, 3e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 5.0
+    t.record("A", "rise", {"B": 0}, "Y", 0.06, 4.0, [(1e-13, 3e-10)])
+    t.record("A", "rise", {"B": 0}, "X", 0.3, 3.0, [(1e-13, 3e-10)])
+    assert t.guess("A", "rise", {"B": 0}, 0.06) == 4.0 and t.guess("A", "rise", {"B": 0}, 0.1) == 3.0
+    assert t.slope("C", "rise") == pytest.approx(2e3) and t.slope("B", "rise") == pytest.approx(5e2)
 
 
 def power_sets(arc) -> list:
@@ -437,7 +571,8 @@ def test_liberty_with_one_delay_halved_is_caught(one, libs, independent, check_a
 def test_liberty_reads_in_opensta_without_warnings(one, corner, tmp_path):
     assert shutil.which("sta"), "OpenSTA (sta) must be on PATH"
     script = tmp_path / f"read_{corner}.tcl"
-    script.write_text(f"read_liberty {one.view(f'__{corner}.lib')}\nreport_lib_cell ubs_{corner}/{one.cell.name}\nexit\n")
+    script.write_text(f"read_liberty {one.view(f'__{corner}.lib')}\n"
+                      f"report_lib_cell ubs_{corner}/{one.cell.name}\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     both = p.stdout + p.stderr
     assert p.returncode == 0 and f"Cell {one.cell.name}" in both, both
@@ -467,7 +602,8 @@ def test_liberty_header_and_cell(one, libs, corner):
     assert (cell["index_1"], cell["index_2"]) == kit_index(corner)
     for pin in spec["inputs"]:
         # a pass pin carries the load through: at most the largest index load, a gate pin a few fF
-        assert 0.001 < cell["pins"][pin]["capacitance"] < (kit_index(corner)[1][-1] if pin in spec["pass_inputs"] else 0.01)
+        bound = kit_index(corner)[1][-1] if pin in spec["pass_inputs"] else 0.01
+        assert 0.001 < cell["pins"][pin]["capacitance"] < bound
     assert f"Figures from ngspice on {one.cell.name}.pex.spice" in text and "extracted by Magic" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
     assert ("driven live" in text) == bool(spec["pass_inputs"])

@@ -1,6 +1,7 @@
 """The datasheet's comparison with the kit's own cells (ubs.char.kitref), from the session build of every cell:
 a second bench (crosscheck) agrees with the composite's slowest arc, the datasheet shows kitref's figures at every
 corner, and a miswired composite is refused."""
+import concurrent.futures
 import dataclasses
 import itertools
 import json
@@ -154,3 +155,43 @@ def test_mapping_names_the_file_and_cause_on_bad_verilog(tmp_path):
     bad.write_text("module full_adder (input A; endmodule\n")
     with pytest.raises(RuntimeError, match=r"bad\.v: yosys failed"):
         kitref.abc_mapping(bad, "full_adder", TYP)
+
+
+# ---- a composite identical to another cell's is characterized once per process and corner
+
+def test_identical_composites_are_characterized_once(tmp_path, monkeypatch):
+    """ubs_fa_1 and ubs_fa_2 (the same composite) compared in threads of one process, as build_many builds them: one
+    characterization per corner, both cells given its figures, each in its own kitref.json; a composite wired
+    otherwise, or the same netlist with other pass inputs, is another job."""
+    runs = []
+
+    def counted(self):                 # the engine's run, counted (the figures themselves are beside the point)
+        runs.append((self.cell["name"], self.corner["name"]))
+        return {"cell": self.cell["name"], "corner": self.corner["name"], "netlist": str(self.netlist_path),
+                "arcs": {"run": len(runs)}}
+
+    monkeypatch.setattr(kitref.ReferencePoint, "run", counted)
+    monkeypatch.setattr(kitref, "_ONCE", {})                  # this test's process starts with nothing made
+    fa = [cells.load(n) for n in ADDERS]
+    with concurrent.futures.ThreadPoolExecutor(len(fa)) as pool:
+        got = list(pool.map(lambda c: kitref.compare(c, CORNERS, tmp_path / c.name), fa))
+    assert sorted(c for _, c in runs) == sorted(CORNERS)
+    for cell, figs in zip(fa, got):
+        for corner in CORNERS:
+            saved = json.loads((tmp_path / cell.name / corner / "kitref.json").read_text())
+            assert saved == figs[corner] and saved["cell"] == kitref.composite_name(cell)
+            assert saved["netlist"] == str(tmp_path / cell.name / f"{kitref.composite_name(cell)}.spice")
+    for corner in CORNERS:
+        a, b = (dict(g[corner]) for g in got)
+        assert {k: v for k, v in a.items() if k not in ("cell", "netlist")} == \
+            {k: v for k, v in b.items() if k not in ("cell", "netlist")}
+    rewired = dataclasses.replace(fa[0], kit_equivalent_netlist=tuple(
+        re.sub(r"=(A|B)\b", lambda m: "=" + {"A": "B", "B": "A"}[m.group(1)], line)
+        for line in fa[0].kit_equivalent_netlist))
+    kitref.compare(rewired, CORNERS, tmp_path / "rewired")
+    assert len(runs) == 2 * len(CORNERS)
+    path = tmp_path / fa[0].name / f"{kitref.composite_name(fa[0])}.spice"
+    spec = facts(fa[0])
+    assert kitref.identity(fa[0], path, spec) == kitref.identity(fa[1], path.parent.parent / fa[1].name /
+                                                                  f"{kitref.composite_name(fa[1])}.spice", facts(fa[1]))
+    assert kitref.identity(fa[0], path, spec) != kitref.identity(fa[0], path, {**spec, "pass_inputs": []})

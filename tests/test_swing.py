@@ -1,7 +1,8 @@
 """The swing check of ratioed cells (ubs.char.swing): settled levels within 5 % of the rails after every ordered pair
 of input states, at every swing corner, with both kit drivers and over mismatch; glitch and static current; a copy
 with the restoring devices out of their window (spec: the pull-down shrunk; cell.yaml `swing_damage` where that does
-not reach the outputs) must fail.
+not reach the outputs) must fail. Walk steps are held until their outputs settle (spec `holds`): the settled gate just
+inside and just past its tolerance, and the adaptive walks against the fixed ones at the slow corner.
 
 Per-cell tests run only for the cells whose cell.yaml has `restoring` (RATIOED), on the session build's extracted
 netlist. The rest runs on the hand-written CDL of the first ratioed cell with a restoring window, or on a netlist
@@ -122,6 +123,87 @@ def test_a_level_of_0951_vdd_passes_and_0949_fails():
         assert not swing.corner_misses(corner_figure(vdd, high=0.951, low=0.049))
         assert swing.corner_misses(corner_figure(vdd, high=0.949))
         assert swing.corner_misses(corner_figure(vdd, low=0.051))
+
+
+# ---------------------------------------------------------------- holds: a step held until its outputs settle
+
+HOLDS = SWING["holds"]
+
+
+def settling(vdd, rest, rising=True, hold=10.0, settle=50.0, own=None, gate=None):
+    """step_settles' reads of an output whose end rate carried over the rest of the longest hold is `rest` of the
+    tolerance, moving up (rising) or down; its last-quarter drift `own` of `gate` (default the tolerance, VDD
+    fractions; without own: the same rate over its own quarter)."""
+    rate = rest * HOLDS["tolerance"] * vdd / (settle - hold)
+    sign = 1 if rising else -1
+    level = 0.6 * vdd
+    early = level - sign * rate * settle / swing.RATE_SPAN
+    quarter = level - sign * (rate * hold / 4 if own is None else own * (gate or HOLDS["tolerance"]) * vdd)
+    return dict(level=level, quarter=quarter, early=early, hold_ns=hold, settle_ns=settle, vdd=vdd)
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+@pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+def test_settled_just_inside_and_just_past_the_tolerance(vdd, rising):
+    inside = swing.step_settles(**settling(vdd, 0.99, rising))
+    past = swing.step_settles(**settling(vdd, 1.01, rising))
+    assert inside["settled"] and not past["settled"]
+    assert inside["rest"] == pytest.approx(0.99 * HOLDS["tolerance"] * vdd)
+    rate = 0.99 * HOLDS["tolerance"] * vdd / 40.0          # the drift figure: the rate over a quarter of 50 ns
+    assert inside["drift"] == pytest.approx(rate * 50.0 / 4)
+    assert not swing.step_settles(**settling(vdd, 0.0, rising, own=1.01))["settled"]     # its own drift, past
+    assert swing.step_settles(**settling(vdd, 0.0, rising, own=0.99))["settled"]
+    # held 15/16 of the longest: the rate over a quarter of the longest hold is the drift, and it binds
+    near = dict(hold=50.0 * 15 / 16)
+    edge = 4 * (1 - 15 / 16)                       # rest of the tolerance where rate x 50 / 4 is the tolerance
+    assert swing.step_settles(**settling(vdd, 0.99 * edge, rising, **near))["settled"]
+    assert not swing.step_settles(**settling(vdd, 1.01 * edge, rising, **near))["settled"]
+
+
+def test_a_step_held_the_longest_is_judged_by_its_own_drift():
+    """Held the longest, as a fixed walk: its end rate (here steep) is not read, its last-quarter drift is."""
+    for own, settled in ((0.99, True), (1.01, False)):
+        reads = dict(settling(1.2, 0.0, hold=40.0, own=own, gate=DRIFT), hold_ns=50.0, early=0.0)
+        got = swing.step_settles(**reads)
+        assert got["settled"] == settled and got["rest"] == 0.0
+        assert got["drift"] == pytest.approx(own * DRIFT * 1.2)
+
+
+@pytest.mark.parametrize("garbled", [None, "0.6", float("nan"), float("inf"), True])
+@pytest.mark.parametrize("key", ["early", "level", "quarter", "hold_ns"])
+def test_a_missing_or_garbled_read_raises(key, garbled):
+    reads = settling(1.2, 0.5)
+    reads[key] = garbled
+    with pytest.raises(swing.SwingError, match=rf"a step's {key} is"):
+        swing.step_settles(**reads)
+
+
+def test_a_hold_shorter_than_two_rate_spans_or_longer_than_the_longest_raises():
+    for hold in (50.0 * 2 / swing.RATE_SPAN * 0.99, 50.0 * 1.01):
+        with pytest.raises(swing.SwingError, match="a step held"):
+            swing.step_settles(**settling(1.2, 0.5, hold=hold))
+
+
+def test_an_unsettled_step_runs_again_longer_and_the_last_round_holds_every_step_the_longest():
+    rule = dict(HOLDS, grow=2, rounds=4)
+    holds = [0.25, 0.375, 0.5, 1.0]
+    assert swing.next_holds(holds, set(), 1, rule) is None
+    assert swing.next_holds(holds, {2}, 1, rule) == [0.25, 0.75, 0.5, 1.0]
+    assert swing.next_holds(holds, {3}, 2, rule) == [0.25, 0.375, 1.0, 1.0]        # at most the longest
+    assert swing.next_holds(holds, {1}, 3, rule) == [1.0] * 4                      # the last round: fixed
+
+
+def test_holds_rule_is_checked(tmp_path):
+    for key, value in (("rounds", 1), ("rounds", 2.5), ("tolerance", 0), ("tolerance", 2 * DRIFT), ("grow", 1),
+                       ("first_light", 1 / swing.RATE_SPAN), ("margin", -0.1), ("first_heavy", None)):
+        s = dict(SWING, holds=dict(HOLDS, **{key: value}))
+        with pytest.raises(swing.SwingError, match="swing_corners holds needs"):
+            swing.hold_rule(s)
+    data = yaml.safe_load(spec.SPEC.read_text())
+    del data["swing_corners"]["holds"]
+    bad = files.write_text(tmp_path / "ubs.yaml", yaml.safe_dump(data))
+    with pytest.raises(ValueError, match=rf"{bad}: section swing_corners lacks holds"):
+        spec.swing(bad)
 
 
 # ---------------------------------------------------------------- the walk, the corners, the spec
@@ -253,6 +335,94 @@ def test_mismatch_draws_differ_and_a_seed_repeats(cdl, tmp_path):
     assert again["samples"][0]["probe"] == three["samples"][1]["probe"]
     strip = lambda steps: [{k: v for k, v in r.items() if k != "sample"} for r in steps]
     assert strip(again["samples"][0]["steps"]) == strip(three["samples"][1]["steps"])
+
+
+def steps_of(name) -> int:
+    return len(swing.complete_walk(len(cells.load(name).inputs))) - 1
+
+
+def test_adaptive_holds_read_as_the_fixed_holds_at_the_slow_corner(cdl, tmp_path):
+    """The accuracy guard: the walks with adaptive holds (nominal, both loads; two mismatch samples) against the same
+    walks with every step held the longest: the same stuck outcomes, each level and drift within the settled
+    tolerance of the fixed walk's, drift within the gate on both, and the adaptive walks shorter."""
+    name, path = cdl
+    loaded, corner = swing.load(path, name), swing.corners()[SLOW]
+    vdd = corner["voltage"]
+    run = {fixed: swing.nominal_walk(loaded, corner, SWING["drivers"][0], tmp_path / f"walk_{fixed}", fixed=fixed)
+           for fixed in (False, True)}
+    mc = {fixed: swing.mismatch_walk(loaded, corner, tmp_path / f"mc_{fixed}", samples=2, fixed=fixed,
+                                     holds=None if fixed else run[False]["settled_in"]) for fixed in (False, True)}
+    pairs = list(zip(run[False]["steps"], run[True]["steps"]))
+    pairs += [p for a, f in zip(mc[False]["samples"], mc[True]["samples"]) for p in zip(a["steps"], f["steps"])]
+    per_walk = len(cells.load(name).outputs) * steps_of(name)
+    assert len(pairs) == 2 * per_walk + 2 * per_walk            # heavy and light; two samples
+    for a, f in pairs:
+        assert (a["output"], a["transition"], a["load_pf"]) == (f["output"], f["transition"], f["load_pf"])
+        assert (a["level"] > vdd / 2) == (f["level"] > vdd / 2)                          # the same stuck outcome
+        assert abs(a["level"] - f["level"]) <= HOLDS["tolerance"] * vdd, (a, f)
+        assert a["drift"] <= DRIFT * vdd and f["drift"] <= DRIFT * vdd
+        assert abs(a["drift"] - f["drift"]) <= HOLDS["tolerance"] * vdd
+        assert a["settled"] and a["hold_ns"] <= f["hold_ns"]
+    for fixed in (False, True):
+        assert swing.level_misses(swing.summarize(run[fixed]["steps"], vdd), vdd) == []
+    assert sum(a["hold_ns"] for a, _ in pairs) < 0.8 * sum(f["hold_ns"] for _, f in pairs)
+    assert mc[True]["holds"]["simulated_ns"] == mc[True]["holds"]["fixed_ns"]
+    assert mc[False]["holds"]["simulated_ns"] < mc[False]["holds"]["fixed_ns"]
+
+
+def test_a_step_unsettled_when_the_rest_pass_runs_again_longer(cdl, tmp_path):
+    """Planted: one step of the heavy walk held an eighth of the longest hold (the output still moving at 0.3 pF),
+    every other step the longest: that walk runs again with only that step's hold grown, until it settles."""
+    name, path = cdl
+    loaded, corner = swing.load(path, name), swing.corners()[TYP]
+    holds = [1.0] * steps_of(name)
+    holds[2] = 2 / swing.RATE_SPAN
+    got = swing.nominal_walk(loaded, corner, SWING["drivers"][0], tmp_path, first={"heavy": holds}, heavy_only=True)
+    settle = swing.settle_ns(loaded)
+    assert got["walks"]["heavy"]["rounds"] >= 2
+    by_step = {r["step"]: r["hold_ns"] for r in got["steps"]}
+    assert by_step[3] > 2 / swing.RATE_SPAN * settle
+    assert all(by_step[k] == settle for k in by_step if k != 3)
+    assert all(r["settled"] for r in got["steps"])
+
+
+def test_a_step_unsettled_at_the_longest_hold_fails(cdl, tmp_path):
+    """Planted: the longest hold 1 ns, far too short for 0.3 pF: every round grows the holds, the last holds every
+    step the longest, and the walk still unsettled fails the drift gate (it never passes unsettled)."""
+    name, _ = cdl
+    folder = tmp_path / name
+    shutil.copytree(cells.CELLS / name, folder)
+    data = yaml.safe_load((folder / "cell.yaml").read_text())
+    files.write_text(folder / "cell.yaml", yaml.safe_dump(dict(data, swing_settle_ns=1)))
+    loaded = swing.load(folder / f"{name}.cdl", name, cells_dir=tmp_path)
+    corner = swing.corners()[TYP]
+    got = swing.nominal_walk(loaded, corner, SWING["drivers"][0], tmp_path / "run", heavy_only=True,
+                             first={"heavy": [2 / swing.RATE_SPAN] * steps_of(name)})
+    assert got["walks"]["heavy"]["rounds"] == HOLDS["rounds"]
+    assert all(r["hold_ns"] == 1.0 for r in got["steps"]) and not all(r["settled"] for r in got["steps"])
+    misses = swing.level_misses(swing.summarize(got["steps"], corner["voltage"]), corner["voltage"])
+    assert any("not settled" in m for m in misses), misses
+
+
+def test_a_sample_that_gives_up_at_its_holds_runs_as_the_fixed_walk(cdl, tmp_path, monkeypatch):
+    """Planted: sample 1's transient gives up at its adaptive holds and at a tenth of the step: it runs as the fixed
+    walk (every step held the longest, the step as spec'd), and reads as the fixed walk's sample 1."""
+    name, path = cdl
+    loaded, corner = swing.load(path, name), swing.corners()[TYP]
+    fixed = swing.mismatch_walk(loaded, corner, tmp_path / "fixed", samples=2, seed=3, fixed=True)
+    run_deck = swing.run_deck
+
+    def giving_up(deck, run_dir, label, **kw):
+        values = run_deck(deck, run_dir, label, **kw)
+        return values if "fixed" in label else {k: v for k, v in values.items() if not k.endswith("_s1")}
+    monkeypatch.setattr(swing, "run_deck", giving_up)
+    got = swing.mismatch_walk(loaded, corner, tmp_path / "adaptive", samples=2, seed=3)
+    settle = swing.settle_ns(loaded)
+    assert got["retried"] == [] and got["holds"]["fixed_after_giving_up"] == [3 + 1]
+    assert all(r["hold_ns"] == settle for r in got["samples"][1]["steps"])
+    assert any(r["hold_ns"] < settle for r in got["samples"][0]["steps"])
+    assert got["samples"][1]["steps"] == fixed["samples"][1]["steps"]
+    assert got["samples"][1]["probe"] == fixed["samples"][1]["probe"]
 
 
 def test_window_brackets_the_nominal_pull_down(cdl, tmp_path):

@@ -40,7 +40,7 @@ def triple_corners(corners=None) -> dict:
 
 
 SWING_KEYS = ("skewed", "level", "drift", "drivers", "ramp_ns", "settle_ns", "tmax_ps", "light_settle_ns",
-              "light_tmax_ps", "static_max_na", "mismatch", "window", "damage")
+              "holds", "light_tmax_ps", "static_max_na", "mismatch", "window", "damage")
 
 
 def swing(path=SPEC) -> dict:

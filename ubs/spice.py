@@ -3,8 +3,10 @@
 A deck prints its results one per line as `name = value` (control-mode `print`); a failed `meas`
 prints nothing, so every name the caller expects must be found or SpiceError names the deck.
 Each run: .spiceinit copied from the kit beside the deck, the kit's MOS models at the corner's section,
-`ngspice -b` under kit.env() (PDK=ihp-sg13g2), one thread (.options num_threads=1 in the deck).
+`ngspice -b` under kit.env() (PDK=ihp-sg13g2), one thread (.options num_threads=1 in the deck). With UBS_PROFILE set
+(ubs.jobs), a deck's control section ends with `rusage all`, so its log names its iterations and time points.
 """
+import os
 import re
 import shutil
 from pathlib import Path
@@ -52,6 +54,8 @@ def run_deck(deck: str, run_dir, name: str, expect=(), partial=False) -> dict:
     init = run_dir / ".spiceinit"           # runs share a folder: never leave it half-copied for another
     if not init.is_file() or init.read_bytes() != kit.spiceinit().read_bytes():
         files.write_text(init, kit.spiceinit().read_text())
+    if os.environ.get("UBS_PROFILE"):
+        deck = deck.replace("\n.endc\n", "\nrusage all\n.endc\n")
     deck_path = files.write_text(run_dir / f"{name}.sp", deck)
     proc = jobs.run([ngspice_exe(), "-b", deck_path.name], cwd=run_dir, env=kit.env(), capture_output=True, text=True)
     log = files.write_text(run_dir / f"{name}.out", proc.stdout + "\n--- stderr ---\n" + proc.stderr)

@@ -89,7 +89,7 @@ library (ubs_fast_1p32V_m40C) {
       when : "!A&B&!X1&!X2P&!ZP";
     }
     leakage_power () {
-      value : 699.348;
+      value : 699.349;
       when : "!A&B&!X1&!X2P&ZP";
     }
     leakage_power () {
@@ -196,7 +196,7 @@ library (ubs_fast_1p32V_m40C) {
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
-        /* rise tables: input falls with B=0 X1=1 X2P=1 ZP=0; fall tables: input rises with B=1 X1=1 X2P=0 ZP=0 */
+        /* rise tables: input falls with B=0 X1=1 X2P=1 ZP=0; fall tables: input rises with B=0 X1=1 X2P=1 ZP=0 */
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -204,57 +204,57 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0799585, 0.135316, 0.170141, 0.2274, 0.323079, 0.482419, 0.747906", \
-          "0.106556, 0.161866, 0.196789, 0.254027, 0.349726, 0.509055, 0.774551", \
-          "0.123455, 0.178699, 0.213712, 0.271206, 0.366913, 0.526243, 0.791716", \
-          "0.14731, 0.20254, 0.237546, 0.295099, 0.391289, 0.550754, 0.816254", \
-          "0.178276, 0.234891, 0.269932, 0.327453, 0.423692, 0.584354, 0.849062", \
-          "0.214717, 0.276654, 0.311737, 0.369126, 0.464713, 0.623394, 0.887033", \
-          "0.257028, 0.327831, 0.363058, 0.420565, 0.516547, 0.676268, 0.941902" \
+          "0.0799585, 0.135316, 0.170183, 0.227465, 0.323154, 0.48251, 0.747933", \
+          "0.106501, 0.161911, 0.196874, 0.254046, 0.349735, 0.509089, 0.774592", \
+          "0.123267, 0.178846, 0.213749, 0.271102, 0.367229, 0.526583, 0.792057", \
+          "0.146898, 0.202641, 0.237652, 0.295398, 0.390724, 0.550952, 0.816458", \
+          "0.178568, 0.234975, 0.269893, 0.327202, 0.423954, 0.583215, 0.848674", \
+          "0.219254, 0.276636, 0.311753, 0.36902, 0.464693, 0.624073, 0.889524", \
+          "0.268217, 0.3277, 0.363155, 0.420365, 0.516733, 0.676094, 0.94157" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.014847, 0.0839556, 0.133952, 0.21726, 0.357064, 0.590158, 0.978668", \
-          "0.0152106, 0.0839937, 0.134027, 0.217357, 0.35711, 0.59017, 0.978685", \
-          "0.0160765, 0.0840522, 0.13409, 0.217438, 0.357176, 0.59019, 0.978702", \
-          "0.0209156, 0.0841999, 0.134171, 0.217398, 0.357278, 0.590353, 0.978815", \
-          "0.0355173, 0.0845542, 0.134335, 0.217483, 0.357284, 0.590621, 0.979428", \
-          "0.0348882, 0.0852537, 0.134774, 0.217749, 0.357414, 0.59059, 0.979478", \
-          "0.0821402, 0.0867188, 0.135665, 0.218301, 0.357632, 0.590772, 0.979089" \
+          "0.014847, 0.0839576, 0.134041, 0.217308, 0.35733, 0.590199, 0.978791", \
+          "0.015027, 0.0840145, 0.134011, 0.217314, 0.357142, 0.590303, 0.978808", \
+          "0.0152296, 0.0840852, 0.134116, 0.217522, 0.357132, 0.590324, 0.978728", \
+          "0.0156832, 0.0843135, 0.134115, 0.21744, 0.357285, 0.590341, 0.978733", \
+          "0.0167325, 0.084735, 0.134352, 0.217433, 0.357377, 0.590402, 0.978786", \
+          "0.0187042, 0.0854613, 0.134784, 0.217663, 0.357375, 0.59042, 0.978751", \
+          "0.0220081, 0.0866379, 0.13567, 0.218344, 0.357775, 0.590519, 0.978817" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0784917, 0.120196, 0.146163, 0.188861, 0.26023, 0.379101, 0.577171", \
-          "0.10107, 0.142785, 0.168824, 0.211548, 0.282927, 0.401793, 0.599856", \
-          "0.116378, 0.158138, 0.184212, 0.227083, 0.298563, 0.417467, 0.615538", \
-          "0.140179, 0.180979, 0.207075, 0.249914, 0.321564, 0.441103, 0.638711", \
-          "0.170523, 0.214472, 0.240617, 0.28344, 0.355047, 0.474348, 0.673978", \
-          "0.212916, 0.261482, 0.287767, 0.330596, 0.402107, 0.521008, 0.718999", \
-          "0.254991, 0.324074, 0.350462, 0.393457, 0.465008, 0.584186, 0.78337" \
+          "0.0784643, 0.120183, 0.146167, 0.18887, 0.260264, 0.37913, 0.577194", \
+          "0.100938, 0.142796, 0.16881, 0.211525, 0.282885, 0.40176, 0.599832", \
+          "0.116127, 0.158149, 0.184199, 0.227225, 0.298518, 0.417469, 0.61552", \
+          "0.138585, 0.181008, 0.207135, 0.250092, 0.321481, 0.441128, 0.639161", \
+          "0.170957, 0.214422, 0.240513, 0.283987, 0.355515, 0.474359, 0.672422", \
+          "0.216489, 0.261439, 0.287755, 0.330562, 0.402253, 0.521037, 0.719032", \
+          "0.276149, 0.323938, 0.350373, 0.39336, 0.465399, 0.584153, 0.782164" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0110663, 0.0600926, 0.0955301, 0.154646, 0.253914, 0.419444, 0.695347", \
-          "0.0118963, 0.0601519, 0.0956049, 0.154707, 0.253941, 0.419478, 0.695368", \
-          "0.0122118, 0.0602346, 0.0956217, 0.154748, 0.254032, 0.419586, 0.695436", \
-          "0.0181407, 0.0604323, 0.0957145, 0.15482, 0.254054, 0.419546, 0.69562", \
-          "0.0260488, 0.0609229, 0.0959954, 0.15489, 0.254081, 0.419766, 0.695907", \
-          "0.0257455, 0.0618864, 0.0966851, 0.155229, 0.254159, 0.419786, 0.695894", \
-          "0.0797196, 0.0639903, 0.0978679, 0.15605, 0.254741, 0.419961, 0.695986" \
+          "0.0110636, 0.0601125, 0.0955827, 0.15474, 0.254124, 0.419699, 0.695516", \
+          "0.0112932, 0.0602211, 0.0956372, 0.154705, 0.253953, 0.419735, 0.695552", \
+          "0.0115672, 0.0603006, 0.0956671, 0.154746, 0.254012, 0.419553, 0.695405", \
+          "0.0121545, 0.0604757, 0.0957759, 0.154781, 0.254029, 0.419525, 0.695478", \
+          "0.0134788, 0.0610259, 0.0961232, 0.154896, 0.254283, 0.419746, 0.69555", \
+          "0.0156297, 0.0619906, 0.0968265, 0.155414, 0.254485, 0.4198, 0.695426", \
+          "0.0190649, 0.0637336, 0.0979245, 0.156142, 0.254905, 0.420001, 0.695551" \
           );
         }
       }
       timing () {
-        /* rise tables: input falls with A=0 X1=1 X2P=1 ZP=0; fall tables: input rises with A=1 X1=0 X2P=1 ZP=0 */
+        /* rise tables: input falls with A=1 X1=0 X2P=1 ZP=0; fall tables: input rises with A=0 X1=1 X2P=1 ZP=0 */
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -262,57 +262,57 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.113742, 0.169373, 0.204222, 0.261486, 0.357161, 0.516495, 0.781975", \
-          "0.141421, 0.197026, 0.231957, 0.289202, 0.384865, 0.544202, 0.809673", \
-          "0.161288, 0.216992, 0.251894, 0.309126, 0.404811, 0.564168, 0.829621", \
-          "0.190823, 0.246606, 0.281537, 0.338869, 0.434629, 0.594214, 0.859685", \
-          "0.232742, 0.289398, 0.324385, 0.381714, 0.477357, 0.635767, 0.900284", \
-          "0.284753, 0.349862, 0.384891, 0.442362, 0.53851, 0.698789, 0.96539", \
-          "0.363621, 0.435441, 0.470546, 0.527975, 0.623845, 0.783526, 1.04651" \
+          "0.113745, 0.169379, 0.204304, 0.261601, 0.35734, 0.516635, 0.782107", \
+          "0.141345, 0.197103, 0.231964, 0.289263, 0.384931, 0.544258, 0.809773", \
+          "0.161226, 0.216996, 0.251892, 0.308996, 0.40481, 0.564171, 0.829631", \
+          "0.190658, 0.246574, 0.28152, 0.338862, 0.434294, 0.593595, 0.859029", \
+          "0.232756, 0.289394, 0.324226, 0.381719, 0.476957, 0.636259, 0.901774", \
+          "0.292454, 0.349791, 0.384793, 0.442705, 0.53865, 0.697938, 0.963456", \
+          "0.376315, 0.435378, 0.470519, 0.528186, 0.623911, 0.783183, 1.04866" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0153052, 0.0840626, 0.133999, 0.217277, 0.357068, 0.590159, 0.978669", \
-          "0.0157846, 0.0841011, 0.134048, 0.217316, 0.357121, 0.590186, 0.978687", \
-          "0.0165141, 0.0841523, 0.134127, 0.217444, 0.357243, 0.59025, 0.978731", \
-          "0.0187112, 0.0842477, 0.134158, 0.217479, 0.357338, 0.590554, 0.978924", \
-          "0.0222536, 0.084458, 0.13425, 0.217505, 0.35712, 0.590252, 0.979376", \
-          "0.053353, 0.084992, 0.134568, 0.217582, 0.357369, 0.590648, 0.979226", \
-          "0.0595698, 0.0859631, 0.135132, 0.217894, 0.357398, 0.59066, 0.979342" \
+          "0.0153054, 0.08407, 0.134063, 0.217433, 0.35723, 0.590372, 0.97871", \
+          "0.0154604, 0.0841807, 0.134098, 0.217386, 0.357316, 0.59034, 0.978773", \
+          "0.0156105, 0.0841805, 0.134126, 0.217511, 0.357164, 0.590339, 0.978816", \
+          "0.0159331, 0.0842935, 0.134132, 0.217426, 0.357153, 0.590374, 0.978771", \
+          "0.0166224, 0.0845547, 0.134531, 0.217691, 0.357142, 0.590395, 0.9788", \
+          "0.0179302, 0.0850841, 0.134534, 0.217616, 0.357497, 0.590418, 0.978727", \
+          "0.0202314, 0.0861808, 0.135124, 0.218071, 0.35758, 0.590389, 0.978838" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0847889, 0.126891, 0.152939, 0.195701, 0.267122, 0.386039, 0.58415", \
-          "0.108307, 0.150435, 0.176578, 0.2194, 0.290803, 0.409728, 0.60783", \
-          "0.124091, 0.166175, 0.192334, 0.235238, 0.30696, 0.425854, 0.623943", \
-          "0.146066, 0.1886, 0.214771, 0.257626, 0.329339, 0.448882, 0.646788", \
-          "0.172905, 0.218664, 0.244862, 0.287789, 0.359495, 0.479103, 0.679314", \
-          "0.206328, 0.256756, 0.283028, 0.325939, 0.397385, 0.516086, 0.713486", \
-          "0.254542, 0.300408, 0.326731, 0.369793, 0.441423, 0.560731, 0.759148" \
+          "0.0847883, 0.126893, 0.152956, 0.195719, 0.26717, 0.386104, 0.58418", \
+          "0.108247, 0.150485, 0.176577, 0.219343, 0.290751, 0.409684, 0.607824", \
+          "0.123881, 0.166181, 0.1923, 0.235383, 0.306923, 0.425633, 0.623746", \
+          "0.146053, 0.18856, 0.21484, 0.257849, 0.329742, 0.448864, 0.646907", \
+          "0.175312, 0.218671, 0.244944, 0.288593, 0.360202, 0.479127, 0.677224", \
+          "0.212097, 0.256707, 0.282978, 0.325778, 0.39736, 0.516176, 0.714262", \
+          "0.25333, 0.300299, 0.326629, 0.37009, 0.441857, 0.560709, 0.758781" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0114103, 0.0603428, 0.0957496, 0.154836, 0.254074, 0.419583, 0.69547", \
-          "0.0119349, 0.0603905, 0.0958461, 0.154908, 0.254137, 0.41963, 0.69548", \
-          "0.0129286, 0.0604426, 0.0958663, 0.15497, 0.254267, 0.419676, 0.695517", \
-          "0.017261, 0.060581, 0.095931, 0.155002, 0.254268, 0.419862, 0.695718", \
-          "0.0313034, 0.0609656, 0.0961477, 0.15507, 0.254329, 0.419877, 0.695919", \
-          "0.031076, 0.061739, 0.0966453, 0.15541, 0.254468, 0.419814, 0.696041", \
-          "0.0781243, 0.0634272, 0.0975951, 0.155984, 0.254768, 0.420182, 0.69585" \
+          "0.0114097, 0.0603519, 0.0958066, 0.154919, 0.254204, 0.4199, 0.695657", \
+          "0.0115702, 0.0604399, 0.0958263, 0.154877, 0.254151, 0.419822, 0.695619", \
+          "0.0117585, 0.0604679, 0.0958997, 0.154947, 0.254251, 0.419634, 0.695534", \
+          "0.0122223, 0.0606637, 0.0959196, 0.155027, 0.254129, 0.419868, 0.695674", \
+          "0.0133407, 0.0609891, 0.0961675, 0.155099, 0.254597, 0.419827, 0.695649", \
+          "0.0153619, 0.0618383, 0.0967519, 0.155485, 0.254436, 0.41984, 0.695651", \
+          "0.0186032, 0.0632067, 0.0977926, 0.156264, 0.255063, 0.420138, 0.695667" \
           );
         }
       }
       timing () {
-        /* rise tables: input falls with A=1 B=0 X2P=1 ZP=0; fall tables: input rises with A=1 B=1 X2P=0 ZP=0 */
+        /* rise tables: input falls with A=1 B=0 X2P=1 ZP=0; fall tables: input rises with A=1 B=0 X2P=1 ZP=0 */
         related_pin : "X1";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -320,57 +320,57 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0764116, 0.131742, 0.166542, 0.223763, 0.319407, 0.478718, 0.744184", \
-          "0.100506, 0.155773, 0.190682, 0.247888, 0.343541, 0.502856, 0.768321", \
-          "0.115404, 0.170555, 0.205552, 0.262899, 0.358629, 0.517921, 0.783398", \
-          "0.136691, 0.191394, 0.226427, 0.283873, 0.379994, 0.539652, 0.805054", \
-          "0.165175, 0.219192, 0.254227, 0.311699, 0.407634, 0.567146, 0.833844", \
-          "0.189893, 0.253155, 0.28828, 0.345591, 0.441348, 0.600106, 0.864416", \
-          "0.253981, 0.289549, 0.324851, 0.382466, 0.478381, 0.638353, 0.906502" \
+          "0.0764116, 0.131745, 0.166571, 0.223829, 0.319437, 0.4788, 0.744207", \
+          "0.100419, 0.155834, 0.190708, 0.247873, 0.343542, 0.502857, 0.76836", \
+          "0.11512, 0.170677, 0.205604, 0.262721, 0.358548, 0.517891, 0.783331", \
+          "0.13572, 0.191485, 0.226496, 0.284188, 0.379499, 0.539217, 0.804628", \
+          "0.162632, 0.219198, 0.254309, 0.311372, 0.408228, 0.56746, 0.832958", \
+          "0.195323, 0.253138, 0.288265, 0.345271, 0.441023, 0.600409, 0.865822", \
+          "0.229027, 0.289465, 0.32486, 0.382322, 0.478539, 0.637797, 0.903297" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0148097, 0.0839429, 0.133947, 0.217257, 0.357062, 0.590156, 0.978668", \
-          "0.0154089, 0.0839897, 0.134034, 0.217313, 0.357083, 0.590191, 0.97867", \
-          "0.0158636, 0.0840561, 0.134078, 0.21732, 0.35722, 0.590259, 0.978726", \
-          "0.0207419, 0.0842115, 0.134109, 0.217315, 0.357134, 0.590307, 0.978826", \
-          "0.0298203, 0.0846227, 0.134349, 0.217448, 0.357342, 0.590338, 0.979308", \
-          "0.0365506, 0.0855033, 0.134986, 0.217848, 0.357445, 0.590593, 0.978907", \
-          "0.081329, 0.0871263, 0.135932, 0.218577, 0.35783, 0.59074, 0.979474" \
+          "0.0148097, 0.0839435, 0.134054, 0.217401, 0.357357, 0.590259, 0.978795", \
+          "0.0150137, 0.0840034, 0.133991, 0.217297, 0.357119, 0.590382, 0.978754", \
+          "0.0152595, 0.0841029, 0.134091, 0.217488, 0.357105, 0.590299, 0.978792", \
+          "0.0157619, 0.0842899, 0.134142, 0.217414, 0.357168, 0.590243, 0.978797", \
+          "0.0170441, 0.0848368, 0.134362, 0.21744, 0.35724, 0.59031, 0.978799", \
+          "0.0193566, 0.0855549, 0.135296, 0.217819, 0.357448, 0.590409, 0.978764", \
+          "0.0232164, 0.08719, 0.136037, 0.21858, 0.357761, 0.59041, 0.978909" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0759963, 0.117669, 0.143616, 0.18629, 0.257638, 0.376495, 0.574556", \
-          "0.10111, 0.142846, 0.16887, 0.211575, 0.282938, 0.401789, 0.599839", \
-          "0.117859, 0.159693, 0.185775, 0.228615, 0.300077, 0.419039, 0.617092", \
-          "0.143291, 0.184913, 0.210999, 0.25382, 0.325483, 0.445019, 0.642915", \
-          "0.175163, 0.222054, 0.248184, 0.290977, 0.362546, 0.48215, 0.682831", \
-          "0.229621, 0.274211, 0.300519, 0.343397, 0.415036, 0.53438, 0.732895", \
-          "0.25616, 0.347198, 0.373674, 0.416712, 0.488191, 0.607293, 0.805831" \
+          "0.0759688, 0.117657, 0.143612, 0.186294, 0.257654, 0.376545, 0.574589", \
+          "0.100989, 0.142851, 0.168853, 0.211558, 0.282901, 0.401762, 0.599823", \
+          "0.117652, 0.159701, 0.185857, 0.228982, 0.300085, 0.418967, 0.617006", \
+          "0.142443, 0.184874, 0.211017, 0.253935, 0.325902, 0.445, 0.642998", \
+          "0.178406, 0.221993, 0.24813, 0.29133, 0.363269, 0.482132, 0.680168", \
+          "0.228706, 0.2742, 0.300532, 0.343448, 0.415494, 0.53434, 0.732357", \
+          "0.298225, 0.347088, 0.373596, 0.41678, 0.488561, 0.60729, 0.805291" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0110589, 0.0600962, 0.0955282, 0.154646, 0.253913, 0.419444, 0.695347", \
-          "0.0119611, 0.0601727, 0.0956191, 0.154716, 0.253945, 0.419479, 0.695367", \
-          "0.0122004, 0.0602573, 0.0956626, 0.154707, 0.254076, 0.419595, 0.695431", \
-          "0.0159492, 0.06046, 0.095773, 0.154756, 0.254113, 0.419623, 0.695622", \
-          "0.034167, 0.0610553, 0.0960708, 0.154893, 0.254126, 0.419662, 0.695789", \
-          "0.0218284, 0.0621553, 0.0968228, 0.155248, 0.254218, 0.419717, 0.695655", \
-          "0.0814386, 0.0646261, 0.0982323, 0.156128, 0.254702, 0.419745, 0.695683" \
+          "0.0110561, 0.060124, 0.095622, 0.154729, 0.254074, 0.419638, 0.695487", \
+          "0.011362, 0.0602413, 0.0956527, 0.154713, 0.253957, 0.419736, 0.695553", \
+          "0.0116568, 0.0603618, 0.0957379, 0.154776, 0.25397, 0.419516, 0.695408", \
+          "0.0123424, 0.0604958, 0.0957663, 0.154776, 0.254022, 0.419638, 0.695538", \
+          "0.0138321, 0.0611578, 0.0961214, 0.154899, 0.254462, 0.419598, 0.695469", \
+          "0.0162643, 0.0623756, 0.0968284, 0.155362, 0.254534, 0.419685, 0.695565", \
+          "0.0200982, 0.06443, 0.0985158, 0.156635, 0.254852, 0.419741, 0.695566" \
           );
         }
       }
       timing () {
-        /* rise tables: input falls with A=1 B=0 X1=0 ZP=1; fall tables: input rises with A=1 B=0 X1=0 ZP=1 */
+        /* rise tables: input falls with A=1 B=0 X1=0 ZP=1; fall tables: input rises with A=0 B=0 X1=1 ZP=1 */
         related_pin : "X2P";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -378,57 +378,57 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0840601, 0.139392, 0.174213, 0.231459, 0.327124, 0.48645, 0.751926", \
-          "0.109827, 0.165154, 0.200095, 0.257293, 0.352974, 0.512302, 0.777777", \
-          "0.126079, 0.181436, 0.216369, 0.273705, 0.369372, 0.528681, 0.794138", \
-          "0.148842, 0.204453, 0.239424, 0.296873, 0.392782, 0.552292, 0.817782", \
-          "0.17851, 0.23536, 0.270367, 0.327817, 0.424042, 0.584452, 0.84928", \
-          "0.20941, 0.273827, 0.308826, 0.366135, 0.461553, 0.619466, 0.882506", \
-          "0.256609, 0.31693, 0.351973, 0.409459, 0.505435, 0.665228, 0.930602" \
+          "0.0840602, 0.139395, 0.174235, 0.231486, 0.32723, 0.486536, 0.751971", \
+          "0.109775, 0.165187, 0.200113, 0.257335, 0.353017, 0.512363, 0.777834", \
+          "0.12596, 0.181447, 0.216451, 0.273696, 0.369713, 0.529049, 0.794529", \
+          "0.148717, 0.204548, 0.239516, 0.297152, 0.392244, 0.552514, 0.817998", \
+          "0.178766, 0.235376, 0.270446, 0.327445, 0.424264, 0.583523, 0.848979", \
+          "0.216169, 0.273769, 0.308732, 0.36597, 0.461439, 0.620769, 0.886235", \
+          "0.256983, 0.316835, 0.352011, 0.409302, 0.505513, 0.664793, 0.93028" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.014887, 0.083908, 0.13392, 0.217246, 0.357059, 0.590156, 0.978668", \
-          "0.0154533, 0.0839466, 0.134023, 0.217309, 0.357076, 0.590189, 0.97867", \
-          "0.0165259, 0.083999, 0.133978, 0.217387, 0.35721, 0.590224, 0.978724", \
-          "0.0215689, 0.084131, 0.134104, 0.2173, 0.357247, 0.590385, 0.978834", \
-          "0.0356489, 0.0844572, 0.134273, 0.217444, 0.357281, 0.590612, 0.979426", \
-          "0.0379948, 0.0851275, 0.13461, 0.217597, 0.357402, 0.590501, 0.979412", \
-          "0.0812445, 0.0865289, 0.135346, 0.218101, 0.357572, 0.590483, 0.979328" \
+          "0.014887, 0.0839079, 0.134012, 0.21739, 0.357246, 0.590296, 0.978767", \
+          "0.015076, 0.0839651, 0.134077, 0.217291, 0.357124, 0.590222, 0.978813", \
+          "0.0153051, 0.0840425, 0.134057, 0.217418, 0.357106, 0.59029, 0.978758", \
+          "0.0157451, 0.0841534, 0.134077, 0.217386, 0.357301, 0.590332, 0.978753", \
+          "0.0167498, 0.0847281, 0.134236, 0.217446, 0.357356, 0.590394, 0.978787", \
+          "0.0184493, 0.0852008, 0.134785, 0.217651, 0.357202, 0.590403, 0.978711", \
+          "0.0213009, 0.0866078, 0.135626, 0.218024, 0.357481, 0.59034, 0.978847" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0849497, 0.127095, 0.15315, 0.195917, 0.267342, 0.38626, 0.584372", \
-          "0.112514, 0.154692, 0.180823, 0.223664, 0.295066, 0.413986, 0.6121", \
-          "0.131175, 0.173432, 0.199537, 0.242308, 0.313893, 0.43266, 0.630786", \
-          "0.159392, 0.201242, 0.227428, 0.270339, 0.34202, 0.461502, 0.659627", \
-          "0.200392, 0.242176, 0.268368, 0.311284, 0.382956, 0.502494, 0.70077", \
-          "0.262488, 0.29954, 0.325777, 0.368692, 0.44034, 0.560003, 0.75879", \
-          "0.300738, 0.379562, 0.405653, 0.448664, 0.520261, 0.6396, 0.838586" \
+          "0.0849488, 0.127098, 0.153168, 0.195934, 0.267389, 0.386327, 0.584403", \
+          "0.112464, 0.154711, 0.180792, 0.223609, 0.295019, 0.413949, 0.612097", \
+          "0.131122, 0.173386, 0.199489, 0.242328, 0.313824, 0.4326, 0.630696", \
+          "0.158721, 0.20117, 0.22743, 0.270628, 0.342268, 0.461466, 0.659576", \
+          "0.198895, 0.242169, 0.268302, 0.311061, 0.383589, 0.502503, 0.700574", \
+          "0.255179, 0.299522, 0.32569, 0.368945, 0.441009, 0.559947, 0.758058", \
+          "0.332651, 0.37923, 0.405604, 0.448934, 0.520686, 0.639574, 0.837616" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0114874, 0.0603696, 0.0957662, 0.154844, 0.25408, 0.419586, 0.695472", \
-          "0.0122127, 0.0604147, 0.0958319, 0.15498, 0.254143, 0.419604, 0.6955", \
-          "0.0130745, 0.0604638, 0.0958226, 0.15499, 0.254169, 0.419724, 0.695566", \
-          "0.0172805, 0.0605707, 0.095936, 0.155005, 0.254159, 0.419834, 0.695655", \
-          "0.024241, 0.0608647, 0.0961037, 0.155062, 0.254198, 0.419666, 0.695885", \
-          "0.0408859, 0.0615606, 0.0965073, 0.155247, 0.25443, 0.419871, 0.695663", \
-          "0.122912, 0.063518, 0.0974033, 0.155824, 0.254592, 0.419922, 0.695909" \
+          "0.0114868, 0.0603761, 0.0958268, 0.154922, 0.254203, 0.419903, 0.695658", \
+          "0.01166, 0.0604392, 0.0958465, 0.15488, 0.254226, 0.41972, 0.695541", \
+          "0.0118274, 0.0605366, 0.095851, 0.154953, 0.25415, 0.419648, 0.69555", \
+          "0.0122158, 0.0605906, 0.0959856, 0.155054, 0.254146, 0.419805, 0.695524", \
+          "0.0132033, 0.0609961, 0.0962554, 0.155069, 0.254534, 0.419662, 0.695654", \
+          "0.0150262, 0.061589, 0.0965599, 0.15541, 0.254637, 0.419825, 0.695559", \
+          "0.01818, 0.0630857, 0.0973718, 0.156234, 0.25505, 0.41994, 0.69571" \
           );
         }
       }
       timing () {
-        /* rise tables: input falls with A=0 B=0 X1=1 X2P=1; fall tables: input rises with A=1 B=0 X1=0 X2P=1 */
+        /* rise tables: input falls with A=0 B=0 X1=1 X2P=1; fall tables: input rises with A=0 B=0 X1=1 X2P=1 */
         related_pin : "ZP";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -436,52 +436,52 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.116453, 0.172084, 0.206932, 0.264196, 0.359872, 0.519205, 0.784685", \
-          "0.139297, 0.194918, 0.229839, 0.28709, 0.382768, 0.542102, 0.807575", \
-          "0.155557, 0.211159, 0.24613, 0.303388, 0.39903, 0.558384, 0.823848", \
-          "0.179879, 0.235615, 0.270598, 0.327972, 0.42364, 0.583311, 0.848754", \
-          "0.215295, 0.271803, 0.306835, 0.364229, 0.459895, 0.620343, 0.885339", \
-          "0.272911, 0.322914, 0.357994, 0.41548, 0.511572, 0.671432, 0.936577", \
-          "0.27661, 0.391452, 0.426345, 0.483842, 0.579846, 0.739671, 1.00537" \
+          "0.116454, 0.172084, 0.207001, 0.264356, 0.360061, 0.519358, 0.784853", \
+          "0.139247, 0.195001, 0.229848, 0.287137, 0.38281, 0.542145, 0.807655", \
+          "0.155407, 0.211174, 0.246079, 0.303326, 0.398995, 0.558368, 0.823827", \
+          "0.179679, 0.23571, 0.270595, 0.328259, 0.424279, 0.583147, 0.848635", \
+          "0.214963, 0.271803, 0.306514, 0.364005, 0.460308, 0.619641, 0.885064", \
+          "0.265686, 0.322972, 0.358077, 0.415605, 0.511908, 0.671224, 0.936701", \
+          "0.332532, 0.391236, 0.426253, 0.483981, 0.580007, 0.739271, 1.00475" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0153061, 0.0840664, 0.134002, 0.217275, 0.357068, 0.590159, 0.978669", \
-          "0.0159026, 0.0840927, 0.134079, 0.217317, 0.357098, 0.59019, 0.978676", \
-          "0.0169941, 0.0841377, 0.134081, 0.217427, 0.357109, 0.590222, 0.97869", \
-          "0.0180045, 0.0842338, 0.134106, 0.217408, 0.357258, 0.590531, 0.978818", \
-          "0.0278674, 0.0844442, 0.134268, 0.21749, 0.357233, 0.590633, 0.979175", \
-          "0.0378748, 0.0848987, 0.134475, 0.21759, 0.357318, 0.590595, 0.979307", \
-          "0.115849, 0.0857709, 0.13504, 0.217795, 0.357472, 0.590568, 0.978896" \
+          "0.0153061, 0.0840654, 0.134044, 0.217403, 0.357309, 0.590389, 0.978719", \
+          "0.0154065, 0.084137, 0.13409, 0.217395, 0.357342, 0.590303, 0.978791", \
+          "0.0155765, 0.0842656, 0.134131, 0.217369, 0.357178, 0.590261, 0.978808", \
+          "0.0158819, 0.0842773, 0.134138, 0.217401, 0.357205, 0.59028, 0.978807", \
+          "0.0165101, 0.0845377, 0.134357, 0.217477, 0.357259, 0.590303, 0.978781", \
+          "0.0176221, 0.0851537, 0.134515, 0.217845, 0.357331, 0.590415, 0.978705", \
+          "0.0196484, 0.0856939, 0.13522, 0.218142, 0.357442, 0.590312, 0.978849" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0895185, 0.131665, 0.157719, 0.200486, 0.271911, 0.390829, 0.588941", \
-          "0.114912, 0.157089, 0.183216, 0.22605, 0.297446, 0.416364, 0.614477", \
-          "0.132247, 0.174503, 0.200615, 0.2434, 0.314997, 0.433773, 0.631892", \
-          "0.158212, 0.199777, 0.225949, 0.26883, 0.340443, 0.459813, 0.657982", \
-          "0.194217, 0.234939, 0.261138, 0.304061, 0.375749, 0.495298, 0.695582", \
-          "0.236426, 0.282661, 0.308936, 0.35188, 0.423578, 0.542997, 0.741759", \
-          "0.256222, 0.345784, 0.372072, 0.415069, 0.486718, 0.60598, 0.804453" \
+          "0.0895177, 0.131669, 0.15773, 0.200516, 0.271922, 0.390916, 0.588989", \
+          "0.114873, 0.157086, 0.18321, 0.225975, 0.297396, 0.416317, 0.614472", \
+          "0.132197, 0.174463, 0.200616, 0.243463, 0.314985, 0.433684, 0.631776", \
+          "0.157241, 0.199673, 0.225926, 0.268983, 0.340895, 0.459788, 0.657876", \
+          "0.191559, 0.234944, 0.261005, 0.304235, 0.376323, 0.495236, 0.693315", \
+          "0.23838, 0.282626, 0.308914, 0.351897, 0.424041, 0.542973, 0.741069", \
+          "0.299466, 0.345627, 0.372009, 0.414856, 0.487185, 0.606012, 0.804092" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0114877, 0.0603696, 0.095766, 0.154847, 0.254082, 0.419585, 0.695472", \
-          "0.0121281, 0.0604075, 0.0958551, 0.154933, 0.254165, 0.41963, 0.695497", \
-          "0.013395, 0.0604576, 0.0958214, 0.154986, 0.254167, 0.419734, 0.695565", \
-          "0.0185283, 0.0605738, 0.0958994, 0.155017, 0.254151, 0.419874, 0.695611", \
-          "0.029911, 0.0608986, 0.096119, 0.155101, 0.254323, 0.419725, 0.695714", \
-          "0.0289441, 0.0615279, 0.0964799, 0.155241, 0.254436, 0.419838, 0.695693", \
-          "0.0815542, 0.0628905, 0.0972743, 0.15573, 0.254666, 0.41988, 0.695723" \
+          "0.0114871, 0.060376, 0.095798, 0.154962, 0.254193, 0.419866, 0.695623", \
+          "0.0116196, 0.0604338, 0.0958472, 0.154941, 0.254218, 0.419639, 0.695566", \
+          "0.0117981, 0.0605062, 0.0958443, 0.154957, 0.254141, 0.419654, 0.695551", \
+          "0.0122023, 0.0605997, 0.0959163, 0.155052, 0.254165, 0.419847, 0.695558", \
+          "0.0131577, 0.0609291, 0.0961569, 0.155056, 0.254206, 0.419735, 0.695671", \
+          "0.0148536, 0.0616276, 0.0966397, 0.155313, 0.254446, 0.419871, 0.695624", \
+          "0.0176259, 0.0628379, 0.0973248, 0.15588, 0.254701, 0.419875, 0.69571" \
           );
         }
       }
@@ -491,26 +491,26 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0137039, 0.0150185, 0.0151151, 0.0151821, 0.0152288, 0.015263, 0.0152889", \
-          "0.0145088, 0.0148142, 0.0149305, 0.0149976, 0.0150485, 0.0150874, 0.0151131", \
-          "0.0149012, 0.0153157, 0.0153654, 0.0153397, 0.0154018, 0.0154461, 0.0154772", \
-          "0.0163409, 0.0163762, 0.0164886, 0.0166156, 0.0164703, 0.0164367, 0.0164745", \
-          "0.0202239, 0.0189307, 0.0190384, 0.0191441, 0.0193089, 0.0192846, 0.0193077", \
-          "0.024292, 0.0244728, 0.0245752, 0.0246475, 0.024684, 0.0247036, 0.0249594", \
-          "0.0358464, 0.0358413, 0.035914, 0.0360119, 0.0359997, 0.0358504, 0.036279" \
+          "0.0136449, 0.0150167, 0.0151142, 0.0151814, 0.0152294, 0.0152639, 0.0152895", \
+          "0.0145004, 0.0148218, 0.0149239, 0.0149946, 0.0150466, 0.015085, 0.0151142", \
+          "0.0148864, 0.0153256, 0.015375, 0.0153696, 0.0154002, 0.0154408, 0.0154718", \
+          "0.015987, 0.0163962, 0.0164557, 0.0165029, 0.0164611, 0.0165117, 0.0165497", \
+          "0.0186637, 0.0189433, 0.0190346, 0.0191508, 0.0192198, 0.0192189, 0.019155", \
+          "0.0242461, 0.0244855, 0.0245872, 0.0246686, 0.024751, 0.0247867, 0.0248032", \
+          "0.0357309, 0.0358412, 0.0359335, 0.0360051, 0.0360907, 0.0361375, 0.0361698" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0137779, 0.014998, 0.0150693, 0.0151075, 0.0151325, 0.0151498, 0.0151593", \
-          "0.0142812, 0.0147506, 0.0147308, 0.0147475, 0.0147788, 0.0147949, 0.0148038", \
-          "0.0143708, 0.0148241, 0.0149142, 0.0149438, 0.0148512, 0.0148687, 0.0148758", \
-          "0.0149963, 0.0154633, 0.015547, 0.0156421, 0.0156978, 0.0155879, 0.0154464", \
-          "0.0193011, 0.0175993, 0.01768, 0.0177347, 0.0177163, 0.0182579, 0.0180342", \
-          "0.0222097, 0.0227614, 0.0228583, 0.0229493, 0.0229628, 0.0229596, 0.022903", \
-          "0.034055, 0.0336556, 0.0337268, 0.0338065, 0.033876, 0.0341008, 0.0333473" \
+          "0.0137646, 0.0149969, 0.0150634, 0.0151049, 0.0151315, 0.0151484, 0.0151589", \
+          "0.0142379, 0.0147594, 0.0147228, 0.014745, 0.014774, 0.0147927, 0.0148049", \
+          "0.0143209, 0.014826, 0.014891, 0.0149568, 0.0148521, 0.0148477, 0.0148615", \
+          "0.0149857, 0.0154871, 0.0155464, 0.0156032, 0.015531, 0.0155879, 0.0155648", \
+          "0.0172439, 0.0176158, 0.0176947, 0.0177761, 0.0178564, 0.0178804, 0.0178772", \
+          "0.0224251, 0.0227747, 0.022859, 0.0229338, 0.0230086, 0.023035, 0.0230538", \
+          "0.0334227, 0.0336462, 0.0337369, 0.0338061, 0.0338955, 0.0339289, 0.0339516" \
           );
         }
       }
@@ -520,26 +520,26 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0159959, 0.0174756, 0.0175873, 0.0176708, 0.01773, 0.0177749, 0.0178089", \
-          "0.01694, 0.0172651, 0.0173891, 0.0174775, 0.0175358, 0.017576, 0.0176121", \
-          "0.0172983, 0.0176981, 0.0176889, 0.0177303, 0.0178008, 0.0178389, 0.0178813", \
-          "0.0182046, 0.0185886, 0.0186549, 0.0186978, 0.0186724, 0.0187193, 0.0187621", \
-          "0.0206344, 0.0207591, 0.020829, 0.0209125, 0.0208887, 0.020907, 0.0207929", \
-          "0.0219083, 0.0255523, 0.025647, 0.025762, 0.0257155, 0.0264768, 0.0260475", \
-          "0.0361033, 0.0354966, 0.0355861, 0.0356552, 0.035596, 0.0355694, 0.0346509" \
+          "0.0159784, 0.0174711, 0.0175873, 0.0176706, 0.0177305, 0.0177745, 0.017809", \
+          "0.0169399, 0.0172689, 0.0173862, 0.0174712, 0.0175344, 0.0175808, 0.0176169", \
+          "0.0172704, 0.0177129, 0.0177215, 0.0177463, 0.0178083, 0.0178569, 0.0178943", \
+          "0.0181846, 0.0186064, 0.0187147, 0.0187245, 0.0186733, 0.0187312, 0.0187684", \
+          "0.0204508, 0.0207838, 0.0208657, 0.0209529, 0.021032, 0.0210186, 0.0209641", \
+          "0.0252637, 0.0255668, 0.0256639, 0.0257399, 0.0258157, 0.0258491, 0.0258611", \
+          "0.0353137, 0.035506, 0.0356046, 0.0356846, 0.0357755, 0.0358194, 0.035849" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0138766, 0.0150347, 0.0151121, 0.0151691, 0.0152048, 0.0152306, 0.0152511", \
-          "0.0141741, 0.0146896, 0.014656, 0.0146926, 0.0147334, 0.014751, 0.0147756", \
-          "0.0141672, 0.0147054, 0.0147685, 0.0148232, 0.0147325, 0.0147418, 0.0147685", \
-          "0.0153345, 0.0151519, 0.0152275, 0.0153136, 0.0154685, 0.0152812, 0.015166", \
-          "0.0184523, 0.0168595, 0.01695, 0.0169916, 0.0170355, 0.0174049, 0.0173124", \
-          "0.0210366, 0.0213682, 0.0214634, 0.021544, 0.0215402, 0.0215282, 0.0214782", \
-          "0.0301419, 0.0311144, 0.0311968, 0.0313051, 0.0313058, 0.031211, 0.0310195" \
+          "0.0138077, 0.0150283, 0.0151118, 0.0151667, 0.0152048, 0.0152319, 0.0152522", \
+          "0.0141895, 0.0146913, 0.0146358, 0.0146973, 0.014739, 0.014768, 0.0147896", \
+          "0.0142114, 0.0147107, 0.0147688, 0.0148075, 0.0147333, 0.014746, 0.0147694", \
+          "0.0146831, 0.015166, 0.0152432, 0.0152994, 0.0152353, 0.0152718, 0.0152598", \
+          "0.0165225, 0.0168816, 0.0169536, 0.0170353, 0.017145, 0.0171657, 0.0171571", \
+          "0.0210455, 0.0213778, 0.0214709, 0.0215537, 0.021643, 0.0216727, 0.0216915", \
+          "0.0309149, 0.031112, 0.0312027, 0.0313011, 0.0313775, 0.0314158, 0.0314414" \
           );
         }
       }
@@ -549,26 +549,26 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0130155, 0.0142887, 0.0143612, 0.0144013, 0.0144218, 0.0144327, 0.0144389", \
-          "0.0137076, 0.0140062, 0.0140921, 0.0141425, 0.0141708, 0.0141874, 0.0141955", \
-          "0.0141061, 0.014501, 0.0145501, 0.0145423, 0.014573, 0.0145901, 0.0145972", \
-          "0.0151144, 0.0155524, 0.0156686, 0.0157192, 0.0156567, 0.01566, 0.0156763", \
-          "0.0182262, 0.0181126, 0.018214, 0.0182533, 0.0186004, 0.0184303, 0.0184984", \
-          "0.0237905, 0.023731, 0.0237963, 0.0238312, 0.0239134, 0.0239739, 0.023972", \
-          "0.036189, 0.0353748, 0.0354576, 0.0355416, 0.0357052, 0.035441, 0.0349657" \
+          "0.0129677, 0.0142856, 0.0143586, 0.0143988, 0.0144204, 0.0144315, 0.0144375", \
+          "0.0137055, 0.0140153, 0.0140943, 0.014144, 0.0141718, 0.0141869, 0.014195", \
+          "0.0140756, 0.0145109, 0.0145791, 0.0145529, 0.0145675, 0.0145798, 0.014586", \
+          "0.0151692, 0.0155644, 0.0156554, 0.0157005, 0.0156684, 0.0156338, 0.0156446", \
+          "0.0178649, 0.0181274, 0.0182213, 0.0183013, 0.0183871, 0.0183854, 0.0183064", \
+          "0.0235334, 0.0237468, 0.0238451, 0.0239207, 0.024009, 0.0240459, 0.0240616", \
+          "0.0353121, 0.0353787, 0.0354569, 0.0355429, 0.0356245, 0.0356696, 0.0357" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0125638, 0.0137931, 0.0138462, 0.0138771, 0.0138906, 0.0138979, 0.0139028", \
-          "0.0132408, 0.0136963, 0.0136683, 0.0136708, 0.0136929, 0.0137008, 0.0137035", \
-          "0.0135486, 0.0140097, 0.0140906, 0.0141113, 0.0140278, 0.0140436, 0.0140448", \
-          "0.0148711, 0.0149801, 0.0150541, 0.0151589, 0.015243, 0.0150889, 0.0149481", \
-          "0.0189508, 0.0174172, 0.0175019, 0.0175498, 0.0176259, 0.0179316, 0.017819", \
-          "0.0231725, 0.0228602, 0.0229552, 0.0230597, 0.0231877, 0.0232088, 0.0230022", \
-          "0.0345679, 0.034245, 0.034326, 0.0344036, 0.0344949, 0.0343572, 0.0337639" \
+          "0.0125768, 0.0137895, 0.0138429, 0.0138715, 0.0138872, 0.0138959, 0.0139008", \
+          "0.0132011, 0.0137061, 0.0136581, 0.0136707, 0.0136906, 0.0137013, 0.0137073", \
+          "0.0135228, 0.0140126, 0.0140813, 0.0141238, 0.0140335, 0.0140226, 0.01403", \
+          "0.0145192, 0.0149925, 0.0150631, 0.0151167, 0.0151349, 0.0150827, 0.0150553", \
+          "0.0170709, 0.0174303, 0.0175077, 0.017581, 0.0176749, 0.0176887, 0.0176752", \
+          "0.0225505, 0.0228691, 0.0229587, 0.0230226, 0.0230916, 0.0231196, 0.0231364", \
+          "0.0340578, 0.0342453, 0.0343351, 0.0344154, 0.0344901, 0.0345246, 0.0345463" \
           );
         }
       }
@@ -578,26 +578,26 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0159645, 0.0172147, 0.0172946, 0.0173461, 0.0173754, 0.0173927, 0.0174029", \
-          "0.016695, 0.017002, 0.0170817, 0.0171397, 0.0171756, 0.0171977, 0.0172098", \
-          "0.0170354, 0.017488, 0.0175188, 0.0175071, 0.0175358, 0.017551, 0.0175699", \
-          "0.0184911, 0.0185135, 0.0186148, 0.0187476, 0.0185825, 0.0185808, 0.0186004", \
-          "0.0222575, 0.0210162, 0.0211157, 0.0212265, 0.021419, 0.0212879, 0.0212412", \
-          "0.0263765, 0.0265505, 0.0266361, 0.0267054, 0.0267386, 0.0267642, 0.0269636", \
-          "0.0375418, 0.0380669, 0.0381482, 0.0382269, 0.0384915, 0.0380557, 0.0375359" \
+          "0.0159331, 0.0172087, 0.0172932, 0.0173446, 0.0173749, 0.0173923, 0.0174023", \
+          "0.0166845, 0.016999, 0.0170867, 0.0171453, 0.017181, 0.017202, 0.0172142", \
+          "0.0170492, 0.0174903, 0.0175381, 0.0175018, 0.0175481, 0.0175718, 0.0175858", \
+          "0.0181106, 0.0185347, 0.0186009, 0.0186323, 0.0185786, 0.0186285, 0.0186479", \
+          "0.0207004, 0.0210286, 0.0211182, 0.0212357, 0.0212757, 0.0212738, 0.0211983", \
+          "0.0263067, 0.0265658, 0.0266697, 0.0267411, 0.0268199, 0.0268567, 0.0268728", \
+          "0.0379372, 0.0380684, 0.0381594, 0.0382364, 0.03832, 0.0383686, 0.0384025" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.013219, 0.0144568, 0.0145531, 0.014627, 0.0146783, 0.0147202, 0.0147531", \
-          "0.0138917, 0.0143993, 0.0143423, 0.0144159, 0.0144771, 0.0145188, 0.0145516", \
-          "0.014118, 0.0147217, 0.014776, 0.0148221, 0.0147646, 0.0148005, 0.01483", \
-          "0.0155234, 0.0156526, 0.0157297, 0.0157641, 0.0159417, 0.0157539, 0.0158173", \
-          "0.0184158, 0.0180008, 0.0180962, 0.0181303, 0.0181317, 0.0180619, 0.0183128", \
-          "0.0232357, 0.0232983, 0.0233906, 0.023477, 0.0235291, 0.0239899, 0.0236364", \
-          "0.0361488, 0.0344435, 0.0345312, 0.0346167, 0.0346493, 0.0343802, 0.035593" \
+          "0.0131664, 0.0144529, 0.014554, 0.0146256, 0.014679, 0.0147207, 0.0147548", \
+          "0.0139101, 0.014408, 0.0143477, 0.0144247, 0.0144828, 0.0145267, 0.0145623", \
+          "0.0142398, 0.0147308, 0.0147942, 0.0148216, 0.0147473, 0.0148076, 0.0148448", \
+          "0.015195, 0.0156636, 0.0157549, 0.0157978, 0.0158026, 0.0157471, 0.015753", \
+          "0.017619, 0.0180153, 0.0180946, 0.0181701, 0.0182468, 0.0182704, 0.0182617", \
+          "0.0229742, 0.0233088, 0.0234029, 0.0234708, 0.023539, 0.0235731, 0.0235951", \
+          "0.0342518, 0.0344507, 0.034544, 0.0346371, 0.0347149, 0.0347549, 0.034782" \
           );
         }
       }
@@ -607,26 +607,26 @@ library (ubs_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.017163, 0.0186322, 0.0187513, 0.018834, 0.0188923, 0.018936, 0.0189702", \
-          "0.0180666, 0.0183862, 0.0185131, 0.0185863, 0.0186487, 0.018696, 0.0187315", \
-          "0.0181206, 0.0186091, 0.0186079, 0.0186472, 0.0187, 0.0187506, 0.0187865", \
-          "0.0186379, 0.0191669, 0.0192354, 0.0192338, 0.0192536, 0.0193153, 0.0193483", \
-          "0.0202781, 0.0210322, 0.0211343, 0.0211122, 0.0211485, 0.0213329, 0.0211801", \
-          "0.0234444, 0.0255588, 0.0256589, 0.025712, 0.02604, 0.0257811, 0.0259963", \
-          "0.0358342, 0.0350816, 0.0351642, 0.0352632, 0.0354352, 0.035797, 0.0358299" \
+          "0.0171376, 0.0186319, 0.0187475, 0.0188308, 0.0188905, 0.0189345, 0.018969", \
+          "0.018062, 0.0183918, 0.0185087, 0.0185912, 0.0186538, 0.0186997, 0.0187355", \
+          "0.0181733, 0.0186187, 0.0186336, 0.0186388, 0.0187099, 0.0187582, 0.0187955", \
+          "0.0187507, 0.0191902, 0.019275, 0.0193162, 0.0192294, 0.0193084, 0.0193511", \
+          "0.0206448, 0.0210501, 0.0211046, 0.0212198, 0.0212568, 0.0212461, 0.0211882", \
+          "0.0252506, 0.0255768, 0.0256763, 0.025772, 0.0258379, 0.0258728, 0.0258861", \
+          "0.0348556, 0.0350774, 0.0351618, 0.0352739, 0.0353449, 0.0353846, 0.035411" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0145141, 0.015746, 0.0158458, 0.0159138, 0.0159683, 0.0160081, 0.0160422", \
-          "0.0151338, 0.0156297, 0.0155611, 0.0156633, 0.0157076, 0.015751, 0.0157846", \
-          "0.0151296, 0.0156938, 0.0157466, 0.0158009, 0.0157313, 0.0157857, 0.0158164", \
-          "0.0160701, 0.0161422, 0.0162191, 0.0162396, 0.0164241, 0.0162351, 0.0163072", \
-          "0.0186036, 0.0178141, 0.0178975, 0.0179851, 0.0180594, 0.0179888, 0.0181801", \
-          "0.0224521, 0.022229, 0.0223263, 0.0224027, 0.0226093, 0.0226963, 0.0223639", \
-          "0.0323309, 0.0317436, 0.031821, 0.0318997, 0.0320168, 0.0322286, 0.0318911" \
+          "0.0144549, 0.0157428, 0.0158439, 0.0159154, 0.0159688, 0.0160104, 0.0160446", \
+          "0.0151359, 0.0156341, 0.0155733, 0.0156533, 0.0157119, 0.0157559, 0.0157916", \
+          "0.0152037, 0.015701, 0.0157674, 0.0157855, 0.0157006, 0.0157762, 0.0158143", \
+          "0.0156744, 0.016152, 0.0162403, 0.016303, 0.016308, 0.0162274, 0.016237", \
+          "0.0174018, 0.0178363, 0.0179038, 0.0179765, 0.0180297, 0.0180555, 0.0180486", \
+          "0.0218899, 0.0222396, 0.0223314, 0.0224037, 0.0224697, 0.0225058, 0.0225288", \
+          "0.0315059, 0.0317374, 0.0318295, 0.0319073, 0.0320034, 0.0320412, 0.0320663" \
           );
         }
       }
@@ -636,55 +636,55 @@ library (ubs_fast_1p32V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00410226;
-      rise_capacitance : 0.00421439;
-      rise_capacitance_range (0.00420505, 0.00421439);
-      fall_capacitance : 0.00399012;
-      fall_capacitance_range (0.00398864, 0.00399012);
+      capacitance : 0.00409791;
+      rise_capacitance : 0.00420692;
+      rise_capacitance_range (0.00420552, 0.00420692);
+      fall_capacitance : 0.00398889;
+      fall_capacitance_range (0.00398841, 0.00398889);
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00434548;
-      rise_capacitance : 0.00457906;
-      rise_capacitance_range (0.00457722, 0.00457906);
-      fall_capacitance : 0.00411191;
-      fall_capacitance_range (0.00411039, 0.00411191);
+      capacitance : 0.00434672;
+      rise_capacitance : 0.00457833;
+      rise_capacitance_range (0.00457769, 0.00457833);
+      fall_capacitance : 0.0041151;
+      fall_capacitance_range (0.00411207, 0.0041151);
     }
     pin (X1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00437845;
-      rise_capacitance : 0.00437722;
-      rise_capacitance_range (0.00436343, 0.00437722);
-      fall_capacitance : 0.00437967;
-      fall_capacitance_range (0.00437728, 0.00437967);
+      capacitance : 0.00437309;
+      rise_capacitance : 0.00436573;
+      rise_capacitance_range (0.00436358, 0.00436573);
+      fall_capacitance : 0.00438044;
+      fall_capacitance_range (0.0043774, 0.00438044);
     }
     pin (X2P) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00438816;
-      rise_capacitance : 0.00438501;
-      rise_capacitance_range (0.00434585, 0.00438501);
-      fall_capacitance : 0.00439132;
-      fall_capacitance_range (0.00437171, 0.00439132);
+      capacitance : 0.00438826;
+      rise_capacitance : 0.00438658;
+      rise_capacitance_range (0.00435114, 0.00438658);
+      fall_capacitance : 0.00438994;
+      fall_capacitance_range (0.00437129, 0.00438994);
     }
     pin (ZP) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00402964;
-      rise_capacitance : 0.00405895;
-      rise_capacitance_range (0.00405699, 0.00405895);
-      fall_capacitance : 0.00400033;
-      fall_capacitance_range (0.00400018, 0.00400033);
+      capacitance : 0.00403239;
+      rise_capacitance : 0.00406095;
+      rise_capacitance_range (0.00405934, 0.00406095);
+      fall_capacitance : 0.00400384;
+      fall_capacitance_range (0.00400036, 0.00400384);
     }
   }
 }

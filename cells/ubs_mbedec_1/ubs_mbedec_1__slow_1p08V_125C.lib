@@ -204,52 +204,52 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.181427, 0.314572, 0.400237, 0.541349, 0.777287, 1.1703, 1.82519", \
-          "0.22159, 0.35467, 0.440343, 0.581453, 0.81739, 1.21041, 1.86532", \
-          "0.253874, 0.386862, 0.472678, 0.613763, 0.849713, 1.24272, 1.89763", \
-          "0.304428, 0.437458, 0.523126, 0.664274, 0.90018, 1.29322, 1.94813", \
-          "0.377857, 0.510755, 0.596727, 0.737982, 0.973436, 1.36763, 2.02251", \
-          "0.477893, 0.610754, 0.696816, 0.838235, 1.07428, 1.46762, 2.12297", \
-          "0.587811, 0.739572, 0.825654, 0.967116, 1.20383, 1.60093, 2.25281" \
+          "0.181425, 0.314582, 0.400503, 0.541785, 0.777669, 1.17068, 1.82552", \
+          "0.22158, 0.354699, 0.440383, 0.581517, 0.817471, 1.21046, 1.86537", \
+          "0.253772, 0.387021, 0.472559, 0.613702, 0.849619, 1.24267, 1.89756", \
+          "0.304282, 0.437517, 0.523092, 0.664352, 0.900292, 1.2933, 1.94821", \
+          "0.377107, 0.510812, 0.596797, 0.737881, 0.973834, 1.36686, 2.02175", \
+          "0.47601, 0.610978, 0.696934, 0.838084, 1.07411, 1.46714, 2.12205", \
+          "0.601866, 0.739524, 0.825727, 0.966893, 1.20293, 1.59595, 2.25088" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.03439, 0.201849, 0.322914, 0.524105, 0.861362, 1.42355, 2.36055", \
-          "0.0345654, 0.201861, 0.322923, 0.524142, 0.861382, 1.42356, 2.36056", \
-          "0.0350274, 0.201886, 0.323087, 0.524151, 0.861442, 1.42359, 2.36058", \
-          "0.0369105, 0.201966, 0.32314, 0.524226, 0.861568, 1.42372, 2.36065", \
-          "0.0413961, 0.202172, 0.323094, 0.524368, 0.861534, 1.42414, 2.36079", \
-          "0.0524162, 0.202737, 0.323524, 0.524473, 0.861606, 1.42433, 2.36108", \
-          "0.124892, 0.204296, 0.324171, 0.524712, 0.861625, 1.42454, 2.36227" \
+          "0.03439, 0.201855, 0.323138, 0.524295, 0.861504, 1.42362, 2.36057", \
+          "0.0344898, 0.201953, 0.323178, 0.524317, 0.861471, 1.42363, 2.3606", \
+          "0.0346106, 0.202065, 0.323101, 0.524201, 0.861468, 1.42364, 2.36057", \
+          "0.034995, 0.202169, 0.323104, 0.524271, 0.861436, 1.42365, 2.36059", \
+          "0.0358979, 0.202217, 0.323142, 0.524356, 0.861401, 1.42358, 2.36062", \
+          "0.0382236, 0.203207, 0.323605, 0.524377, 0.861491, 1.42362, 2.36062", \
+          "0.0433453, 0.204285, 0.324493, 0.524645, 0.861557, 1.42363, 2.36063" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.179862, 0.282409, 0.347603, 0.455022, 0.634661, 0.933915, 1.43258", \
-          "0.216627, 0.319156, 0.384424, 0.491836, 0.671477, 0.970734, 1.4694", \
-          "0.246383, 0.34896, 0.414347, 0.521746, 0.701396, 1.00065, 1.49932", \
-          "0.294739, 0.397433, 0.462734, 0.570357, 0.749976, 1.04921, 1.54789", \
-          "0.367299, 0.470242, 0.535643, 0.643087, 0.82289, 1.12282, 1.62151", \
-          "0.466969, 0.573284, 0.638746, 0.746257, 0.926024, 1.22502, 1.7219", \
-          "0.595065, 0.714938, 0.780582, 0.888192, 1.06815, 1.36867, 1.87369" \
+          "0.179859, 0.282412, 0.347696, 0.45531, 0.635036, 0.934269, 1.43291", \
+          "0.216597, 0.319189, 0.384389, 0.491811, 0.671485, 0.97073, 1.46939", \
+          "0.246303, 0.349003, 0.414317, 0.521875, 0.701528, 1.00078, 1.49945", \
+          "0.294501, 0.397471, 0.46265, 0.570357, 0.750021, 1.04928, 1.54795", \
+          "0.366437, 0.470275, 0.535701, 0.643284, 0.822862, 1.12214, 1.6208", \
+          "0.467793, 0.573231, 0.638909, 0.746284, 0.925911, 1.22517, 1.72384", \
+          "0.605316, 0.714855, 0.780794, 0.888235, 1.06779, 1.36699, 1.86563" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0262023, 0.145935, 0.232432, 0.376402, 0.617861, 1.02038, 1.69127", \
-          "0.0265284, 0.145954, 0.232504, 0.376427, 0.617877, 1.0204, 1.69127", \
-          "0.0270743, 0.145989, 0.232603, 0.376513, 0.617951, 1.02044, 1.69128", \
-          "0.0295492, 0.146108, 0.232669, 0.376697, 0.618141, 1.02048, 1.69134", \
-          "0.0330304, 0.146401, 0.2327, 0.37673, 0.618338, 1.02086, 1.69143", \
-          "0.0461133, 0.147218, 0.233166, 0.376785, 0.618222, 1.02062, 1.69254", \
-          "0.131829, 0.149528, 0.23448, 0.377455, 0.618244, 1.02066, 1.69158" \
+          "0.0262024, 0.145939, 0.232589, 0.376533, 0.617947, 1.02027, 1.6911", \
+          "0.0263279, 0.145977, 0.232477, 0.376578, 0.617956, 1.0205, 1.69132", \
+          "0.0265569, 0.146114, 0.23258, 0.376455, 0.618064, 1.02049, 1.69134", \
+          "0.0270342, 0.146157, 0.23264, 0.376696, 0.618052, 1.0205, 1.69131", \
+          "0.028215, 0.146579, 0.233062, 0.37655, 0.617934, 1.0205, 1.69131", \
+          "0.0309258, 0.147423, 0.23325, 0.376673, 0.617983, 1.02042, 1.69131", \
+          "0.0367876, 0.14964, 0.234747, 0.377393, 0.618131, 1.02051, 1.69131" \
           );
         }
       }
@@ -262,52 +262,52 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.270271, 0.403841, 0.489551, 0.630683, 0.866618, 1.25962, 1.91449", \
-          "0.304021, 0.437578, 0.523326, 0.664451, 0.900383, 1.29338, 1.94826", \
-          "0.336911, 0.470391, 0.556466, 0.697567, 0.933489, 1.32648, 1.98136", \
-          "0.392667, 0.526018, 0.612097, 0.753552, 0.989545, 1.38253, 2.03739", \
-          "0.478116, 0.610081, 0.696223, 0.83766, 1.07313, 1.46629, 2.12122", \
-          "0.596957, 0.727353, 0.813418, 0.955206, 1.1921, 1.58853, 2.24118", \
-          "0.747659, 0.884031, 0.969967, 1.11156, 1.34841, 1.7425, 2.39546" \
+          "0.270269, 0.403864, 0.490157, 0.631485, 0.867435, 1.26038, 1.91524", \
+          "0.304008, 0.437644, 0.523355, 0.664501, 0.900423, 1.29341, 1.94827", \
+          "0.336786, 0.47072, 0.556424, 0.697609, 0.933534, 1.32655, 1.98141", \
+          "0.392289, 0.526361, 0.612294, 0.753383, 0.989322, 1.38235, 2.03721", \
+          "0.47596, 0.610278, 0.696332, 0.837455, 1.07343, 1.46642, 2.12131", \
+          "0.59242, 0.727529, 0.813691, 0.954827, 1.19077, 1.58382, 2.23872", \
+          "0.746984, 0.883873, 0.970089, 1.11129, 1.34726, 1.74033, 2.39525" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0352673, 0.201999, 0.322973, 0.524124, 0.861369, 1.42355, 2.36056", \
-          "0.0354833, 0.202011, 0.323028, 0.52413, 0.861386, 1.42356, 2.36057", \
-          "0.0357472, 0.202032, 0.323069, 0.524217, 0.861433, 1.42358, 2.36058", \
-          "0.0373045, 0.20209, 0.32325, 0.524497, 0.861637, 1.42365, 2.3606", \
-          "0.0431073, 0.202221, 0.323295, 0.524319, 0.862055, 1.42395, 2.36091", \
-          "0.0744006, 0.202554, 0.32346, 0.524307, 0.862092, 1.4247, 2.36101", \
-          "0.148485, 0.20353, 0.323766, 0.52448, 0.86185, 1.42395, 2.36239" \
+          "0.0352676, 0.20201, 0.323162, 0.524278, 0.861428, 1.4236, 2.3605", \
+          "0.0353744, 0.202068, 0.323221, 0.524246, 0.861468, 1.42364, 2.36057", \
+          "0.0354498, 0.202236, 0.323121, 0.524386, 0.861536, 1.42358, 2.36062", \
+          "0.0356801, 0.20221, 0.323168, 0.524401, 0.861527, 1.42359, 2.36062", \
+          "0.0362612, 0.202596, 0.323421, 0.524363, 0.861548, 1.42359, 2.36062", \
+          "0.037707, 0.20261, 0.323347, 0.524262, 0.861564, 1.42365, 2.3606", \
+          "0.0408445, 0.203528, 0.324011, 0.524617, 0.861582, 1.42366, 2.36062" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.193027, 0.296335, 0.361731, 0.469333, 0.649142, 0.948557, 1.44738", \
-          "0.231556, 0.334856, 0.400328, 0.507927, 0.687728, 0.987143, 1.48597", \
-          "0.262243, 0.365623, 0.431125, 0.538667, 0.718487, 1.0179, 1.51671", \
-          "0.312067, 0.415675, 0.481167, 0.588715, 0.768678, 1.06807, 1.56687", \
-          "0.387789, 0.490726, 0.556341, 0.664166, 0.844212, 1.14386, 1.64263", \
-          "0.494402, 0.594414, 0.660136, 0.768108, 0.948406, 1.24827, 1.74613", \
-          "0.631492, 0.729067, 0.794832, 0.90277, 1.08313, 1.38365, 1.8887" \
+          "0.193027, 0.296339, 0.361872, 0.469651, 0.649453, 0.948852, 1.44766", \
+          "0.231526, 0.334915, 0.400339, 0.507921, 0.687754, 0.987158, 1.48597", \
+          "0.262223, 0.365631, 0.431024, 0.538713, 0.718519, 1.01795, 1.51676", \
+          "0.312098, 0.415568, 0.481115, 0.588715, 0.768612, 1.06802, 1.56684", \
+          "0.386715, 0.490732, 0.556503, 0.66417, 0.843961, 1.1434, 1.64221", \
+          "0.489157, 0.594511, 0.660502, 0.768183, 0.948019, 1.24748, 1.74631", \
+          "0.620831, 0.729038, 0.795046, 0.902811, 1.08266, 1.3821, 1.88092" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0266655, 0.146524, 0.233014, 0.376963, 0.618392, 1.02089, 1.69176", \
-          "0.0268273, 0.14654, 0.23309, 0.377008, 0.618414, 1.0209, 1.69176", \
-          "0.0273282, 0.146567, 0.233143, 0.377079, 0.61849, 1.02095, 1.69177", \
-          "0.0297057, 0.14665, 0.233125, 0.377262, 0.618678, 1.02111, 1.69188", \
-          "0.0324368, 0.146831, 0.233326, 0.377287, 0.618558, 1.02135, 1.69224", \
-          "0.0451992, 0.147358, 0.233586, 0.377319, 0.618777, 1.02118, 1.69258", \
-          "0.12288, 0.149091, 0.234504, 0.37771, 0.618798, 1.02163, 1.6922" \
+          "0.0266656, 0.146525, 0.233176, 0.377224, 0.618576, 1.02094, 1.69175", \
+          "0.0267445, 0.146553, 0.233122, 0.377255, 0.618601, 1.02101, 1.6918", \
+          "0.0268832, 0.146611, 0.233186, 0.377054, 0.618551, 1.02095, 1.69183", \
+          "0.0272532, 0.146772, 0.233158, 0.377262, 0.618606, 1.02098, 1.69182", \
+          "0.0280466, 0.1469, 0.233598, 0.377217, 0.618538, 1.02103, 1.69183", \
+          "0.0300107, 0.14755, 0.233722, 0.377285, 0.618539, 1.021, 1.69185", \
+          "0.0348352, 0.149145, 0.234634, 0.377912, 0.618704, 1.0211, 1.69184" \
           );
         }
       }
@@ -320,52 +320,52 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.174246, 0.307356, 0.392955, 0.533978, 0.769827, 1.16277, 1.81761", \
-          "0.212418, 0.345452, 0.431089, 0.572126, 0.807983, 1.20093, 1.85577", \
-          "0.242391, 0.375344, 0.461063, 0.602119, 0.837983, 1.23094, 1.88577", \
-          "0.288454, 0.421595, 0.507366, 0.64829, 0.884161, 1.2771, 1.93194", \
-          "0.35461, 0.487762, 0.573671, 0.714599, 0.951569, 1.34315, 1.99802", \
-          "0.440937, 0.577778, 0.663549, 0.804599, 1.04058, 1.43052, 2.08823", \
-          "0.558968, 0.693816, 0.780007, 0.921509, 1.15817, 1.55229, 2.21058" \
+          "0.174245, 0.307369, 0.393231, 0.534486, 0.770339, 1.16325, 1.81805", \
+          "0.212405, 0.345497, 0.431159, 0.572255, 0.808056, 1.20102, 1.85584", \
+          "0.242299, 0.375448, 0.461, 0.602074, 0.837969, 1.23091, 1.88575", \
+          "0.288433, 0.421534, 0.507336, 0.648337, 0.884257, 1.27723, 1.93207", \
+          "0.35404, 0.48798, 0.573882, 0.714948, 0.950887, 1.34387, 1.99871", \
+          "0.442755, 0.577661, 0.663566, 0.804725, 1.04064, 1.43367, 2.08856", \
+          "0.555402, 0.693881, 0.780109, 0.921247, 1.15724, 1.55025, 2.20514" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0343077, 0.20183, 0.322902, 0.524097, 0.861357, 1.42355, 2.36055", \
-          "0.0345325, 0.201844, 0.322918, 0.524133, 0.861376, 1.42356, 2.36056", \
-          "0.0351858, 0.201874, 0.323093, 0.524201, 0.861407, 1.42359, 2.36057", \
-          "0.0363093, 0.201966, 0.32311, 0.524557, 0.861627, 1.42363, 2.3606", \
-          "0.0427656, 0.202193, 0.32327, 0.524223, 0.86154, 1.42407, 2.36086", \
-          "0.0589842, 0.202838, 0.323371, 0.524499, 0.861525, 1.42451, 2.36172", \
-          "0.0766147, 0.204606, 0.324551, 0.524947, 0.861575, 1.42423, 2.36119" \
+          "0.0343077, 0.201836, 0.322957, 0.524187, 0.861391, 1.42363, 2.36056", \
+          "0.0344007, 0.201921, 0.323037, 0.524356, 0.861523, 1.42359, 2.36061", \
+          "0.0345659, 0.202052, 0.322984, 0.52417, 0.861508, 1.4236, 2.36061", \
+          "0.0350515, 0.202124, 0.323081, 0.524306, 0.861512, 1.42362, 2.36059", \
+          "0.0361714, 0.202233, 0.323448, 0.524254, 0.861515, 1.42358, 2.36061", \
+          "0.0388043, 0.203016, 0.323427, 0.524427, 0.861406, 1.42362, 2.36058", \
+          "0.0448048, 0.204798, 0.324617, 0.524632, 0.861478, 1.42357, 2.36059" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.17288, 0.275349, 0.340484, 0.447844, 0.627432, 0.926649, 1.42529", \
-          "0.209735, 0.312238, 0.377413, 0.484777, 0.664371, 0.963587, 1.46223", \
-          "0.239653, 0.342221, 0.407596, 0.514982, 0.694561, 0.993785, 1.49242", \
-          "0.287045, 0.389731, 0.455104, 0.562687, 0.742314, 1.04149, 1.54011", \
-          "0.356745, 0.460182, 0.525598, 0.633147, 0.813177, 1.11346, 1.61187", \
-          "0.450957, 0.559967, 0.625361, 0.732695, 0.912069, 1.21006, 1.7072", \
-          "0.56483, 0.695129, 0.760813, 0.868361, 1.04834, 1.34853, 1.85185" \
+          "0.17288, 0.275353, 0.340617, 0.448175, 0.627814, 0.927014, 1.42564", \
+          "0.20972, 0.312247, 0.377403, 0.484752, 0.664372, 0.963577, 1.46221", \
+          "0.23956, 0.342305, 0.407579, 0.515057, 0.694661, 0.993877, 1.49253", \
+          "0.286744, 0.389826, 0.455159, 0.562687, 0.742314, 1.04152, 1.54016", \
+          "0.356233, 0.460349, 0.525753, 0.633242, 0.812858, 1.11206, 1.61069", \
+          "0.45388, 0.559916, 0.625311, 0.732698, 0.9123, 1.21151, 1.71015", \
+          "0.58409, 0.695097, 0.761006, 0.868393, 1.04794, 1.34713, 1.84574" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0262057, 0.145937, 0.232434, 0.376403, 0.617862, 1.02038, 1.69127", \
-          "0.0266017, 0.14597, 0.232466, 0.37644, 0.617889, 1.02039, 1.69128", \
-          "0.0271265, 0.146028, 0.232584, 0.37658, 0.617954, 1.0204, 1.6913", \
-          "0.0278612, 0.146148, 0.232621, 0.376687, 0.618003, 1.02059, 1.69134", \
-          "0.0341759, 0.146478, 0.232796, 0.376543, 0.618235, 1.02093, 1.6916", \
-          "0.040735, 0.147435, 0.233264, 0.376849, 0.618161, 1.02073, 1.6925", \
-          "0.103938, 0.150153, 0.234786, 0.377536, 0.618486, 1.02107, 1.69209" \
+          "0.0262057, 0.145944, 0.232538, 0.376663, 0.618067, 1.02045, 1.69128", \
+          "0.0263714, 0.145984, 0.232529, 0.376692, 0.618061, 1.02051, 1.69131", \
+          "0.0266579, 0.146162, 0.232522, 0.37649, 0.618029, 1.02043, 1.69135", \
+          "0.0272355, 0.146208, 0.23267, 0.376687, 0.618084, 1.02046, 1.69134", \
+          "0.0286901, 0.146595, 0.232893, 0.37678, 0.618068, 1.02049, 1.69134", \
+          "0.0320665, 0.14764, 0.233479, 0.376895, 0.618079, 1.02042, 1.69132", \
+          "0.0386717, 0.150719, 0.234931, 0.377351, 0.618228, 1.02047, 1.69132" \
           );
         }
       }
@@ -378,52 +378,52 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.193357, 0.326355, 0.412021, 0.553118, 0.789027, 1.18201, 1.83688", \
-          "0.232974, 0.365935, 0.451623, 0.592719, 0.828636, 1.22162, 1.87649", \
-          "0.264997, 0.397859, 0.483844, 0.624936, 0.860832, 1.25383, 1.90869", \
-          "0.315575, 0.448134, 0.534031, 0.67536, 0.911358, 1.30433, 1.95918", \
-          "0.388008, 0.521054, 0.60703, 0.748492, 0.984174, 1.37752, 2.03238", \
-          "0.488867, 0.620671, 0.706748, 0.84816, 1.08397, 1.47661, 2.12929", \
-          "0.608378, 0.750009, 0.836049, 0.977624, 1.21455, 1.61118, 2.26409" \
+          "0.193357, 0.326369, 0.412296, 0.553487, 0.789382, 1.18232, 1.83716", \
+          "0.23297, 0.365976, 0.451608, 0.592753, 0.828638, 1.22162, 1.87648", \
+          "0.264871, 0.398041, 0.483652, 0.624746, 0.860647, 1.25365, 1.90851", \
+          "0.315024, 0.448372, 0.533977, 0.675364, 0.911315, 1.30432, 1.95919", \
+          "0.387403, 0.521083, 0.607038, 0.748229, 0.984174, 1.37719, 2.03209", \
+          "0.485874, 0.620847, 0.706882, 0.848026, 1.08405, 1.47711, 2.13201", \
+          "0.612278, 0.749972, 0.836194, 0.977365, 1.21335, 1.60643, 2.26136" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0343459, 0.20174, 0.322852, 0.524082, 0.861355, 1.42355, 2.36055", \
-          "0.0346401, 0.201754, 0.322889, 0.524116, 0.86137, 1.42356, 2.36056", \
-          "0.0349296, 0.201772, 0.322935, 0.524209, 0.861389, 1.42355, 2.36057", \
-          "0.0363436, 0.201841, 0.323092, 0.524485, 0.861526, 1.42369, 2.36064", \
-          "0.0423252, 0.201995, 0.32304, 0.524413, 0.861538, 1.42402, 2.3609", \
-          "0.0501055, 0.202477, 0.323281, 0.524362, 0.861718, 1.42454, 2.3613", \
-          "0.132994, 0.203766, 0.324036, 0.52483, 0.861664, 1.42422, 2.36231" \
+          "0.0343459, 0.20175, 0.322941, 0.524285, 0.86146, 1.42361, 2.36054", \
+          "0.0344917, 0.201774, 0.322998, 0.524281, 0.861495, 1.42362, 2.36059", \
+          "0.0346205, 0.201948, 0.322925, 0.524277, 0.861507, 1.42358, 2.36061", \
+          "0.0349536, 0.201907, 0.322998, 0.524299, 0.861506, 1.42361, 2.3606", \
+          "0.0358612, 0.202023, 0.323042, 0.524362, 0.861421, 1.42364, 2.3606", \
+          "0.0380156, 0.203028, 0.323485, 0.524332, 0.861495, 1.42365, 2.3606", \
+          "0.0424226, 0.203837, 0.323916, 0.524618, 0.861482, 1.42364, 2.3606" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.19121, 0.294596, 0.360003, 0.467614, 0.647428, 0.946847, 1.44567", \
-          "0.230066, 0.333456, 0.398948, 0.50656, 0.686368, 0.985787, 1.48461", \
-          "0.262277, 0.365731, 0.431254, 0.538807, 0.718633, 1.01805, 1.51687", \
-          "0.313713, 0.417379, 0.482864, 0.590433, 0.770425, 1.06982, 1.56862", \
-          "0.39131, 0.494499, 0.560134, 0.668006, 0.848186, 1.14773, 1.64643", \
-          "0.501371, 0.603733, 0.669479, 0.777506, 0.957922, 1.2582, 1.75666", \
-          "0.660114, 0.753008, 0.818784, 0.926723, 1.10711, 1.40776, 1.90832" \
+          "0.19121, 0.294601, 0.360159, 0.467958, 0.647778, 0.947175, 1.44599", \
+          "0.230048, 0.33351, 0.398946, 0.506549, 0.686378, 0.985787, 1.4846", \
+          "0.262257, 0.36574, 0.431139, 0.538879, 0.718692, 1.01812, 1.51695", \
+          "0.313749, 0.417311, 0.48284, 0.590432, 0.770308, 1.06973, 1.56855", \
+          "0.390388, 0.494562, 0.560352, 0.668028, 0.847818, 1.14727, 1.6461", \
+          "0.498662, 0.60377, 0.66984, 0.777555, 0.957413, 1.25685, 1.7557", \
+          "0.645241, 0.752947, 0.819019, 0.92676, 1.10663, 1.40606, 1.90491" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0268044, 0.146565, 0.233039, 0.376979, 0.618402, 1.02089, 1.69176", \
-          "0.0270444, 0.146584, 0.233103, 0.377026, 0.618429, 1.02091, 1.69177", \
-          "0.0275031, 0.146615, 0.23317, 0.377095, 0.618501, 1.02095, 1.69177", \
-          "0.0296827, 0.146696, 0.233139, 0.377292, 0.618654, 1.02112, 1.69187", \
-          "0.0316662, 0.146855, 0.233351, 0.377323, 0.618583, 1.02145, 1.69227", \
-          "0.0406864, 0.147294, 0.23356, 0.377407, 0.618658, 1.02114, 1.6923", \
-          "0.0839777, 0.148709, 0.234285, 0.377594, 0.618787, 1.02166, 1.69219" \
+          "0.0268044, 0.146568, 0.233199, 0.377238, 0.618575, 1.02088, 1.69164", \
+          "0.0268932, 0.146599, 0.233162, 0.377274, 0.618618, 1.02101, 1.69182", \
+          "0.0270838, 0.146656, 0.233215, 0.377076, 0.618566, 1.02096, 1.69184", \
+          "0.0274008, 0.146837, 0.233171, 0.377292, 0.61862, 1.02101, 1.69183", \
+          "0.0281197, 0.146924, 0.233593, 0.377133, 0.618508, 1.02104, 1.69182", \
+          "0.0299422, 0.147672, 0.233698, 0.377396, 0.618662, 1.02103, 1.69182", \
+          "0.0344121, 0.148718, 0.234451, 0.377762, 0.618732, 1.02108, 1.69186" \
           );
         }
       }
@@ -436,52 +436,52 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.275948, 0.409517, 0.495226, 0.636358, 0.872293, 1.26529, 1.92017", \
-          "0.310559, 0.444115, 0.529859, 0.670972, 0.906912, 1.29991, 1.95478", \
-          "0.340228, 0.473719, 0.559782, 0.700882, 0.936821, 1.3298, 1.98468", \
-          "0.391085, 0.524338, 0.610437, 0.75189, 0.987892, 1.38087, 2.03572", \
-          "0.469132, 0.602807, 0.688843, 0.830005, 1.06528, 1.45859, 2.11352", \
-          "0.581545, 0.713677, 0.799737, 0.941463, 1.17819, 1.57171, 2.22733", \
-          "0.704138, 0.863491, 0.949509, 1.0911, 1.32792, 1.7212, 2.37747" \
+          "0.275945, 0.409536, 0.495822, 0.637289, 0.873197, 1.26614, 1.92102", \
+          "0.310545, 0.444187, 0.529817, 0.671001, 0.906879, 1.29988, 1.95474", \
+          "0.340123, 0.474027, 0.55973, 0.700934, 0.936856, 1.32985, 1.98471", \
+          "0.39064, 0.524637, 0.610381, 0.751723, 0.987667, 1.38068, 2.03554", \
+          "0.468682, 0.602883, 0.688907, 0.830025, 1.06597, 1.45894, 2.11384", \
+          "0.578799, 0.71382, 0.799965, 0.941116, 1.17708, 1.57008, 2.22497", \
+          "0.726805, 0.86337, 0.949686, 1.09081, 1.32682, 1.71985, 2.37476" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0352667, 0.201999, 0.322972, 0.524124, 0.861369, 1.42355, 2.36056", \
-          "0.035525, 0.202002, 0.323019, 0.524154, 0.86138, 1.42357, 2.36056", \
-          "0.0358034, 0.202023, 0.323147, 0.524167, 0.861449, 1.42359, 2.36059", \
-          "0.0368937, 0.202067, 0.323255, 0.52452, 0.861631, 1.42363, 2.36059", \
-          "0.0438254, 0.202196, 0.323296, 0.524536, 0.861921, 1.42374, 2.36096", \
-          "0.0734003, 0.202514, 0.323407, 0.524279, 0.861741, 1.42464, 2.36138", \
-          "0.140584, 0.203455, 0.323756, 0.52465, 0.862079, 1.42386, 2.36209" \
+          "0.035267, 0.202007, 0.32304, 0.524222, 0.861455, 1.42359, 2.36054", \
+          "0.0353663, 0.202067, 0.32304, 0.524374, 0.861531, 1.42361, 2.36061", \
+          "0.0353921, 0.202201, 0.323168, 0.524382, 0.861526, 1.4236, 2.36062", \
+          "0.035624, 0.202176, 0.323379, 0.524381, 0.86152, 1.42361, 2.36061", \
+          "0.0361182, 0.202371, 0.323447, 0.524257, 0.8615, 1.42365, 2.36058", \
+          "0.0374161, 0.20263, 0.323574, 0.524316, 0.861446, 1.42364, 2.36062", \
+          "0.0401974, 0.20378, 0.323992, 0.524572, 0.86158, 1.42361, 2.36063" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.202877, 0.306263, 0.371671, 0.479282, 0.659095, 0.958514, 1.45734", \
-          "0.243061, 0.346444, 0.411916, 0.519521, 0.699331, 0.998747, 1.49757", \
-          "0.275673, 0.379006, 0.444547, 0.552172, 0.731979, 1.0314, 1.53021", \
-          "0.329192, 0.432618, 0.498207, 0.605865, 0.785829, 1.08524, 1.58406", \
-          "0.413439, 0.514519, 0.580242, 0.688258, 0.868941, 1.16886, 1.66744", \
-          "0.525647, 0.629682, 0.695376, 0.803273, 0.98372, 1.28395, 1.78479", \
-          "0.666888, 0.782782, 0.84857, 0.956509, 1.13688, 1.43789, 1.93776" \
+          "0.202877, 0.30627, 0.371891, 0.479704, 0.659536, 0.958923, 1.45772", \
+          "0.243044, 0.346458, 0.411892, 0.519492, 0.699333, 0.998739, 1.49755", \
+          "0.275549, 0.379043, 0.444457, 0.552032, 0.731852, 1.03129, 1.53011", \
+          "0.329015, 0.432739, 0.498306, 0.605865, 0.785694, 1.0851, 1.58392", \
+          "0.410477, 0.51462, 0.580582, 0.688368, 0.868166, 1.1676, 1.66642", \
+          "0.524608, 0.629696, 0.695601, 0.803311, 0.983153, 1.28257, 1.78141", \
+          "0.675274, 0.782812, 0.848816, 0.956563, 1.13641, 1.43583, 1.93468" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0267996, 0.146565, 0.23304, 0.376979, 0.618403, 1.02089, 1.69176", \
-          "0.0270331, 0.146579, 0.233117, 0.377012, 0.618412, 1.02091, 1.69176", \
-          "0.0278952, 0.1466, 0.233194, 0.377145, 0.618509, 1.02094, 1.69178", \
-          "0.0299641, 0.146671, 0.233207, 0.377123, 0.618723, 1.02098, 1.69186", \
-          "0.03736, 0.146838, 0.233232, 0.377117, 0.618598, 1.02166, 1.69224", \
-          "0.0649838, 0.14729, 0.233489, 0.377394, 0.618834, 1.02143, 1.69279", \
-          "0.0836713, 0.148561, 0.234261, 0.377757, 0.618834, 1.02143, 1.69212" \
+          "0.0267996, 0.146564, 0.233155, 0.377097, 0.618548, 1.02081, 1.69159", \
+          "0.0269036, 0.146589, 0.233096, 0.377099, 0.61851, 1.02099, 1.69182", \
+          "0.0269901, 0.14663, 0.233218, 0.377116, 0.618567, 1.02103, 1.69179", \
+          "0.0272661, 0.146777, 0.233211, 0.377125, 0.618537, 1.02099, 1.69183", \
+          "0.0279716, 0.146955, 0.233328, 0.377173, 0.61856, 1.02104, 1.69184", \
+          "0.0296667, 0.147464, 0.233787, 0.377415, 0.618669, 1.02103, 1.69182", \
+          "0.0337699, 0.148642, 0.234581, 0.377803, 0.618723, 1.02111, 1.69184" \
           );
         }
       }
@@ -491,26 +491,26 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00906424, 0.00979234, 0.00984897, 0.00988816, 0.00991804, 0.00994096, 0.00995993", \
-          "0.00879834, 0.00952009, 0.00956964, 0.00961124, 0.00964076, 0.00966458, 0.00968492", \
-          "0.0091828, 0.00942158, 0.00947688, 0.00951789, 0.00955007, 0.00957424, 0.00959505", \
-          "0.0091859, 0.00944277, 0.00945534, 0.0095038, 0.00953446, 0.00955787, 0.0095799", \
-          "0.00931655, 0.00963702, 0.00969054, 0.00966056, 0.00967963, 0.00972384, 0.00974855", \
-          "0.00967297, 0.0101728, 0.0102287, 0.0102452, 0.0102385, 0.0102325, 0.0102362", \
-          "0.00986495, 0.0115229, 0.0115824, 0.0116572, 0.011662, 0.0120567, 0.0117732" \
+          "0.00904738, 0.00979226, 0.00984659, 0.0098863, 0.00991675, 0.00994037, 0.00995949", \
+          "0.00877786, 0.0095165, 0.00957297, 0.00961344, 0.00964443, 0.00966911, 0.00968938", \
+          "0.00918132, 0.00942031, 0.00947956, 0.00952194, 0.0095537, 0.00957925, 0.00960043", \
+          "0.00919328, 0.00944849, 0.00945143, 0.00949494, 0.00952936, 0.00955683, 0.00957966", \
+          "0.00936743, 0.0096383, 0.00969228, 0.00967131, 0.00967711, 0.00970779, 0.00973276", \
+          "0.00992725, 0.0101763, 0.0102304, 0.0102687, 0.0102864, 0.0102334, 0.010263", \
+          "0.0113087, 0.0115253, 0.0115808, 0.0116262, 0.0116603, 0.0116822, 0.0116562" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00901739, 0.00970527, 0.00974101, 0.00976133, 0.00977444, 0.00978263, 0.00978786", \
-          "0.00916932, 0.00946634, 0.00950174, 0.00952381, 0.00953757, 0.00954679, 0.00955149", \
-          "0.00913842, 0.00935933, 0.00940032, 0.00942027, 0.00943431, 0.00944512, 0.00945011", \
-          "0.00901281, 0.00936251, 0.00938115, 0.00933785, 0.00935641, 0.00936684, 0.00937498", \
-          "0.00904365, 0.00935753, 0.00938951, 0.00941338, 0.00932442, 0.00937655, 0.0093914", \
-          "0.00961595, 0.00965586, 0.00970986, 0.00971832, 0.00973617, 0.00969814, 0.00964914", \
-          "0.00941052, 0.0107596, 0.0108116, 0.0108672, 0.0109154, 0.0109375, 0.0117511" \
+          "0.00900992, 0.00970437, 0.00973858, 0.00975937, 0.0097732, 0.00978149, 0.00978703", \
+          "0.00916297, 0.0094655, 0.00950034, 0.00952326, 0.00953775, 0.00954718, 0.00955342", \
+          "0.00914318, 0.00935588, 0.00939304, 0.0094129, 0.00942813, 0.00943843, 0.00944543", \
+          "0.00905248, 0.00936498, 0.00938806, 0.00933583, 0.00935382, 0.00936571, 0.00937405", \
+          "0.00905407, 0.00936092, 0.00939989, 0.00942524, 0.00942594, 0.00937099, 0.00938044", \
+          "0.00936535, 0.00966001, 0.00970419, 0.00973362, 0.00975253, 0.00976452, 0.00970478", \
+          "0.0104934, 0.0107582, 0.0108117, 0.0108494, 0.0108744, 0.0108912, 0.0109031" \
           );
         }
       }
@@ -520,26 +520,26 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0104662, 0.0112531, 0.0113265, 0.0113806, 0.011423, 0.011457, 0.0114869", \
-          "0.0102215, 0.0110184, 0.0110939, 0.0111492, 0.0111896, 0.011223, 0.0112529", \
-          "0.0104617, 0.0109418, 0.0110385, 0.0110926, 0.0111357, 0.011169, 0.0111987", \
-          "0.0107053, 0.0109128, 0.0110123, 0.0110446, 0.0110901, 0.0111295, 0.0111594", \
-          "0.0109022, 0.0111606, 0.0112128, 0.0111467, 0.0112057, 0.0112496, 0.0112765", \
-          "0.0119495, 0.0116315, 0.011684, 0.0116974, 0.0118891, 0.0117245, 0.0117402", \
-          "0.0141836, 0.0128108, 0.0128675, 0.0128969, 0.0130386, 0.0128997, 0.0129226" \
+          "0.0104491, 0.0112532, 0.0113238, 0.0113772, 0.0114196, 0.0114539, 0.0114837", \
+          "0.0102141, 0.0110164, 0.0110905, 0.0111462, 0.0111892, 0.011224, 0.0112541", \
+          "0.0104555, 0.0109409, 0.011015, 0.0110716, 0.0111151, 0.0111503, 0.0111807", \
+          "0.0107108, 0.0109093, 0.0109883, 0.011045, 0.0110908, 0.0111276, 0.0111589", \
+          "0.0108797, 0.0111639, 0.0112064, 0.0111561, 0.0112081, 0.0112487, 0.0112824", \
+          "0.0113666, 0.0116357, 0.0116857, 0.0117229, 0.0117353, 0.0116902, 0.0117299", \
+          "0.0125703, 0.0128108, 0.0128673, 0.0129108, 0.0129424, 0.0129617, 0.0129267" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00906394, 0.00972905, 0.00977584, 0.00981068, 0.00983559, 0.00985535, 0.00987217", \
-          "0.00907597, 0.00947521, 0.00953393, 0.00956696, 0.00959109, 0.00960809, 0.00962581", \
-          "0.00913249, 0.00935083, 0.00940924, 0.00944423, 0.00946978, 0.00949124, 0.00950656", \
-          "0.00905424, 0.00936274, 0.00937282, 0.0093443, 0.00937812, 0.00939724, 0.00940916", \
-          "0.00906954, 0.0093488, 0.00938174, 0.00942972, 0.00941404, 0.00937254, 0.00938318", \
-          "0.00868846, 0.00956997, 0.00963053, 0.00968513, 0.00969393, 0.00967555, 0.00959052", \
-          "0.0102235, 0.0104848, 0.0105377, 0.0106033, 0.0106811, 0.0105879, 0.0114331" \
+          "0.009045, 0.00972625, 0.00977557, 0.00980943, 0.0098346, 0.00985466, 0.0098716", \
+          "0.00907348, 0.00947389, 0.00952462, 0.00956052, 0.00958647, 0.0096069, 0.00962419", \
+          "0.00913254, 0.0093515, 0.00940276, 0.00943282, 0.00945992, 0.00948109, 0.00949888", \
+          "0.0090524, 0.00936515, 0.00939742, 0.00933992, 0.00937179, 0.00939401, 0.00941243", \
+          "0.00904818, 0.0093519, 0.00939237, 0.0094178, 0.00941692, 0.00936728, 0.00938675", \
+          "0.00927916, 0.00957183, 0.00961919, 0.00965133, 0.0096726, 0.00968439, 0.00961836", \
+          "0.0102169, 0.0104818, 0.010537, 0.0105779, 0.0106062, 0.0106247, 0.0106361" \
           );
         }
       }
@@ -549,26 +549,26 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.008673, 0.00936733, 0.00940307, 0.00942025, 0.00942757, 0.00942965, 0.00942998", \
-          "0.00832083, 0.00900445, 0.00904312, 0.00906469, 0.00907247, 0.00907514, 0.00907611", \
-          "0.00868674, 0.00889293, 0.00894259, 0.00896259, 0.00896858, 0.00897485, 0.00897548", \
-          "0.00866312, 0.00892405, 0.0089114, 0.00893343, 0.00894739, 0.00895695, 0.00895592", \
-          "0.00885666, 0.00910819, 0.00913542, 0.00908569, 0.00914106, 0.00916218, 0.00916203", \
-          "0.00925236, 0.00966424, 0.00969435, 0.00969627, 0.00972472, 0.00974116, 0.00974723", \
-          "0.00929141, 0.0110944, 0.0111502, 0.0111822, 0.0113926, 0.011136, 0.0112805" \
+          "0.00866027, 0.00936467, 0.00939979, 0.00941802, 0.00942581, 0.00942847, 0.00942916", \
+          "0.0083078, 0.00900292, 0.00904248, 0.00906268, 0.00907173, 0.00907522, 0.00907606", \
+          "0.00868363, 0.00889494, 0.00893741, 0.00896155, 0.00897288, 0.00897771, 0.00897937", \
+          "0.00867135, 0.00892668, 0.0089059, 0.00893207, 0.00894765, 0.00895513, 0.00895839", \
+          "0.00884229, 0.00911491, 0.00916198, 0.00914474, 0.00912852, 0.00913943, 0.00914466", \
+          "0.00942402, 0.00966736, 0.00972184, 0.00976068, 0.00977848, 0.00971818, 0.00972694", \
+          "0.0108896, 0.0110968, 0.0111527, 0.0111989, 0.0112334, 0.0112549, 0.0112286" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00837469, 0.00904243, 0.00906619, 0.00907781, 0.00908347, 0.00908611, 0.00908754", \
-          "0.00845755, 0.00872386, 0.00875704, 0.0087619, 0.00876877, 0.00877249, 0.00877435", \
-          "0.00841732, 0.00863219, 0.00867799, 0.0086876, 0.0086928, 0.00869227, 0.00869352", \
-          "0.00841663, 0.00871306, 0.00874234, 0.00868108, 0.00869115, 0.00869451, 0.00869235", \
-          "0.00851448, 0.00887935, 0.00891305, 0.00891135, 0.00885101, 0.00891484, 0.0089241", \
-          "0.00934572, 0.00944953, 0.0094947, 0.00949336, 0.00952777, 0.00941437, 0.00946799", \
-          "0.00853187, 0.0108856, 0.0109342, 0.0109746, 0.0109845, 0.0111625, 0.0117009" \
+          "0.00835611, 0.00903882, 0.00906384, 0.00907561, 0.00908227, 0.00908551, 0.00908741", \
+          "0.00845387, 0.00872226, 0.00875205, 0.00876699, 0.00877391, 0.00877737, 0.00877927", \
+          "0.00842492, 0.00863139, 0.00866574, 0.00867907, 0.00868722, 0.00869131, 0.0086935", \
+          "0.00841083, 0.00871648, 0.00873457, 0.00867341, 0.00868303, 0.00868901, 0.0086923", \
+          "0.00858471, 0.00888503, 0.00892549, 0.0089475, 0.00894572, 0.00888528, 0.00888983", \
+          "0.00916864, 0.00945206, 0.00949817, 0.00952817, 0.00954624, 0.00955514, 0.00949274", \
+          "0.0106332, 0.0108861, 0.0109396, 0.0109784, 0.0110039, 0.0110194, 0.0110283" \
           );
         }
       }
@@ -578,26 +578,26 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0103367, 0.0110101, 0.0110544, 0.01108, 0.0110938, 0.0111005, 0.0111034", \
-          "0.0101042, 0.010706, 0.010748, 0.0107711, 0.0107851, 0.0107934, 0.0107958", \
-          "0.010398, 0.0106175, 0.0106683, 0.0106953, 0.010711, 0.0107176, 0.0107209", \
-          "0.0103949, 0.0106539, 0.0106542, 0.0106893, 0.0107054, 0.0107126, 0.0107175", \
-          "0.0105823, 0.0108528, 0.0108995, 0.0108925, 0.0108841, 0.0108863, 0.0108939", \
-          "0.0106922, 0.0113877, 0.0114559, 0.0114722, 0.0114283, 0.0114603, 0.0114034", \
-          "0.0114795, 0.0127628, 0.0128212, 0.0129019, 0.0129006, 0.013304, 0.0129251" \
+          "0.0103324, 0.0110079, 0.0110532, 0.011078, 0.0110922, 0.0110993, 0.0111022", \
+          "0.0100333, 0.0107029, 0.0107497, 0.0107776, 0.0107928, 0.0108006, 0.0108043", \
+          "0.0104004, 0.0106182, 0.0106673, 0.0106974, 0.0107137, 0.0107223, 0.0107264", \
+          "0.0104051, 0.0106539, 0.0106545, 0.0106863, 0.010705, 0.0107152, 0.0107202", \
+          "0.0105767, 0.010854, 0.0109029, 0.0108804, 0.0108752, 0.0108887, 0.0108957", \
+          "0.0111353, 0.0113897, 0.0114452, 0.0114853, 0.0115038, 0.0114467, 0.0114573", \
+          "0.0125418, 0.0127625, 0.0128195, 0.0128671, 0.0129033, 0.0129265, 0.0129001" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00871738, 0.00943402, 0.00949622, 0.00954689, 0.00958764, 0.00962306, 0.00965547", \
-          "0.00875827, 0.00918731, 0.00926233, 0.00931044, 0.00935, 0.00938235, 0.00941551", \
-          "0.00888305, 0.00910079, 0.00917546, 0.00922629, 0.00926782, 0.00930518, 0.00933599", \
-          "0.00893689, 0.00922773, 0.0092423, 0.00921334, 0.00926338, 0.00929847, 0.00932596", \
-          "0.00915022, 0.00942084, 0.00945752, 0.00950086, 0.00950601, 0.00946271, 0.009489", \
-          "0.0087054, 0.00999081, 0.0100481, 0.0101152, 0.010143, 0.0100818, 0.0100455", \
-          "0.0128122, 0.0113908, 0.0114457, 0.0114856, 0.0115549, 0.0113791, 0.0121649" \
+          "0.00870109, 0.00943211, 0.00949678, 0.00954637, 0.00958736, 0.00962307, 0.0096551", \
+          "0.00875488, 0.00918568, 0.0092506, 0.00930225, 0.00934414, 0.00938032, 0.00941313", \
+          "0.00888278, 0.00910276, 0.00916879, 0.00921628, 0.00925938, 0.00929637, 0.00932959", \
+          "0.00892181, 0.00923102, 0.00926674, 0.00921013, 0.00925698, 0.00929506, 0.0093291", \
+          "0.0091269, 0.00942395, 0.00946749, 0.00949467, 0.0094949, 0.00945435, 0.00948953", \
+          "0.00970672, 0.00999278, 0.0100401, 0.0100742, 0.0100971, 0.01011, 0.0100436", \
+          "0.0111328, 0.0113923, 0.0114479, 0.0114894, 0.0115186, 0.0115379, 0.0115499" \
           );
         }
       }
@@ -607,26 +607,26 @@ library (ubs_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0110744, 0.0118636, 0.011937, 0.0119911, 0.0120334, 0.0120673, 0.012097", \
-          "0.0109974, 0.0117394, 0.011814, 0.0118642, 0.0119056, 0.011941, 0.0119694", \
-          "0.0111718, 0.0116821, 0.0117744, 0.0118291, 0.0118724, 0.0119055, 0.011935", \
-          "0.0114146, 0.0116173, 0.0117197, 0.0117509, 0.0117951, 0.0118336, 0.0118627", \
-          "0.0114626, 0.0117354, 0.0117695, 0.0117182, 0.0117697, 0.0118065, 0.0118415", \
-          "0.0124098, 0.0119561, 0.012014, 0.0120086, 0.0122051, 0.0120274, 0.0120573", \
-          "0.0144234, 0.0128462, 0.0129043, 0.0129694, 0.0131292, 0.0130894, 0.0129343" \
+          "0.0110591, 0.0118632, 0.011934, 0.0119876, 0.0120298, 0.0120639, 0.0120937", \
+          "0.0109335, 0.0117367, 0.0118102, 0.0118657, 0.0119084, 0.011943, 0.0119728", \
+          "0.0111677, 0.0116799, 0.0117542, 0.0118105, 0.0118536, 0.0118884, 0.0119184", \
+          "0.011416, 0.0116156, 0.0116934, 0.0117505, 0.0117952, 0.0118313, 0.011862", \
+          "0.0114496, 0.0117375, 0.0117795, 0.01173, 0.0117776, 0.0118171, 0.01185", \
+          "0.0116848, 0.0119607, 0.0120091, 0.0120448, 0.0120562, 0.0120086, 0.0120469", \
+          "0.0125974, 0.0128454, 0.0129017, 0.0129436, 0.0129734, 0.0129912, 0.0129561" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.00941255, 0.0101401, 0.0102051, 0.0102536, 0.0102945, 0.01033, 0.0103627", \
-          "0.00944157, 0.00999871, 0.0100664, 0.0101161, 0.0101566, 0.010192, 0.0102229", \
-          "0.00969962, 0.00992125, 0.0100017, 0.0100554, 0.0100951, 0.010127, 0.0101618", \
-          "0.00972232, 0.00998829, 0.0100185, 0.00997521, 0.0100144, 0.0100523, 0.0100869", \
-          "0.00974805, 0.0100102, 0.0100614, 0.0100978, 0.0101203, 0.0100332, 0.0100741", \
-          "0.00912497, 0.010235, 0.0102805, 0.0103227, 0.0104227, 0.0103881, 0.0103333", \
-          "0.0127822, 0.011099, 0.0111526, 0.0111973, 0.0111708, 0.0110986, 0.0113614" \
+          "0.00940812, 0.0101392, 0.0102041, 0.0102541, 0.0102947, 0.0103299, 0.0103623", \
+          "0.00943329, 0.00999498, 0.0100607, 0.0101124, 0.0101543, 0.0101905, 0.0102232", \
+          "0.00969512, 0.00991925, 0.00998695, 0.0100409, 0.0100841, 0.0101212, 0.0101544", \
+          "0.0096789, 0.00999024, 0.0100214, 0.0099661, 0.010011, 0.0100495, 0.0100837", \
+          "0.00970893, 0.010013, 0.0100504, 0.0100768, 0.0100737, 0.0100374, 0.0100747", \
+          "0.00994379, 0.0102365, 0.0102826, 0.0103142, 0.0103353, 0.0103467, 0.0102758", \
+          "0.0108331, 0.0111019, 0.0111545, 0.0111939, 0.0112214, 0.0112393, 0.0112504" \
           );
         }
       }
@@ -636,55 +636,55 @@ library (ubs_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00332317;
-      rise_capacitance : 0.00343138;
-      rise_capacitance_range (0.00342914, 0.00343138);
-      fall_capacitance : 0.00321496;
-      fall_capacitance_range (0.00321241, 0.00321496);
+      capacitance : 0.00332374;
+      rise_capacitance : 0.00343227;
+      rise_capacitance_range (0.00343174, 0.00343227);
+      fall_capacitance : 0.0032152;
+      fall_capacitance_range (0.00321436, 0.0032152);
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00324741;
-      rise_capacitance : 0.00355765;
-      rise_capacitance_range (0.00355729, 0.00355765);
-      fall_capacitance : 0.00293716;
-      fall_capacitance_range (0.00293668, 0.00293716);
+      capacitance : 0.00324922;
+      rise_capacitance : 0.00355979;
+      rise_capacitance_range (0.003558, 0.00355979);
+      fall_capacitance : 0.00293865;
+      fall_capacitance_range (0.00293743, 0.00293865);
     }
     pin (X1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0034831;
-      rise_capacitance : 0.00341468;
-      rise_capacitance_range (0.00341136, 0.00341468);
-      fall_capacitance : 0.00355153;
-      fall_capacitance_range (0.00354685, 0.00355153);
+      capacitance : 0.00348336;
+      rise_capacitance : 0.00341499;
+      rise_capacitance_range (0.00341438, 0.00341499);
+      fall_capacitance : 0.00355172;
+      fall_capacitance_range (0.00354809, 0.00355172);
     }
     pin (X2P) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00353495;
-      rise_capacitance : 0.00357311;
-      rise_capacitance_range (0.00320827, 0.00357311);
-      fall_capacitance : 0.00349678;
-      fall_capacitance_range (0.00341809, 0.00349678);
+      capacitance : 0.00353755;
+      rise_capacitance : 0.00357705;
+      rise_capacitance_range (0.00320918, 0.00357705);
+      fall_capacitance : 0.00349806;
+      fall_capacitance_range (0.00342042, 0.00349806);
     }
     pin (ZP) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00321038;
-      rise_capacitance : 0.00324758;
-      rise_capacitance_range (0.00324655, 0.00324758);
-      fall_capacitance : 0.00317318;
-      fall_capacitance_range (0.00317244, 0.00317318);
+      capacitance : 0.00321202;
+      rise_capacitance : 0.00324951;
+      rise_capacitance_range (0.00324789, 0.00324951);
+      fall_capacitance : 0.00317453;
+      fall_capacitance_range (0.00317347, 0.00317453);
     }
   }
 }

@@ -204,52 +204,52 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.117091, 0.202417, 0.257214, 0.34744, 0.498275, 0.749511, 1.16814", \
-          "0.151479, 0.23672, 0.291631, 0.381835, 0.532679, 0.783917, 1.20255", \
-          "0.17617, 0.261305, 0.316339, 0.406582, 0.557397, 0.808611, 1.22725", \
-          "0.212894, 0.297528, 0.352701, 0.443253, 0.594376, 0.845551, 1.26413", \
-          "0.263629, 0.34774, 0.402924, 0.4936, 0.645099, 0.896021, 1.31458", \
-          "0.332704, 0.413886, 0.469021, 0.559607, 0.711057, 0.965705, 1.38188", \
-          "0.379499, 0.497369, 0.552507, 0.642794, 0.793107, 1.04388, 1.45679" \
+          "0.117091, 0.202418, 0.257352, 0.347575, 0.498468, 0.749668, 1.16826", \
+          "0.151421, 0.236814, 0.291542, 0.381776, 0.532661, 0.783892, 1.20249", \
+          "0.175967, 0.261551, 0.316087, 0.406381, 0.557234, 0.808476, 1.22714", \
+          "0.212042, 0.297876, 0.353177, 0.442693, 0.594431, 0.84566, 1.2643", \
+          "0.261691, 0.34804, 0.403274, 0.493851, 0.644645, 0.895934, 1.31455", \
+          "0.326609, 0.414001, 0.469191, 0.559797, 0.71059, 0.961836, 1.38048", \
+          "0.407623, 0.497307, 0.552491, 0.64277, 0.793609, 1.04488, 1.46352" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.021821, 0.130309, 0.208667, 0.338898, 0.557228, 0.92118, 1.52779", \
-          "0.0221218, 0.130327, 0.208684, 0.338921, 0.557264, 0.921189, 1.5278", \
-          "0.0225054, 0.130369, 0.208753, 0.338965, 0.557289, 0.921241, 1.52782", \
-          "0.0241751, 0.130473, 0.208869, 0.339166, 0.557624, 0.921376, 1.52794", \
-          "0.0319947, 0.130747, 0.208993, 0.339234, 0.55766, 0.921703, 1.52833", \
-          "0.0511458, 0.131413, 0.209375, 0.339319, 0.557436, 0.921898, 1.52849", \
-          "0.0751073, 0.132805, 0.210227, 0.339713, 0.557626, 0.921765, 1.52883" \
+          "0.021821, 0.130307, 0.208799, 0.339134, 0.557349, 0.921317, 1.52783", \
+          "0.0219476, 0.130418, 0.208718, 0.339166, 0.557333, 0.921316, 1.52783", \
+          "0.0221461, 0.130479, 0.208775, 0.339021, 0.557381, 0.921325, 1.52786", \
+          "0.0226124, 0.130597, 0.208856, 0.339084, 0.557479, 0.921266, 1.52787", \
+          "0.0236348, 0.131078, 0.208924, 0.339169, 0.557343, 0.921312, 1.52788", \
+          "0.0259601, 0.131857, 0.209416, 0.339255, 0.557416, 0.921286, 1.52786", \
+          "0.0302594, 0.132843, 0.210145, 0.339929, 0.55749, 0.921337, 1.52787" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.114622, 0.176948, 0.215912, 0.280031, 0.387222, 0.56577, 0.863284", \
-          "0.144966, 0.207351, 0.246397, 0.31049, 0.417683, 0.59623, 0.893745", \
-          "0.167356, 0.229901, 0.268915, 0.333041, 0.440284, 0.618825, 0.916331", \
-          "0.201736, 0.264365, 0.303439, 0.367642, 0.47503, 0.653495, 0.951016", \
-          "0.251757, 0.313641, 0.352813, 0.417117, 0.524587, 0.703359, 1.00049", \
-          "0.323258, 0.382384, 0.421628, 0.485898, 0.593363, 0.772737, 1.07391", \
-          "0.382744, 0.476736, 0.516258, 0.580525, 0.687552, 0.865392, 1.1608" \
+          "0.114621, 0.176951, 0.215952, 0.280095, 0.387296, 0.565843, 0.863334", \
+          "0.144958, 0.20738, 0.246374, 0.310545, 0.417751, 0.596313, 0.893832", \
+          "0.167375, 0.229855, 0.268851, 0.333129, 0.440129, 0.618671, 0.916196", \
+          "0.201504, 0.264316, 0.303436, 0.367955, 0.47503, 0.653699, 0.951212", \
+          "0.249735, 0.313658, 0.352838, 0.41742, 0.524729, 0.703245, 1.00074", \
+          "0.316647, 0.382305, 0.421556, 0.486185, 0.593423, 0.771957, 1.06946", \
+          "0.407675, 0.476658, 0.516126, 0.58048, 0.687474, 0.865964, 1.16344" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0163105, 0.0881792, 0.140053, 0.226569, 0.371793, 0.613926, 1.0175", \
-          "0.0168087, 0.0882149, 0.140151, 0.226611, 0.371837, 0.613956, 1.01751", \
-          "0.0176227, 0.0882748, 0.140121, 0.226643, 0.371898, 0.613958, 1.01755", \
-          "0.0196741, 0.0884224, 0.14023, 0.226663, 0.372011, 0.614097, 1.01757", \
-          "0.0229885, 0.088801, 0.14044, 0.226793, 0.37187, 0.614276, 1.01768", \
-          "0.0496339, 0.0898728, 0.141015, 0.227028, 0.372043, 0.614266, 1.01809", \
-          "0.0679745, 0.0919655, 0.14238, 0.227833, 0.372389, 0.614288, 1.01829" \
+          "0.0163105, 0.0881785, 0.140147, 0.226714, 0.371961, 0.614106, 1.01763", \
+          "0.0164904, 0.0882237, 0.14014, 0.22662, 0.372045, 0.614036, 1.01763", \
+          "0.0167226, 0.0883926, 0.140199, 0.226627, 0.371847, 0.614057, 1.01763", \
+          "0.0172765, 0.08851, 0.140246, 0.226698, 0.372011, 0.61409, 1.01762", \
+          "0.0184816, 0.0888781, 0.140825, 0.227087, 0.371908, 0.614123, 1.01754", \
+          "0.0211518, 0.0899543, 0.141234, 0.22737, 0.372097, 0.614027, 1.01759", \
+          "0.0255717, 0.0922335, 0.14246, 0.228014, 0.372293, 0.614235, 1.0176" \
           );
         }
       }
@@ -262,52 +262,52 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.172375, 0.258049, 0.312876, 0.403117, 0.553949, 0.805175, 1.22379", \
-          "0.204514, 0.290148, 0.345142, 0.435378, 0.586201, 0.837425, 1.25604", \
-          "0.231753, 0.31736, 0.372269, 0.462572, 0.613398, 0.86462, 1.28323", \
-          "0.273948, 0.359557, 0.414523, 0.505088, 0.655701, 0.906856, 1.32547", \
-          "0.33494, 0.419971, 0.475041, 0.565636, 0.717376, 0.971031, 1.38654", \
-          "0.410672, 0.50307, 0.55813, 0.648601, 0.799932, 1.04833, 1.46702", \
-          "0.542556, 0.615189, 0.670327, 0.760823, 0.912364, 1.16586, 1.58254" \
+          "0.172375, 0.258055, 0.313162, 0.403722, 0.554803, 0.805982, 1.22456", \
+          "0.204461, 0.290266, 0.345073, 0.435294, 0.586188, 0.837392, 1.25598", \
+          "0.231605, 0.317464, 0.372348, 0.462565, 0.613434, 0.864648, 1.28327", \
+          "0.273655, 0.35962, 0.414591, 0.504832, 0.655758, 0.906962, 1.32555", \
+          "0.333618, 0.420265, 0.475225, 0.565793, 0.716685, 0.967898, 1.3865", \
+          "0.415859, 0.503001, 0.557847, 0.648707, 0.799493, 1.05074, 1.4694", \
+          "0.52606, 0.615275, 0.670283, 0.761075, 0.911851, 1.1631, 1.58176" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0224797, 0.130434, 0.208717, 0.338914, 0.557233, 0.921183, 1.52779", \
-          "0.022862, 0.13045, 0.208815, 0.338968, 0.557248, 0.921202, 1.5278", \
-          "0.0237064, 0.130478, 0.208861, 0.339065, 0.557296, 0.921249, 1.52783", \
-          "0.0248713, 0.130552, 0.208805, 0.339058, 0.557521, 0.921288, 1.52792", \
-          "0.0315718, 0.130721, 0.209011, 0.339112, 0.557373, 0.921644, 1.52819", \
-          "0.0490599, 0.131094, 0.209186, 0.339184, 0.557647, 0.92134, 1.52863", \
-          "0.0746951, 0.131985, 0.209652, 0.339512, 0.557717, 0.921435, 1.52887" \
+          "0.0224797, 0.130437, 0.208758, 0.338977, 0.557468, 0.921304, 1.52784", \
+          "0.0225653, 0.130544, 0.208835, 0.338974, 0.557337, 0.921334, 1.52781", \
+          "0.0227117, 0.130581, 0.208805, 0.338981, 0.557303, 0.921251, 1.52788", \
+          "0.0230296, 0.13068, 0.20882, 0.339038, 0.557334, 0.92131, 1.52783", \
+          "0.0237107, 0.130813, 0.208955, 0.33902, 0.557291, 0.921337, 1.52788", \
+          "0.0251315, 0.131312, 0.209207, 0.339166, 0.557489, 0.921216, 1.52787", \
+          "0.0278918, 0.132068, 0.209903, 0.339608, 0.557568, 0.921251, 1.52785" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.123524, 0.186411, 0.225497, 0.28972, 0.397003, 0.575635, 0.873229", \
-          "0.155234, 0.218149, 0.257299, 0.321518, 0.428798, 0.607424, 0.905017", \
-          "0.17867, 0.241489, 0.280667, 0.344941, 0.452264, 0.630913, 0.928497", \
-          "0.215023, 0.277076, 0.31636, 0.380807, 0.488465, 0.667457, 0.96501", \
-          "0.263166, 0.32665, 0.365904, 0.430346, 0.537976, 0.716959, 1.01412", \
-          "0.33167, 0.391353, 0.430691, 0.49512, 0.602775, 0.782508, 1.0842", \
-          "0.376373, 0.473467, 0.512934, 0.57731, 0.684523, 0.862323, 1.1578" \
+          "0.123524, 0.186411, 0.225559, 0.289801, 0.397151, 0.57576, 0.873338", \
+          "0.15521, 0.218141, 0.257242, 0.321457, 0.428726, 0.607366, 0.904966", \
+          "0.178462, 0.24155, 0.280752, 0.34502, 0.452261, 0.630897, 0.928492", \
+          "0.213842, 0.277102, 0.316477, 0.381342, 0.488465, 0.667324, 0.9649", \
+          "0.262565, 0.326645, 0.365871, 0.43077, 0.538053, 0.716678, 1.01429", \
+          "0.326121, 0.391327, 0.430606, 0.49554, 0.602915, 0.781521, 1.07911", \
+          "0.405547, 0.473336, 0.512786, 0.57726, 0.684411, 0.863023, 1.16062" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0167116, 0.0885636, 0.140406, 0.226886, 0.372078, 0.614186, 1.01775", \
-          "0.0172015, 0.0885903, 0.140448, 0.226927, 0.372131, 0.61422, 1.01776", \
-          "0.0175397, 0.0886315, 0.14054, 0.227008, 0.37219, 0.614282, 1.01781", \
-          "0.0205148, 0.0887329, 0.140552, 0.227019, 0.372366, 0.614457, 1.01798", \
-          "0.0330949, 0.0889949, 0.140722, 0.22713, 0.37225, 0.614442, 1.01838", \
-          "0.0435805, 0.0897435, 0.141126, 0.227317, 0.372488, 0.614681, 1.01807", \
-          "0.0675972, 0.0913852, 0.142177, 0.227962, 0.372593, 0.614708, 1.01859" \
+          "0.0167116, 0.0885619, 0.140497, 0.226968, 0.372365, 0.614307, 1.01783", \
+          "0.0168276, 0.0886673, 0.140439, 0.227002, 0.372196, 0.6144, 1.01782", \
+          "0.0170026, 0.0887567, 0.140548, 0.227008, 0.372249, 0.614283, 1.01784", \
+          "0.0173512, 0.0887773, 0.140614, 0.227001, 0.372366, 0.61431, 1.01785", \
+          "0.0182551, 0.089065, 0.141049, 0.227078, 0.372206, 0.614321, 1.01788", \
+          "0.0204068, 0.0897766, 0.141172, 0.227524, 0.372459, 0.614426, 1.0179", \
+          "0.0243643, 0.0913777, 0.142516, 0.228199, 0.372656, 0.614555, 1.01793" \
           );
         }
       }
@@ -320,52 +320,52 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.112043, 0.197346, 0.252099, 0.342269, 0.493045, 0.744234, 1.16283", \
-          "0.144118, 0.229332, 0.284156, 0.37435, 0.525132, 0.776327, 1.19492", \
-          "0.166491, 0.251623, 0.306495, 0.39663, 0.547432, 0.798652, 1.21724", \
-          "0.198728, 0.284002, 0.338936, 0.429222, 0.580128, 0.831335, 1.24995", \
-          "0.242514, 0.328767, 0.383769, 0.474103, 0.62493, 0.876114, 1.29556", \
-          "0.297016, 0.387648, 0.44272, 0.533252, 0.684456, 0.93596, 1.35682", \
-          "0.370156, 0.460547, 0.515885, 0.606362, 0.757536, 1.00847, 1.43221" \
+          "0.112043, 0.197348, 0.252186, 0.34241, 0.493167, 0.744332, 1.16289", \
+          "0.144064, 0.229401, 0.284145, 0.374364, 0.525146, 0.776339, 1.19495", \
+          "0.1663, 0.251722, 0.306289, 0.396578, 0.547348, 0.798553, 1.21716", \
+          "0.198494, 0.284023, 0.339122, 0.42891, 0.579824, 0.830995, 1.24957", \
+          "0.242508, 0.328819, 0.383808, 0.474039, 0.624829, 0.876035, 1.29462", \
+          "0.300005, 0.387779, 0.442908, 0.533407, 0.684177, 0.935411, 1.35405", \
+          "0.369898, 0.460604, 0.515884, 0.606519, 0.757344, 1.00856, 1.42718" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0217665, 0.130295, 0.20866, 0.338895, 0.557226, 0.921178, 1.52779", \
-          "0.0220896, 0.130318, 0.20873, 0.338943, 0.557252, 0.921198, 1.5278", \
-          "0.0226416, 0.130369, 0.208724, 0.339079, 0.557331, 0.921238, 1.52782", \
-          "0.0259992, 0.130484, 0.208851, 0.338982, 0.557486, 0.921366, 1.52781", \
-          "0.032776, 0.130769, 0.208974, 0.339111, 0.557548, 0.921367, 1.52837", \
-          "0.0636975, 0.131621, 0.209463, 0.339338, 0.557515, 0.921617, 1.52898", \
-          "0.067733, 0.133164, 0.21056, 0.339783, 0.557613, 0.92193, 1.52807" \
+          "0.0217665, 0.130299, 0.208792, 0.338946, 0.55732, 0.921288, 1.52783", \
+          "0.0219385, 0.130427, 0.208693, 0.338991, 0.557462, 0.92122, 1.52787", \
+          "0.0221594, 0.130473, 0.208785, 0.338971, 0.557375, 0.921315, 1.52783", \
+          "0.0226817, 0.130587, 0.208858, 0.339265, 0.55735, 0.921303, 1.52783", \
+          "0.0238559, 0.131179, 0.209007, 0.339118, 0.557451, 0.921232, 1.52785", \
+          "0.0266036, 0.131922, 0.209474, 0.339207, 0.55743, 0.921273, 1.52783", \
+          "0.0318129, 0.133454, 0.210653, 0.339904, 0.557673, 0.921364, 1.52788" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.110348, 0.172621, 0.211549, 0.275633, 0.382795, 0.561322, 0.858821", \
-          "0.142093, 0.204453, 0.243481, 0.307578, 0.414736, 0.593264, 0.890759", \
-          "0.16485, 0.227382, 0.266395, 0.330502, 0.437728, 0.616244, 0.913731", \
-          "0.199401, 0.262036, 0.30109, 0.365289, 0.472609, 0.651127, 0.948642", \
-          "0.249976, 0.311918, 0.351081, 0.415351, 0.522782, 0.701394, 0.998553", \
-          "0.320936, 0.381454, 0.420692, 0.48494, 0.592389, 0.771646, 1.07265", \
-          "0.378532, 0.475285, 0.514873, 0.579127, 0.686149, 0.863979, 1.15946" \
+          "0.110348, 0.172623, 0.211573, 0.275667, 0.382832, 0.561368, 0.858846", \
+          "0.142062, 0.204488, 0.243482, 0.307633, 0.414805, 0.593345, 0.89085", \
+          "0.16483, 0.227346, 0.266323, 0.330581, 0.437567, 0.616085, 0.913584", \
+          "0.199102, 0.262019, 0.301019, 0.365396, 0.472609, 0.651122, 0.948615", \
+          "0.247932, 0.311923, 0.351061, 0.415599, 0.522798, 0.701305, 0.998782", \
+          "0.315153, 0.381425, 0.420639, 0.485228, 0.592446, 0.770964, 1.06844", \
+          "0.40507, 0.475212, 0.514774, 0.579109, 0.686094, 0.864557, 1.16202" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0163117, 0.0881832, 0.140058, 0.226572, 0.371792, 0.613925, 1.0175", \
-          "0.0168961, 0.0882311, 0.140182, 0.226657, 0.371818, 0.61394, 1.01752", \
-          "0.0179531, 0.0883083, 0.140185, 0.226639, 0.371848, 0.614001, 1.01756", \
-          "0.0191128, 0.088462, 0.140211, 0.226716, 0.37207, 0.614048, 1.01761", \
-          "0.0248752, 0.088891, 0.140403, 0.226824, 0.371874, 0.614326, 1.01776", \
-          "0.05472, 0.0901376, 0.141158, 0.227005, 0.372008, 0.614245, 1.01812", \
-          "0.0678305, 0.0926002, 0.142755, 0.228018, 0.372357, 0.614313, 1.01829" \
+          "0.0163117, 0.0881854, 0.140134, 0.226642, 0.371905, 0.614152, 1.01761", \
+          "0.0165543, 0.088244, 0.140126, 0.226615, 0.372057, 0.61409, 1.01764", \
+          "0.0168262, 0.0884062, 0.140166, 0.226626, 0.371872, 0.614028, 1.01764", \
+          "0.0174782, 0.0885321, 0.140238, 0.226668, 0.372069, 0.614085, 1.0176", \
+          "0.0189099, 0.0889857, 0.140837, 0.227056, 0.3719, 0.614114, 1.01757", \
+          "0.0219202, 0.0902183, 0.141415, 0.227374, 0.372115, 0.614047, 1.01759", \
+          "0.0268516, 0.0927951, 0.142853, 0.228217, 0.372315, 0.614219, 1.01762" \
           );
         }
       }
@@ -378,52 +378,52 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.124138, 0.20941, 0.264204, 0.354421, 0.505235, 0.756449, 1.17506", \
-          "0.157868, 0.243096, 0.298044, 0.388257, 0.539074, 0.79029, 1.2089", \
-          "0.182066, 0.267282, 0.322318, 0.412515, 0.563332, 0.814568, 1.23318", \
-          "0.217976, 0.302976, 0.358044, 0.448445, 0.599336, 0.850525, 1.26909", \
-          "0.267005, 0.352525, 0.407579, 0.498174, 0.649343, 0.900408, 1.31793", \
-          "0.33646, 0.418028, 0.473095, 0.563638, 0.715175, 0.969373, 1.38662", \
-          "0.381045, 0.500421, 0.555458, 0.645816, 0.795919, 1.04653, 1.45875" \
+          "0.124139, 0.209414, 0.264384, 0.354739, 0.505542, 0.756717, 1.17531", \
+          "0.157823, 0.243206, 0.297951, 0.388157, 0.539053, 0.790248, 1.20884", \
+          "0.181947, 0.267335, 0.322326, 0.412539, 0.563415, 0.814609, 1.23324", \
+          "0.217453, 0.303219, 0.358498, 0.448124, 0.599607, 0.850781, 1.26941", \
+          "0.266371, 0.352674, 0.407923, 0.498374, 0.649137, 0.900429, 1.31903", \
+          "0.330597, 0.418058, 0.473355, 0.56381, 0.714663, 0.965921, 1.38455", \
+          "0.410468, 0.500333, 0.555453, 0.645617, 0.79648, 1.04779, 1.46643" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0218527, 0.130249, 0.208627, 0.338884, 0.557224, 0.921179, 1.52779", \
-          "0.0222375, 0.130267, 0.208716, 0.338932, 0.557248, 0.921194, 1.52779", \
-          "0.0233866, 0.130303, 0.208811, 0.339055, 0.557316, 0.921252, 1.52783", \
-          "0.023953, 0.130388, 0.208827, 0.339031, 0.557645, 0.92143, 1.52794", \
-          "0.035008, 0.130609, 0.208787, 0.339183, 0.55766, 0.92171, 1.52829", \
-          "0.0493355, 0.131181, 0.209145, 0.339189, 0.55735, 0.921894, 1.52832", \
-          "0.075643, 0.132456, 0.209913, 0.339558, 0.557705, 0.921806, 1.52886" \
+          "0.0218527, 0.130245, 0.208744, 0.33912, 0.557462, 0.921295, 1.52787", \
+          "0.0220029, 0.13036, 0.208752, 0.339102, 0.557389, 0.92133, 1.52784", \
+          "0.0221936, 0.130396, 0.208707, 0.339048, 0.55729, 0.921252, 1.52788", \
+          "0.0226369, 0.130459, 0.20881, 0.338941, 0.557429, 0.921231, 1.52787", \
+          "0.0236849, 0.130763, 0.20887, 0.339272, 0.557441, 0.921252, 1.52786", \
+          "0.0257237, 0.131497, 0.209259, 0.339351, 0.557278, 0.921238, 1.52787", \
+          "0.0295141, 0.132542, 0.209738, 0.339712, 0.557409, 0.921258, 1.52786" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.122496, 0.185432, 0.224527, 0.288755, 0.396042, 0.574676, 0.87227", \
-          "0.156709, 0.219649, 0.258809, 0.323046, 0.430328, 0.608953, 0.906549", \
-          "0.181907, 0.244801, 0.284038, 0.348322, 0.455641, 0.634292, 0.931876", \
-          "0.220194, 0.283064, 0.32235, 0.386787, 0.494414, 0.673436, 0.971017", \
-          "0.27702, 0.337906, 0.37718, 0.441579, 0.54931, 0.728261, 1.0267", \
-          "0.339267, 0.414737, 0.454038, 0.518477, 0.62612, 0.805617, 1.10418", \
-          "0.455111, 0.518217, 0.557703, 0.622194, 0.729895, 0.909307, 1.20762" \
+          "0.122496, 0.185433, 0.224588, 0.288823, 0.396184, 0.574796, 0.872374", \
+          "0.156658, 0.219653, 0.258771, 0.322991, 0.430263, 0.6089, 0.906502", \
+          "0.181732, 0.244884, 0.284068, 0.348323, 0.455692, 0.634331, 0.931927", \
+          "0.219827, 0.283014, 0.322379, 0.387564, 0.494414, 0.673204, 0.970766", \
+          "0.274119, 0.337914, 0.377302, 0.44197, 0.549423, 0.728009, 1.02562", \
+          "0.34977, 0.41465, 0.454036, 0.518877, 0.626248, 0.804859, 1.10246", \
+          "0.450864, 0.518181, 0.557773, 0.622642, 0.730093, 0.908721, 1.20632" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0168036, 0.0885919, 0.140425, 0.226897, 0.372083, 0.61419, 1.01775", \
-          "0.0172692, 0.0886231, 0.140505, 0.226968, 0.372138, 0.614218, 1.01777", \
-          "0.0186258, 0.0886691, 0.14055, 0.226957, 0.372141, 0.614253, 1.01781", \
-          "0.0189964, 0.0887449, 0.140614, 0.227082, 0.372369, 0.614385, 1.01797", \
-          "0.0313758, 0.0889706, 0.140629, 0.227152, 0.372307, 0.614672, 1.01853", \
-          "0.0533391, 0.0896097, 0.141026, 0.227293, 0.372447, 0.614357, 1.01838", \
-          "0.0445163, 0.0909559, 0.14189, 0.227683, 0.372454, 0.614462, 1.01804" \
+          "0.0168036, 0.088592, 0.140493, 0.227004, 0.372378, 0.614292, 1.01784", \
+          "0.0169283, 0.0887074, 0.140464, 0.226997, 0.372252, 0.614414, 1.01784", \
+          "0.0171022, 0.0887166, 0.140551, 0.227119, 0.372195, 0.61425, 1.01787", \
+          "0.0174262, 0.0888534, 0.14062, 0.227081, 0.372369, 0.614397, 1.01781", \
+          "0.0181872, 0.0891749, 0.140627, 0.227346, 0.372362, 0.614416, 1.0178", \
+          "0.0201052, 0.0897393, 0.141372, 0.22744, 0.372372, 0.614281, 1.0179", \
+          "0.0236488, 0.0909957, 0.141892, 0.227971, 0.372655, 0.61445, 1.01793" \
           );
         }
       }
@@ -436,52 +436,52 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.176716, 0.262391, 0.317217, 0.407458, 0.55829, 0.809516, 1.22813", \
-          "0.206183, 0.291811, 0.346788, 0.437012, 0.58784, 0.839062, 1.25768", \
-          "0.229707, 0.315341, 0.370277, 0.460572, 0.611425, 0.862631, 1.28124", \
-          "0.26719, 0.352537, 0.407631, 0.498226, 0.648963, 0.900147, 1.31878", \
-          "0.322055, 0.406526, 0.461632, 0.552282, 0.703651, 0.956055, 1.37292", \
-          "0.402988, 0.481982, 0.537087, 0.627613, 0.779294, 1.03148, 1.45184", \
-          "0.49042, 0.585423, 0.640527, 0.731051, 0.882615, 1.13422, 1.55198" \
+          "0.176716, 0.262396, 0.317538, 0.408084, 0.559071, 0.810258, 1.22885", \
+          "0.206129, 0.291936, 0.34671, 0.436932, 0.58783, 0.83903, 1.25762", \
+          "0.229604, 0.315506, 0.370343, 0.46058, 0.611452, 0.86265, 1.28128", \
+          "0.26666, 0.352638, 0.407829, 0.498, 0.649113, 0.900286, 1.31892", \
+          "0.320126, 0.406751, 0.462194, 0.552516, 0.703342, 0.954556, 1.37315", \
+          "0.394858, 0.48209, 0.537004, 0.627893, 0.778661, 1.02989, 1.44853", \
+          "0.496741, 0.585541, 0.640326, 0.731293, 0.882093, 1.13334, 1.55196" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0224732, 0.13043, 0.208716, 0.338915, 0.557234, 0.921183, 1.52779", \
-          "0.0227612, 0.130445, 0.208797, 0.338956, 0.557261, 0.921196, 1.52779", \
-          "0.0236609, 0.130469, 0.208788, 0.339015, 0.557272, 0.921245, 1.52782", \
-          "0.0252995, 0.130535, 0.208831, 0.339092, 0.557392, 0.921295, 1.52786", \
-          "0.0337304, 0.130697, 0.209007, 0.339153, 0.557343, 0.921928, 1.52834", \
-          "0.0477824, 0.131063, 0.209169, 0.339197, 0.557382, 0.921712, 1.52887", \
-          "0.0689897, 0.13185, 0.209499, 0.339321, 0.557639, 0.921601, 1.52894" \
+          "0.0224732, 0.130436, 0.208848, 0.339087, 0.557464, 0.921257, 1.52775", \
+          "0.022551, 0.130541, 0.208841, 0.339008, 0.557378, 0.921335, 1.52783", \
+          "0.0226458, 0.130506, 0.208787, 0.339027, 0.557299, 0.921284, 1.52788", \
+          "0.0229527, 0.13064, 0.208829, 0.339117, 0.557465, 0.921228, 1.52787", \
+          "0.0235189, 0.130716, 0.209402, 0.33934, 0.557426, 0.921242, 1.52782", \
+          "0.0248057, 0.13115, 0.209127, 0.339257, 0.557508, 0.921326, 1.52784", \
+          "0.0272411, 0.132153, 0.209792, 0.339616, 0.557584, 0.921334, 1.52788" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.129705, 0.192645, 0.231739, 0.295966, 0.403254, 0.581887, 0.879482", \
-          "0.163313, 0.226242, 0.265473, 0.329697, 0.436984, 0.615615, 0.913208", \
-          "0.188572, 0.251378, 0.290611, 0.354963, 0.462267, 0.640897, 0.938494", \
-          "0.22783, 0.290386, 0.329631, 0.394009, 0.501505, 0.680666, 0.978232", \
-          "0.282663, 0.34571, 0.384982, 0.449362, 0.556914, 0.735826, 1.03538", \
-          "0.342841, 0.41995, 0.459239, 0.523667, 0.631352, 0.811098, 1.10903", \
-          "0.454549, 0.51768, 0.557169, 0.621674, 0.729374, 0.908713, 1.20685" \
+          "0.129705, 0.192646, 0.231833, 0.296128, 0.403461, 0.582076, 0.879669", \
+          "0.163262, 0.226273, 0.2654, 0.329598, 0.436891, 0.615551, 0.913128", \
+          "0.188323, 0.251406, 0.290605, 0.354848, 0.462318, 0.64096, 0.938552", \
+          "0.227156, 0.290332, 0.329702, 0.394267, 0.501505, 0.68028, 0.977845", \
+          "0.281657, 0.345689, 0.385157, 0.44964, 0.557131, 0.735719, 1.03332", \
+          "0.354978, 0.419918, 0.459138, 0.524086, 0.631472, 0.810085, 1.10765", \
+          "0.450545, 0.517655, 0.557186, 0.622116, 0.729556, 0.908175, 1.20577" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0168076, 0.0885905, 0.140425, 0.226898, 0.372083, 0.61419, 1.01775", \
-          "0.0173054, 0.0886119, 0.140534, 0.226936, 0.372127, 0.614222, 1.01775", \
-          "0.017536, 0.0886497, 0.140555, 0.227085, 0.372262, 0.614281, 1.01778", \
-          "0.0196951, 0.0887312, 0.1406, 0.227043, 0.372204, 0.614391, 1.0179", \
-          "0.0264509, 0.0889539, 0.140677, 0.227015, 0.372385, 0.614662, 1.01853", \
-          "0.0624924, 0.089647, 0.141058, 0.22726, 0.37238, 0.614342, 1.01847", \
-          "0.0447767, 0.0908787, 0.141876, 0.22773, 0.372462, 0.614439, 1.01804" \
+          "0.0168076, 0.0885901, 0.140435, 0.227054, 0.37227, 0.614396, 1.01781", \
+          "0.0169015, 0.0887073, 0.140505, 0.226928, 0.372355, 0.614392, 1.01788", \
+          "0.0170322, 0.0887325, 0.140467, 0.227115, 0.37217, 0.614245, 1.01788", \
+          "0.0173545, 0.088782, 0.140613, 0.22699, 0.372203, 0.614401, 1.01787", \
+          "0.0181368, 0.0890942, 0.140646, 0.227165, 0.372205, 0.614415, 1.01788", \
+          "0.0199507, 0.0898164, 0.141437, 0.227292, 0.372502, 0.614286, 1.01788", \
+          "0.0232947, 0.0911483, 0.141854, 0.228007, 0.372693, 0.61444, 1.01792" \
           );
         }
       }
@@ -491,26 +491,26 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0112427, 0.0122169, 0.0122912, 0.0123412, 0.0123783, 0.0124062, 0.012428", \
-          "0.0115209, 0.011863, 0.0119593, 0.0120014, 0.0120429, 0.0120711, 0.012094", \
-          "0.0115584, 0.0118272, 0.0119239, 0.0119732, 0.0120131, 0.0120436, 0.0120694", \
-          "0.0118176, 0.0121339, 0.0121921, 0.0121572, 0.0122157, 0.0122468, 0.0122714", \
-          "0.0119795, 0.012793, 0.0128993, 0.0129453, 0.0128591, 0.0128513, 0.012877", \
-          "0.0151438, 0.0144521, 0.014537, 0.0146378, 0.0147218, 0.0147367, 0.0147063", \
-          "0.0179123, 0.0181308, 0.0181907, 0.0182093, 0.0182772, 0.0182315, 0.0182576" \
+          "0.0112313, 0.0122166, 0.0122896, 0.0123408, 0.0123781, 0.0124061, 0.0124279", \
+          "0.0115221, 0.0118624, 0.0119339, 0.0119872, 0.0120265, 0.0120568, 0.0120809", \
+          "0.0115608, 0.0118331, 0.0119202, 0.0119786, 0.0120199, 0.0120517, 0.0120774", \
+          "0.0117735, 0.0121455, 0.0122027, 0.0121488, 0.0122156, 0.0122487, 0.0122754", \
+          "0.0124689, 0.0128038, 0.0128693, 0.0129264, 0.0129168, 0.012892, 0.0129243", \
+          "0.0141698, 0.014461, 0.014541, 0.0146083, 0.0146498, 0.0146682, 0.0145964", \
+          "0.0179121, 0.0181387, 0.0182114, 0.0182868, 0.0183379, 0.0183741, 0.0183963" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0112059, 0.0121709, 0.0122171, 0.0122468, 0.0122651, 0.012276, 0.0122831", \
-          "0.0115267, 0.0118117, 0.0118787, 0.0119013, 0.0119157, 0.0119298, 0.0119343", \
-          "0.0113912, 0.0118211, 0.0118295, 0.0118115, 0.0118242, 0.0118344, 0.0118419", \
-          "0.0114128, 0.0117997, 0.0118419, 0.0118788, 0.0118671, 0.0118227, 0.0118288", \
-          "0.011007, 0.0121259, 0.0121966, 0.0122493, 0.0122638, 0.0122454, 0.0121361", \
-          "0.0138448, 0.0134137, 0.0134784, 0.0135186, 0.0135717, 0.0137833, 0.0146093", \
-          "0.016463, 0.0167124, 0.0167792, 0.016823, 0.0168225, 0.0167095, 0.0163358" \
+          "0.0111889, 0.0121668, 0.012216, 0.0122461, 0.0122651, 0.0122769, 0.0122842", \
+          "0.0115206, 0.0118098, 0.0118569, 0.0118882, 0.0119092, 0.0119228, 0.0119315", \
+          "0.0114112, 0.011829, 0.011852, 0.0117975, 0.0118141, 0.0118289, 0.0118387", \
+          "0.0113969, 0.0118006, 0.0118553, 0.0118875, 0.0118749, 0.0118471, 0.0118573", \
+          "0.0117545, 0.0121303, 0.0121848, 0.0122294, 0.0122561, 0.0122642, 0.0121853", \
+          "0.0130589, 0.0134211, 0.0134825, 0.0135425, 0.0135763, 0.0135956, 0.0136089", \
+          "0.0164158, 0.0167177, 0.0167901, 0.0168514, 0.0168908, 0.0169155, 0.0169325" \
           );
         }
       }
@@ -520,26 +520,26 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0130591, 0.0141179, 0.0142111, 0.014277, 0.0143264, 0.0143644, 0.0143955", \
-          "0.0128715, 0.0138163, 0.0139203, 0.013987, 0.0140346, 0.0140725, 0.0141056", \
-          "0.0135087, 0.0137844, 0.0138749, 0.0139334, 0.0139861, 0.0140311, 0.0140601", \
-          "0.0136312, 0.0140679, 0.0140926, 0.0140851, 0.0141491, 0.0141907, 0.0142231", \
-          "0.0145238, 0.0146333, 0.0147051, 0.0146949, 0.0146739, 0.0147623, 0.0147987", \
-          "0.0153578, 0.0160551, 0.0161362, 0.0162051, 0.0162374, 0.0159019, 0.0161685", \
-          "0.0193247, 0.0192649, 0.0193445, 0.0194088, 0.0195726, 0.0194712, 0.0195447" \
+          "0.0130415, 0.0141175, 0.0142122, 0.014279, 0.0143262, 0.0143642, 0.0143954", \
+          "0.0128664, 0.0138123, 0.0139022, 0.0139718, 0.0140231, 0.0140624, 0.0140946", \
+          "0.0135032, 0.0137889, 0.0138814, 0.0139517, 0.0140051, 0.0140458, 0.0140789", \
+          "0.0136993, 0.0140748, 0.0141055, 0.0140912, 0.0141447, 0.0141905, 0.0142268", \
+          "0.0142874, 0.014642, 0.0146995, 0.014763, 0.014736, 0.0147354, 0.0147753", \
+          "0.0157407, 0.0160605, 0.0161327, 0.0162, 0.01624, 0.0162543, 0.0161867", \
+          "0.0189967, 0.0192721, 0.0193502, 0.0194173, 0.0194648, 0.0194977, 0.0195168" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0112794, 0.0122027, 0.0122597, 0.0123021, 0.012332, 0.0123538, 0.0123719", \
-          "0.0114999, 0.0117957, 0.0118653, 0.0119214, 0.0119464, 0.0119707, 0.0119879", \
-          "0.011447, 0.0118016, 0.0118228, 0.0118007, 0.0118263, 0.0118428, 0.0118584", \
-          "0.0114228, 0.0117594, 0.0118284, 0.0118595, 0.0118086, 0.0117898, 0.0118057", \
-          "0.0108816, 0.0119807, 0.0120418, 0.0121273, 0.0121837, 0.0121219, 0.0119962", \
-          "0.0145676, 0.0130034, 0.0130723, 0.0131163, 0.0132342, 0.0132444, 0.0142319", \
-          "0.0156306, 0.015914, 0.0159838, 0.0160265, 0.0160584, 0.0159072, 0.0154906" \
+          "0.0112552, 0.0121956, 0.0122588, 0.0123013, 0.0123316, 0.0123542, 0.0123722", \
+          "0.0115001, 0.0117961, 0.0118602, 0.0119044, 0.0119365, 0.0119601, 0.0119788", \
+          "0.0113918, 0.0118068, 0.0118303, 0.011774, 0.0118193, 0.0118431, 0.011862", \
+          "0.011356, 0.0117629, 0.0118113, 0.0118447, 0.011809, 0.011789, 0.0118092", \
+          "0.0116055, 0.0119838, 0.0120413, 0.0120875, 0.0121096, 0.0121179, 0.0120393", \
+          "0.0126527, 0.0130116, 0.0130771, 0.0131405, 0.0131748, 0.0131959, 0.0132081", \
+          "0.0156237, 0.0159199, 0.0159961, 0.0160632, 0.0161075, 0.0161358, 0.0161541" \
           );
         }
       }
@@ -549,26 +549,26 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0107439, 0.011662, 0.0117124, 0.0117385, 0.0117513, 0.0117568, 0.0117593", \
-          "0.0109114, 0.011208, 0.01128, 0.0113101, 0.0113233, 0.0113299, 0.0113328", \
-          "0.0109244, 0.0111883, 0.011243, 0.0112859, 0.0113031, 0.0113109, 0.0113154", \
-          "0.0111239, 0.0114791, 0.0115134, 0.011513, 0.0115373, 0.011557, 0.0115595", \
-          "0.0117036, 0.0121522, 0.012222, 0.0122554, 0.0122142, 0.0122179, 0.0122318", \
-          "0.0122956, 0.0138715, 0.0139481, 0.0139722, 0.0142918, 0.0141093, 0.0140163", \
-          "0.0182708, 0.0177471, 0.0178215, 0.0178902, 0.0177912, 0.0175307, 0.018022" \
+          "0.0107176, 0.0116587, 0.0117112, 0.0117382, 0.0117509, 0.0117565, 0.0117588", \
+          "0.0109112, 0.0112095, 0.0112661, 0.0112989, 0.0113156, 0.0113236, 0.0113274", \
+          "0.0109165, 0.0111915, 0.0112318, 0.0112695, 0.0112911, 0.0113021, 0.0113076", \
+          "0.0111234, 0.0114917, 0.011557, 0.011485, 0.0115301, 0.0115438, 0.0115508", \
+          "0.0118333, 0.0121547, 0.0122195, 0.012279, 0.01227, 0.0122256, 0.0122364", \
+          "0.0135978, 0.0138799, 0.0139535, 0.0140162, 0.0140582, 0.0140762, 0.0139978", \
+          "0.017547, 0.0177525, 0.0178313, 0.0179017, 0.0179534, 0.0179895, 0.0180107" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0103346, 0.0112544, 0.0112933, 0.0113092, 0.0113192, 0.0113248, 0.0113268", \
-          "0.0105813, 0.010862, 0.0109064, 0.010936, 0.0109405, 0.0109422, 0.0109455", \
-          "0.0105155, 0.0109523, 0.0109586, 0.0109263, 0.0109293, 0.0109319, 0.0109336", \
-          "0.0107331, 0.0111246, 0.0111613, 0.0111859, 0.0111911, 0.0111549, 0.011155", \
-          "0.0107455, 0.0117589, 0.0118281, 0.0118806, 0.0118865, 0.0118533, 0.0117755", \
-          "0.013655, 0.0134024, 0.0134691, 0.0135307, 0.0135516, 0.013762, 0.0145795", \
-          "0.0168281, 0.0171307, 0.0171989, 0.0172432, 0.0172664, 0.0171221, 0.0166913" \
+          "0.0102902, 0.0112522, 0.011291, 0.0113104, 0.0113205, 0.0113257, 0.0113285", \
+          "0.0105791, 0.010856, 0.010898, 0.010921, 0.0109333, 0.0109397, 0.0109431", \
+          "0.010554, 0.0109589, 0.0109754, 0.0109158, 0.010919, 0.0109271, 0.0109316", \
+          "0.0107321, 0.0111324, 0.0111773, 0.011219, 0.0111988, 0.0111578, 0.0111622", \
+          "0.0113861, 0.0117682, 0.0118198, 0.0118585, 0.0118784, 0.0118811, 0.0117962", \
+          "0.0130602, 0.0134086, 0.0134723, 0.0135309, 0.013564, 0.0135804, 0.013589", \
+          "0.0168529, 0.0171359, 0.0172079, 0.0172705, 0.0173103, 0.0173347, 0.0173491" \
           );
         }
       }
@@ -578,26 +578,26 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0130055, 0.0138861, 0.0139497, 0.0139856, 0.014006, 0.0140171, 0.0140228", \
-          "0.013198, 0.0135104, 0.0135929, 0.0136326, 0.0136534, 0.013668, 0.0136736", \
-          "0.0132215, 0.0134981, 0.0135628, 0.0136146, 0.0136373, 0.0136495, 0.0136544", \
-          "0.0134326, 0.0138028, 0.0138436, 0.0138239, 0.0138469, 0.0138626, 0.0138706", \
-          "0.0135726, 0.0144556, 0.0145572, 0.0146166, 0.0144867, 0.0145263, 0.0145071", \
-          "0.0171105, 0.0161175, 0.0161977, 0.0163103, 0.0163698, 0.0163187, 0.016319", \
-          "0.0197119, 0.0198954, 0.019956, 0.0199914, 0.0200364, 0.0199689, 0.0199217" \
+          "0.0129799, 0.0138843, 0.013947, 0.0139841, 0.0140049, 0.014016, 0.014022", \
+          "0.0131987, 0.013511, 0.0135731, 0.0136142, 0.0136381, 0.0136512, 0.0136585", \
+          "0.0132267, 0.0134966, 0.0135679, 0.0136117, 0.0136378, 0.0136526, 0.0136607", \
+          "0.013435, 0.0138063, 0.013865, 0.0138125, 0.0138491, 0.0138663, 0.0138761", \
+          "0.0141218, 0.0144655, 0.0145356, 0.0145857, 0.0145773, 0.0145418, 0.0145563", \
+          "0.0158271, 0.0161245, 0.0162046, 0.0162676, 0.0163111, 0.0163304, 0.0162549", \
+          "0.019672, 0.0199051, 0.0199792, 0.0200546, 0.0201088, 0.0201476, 0.0201715" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0107762, 0.0117447, 0.0118238, 0.0118808, 0.0119235, 0.0119612, 0.0119931", \
-          "0.0111191, 0.0114129, 0.0114957, 0.0115682, 0.0116089, 0.0116483, 0.0116801", \
-          "0.0111889, 0.0115426, 0.0115704, 0.011547, 0.0115902, 0.011622, 0.0116525", \
-          "0.0113533, 0.0117345, 0.0118015, 0.0118238, 0.0117919, 0.0117808, 0.0118222", \
-          "0.0120124, 0.012354, 0.0124119, 0.0124601, 0.0126044, 0.0125993, 0.0124138", \
-          "0.0157598, 0.0139404, 0.0140106, 0.0140573, 0.0141404, 0.0139203, 0.0148159", \
-          "0.0178519, 0.0175661, 0.0176416, 0.0177142, 0.0178633, 0.0179151, 0.0176504" \
+          "0.0107492, 0.0117429, 0.0118216, 0.0118794, 0.0119246, 0.0119617, 0.011994", \
+          "0.0111136, 0.011412, 0.0114924, 0.0115523, 0.0115996, 0.0116377, 0.0116706", \
+          "0.0111384, 0.0115512, 0.0115741, 0.0115272, 0.0115828, 0.0116215, 0.0116548", \
+          "0.0113388, 0.0117364, 0.0117878, 0.0118235, 0.0117913, 0.0117831, 0.0118181", \
+          "0.0119777, 0.0123623, 0.0124221, 0.0124637, 0.0124919, 0.0125003, 0.0124269", \
+          "0.0135931, 0.0139448, 0.0140129, 0.0140695, 0.0141045, 0.0141265, 0.0141393", \
+          "0.0172713, 0.0175687, 0.0176441, 0.0177072, 0.0177507, 0.0177803, 0.0177994" \
           );
         }
       }
@@ -607,26 +607,26 @@ library (ubs_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0139336, 0.0149842, 0.0150737, 0.01514, 0.0151896, 0.0152278, 0.0152592", \
-          "0.0137961, 0.014793, 0.0148931, 0.0149602, 0.0150077, 0.0150483, 0.0150786", \
-          "0.0144396, 0.0147181, 0.0148105, 0.0148691, 0.0149203, 0.0149595, 0.0149927", \
-          "0.0144185, 0.0148427, 0.0148966, 0.014862, 0.0149083, 0.0149615, 0.0149919", \
-          "0.0151001, 0.0151105, 0.0151852, 0.0151571, 0.0153385, 0.0152273, 0.0152659", \
-          "0.0169457, 0.0161994, 0.0162705, 0.0163881, 0.0166304, 0.0160949, 0.0162859", \
-          "0.0188448, 0.0190792, 0.0191583, 0.0191969, 0.0194798, 0.0191999, 0.0192475" \
+          "0.013904, 0.0149806, 0.0150752, 0.0151415, 0.015188, 0.0152262, 0.0152573", \
+          "0.0137899, 0.0147896, 0.0148798, 0.014949, 0.0149999, 0.0150388, 0.0150709", \
+          "0.0144362, 0.0147212, 0.0148138, 0.0148841, 0.0149365, 0.0149765, 0.0150092", \
+          "0.014468, 0.0148434, 0.0148824, 0.0148645, 0.0149158, 0.0149595, 0.0149945", \
+          "0.0147567, 0.0151195, 0.0151848, 0.0152324, 0.0152081, 0.0152026, 0.0152417", \
+          "0.0158734, 0.0162104, 0.0162749, 0.0163389, 0.016376, 0.0163886, 0.0163181", \
+          "0.0187965, 0.019085, 0.0191557, 0.0192236, 0.01927, 0.0193014, 0.0193195" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.0117526, 0.0127089, 0.0127905, 0.0128445, 0.0128898, 0.0129274, 0.0129593", \
-          "0.0121902, 0.0124867, 0.012569, 0.0126526, 0.0126918, 0.0127303, 0.0127584", \
-          "0.0121715, 0.0125556, 0.0125918, 0.0125446, 0.0125888, 0.0126235, 0.0126611", \
-          "0.0121663, 0.0125577, 0.012609, 0.0126432, 0.0126018, 0.0125834, 0.012629", \
-          "0.0130075, 0.0127856, 0.0128463, 0.0128649, 0.013021, 0.0131404, 0.012912", \
-          "0.0154872, 0.0137641, 0.0138336, 0.0138967, 0.0139196, 0.0137021, 0.0144464", \
-          "0.0168831, 0.0165406, 0.0166183, 0.0166891, 0.0167181, 0.0168784, 0.0166404" \
+          "0.0117146, 0.0127088, 0.0127872, 0.0128449, 0.0128902, 0.0129273, 0.0129595", \
+          "0.0121796, 0.0124869, 0.0125681, 0.0126297, 0.0126766, 0.0127144, 0.012747", \
+          "0.0121475, 0.0125573, 0.0125789, 0.0125298, 0.0125889, 0.0126289, 0.0126628", \
+          "0.0121563, 0.0125619, 0.0126153, 0.0126424, 0.012601, 0.0126045, 0.0126422", \
+          "0.0124189, 0.0127905, 0.0128538, 0.0128932, 0.0129226, 0.0129293, 0.0128573", \
+          "0.0134087, 0.0137699, 0.0138323, 0.0138859, 0.0139185, 0.0139392, 0.0139509", \
+          "0.0162341, 0.0165431, 0.0166186, 0.0166804, 0.0167222, 0.0167503, 0.0167683" \
           );
         }
       }
@@ -636,55 +636,55 @@ library (ubs_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00376118;
+      capacitance : 0.00376287;
       rise_capacitance : 0.00387159;
-      rise_capacitance_range (0.00386794, 0.00387159);
-      fall_capacitance : 0.00365076;
-      fall_capacitance_range (0.00365063, 0.00365076);
+      rise_capacitance_range (0.00386783, 0.00387159);
+      fall_capacitance : 0.00365415;
+      fall_capacitance_range (0.00365081, 0.00365415);
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0038299;
-      rise_capacitance : 0.00421109;
-      rise_capacitance_range (0.00420975, 0.00421109);
-      fall_capacitance : 0.00344872;
-      fall_capacitance_range (0.00344538, 0.00344872);
+      capacitance : 0.00382996;
+      rise_capacitance : 0.00421097;
+      rise_capacitance_range (0.00420975, 0.00421097);
+      fall_capacitance : 0.00344895;
+      fall_capacitance_range (0.00344864, 0.00344895);
     }
     pin (X1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00398524;
-      rise_capacitance : 0.00395642;
-      rise_capacitance_range (0.00395426, 0.00395642);
-      fall_capacitance : 0.00401407;
-      fall_capacitance_range (0.0040119, 0.00401407);
+      capacitance : 0.00398703;
+      rise_capacitance : 0.00395641;
+      rise_capacitance_range (0.00395418, 0.00395641);
+      fall_capacitance : 0.00401765;
+      fall_capacitance_range (0.00401205, 0.00401765);
     }
     pin (X2P) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00406734;
+      capacitance : 0.00406885;
       rise_capacitance : 0.0040889;
       rise_capacitance_range (0.00390775, 0.0040889);
-      fall_capacitance : 0.00404577;
-      fall_capacitance_range (0.00391151, 0.00404577);
+      fall_capacitance : 0.0040488;
+      fall_capacitance_range (0.00391378, 0.0040488);
     }
     pin (ZP) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.00362205;
-      rise_capacitance : 0.00368799;
-      rise_capacitance_range (0.00368738, 0.00368799);
-      fall_capacitance : 0.00355611;
-      fall_capacitance_range (0.00355358, 0.00355611);
+      capacitance : 0.00362286;
+      rise_capacitance : 0.0036879;
+      rise_capacitance_range (0.00368738, 0.0036879);
+      fall_capacitance : 0.00355783;
+      fall_capacitance_range (0.00355641, 0.00355783);
     }
   }
 }

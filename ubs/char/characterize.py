@@ -7,16 +7,20 @@ Steps (every ngspice run one thread; the arcs run side by side, ubs.jobs shares 
      leakage
   3. reference pass: every sensitizing side state of every (output, input) arc, both edges, at the reference
      point (middle slew and load index): timing sense per side state, worst state per output edge, pin capacitance
-  4. table pass: one ngspice process per arc, 7x7 points per output edge. A unate arc (one sense in every side
-     state) gets one table set under its worst state per output edge; a non-unate arc gets one set per side state
-     (when-conditioned, each with its own sense) and a default non_unate set, the worst of them point by point.
+  4. table pass: one ngspice process per arc (after the tuning rounds of the live pins, every table's together),
+     7x7 points per output edge. A unate arc (one sense in every side state) gets one table set under its worst
+     state per output edge; a non-unate arc gets one set per side state (when-conditioned, each with its own
+     sense) and a default non_unate set, the worst of them point by point.
 
 Pure-gate pins are driven by captured driver waveforms. A pass pin (it reaches a source or drain: its driver
 feeds the output through the cell) is driven live (ubs.char.bench): the driver's output capacitor is tuned per
-point, in rounds, until the pin's slew is within MAX_PIN_SLEW_ERROR of the index (two runs at least, or one within
-ONE_RUN_SLEW_ERROR); the figures are read at the index, interpolated between the two nearest runs or, after one
-run, along the table's slope. Held pass pins are held by the same driver. `rows` limits the tables to some slew
-rows (CI's sampled build: ubs.views.cellviews).
+point, in rounds of tuning runs that stop once the pin has made its edge, until the pin's slew is within
+TUNE_SLEW_ERROR of the index; then the point runs once in full at that capacitor, and a table point's figures are
+taken the rest of the way to the index along the table's own slope. At the reference slew (the reference and
+claimed-load passes, the tables' reference row) the tuning ends within TUNE_REF_ERROR and the figures are taken as
+run. Held pass pins are held by the same driver. The reference row depends on no other row (its points' steps are
+sized along the row, its live points start from the reference pass and from its own anchors): `rows` limits the
+tables to some slew rows (CI's sampled build: ubs.views.cellviews), the reference row coming out as in a whole table.
 
 Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
   delay 50 %/50 %, transition 20-80 %. The timed output carries the index load, every other output the smallest.
@@ -29,11 +33,15 @@ Definitions (units as the kit's Liberty: ns, pF, pW, pJ for internal energy):
   cells, the whole index.
   Leakage = VDD*I(VDD) plus the power delivered by the inputs held high (gate leakage counted).
   Internal energy = VDD * (charge from VDD + charge into VSS + charge through the pass pins - charge through the
-  timed load) / 2 over the event, static currents removed. Averaging the rails cancels gate charge that enters one
-  rail and leaves the other; on sg13g2_nand2_1 this reads within 3 % of the kit's fall_power, about 25 % above its
-  rise_power mid-table. An event's energy is carried by the first output (in the cell's order) it toggles.
+  timed load) / 2 over the event, static currents removed. The event ends where a run may stop: the output at 95 %
+  of its swing and the input finished (a time the step does not move); each charge is the trapezoidal integral of
+  its current up to it over the simulator's own steps, so the load's share cancels as the simulator took it.
+  Averaging the rails cancels gate charge that enters one rail and leaves the other; on sg13g2_nand2_1 this reads
+  within 3 % of the kit's fall_power, about 25 % above its rise_power mid-table. An event's energy is carried by the
+  first output (in the cell's order) it toggles.
 """
 import concurrent.futures
+import dataclasses
 import json
 import re
 import time
@@ -46,10 +54,12 @@ from ubs.char import bench, driver, netlist
 INDEX_CELL = "sg13g2_nand2_1"   # the kit cell whose 7x7 index we reuse
 T_START = 20e-12                 # the input waveform starts here
 TSTOP_MARGIN = 15e-9             # tran stop time past the input's end (the stop condition ends it earlier)
-MAX_PIN_SLEW_ERROR = 0.02        # a live pin's last run is this near the index before interpolating to it
-ONE_RUN_SLEW_ERROR = 0.005       # a live table point whose first run is this near stops there
-CAPTURED_SLEW_ERROR = 0.02       # a captured waveform's slew at the pin is this near the index
-LIVE_ROUNDS = 8                  # live driver: tuning rounds of the driver's capacitor (and size) at most
+TUNE_SLEW_ERROR = 0.01           # a live pin's tuning ends this near the index slew (a table point's full run is
+                                 # then taken to the index along its table's slope)
+TUNE_REF_ERROR = 0.001           # and at the reference slew, whose figures are taken as run (no other row needed)
+RUN_SLEW_ERROR = 0.02            # a full run's pin slew (captured, or live at its tuned capacitor) is this near it
+LIVE_ROUNDS = 12                 # live driver: tuning rounds of the driver's capacitor (and size) at most
+WINDOW_ROUNDS = 2                # a point whose steps were coarser than its edges runs again at most this often
 LIVE_TAIL = 2.0                  # live driver: the pin has finished its edge this many index slews past the ramp
 ANCHOR_LOADS = (0, 3, 6)         # live pin: the load columns tuned first; the others start from them
 SLOPED = ("delay", "transition", "energy", "pin_cap", "pin_cap_whole")   # taken to the index slew along the table
@@ -58,14 +68,18 @@ SENSE = {("rise", "rise"): "positive_unate", ("fall", "fall"): "positive_unate",
          ("rise", "fall"): "negative_unate", ("fall", "rise"): "negative_unate"}
 
 
-def at_slew(runs, target) -> dict:
-    """A live point's figures at the pin slew `target`, linear in the slew between the two runs nearest to it
-    (runs: [(capacitor, {figure: value})], each with the pin slew 's')."""
-    (_, a), (_, b) = sorted(runs, key=lambda run: abs(run[1]["s"] - target))[:2]
-    if a["s"] == b["s"]:
-        return dict(a)
-    w = (target - a["s"]) / (b["s"] - a["s"])
-    return {k: a[k] + w * (b[k] - a[k]) for k in a}
+def figures_of(got, pt, vdd) -> dict:
+    """One point's figures in Liberty units, from its deck's printed values."""
+    g = {r: got[f"{pt.name}_{r}"] for r in pt.results}
+    vdd_charge = -g["q"] + g["i0"] * g["te"]          # delivered by VDD, static part removed
+    vss_charge = g["qss"] - g["iss0"] * g["te"]        # taken by VSS, static part removed
+    pin_charge = sum(abs(g[f"qp{k}"]) for k in range(len(pt.live_pins)))   # through the pass pins
+    load_charge = abs(g["ql"])                         # went through the load (one rail or the other)
+    energy = vdd * (vdd_charge + vss_charge + pin_charge - load_charge) / 2
+    return {"delay": g["d"] * 1e9, "transition": g["t"] * 1e9, "energy": energy * 1e12,
+            "pin_cap": abs(g["qin"]) / (0.6 * vdd) * 1e12,
+            "pin_cap_whole": abs(g["qinall"]) / vdd * 1e12, "pin_slew": g["s"] * 1e9,
+            "v0": g["v0"], "v1": g["v1"]}
 
 
 def reference_index(slews, loads) -> tuple:
@@ -124,75 +138,105 @@ class Characterizer:
         self.subckt.write_text(f"* from {self.netlist_path}\n" + self.cell["text"])
         self.max_pin_slew_error = 0.0
         self.drivers_used = {}            # live driver -> points it drove
-        self.tuned = {}                   # (deck, point name) -> the point as last run (live: its capacitor, driver)
+        self.tuned = {}                   # (deck, point name) -> the point as run in full (live: its tuned capacitor)
 
     # -- shared pieces -------------------------------------------------------------------------------------
     def head(self, drives=(0,)):
         return bench.header(self.cell, self.corner, self.subckt, self.inputs, self.outputs, self.live, drives=drives)
 
-    def point(self, name, pin, in_edge, output, out_edge, side, i, j, est_from=None, est=None):
+    def point(self, name, pin, in_edge, output, out_edge, side, i, j, est_from=None, est=None, est_slew=None):
+        """A point at slew i and load j; est_from names the point its time step is sized from (at slew index
+        est_slew, default i), else est is the expected output slew."""
+        before = self.slews[i if est_slew is None else est_slew]
         common = dict(name=name, pin=pin, in_edge=in_edge, output=output, out_edge=out_edge, side=side,
                       in_slew=self.slews[i], load=self.loads[j], other_load=self.loads[0],
-                      est_out_slew=est, est_from=est_from, live_pins=self.live)
+                      est_out_slew=est, est_from=est_from, live_pins=self.live, slew_ratio=self.slews[i] / before,
+                      window_margin=bench.WINDOW_SLEW_SHIFT * abs(self.slews[i] - before))
         if pin in self.live:                 # the driver's input ramps the other way
             ramp = self.slews[i] * driver.LIVE_RAMP_PER_SLEW
             v_from = 0.0 if in_edge == "rise" else self.vdd
             pwl = [(0.0, self.vdd - v_from), (T_START, self.vdd - v_from), (T_START + ramp, v_from)]
             t_end = T_START + ramp + LIVE_TAIL * self.slews[i]
-            return bench.Point(pwl=pwl, t_end=t_end, tstop=t_end + TSTOP_MARGIN,
+            return bench.Point(pwl=pwl, t_end=t_end, tstop=t_end + TSTOP_MARGIN, i50=T_START + ramp / 2,
                                c_drv=self.live_loads[("load", i, in_edge)], **common)
         pwl = driver.pwl_points(self.shapes[(i, in_edge)], in_edge, self.vdd, T_START)
         t20 = driver.crossing(pwl, 0.2 * self.vdd)
         t80 = driver.crossing(pwl, 0.8 * self.vdd)
         return bench.Point(pwl=pwl, t_end=pwl[-1][0], tstop=pwl[-1][0] + TSTOP_MARGIN,
-                           t20=min(t20, t80), t80=max(t20, t80), **common)
+                           t20=min(t20, t80), t80=max(t20, t80), i50=driver.crossing(pwl, 0.5 * self.vdd), **common)
 
     def _run(self, points, name):
         deck = bench.deck(self.head(bench.deck_drives(points)), points, self.vdd, self.outputs, self.inputs, self.live)
         return spice.run_deck(deck, self.run_dir, name, bench.expect(points))
 
-    def run_points(self, points, name, one_run=()):
-        """Run the points; a live pin's driver capacitor is tuned in rounds toward the index slew (secant). Once a
-        live point has run twice and its last run is within MAX_PIN_SLEW_ERROR of the index, its figures are
-        interpolated linearly in the pin's slew to the index between the two runs closest to it. A point named in
-        one_run whose first run is within ONE_RUN_SLEW_ERROR stops there with that run's figures (the caller takes
-        them to the index: table_pass along its table's own slope). So no figure hangs on which side of a gate a
-        run's last digit falls: results reproduce on another host. Returns {point_result: value}; the last run's
-        point (its capacitor and driver) is in self.tuned."""
-        got, todo, tried = {}, list(points), {}
-        for rnd in range(LIVE_ROUNDS if self.live else 1):
-            found = self._run(todo, name if rnd == 0 else f"{name}_r{rnd}")
+    def run_points(self, points, name):
+        """Run the points once in full, in one deck (a live point at the capacitor tune() found; the caller takes a
+        table point's figures the rest of the way to the index slew: to_index_slew); a point whose steps were coarser
+        than the edges it made runs again (bench.step_misses), at most WINDOW_ROUNDS times. Each pin's slew must be
+        within RUN_SLEW_ERROR of the index. Returns {point_result: value}; each point
+        as run is in self.tuned, and with its figures in <run_dir>/<name>.points.json (what ubs.char.accuracy reruns
+        at a fixed step)."""
+        found, todo, latest = {}, list(points), {pt.name: pt for pt in points}
+        for rnd in range(WINDOW_ROUNDS + 1):
+            got_now = self._run(todo, name if rnd == 0 else f"{name}_again{rnd}")
+            found.update(got_now)
+            again = []
+            for pt in todo:
+                retry = bench.step_misses(pt, {r: got_now[f"{pt.name}_{r}"] for r in ("t", "a05", "a95", "tm", "fo",
+                                                                                      "wa", "wb")})
+                if retry:
+                    again.append(retry)
+            if not again:
+                break
+            if rnd == WINDOW_ROUNDS:
+                raise spice.SpiceError(f"deck {name}: {again[0].name}'s steps were coarser than its edges "
+                                       f"{WINDOW_ROUNDS + 1} times (last: window {again[0].out_window}, expected "
+                                       f"output slew {again[0].est_out_slew})")
+            todo = again
+            latest.update({pt.name: pt for pt in again})
+        points = [latest[pt.name] for pt in points]
+        got = {}
+        for pt in points:
+            self.tuned[(name, pt.name)] = pt
+            res = {r: found[f"{pt.name}_{r}"] for r in pt.results}
+            error = abs(res["s"] / pt.in_slew - 1)
+            if error > RUN_SLEW_ERROR:
+                raise spice.SpiceError(f"deck {name}: pin slew {res['s']:.4e} at {pt.name} is not the index "
+                                       f"{pt.in_slew:.4e}")
+            self.max_pin_slew_error = max(self.max_pin_slew_error, error)
+            if pt.live:
+                used = bench.LIVE_DRIVERS[pt.drive]
+                self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
+            got.update({f"{pt.name}_{r}": v for r, v in res.items()})
+        files.write_text(self.run_dir / f"{name}.points.json", json.dumps({
+            "vdd": self.vdd, "outputs": list(self.outputs), "inputs": self.inputs, "live": list(self.live),
+            "points": [{"point": dataclasses.asdict(pt), "figures": figures_of(got, pt, self.vdd)} for pt in points]}))
+        return got
+
+    def tune(self, points, name) -> dict:
+        """{point name: the point at its tuned capacitor (and driver)} for live points: rounds of tuning runs (each
+        stops once the pin has made its edge) move the driver's capacitor toward the index slew (secant) until the
+        pin's slew is within TUNE_SLEW_ERROR of it (TUNE_REF_ERROR at the reference slew), at most LIVE_ROUNDS
+        rounds."""
+        done, todo, tried = {}, list(points), {}
+        for rnd in range(LIVE_ROUNDS):
+            runs = [bench.Point(**{**pt.__dict__, "pin_only": True}) for pt in todo]
+            found = self._run(runs, f"{name}_tune{rnd}")
             retry = []
             for pt in todo:
-                self.tuned[(name, pt.name)] = pt
-                res = {r: found[f"{pt.name}_{r}"] for r in pt.results}
-                error = abs(res["s"] / pt.in_slew - 1)
-                if not pt.live:             # a captured waveform: its slew was trimmed to the index
-                    if error > CAPTURED_SLEW_ERROR:
-                        raise spice.SpiceError(f"deck {name}: pin slew {res['s']:.4e} at {pt.name} is not the index "
-                                               f"{pt.in_slew:.4e}")
-                    got.update({f"{pt.name}_{r}": v for r, v in res.items()})
-                    self.max_pin_slew_error = max(self.max_pin_slew_error, error)
-                    continue
-                runs = tried.setdefault(pt.name, [])
-                runs.append((pt.c_drv, res))
-                if (len(runs) >= 2 and error <= MAX_PIN_SLEW_ERROR) or (pt.name in one_run and
-                                                                        error <= ONE_RUN_SLEW_ERROR):
-                    final = at_slew(runs, pt.in_slew) if len(runs) >= 2 else res
-                    got.update({f"{pt.name}_{r}": v for r, v in final.items()})
-                    self.max_pin_slew_error = max(self.max_pin_slew_error, error)
-                    used = bench.LIVE_DRIVERS[pt.drive]
-                    self.drivers_used[used] = self.drivers_used.get(used, 0) + 1
-                    continue
-                retry.append(self._retuned(pt, runs))
+                res = {r: found[f"{pt.name}_{r}"] for r in ("s", "qinall")}
+                tried.setdefault(pt.name, []).append((pt.c_drv, res))
+                gate = TUNE_REF_ERROR if pt.in_slew == self.slews[self.ref[0]] else TUNE_SLEW_ERROR
+                if abs(res["s"] / pt.in_slew - 1) <= gate:
+                    done[pt.name] = pt
+                else:
+                    retry.append(self._retuned(pt, tried[pt.name]))
             todo = retry
             if not todo:
-                break
-        if todo:
-            pt = todo[0]
-            raise spice.SpiceError(f"deck {name}: pin slew at {pt.name} not within {MAX_PIN_SLEW_ERROR:.1%} of the "
-                                   f"index {pt.in_slew:.4e} after {LIVE_ROUNDS} rounds: {tried[pt.name]}")
-        return got
+                return done
+        pt = todo[0]
+        raise spice.SpiceError(f"deck {name}: pin slew at {pt.name} not within its tuning gate of the index "
+                               f"{pt.in_slew:.4e} after {LIVE_ROUNDS} rounds: {tried[pt.name]}")
 
     def _retuned(self, pt, runs):
         """The point again with the driver capacitor moved toward the index slew (secant; first step: along the
@@ -220,21 +264,10 @@ class Characterizer:
                                            f"pin {pt.pin} (tried {[(c, r['s']) for c, r in runs]})")
                 runs.clear()
                 c_new = self.live_loads[("load", self.slews.index(pt.in_slew), pt.in_edge)]
-        return bench.Point(**{**pt.__dict__, "c_drv": c_new, "drive": drive, "est_from": None,
-                              "est_out_slew": last["t"]})
+        return bench.Point(**{**pt.__dict__, "c_drv": c_new, "drive": drive})
 
     def measures(self, got, pt):
-        """One point's figures in Liberty units."""
-        g = {r: got[f"{pt.name}_{r}"] for r in pt.results}
-        vdd_charge = -g["q"] + g["i0"] * g["te"]          # delivered by VDD, static part removed
-        vss_charge = g["qss"] - g["iss0"] * g["te"]        # taken by VSS, static part removed
-        pin_charge = sum(abs(g[f"qp{k}"]) for k in range(len(pt.live_pins)))   # through the pass pins
-        load_charge = pt.load * abs(g["v1"] - g["v0"])     # went through the load (one rail or the other)
-        energy = self.vdd * (vdd_charge + vss_charge + pin_charge - load_charge) / 2
-        return {"delay": g["d"] * 1e9, "transition": g["t"] * 1e9, "energy": energy * 1e12,
-                "pin_cap": abs(g["qin"]) / (0.6 * self.vdd) * 1e12,
-                "pin_cap_whole": abs(g["qinall"]) / self.vdd * 1e12, "pin_slew": g["s"] * 1e9,
-                "v0": g["v0"], "v1": g["v1"]}
+        return figures_of(got, pt, self.vdd)
 
     # -- steps ----------------------------------------------------------------------------------------------
     def capture_drivers(self, indices):
@@ -335,7 +368,11 @@ class Characterizer:
                                          est=None if key in prev else 0.1 * self.slews[i]))
                 prev[key] = name
                 meta.append(output)
-        got = self.run_points(points, f"{deck}_{pin}")
+        name = f"{deck}_{pin}"
+        if pin in self.live:
+            tuned = self.tune(points, name)
+            points = [tuned[pt.name] for pt in points]
+        got = self.run_points(points, name)
         return [dict(output=o, side=pt.side, in_edge=pt.in_edge, out_edge=pt.out_edge, **self.measures(got, pt))
                 for o, pt in zip(meta, points)]
 
@@ -344,41 +381,73 @@ class Characterizer:
         shows at the pin through the pass devices, most at that load and not only in the states the tables use."""
         return self.reference_pass(pin, self.loads_pf.index(max_cap), "claimed")
 
+    def table_points(self, pin, output, plans, at=None) -> dict:
+        """{(k, i, j): point} of plan k at slew i and load j, for (i, j) in `at` (default every one of self.rows);
+        each point's step is sized from the output slew of the point before it (ubs.char.bench): above the reference
+        slew the next smaller slew at its load (its column), else the next smaller load at its slew (its row), so
+        the reference row needs no other."""
+        every = [(i, j) for i in self.rows for j in range(len(self.loads))]
+        points = {}
+        for k, (key, oe, side, ie) in enumerate(plans):
+            for i, j in at or every:
+                before = (i - 1, j) if i > self.ref[0] else (i, j - 1) if j else None
+                prev = f"p{k}_{before[0]}_{before[1]}" if before else None
+                points[(k, i, j)] = self.point(f"p{k}_{i}_{j}", pin, ie, output, oe, side, i, j, est_from=prev,
+                                               est=None if prev else 0.5 * self.slews[i],
+                                               est_slew=before[0] if before else i)
+        return points
+
+    def tune_tables(self, jobs, arcs):
+        """Every live table's points tuned, all tables together, phase by phase (the ANCHOR_LOADS columns row by
+        row outward from the reference slew, then the other columns; each point starting where live_start puts it):
+        one deck a round for every table, each point as tuned in self.tuned under its table's deck name."""
+        every = [(i, j) for i in self.rows for j in range(len(self.loads))]
+        away = sorted({abs(i - self.ref[0]) for i, _ in every})
+        phases = [[(i, j) for i, j in every if j in ANCHOR_LOADS and abs(i - self.ref[0]) == d] for d in away]
+        phases.append([(i, j) for i, j in every if j not in ANCHOR_LOADS])
+        for phase, at in enumerate(p for p in phases if p):
+            batch = {}
+            for t, (output, pin) in enumerate(jobs):
+                name = f"table_{pin}_{output}"
+                for (k, i, j), pt in self.table_points(pin, output, arcs[output][pin]["plans"], at).items():
+                    pt = self.live_start(pt, name, k, i, j, phase)
+                    batch[f"t{t}_{pt.name}"] = (name, pt)      # a name of its own in the shared deck
+            done = self.tune([dataclasses.replace(pt, name=key) for key, (_, pt) in batch.items()], f"tune_{phase}")
+            for key, (name, pt) in batch.items():
+                self.tuned[(name, pt.name)] = dataclasses.replace(done[key], name=pt.name)
+
     def table_pass(self, pin, output, plans):
         """plans: [(key, out_edge, side, in_edge)]; 7x7 tables per plan, {key: {table: rows, 'pin_cap_by_load'}}.
-        A live pin's tables run in two phases: the ANCHOR_LOADS columns, then the other columns, each starting from
-        its anchors' tuned capacitors (live_start). A point off the reference row may stop at one run
-        (ONE_RUN_SLEW_ERROR); its figures are taken the rest of the way to the index slew along the table's own
-        slope (the neighbouring slews, same load). The reference row runs twice a point at least and needs no
-        other row, so a table of that row alone (CI's sampled build) comes out as in the whole table: each point
-        also estimates its time step from the point before it in the same row."""
+        Every point runs once in full, in one deck, in load columns (table_points); a live pin's points at the
+        capacitor and driver tune_tables found, their figures then taken the rest of the way to the index slew
+        along the table's own slope."""
         name = f"table_{pin}_{output}"
-        columns = range(len(self.loads))
-        phases = [[j for j in columns if j in ANCHOR_LOADS], [j for j in columns if j not in ANCHOR_LOADS]] \
-            if pin in self.live else [list(columns)]
-        points, got = {}, {}
-        for phase, loads in enumerate(phases):
-            batch = []
-            for k, (key, oe, side, ie) in enumerate(plans):
-                for i in self.rows:
-                    for n, j in enumerate(loads):
-                        prev = f"p{k}_{i}_{loads[n - 1]}" if n else None
-                        pt = self.point(f"p{k}_{i}_{j}", pin, ie, output, oe, side, i, j, est_from=prev,
-                                        est=None if prev else 0.5 * self.slews[i])
-                        if pt.live:
-                            pt = self.live_start(pt, name, k, i, j, phase)
-                        points[(k, i, j)] = pt
-                        batch.append(pt)
-            single = {pt.name for (k, i, j), pt in points.items() if i != self.ref[0]}
-            got.update(self.run_points(batch, name if phase == 0 else f"{name}_b", one_run=single))
-        figures = {kij: self.measures(got, pt) for kij, pt in points.items()}
+        points = self.table_points(pin, output, plans)
+        if pin in self.live:
+            points = {kij: dataclasses.replace(pt, c_drv=self.tuned[(name, pt.name)].c_drv,
+                                               drive=self.tuned[(name, pt.name)].drive) for kij, pt in points.items()}
+        order = sorted(points)                      # plan, slew, load: a point's column predecessor runs first
+        got = {}
+        for drive in sorted({pt.drive for pt in points.values()}, reverse=True):
+            batch = []                              # a deck per driver: each carries only the inverters it drives
+            for kij in (kij for kij in order if points[kij].drive == drive):
+                pt = points[kij]
+                prev = pt.est_from
+                if prev and points[tuple(int(x) for x in prev[1:].split("_"))].drive != drive:
+                    pt = dataclasses.replace(pt, est_from=None,
+                                             est_out_slew=got.get(f"{prev}_t", pt.est_out_slew or 0.5 * pt.in_slew))
+                batch.append(pt)
+            got.update(self.run_points(batch, name if drive == max(p.drive for p in points.values())
+                                       else f"{name}_{bench.LIVE_DRIVERS[drive]}"))
+            points.update({tuple(int(x) for x in pt.name[1:].split("_")): pt for pt in batch})
+        figures = {kij: self.measures(got, points[kij]) for kij in order}
         if pin in self.live:
             figures = self.to_index_slew(figures)
         sets = {}
         for (k, i, j), m in figures.items():
             key, oe, ie = plans[k][0], plans[k][1], plans[k][3]
             t = sets.setdefault(key, {"pin_cap_by_load": {e: [0.0] * len(self.loads) for e in ("rise", "fall")}})
-            for kind in (f"cell_{oe}", f"{oe}_transition", f"{oe}_power"):    # rows not tabulated stay None
+            for kind in (f"cell_{oe}", f"{oe}_transition", f"{oe}_power"):
                 t.setdefault(kind, [[None] * len(self.loads) for _ in self.slews])
             for kind, what in ((f"cell_{oe}", "delay"), (f"{oe}_transition", "transition"), (f"{oe}_power", "energy")):
                 t[kind][i][j] = m[what]
@@ -387,16 +456,27 @@ class Characterizer:
         return sets
 
     def live_start(self, pt, name, k, i, j, phase):
-        """A live table point's first capacitor: on an anchor column the driver's own load less what the pin added
-        at the reference point (the driver's own load there minus the capacitor tuned there, same output, state and
-        edge); elsewhere its anchors' tuned capacitors, interpolated in load, on the smaller of their drivers."""
-        if phase == 0:
-            ref = next((r for (deck, _), r in self.tuned.items() if deck == f"ref_{pt.pin}" and
-                        (r.output, r.side, r.in_edge, r.drive) == (pt.output, pt.side, pt.in_edge, 0)), None)
-            if not ref:
-                return pt
-            pin_c = self.live_loads[("load", self.ref[0], pt.in_edge)] - ref.c_drv
-            return bench.Point(**{**pt.__dict__, "c_drv": max(pt.c_drv - pin_c, 0.0)})
+        """A live table point's first capacitor. On an anchor column: at the reference slew (phase 0) the driver's
+        own load less what the pin added at the reference point (the driver's own load minus the capacitor tuned
+        there, same output, state and edge); at another slew the capacitor tuned one row nearer the reference slew
+        in the same column, in the same proportion to the driver's own load there (the pin's share grows with the
+        slew). Elsewhere (the last phase) its anchors' tuned capacitors, interpolated in load, on the smaller of
+        their drivers."""
+        if j in ANCHOR_LOADS:
+            edge = pt.in_edge
+            if phase == 0:
+                ref = next((r for (deck, _), r in self.tuned.items() if deck == f"ref_{pt.pin}" and
+                            (r.output, r.side, r.in_edge, r.drive) == (pt.output, pt.side, pt.in_edge, 0)), None)
+                if not ref:
+                    return pt
+                pin_c = self.live_loads[("load", self.ref[0], edge)] - ref.c_drv
+                return bench.Point(**{**pt.__dict__, "c_drv": max(pt.c_drv - pin_c, 0.0)})
+            near = i + (1 if i < self.ref[0] else -1)
+            ref = self.tuned[(name, f"p{k}_{near}_{j}")]
+            if ref.drive:                   # a larger driver: its capacitor scaled with the slew
+                return bench.Point(**{**pt.__dict__, "drive": ref.drive, "c_drv": ref.c_drv * pt.in_slew / ref.in_slew})
+            share = ref.c_drv / self.live_loads[("load", near, edge)]
+            return bench.Point(**{**pt.__dict__, "c_drv": share * self.live_loads[("load", i, edge)]})
         lo = max(a for a in ANCHOR_LOADS if a < j)
         hi = min(a for a in ANCHOR_LOADS if a > j)
         a, b = self.tuned[(name, f"p{k}_{i}_{lo}")], self.tuned[(name, f"p{k}_{i}_{hi}")]
@@ -407,10 +487,9 @@ class Characterizer:
         return bench.Point(**{**pt.__dict__, "c_drv": a.c_drv + w * (b.c_drv - a.c_drv), "drive": a.drive})
 
     def to_index_slew(self, figures) -> dict:
-        """{(k, i, j): figures} of a live table with each figure off the reference row moved from its run's pin slew
-        to the index, along the chord of the neighbouring slews at the same load (one-sided at the table's ends).
-        The reference row's points ran twice at least and were interpolated to the index (run_points), or, where
-        two runs made the same slew, are taken as measured: they depend on no other row."""
+        """{(k, i, j): figures} of a live table with each figure moved from its run's pin slew (within
+        TUNE_SLEW_ERROR of the index, or so) to the index, along the chord of the neighbouring slews at the same
+        load (one-sided at the table's ends); the reference row's are taken as run (within TUNE_REF_ERROR)."""
         out = {}
         rows = self.rows
         for (k, i, j), m in figures.items():
@@ -522,6 +601,8 @@ class Characterizer:
         refs = self.parallel(self.reference_pass, self.inputs)
         arcs = self.classify(refs)
         jobs = [(o, p) for o in arcs for p in arcs[o]]
+        if self.live:
+            self.tune_tables([(o, p) for o, p in jobs if p in self.live], arcs)
         tables = self.parallel(lambda op: self.table_pass(op[1], op[0], arcs[op[0]][op[1]]["plans"]), jobs)
         max_cap = self.max_capacitance(tables)
         at_claimed = self.parallel(lambda pin: self.claimed_load_pass(pin, max_cap), self.live)

@@ -10,14 +10,21 @@ index), on the same bench as our cell (its pins driven as ours are: live where o
 kept, as our Liberty's default arcs are. Figures come in the shape reference_figures() reads from our Liberty:
 {'index', 'arcs': {output: {pin: {cell_rise, cell_fall, *_transition, *_power}}}, 'cell_leakage_power'} in ns,
 pJ, pW; energy only on the output that carries an event's energy (ubs.char.characterize).
+Cells build in threads of one process (ubs.build.build_many): each kit cell is extracted once per process, and a
+composite identical to one already characterized (the same netlist but for its name, the same pins, outputs and pass
+inputs: ubs_fa_1's and ubs_fa_2's) is characterized once per corner, both cells taking the same figures; each
+kitref.json names the folder of the runs its figures come from (`runs`).
 """
 import concurrent.futures
+import copy
 import dataclasses
+import hashlib
 import json
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from ubs import files, kit
@@ -80,22 +87,44 @@ def mapped_lines(mapped_verilog: str) -> list:
     return lines
 
 
-def composite(cell, run_dir) -> Path:
-    """Extract each kit cell of the equivalent; write run_dir/<cell>_kit.spice (kit subckts + composite)."""
-    run_dir = Path(run_dir).resolve()
-    rows = wiring(cell)
-    parts = []
-    for name in dict.fromkeys(n for n, _ in rows):
+_ONCE = {}                  # key -> [lock, done, value]: what one process makes once (once())
+_ONCE_LOCK = threading.Lock()
+
+
+def once(key, make):
+    """make() once per process for each key; a thread asking for a key another is making waits for its value (a
+    make that raised is tried again by the next asker)."""
+    with _ONCE_LOCK:
+        entry = _ONCE.setdefault(key, [threading.Lock(), False, None])
+    with entry[0]:
+        if not entry[1]:
+            entry[2], entry[1] = make(), True
+    return entry[2]
+
+
+def kit_cell_netlist(name, run_dir) -> str:
+    """A kit cell extracted alone by Magic (into run_dir/gds and run_dir/pex by the first cell of the process that
+    asks), its subckt renamed <name>_pex, headed by the extractor's line."""
+    def extract():
         gds = arrange.kit_cell_gds(name, run_dir / "gds" / f"{name}.gds")
         pex_net, _ = pex.extract(gds, name, cdl_ports(kit.stdcell_cdl(), name), run_dir / "pex")
         text = netlist.load_cell(pex_net, name)["text"]
         text = re.sub(rf"^(\.subckt\s+){name}\b", rf"\g<1>{name}{SUFFIX}", text, count=1, flags=re.I)
-        parts.append(pex_net.read_text().splitlines()[0] + "\n" + text)
+        return pex_net.read_text().splitlines()[0] + "\n" + text
+    return once(("kit cell", name), extract)
+
+
+def composite(cell, run_dir) -> Path:
+    """Extract each kit cell of the equivalent; write run_dir/<cell>_kit.spice (kit subckts + composite)."""
+    run_dir = Path(run_dir).resolve()
+    rows = wiring(cell)
+    parts = [kit_cell_netlist(name, run_dir) for name in dict.fromkeys(n for n, _ in rows)]
     lines = [f".subckt {composite_name(cell)} {' '.join(cell.ports)}"]
     for k, (name, pins) in enumerate(rows):
         nets = [pins.get(p, p) for p in cdl_ports(kit.stdcell_cdl(), name)]
         lines.append(f"X{k} {' '.join(nets)} {name}{SUFFIX}")
-    return files.write_text(run_dir / f"{composite_name(cell)}.spice", "".join(parts) + "\n".join(lines + [".ends"]) + "\n")
+    text = "".join(parts) + "\n".join(lines + [".ends"]) + "\n"
+    return files.write_text(run_dir / f"{composite_name(cell)}.spice", text)
 
 
 class ReferencePoint(Characterizer):
@@ -166,16 +195,30 @@ def ratios(cell, width_um, kit_width_um, our_lib_cell, kit_fig) -> dict:
     return {"area_vs_kit_composition": round(width_um / kit_width_um, 3), "delay_vs_kit_composition": round(delay, 3)}
 
 
+def identity(cell, path, spec) -> str:
+    """What makes two composites the same job: the netlist but for the composite's own name, the ports, and the
+    outputs, inputs and pass inputs it is characterized for."""
+    text = Path(path).read_text().replace(composite_name(cell), "<composite>")
+    facts_text = json.dumps([list(cell.ports), spec["outputs"], spec["inputs"], list(spec["pass_inputs"])])
+    return hashlib.sha256((text + "\n" + facts_text).encode()).hexdigest()
+
+
 def compare(cell, corners, run_dir) -> dict:
-    """{corner: figures} of the kit composite ({} without a wiring table); each in run_dir/<corner>/kitref.json."""
+    """{corner: figures} of the kit composite ({} without a wiring table); each in run_dir/<corner>/kitref.json. A
+    composite identical to one this process has characterized at a corner takes its figures (identity())."""
     if not cell.kit_equivalent_netlist:
         return {}
     path = composite(cell, run_dir)
     spec = facts(cell)
+    same = identity(cell, path, spec)
 
     def one(corner):
-        r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["outputs"], spec["inputs"],
-                           spec["pass_inputs"]).run()
+        def run():
+            r = ReferencePoint(path, corner, run_dir, composite_name(cell), spec["outputs"], spec["inputs"],
+                               spec["pass_inputs"]).run()
+            return {**r, "runs": str(Path(run_dir).resolve() / corner)}
+        r = copy.deepcopy(once(("composite", same, corner), run))
+        r.update(cell=composite_name(cell), netlist=str(path))     # its own copy of the same netlist
         files.write_text(Path(run_dir).resolve() / corner / "kitref.json", json.dumps(r, indent=1))
         return r
 

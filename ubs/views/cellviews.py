@@ -1,9 +1,9 @@
 """Floor 4: a cell's Liberty (one per characterized corner, characterized side by side) and Verilog from one netlist.
 
 Two depths. `make` characterizes every table point. CI (sampled=True) makes the tables only at the reference slew,
-a row that comes out as `make` makes it (ubs.char.characterize.table_pass); every other row of the Liberty it
-writes is the committed Liberty's. Comparing the two (tests/test_cells.py) checks the committed views against the
-sources at the reference row of every table and at every pin capacitance, leakage and load limit.
+a row that comes out as `make` makes it (it depends on no other row: ubs.char.characterize); every other row of the
+Liberty it writes is the committed Liberty's. Comparing the two (tests/test_cells.py) checks the committed views
+against the sources at the reference row of every table and at every pin capacitance, leakage and load limit.
 """
 import concurrent.futures
 from pathlib import Path

@@ -11,8 +11,11 @@ off with the kit's own decks, for a glitch-free pipelined radix-4 Booth multipli
                   # recoding model, UNMET.md
     make test     # set up, then run the tests in CI's stages (what CI runs: .ci/run)
 
-`make bench` prints, per cell, the CPU seconds of its build and of its tests (/usr/bin/time) and writes
-reports/bench.yaml; `make doc` draws the datasheet pictures alone; `make unmet` rewrites UNMET.md.
+`make bench` prints, per cell, the CPU seconds of its full build (every Liberty point) and of its tests
+(/usr/bin/time), then of the tests about no one cell, with the cores, the load and the commit measured, and writes
+reports/bench.yaml and the projection of the whole release's CI (reports/ci_projection.yaml); `python3 -m
+ubs.bench --ci` times a clean clone's `.ci/run` on 2 cores (reports/ci_run.yaml); `make doc` draws the datasheet
+pictures alone; `make unmet` rewrites UNMET.md.
 
 Both install what they use first (`scripts/setup.sh`: the Python packages in `requirements.txt`, and
 Debian's `iverilog`, `ngspice`, `magic`, `verilator` when missing). They need the chip machine's tools:
@@ -33,7 +36,8 @@ or `UBS_JOBS`); ngspice runs one thread each.
     ubs/spice.py      floor 2: the ngspice deck runner
     ubs/char/         floor 3: characterization and the function check; swing.py (ratioed cells), path.py (a
                       path timed two ways), crosscheck.py (the second bench), kitref.py (the kit's own cells),
-                      chain.py (chaining cells: full adders in ripple, their carry glitch, the chain timed two ways)
+                      chain.py (chaining cells: full adders in ripple, their carry glitch, the chain timed two ways),
+                      accuracy.py (the engine's time steps against a fixed 1 ps step)
     ubs/views/        floor 4: LEF, Liberty, Verilog, datasheet; the merged library (library.py) and the
                       datasheet pictures (pictures.py)
     ubs/build.py      floor 5: build and sign off cells (what `make` calls)
@@ -85,10 +89,11 @@ PRE_FLOORPLAN_TCL sources $::env(UBS_PRE_FLOORPLAN_TCL) from it. The demo block 
 (every check that is not about one cell, the central cells and the routed block), then `sequential`, then
 `other` (their per-cell checks); a stage with no cell built yet is said and passed over. Each stage rebuilds its
 cells from source, in parallel, into `build/test/` (never over the committed views), as `make` does but for the
-Liberty tables: CI makes them at the reference slew only (`python3 -m ubs.build --sampled`) and takes their
-other rows from the committed Liberty, so the committed
-Liberty is checked against the sources at the reference row of every table and at every capacitance, leakage and
-load limit; a full characterization of the release would not fit CI's hour on 2 cores. Every per-cell check is
+Liberty tables: CI makes them at the reference slew only (`python3 -m ubs.build --sampled`), a row that comes out as
+in the whole table (it depends on no other row), and takes their other rows from the committed Liberty, so the
+committed Liberty is checked against the sources at the reference row of every table and at every capacitance,
+leakage and load limit; the whole characterization of the catalogue costs more than CI's hour on 2 cores (`make
+bench`, reports/bench.yaml and reports/ci_projection.yaml: a row of UNMET.md). Every per-cell check is
 parametrized over the cells in cells/, so a new cell gets all of it by existing; what its damage tests aim at
 comes from its own folder (cell.yaml `damage`, boxes from its recipe's probes). Per cell: the kit's DRC in every
 arrangement, LVS, originality, extraction and function at typ, slow and fast, the committed LEF, Liberty,
@@ -120,14 +125,20 @@ damaged copies another, each placed apart and its violations attributed by locat
   the kit's 7x7 index, gate inputs driven by captured sg13g2_inv_2 waveforms, tables under the worst sensitizing
   side-input state (named in each arc). An input that reaches a source or drain (a pass pin, found in the
   hand-written CDL) is driven live: the smallest kit inverter that can make the index slew at the pin, its load
-  tuned per point (loads 0, 3 and 6 first, the others starting from them; a point stops at two runs within 2 %
-  of the index slew, its figures interpolated to it between its two nearest runs, or off the reference row at
-  one run within 0.5 %, taken to it along its table's slope, so no figure hangs on a threshold; time step at
-  most 20 ps, as a pass-driven output moves inside a slow edge), held pins held by a live inverter; its
+  tuned per point by runs that stop once the pin has made its edge (loads 0, 3 and 6 first, row by row from the
+  reference slew, the others starting from them) until the pin's slew is within 0.5 % of the index, then run
+  once in full, its figures taken the rest of the way along its table's slope), held pins held by a live
+  inverter; its
   capacitance is the worst over the loads the outputs claim (max_capacitance: where the output transition reaches the inputs' max_transition). Several outputs each
   get their arcs (the timed one at the index load, the others at the smallest); a non-unate arc is written as
   the kit writes sg13g2_xor2_1: one when-conditioned set per side state and a default that is their worst, with
-  state-dependent specify paths (if / ifnone) in the Verilog.
+  state-dependent specify paths (if / ifnone) in the Verilog. Time steps (ubs/char/bench.py): each edge resolved
+  at a tenth of its slew (a fifteenth with a live pin), at most 25 ps (20 ps live), the faster of input and
+  output inside a window of its own and the slower elsewhere; each charge is the trapezoidal integral of its
+  current up to the event's end (the output at 95 % and the input finished). The accuracy guard
+  (ubs/char/accuracy.py, tests/test_accuracy.py) reruns three points of the reference row per corner of a
+  pure-gate, a ratioed and a pass-pin cell at a fixed 1 ps step: every figure within 0.5 % (or 0.5 ps); a copy
+  of the engine with every step ten times coarser must fail it.
 - Ratioed cells (cell.yaml `restoring`, ubs/char/swing.py): every output level within 5 % of its rail after
   every ordered pair of input states, driven by kit inv_1 and inv_2, at typ, slow, fast and mos_sf / mos_fs hot
   and cold (spec/ubs.yaml `swing_corners`), and over 50 mismatch samples per corner (fixed seeds); the window of

@@ -11,11 +11,11 @@ A row names the item, its target, what was measured (or "not built") and where.
 | ubs_mberec_1: MBE recoder (Table 1): Y2I1, Y2I, Y2IM1 -> NEG, X1, X2P, ZP | built and signed off, every view | not built | cells/ubs_mberec_1/ (issue 7) |
 | ubs_xor2c_1 sites | at most 5 | 6 | cells/ubs_xor2c_1/ (issue 6) |
 | ubs_xor2c_1 worst_delay_typ_ps | at most 250 | 314.7 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 113.6 | cells/ubs_xor2c_1/ (issue 6) |
-| ubs_fa_1 path_sta_vs_spice_pct | at most 5 | 342.46 | cells/ubs_fa_1/ (issue 9) |
-| ubs_fa_1 chain_sta_vs_spice_pct | at most 10 | 173.51 | cells/ubs_fa_1/ (issue 9) |
+| ubs_xor2c_1 path_sta_vs_spice_pct | at most 5 | 113.66 | cells/ubs_xor2c_1/ (issue 6) |
+| ubs_fa_1 path_sta_vs_spice_pct | at most 5 | 342.75 | cells/ubs_fa_1/ (issue 9) |
+| ubs_fa_1 chain_sta_vs_spice_pct | at most 10 | 173.49 | cells/ubs_fa_1/ (issue 9) |
 | ubs_fa_2 delay_vs_kit_composition | at most 1.0 | 1.317 | cells/ubs_fa_2/ (issue 9) |
-| ubs_fa_2 path_sta_vs_spice_pct | at most 5 | 212.71 | cells/ubs_fa_2/ (issue 9) |
+| ubs_fa_2 path_sta_vs_spice_pct | at most 5 | 212.84 | cells/ubs_fa_2/ (issue 9) |
 | ubs_fa_2 carry_glitch_pct | at most 10 | 104.6 | cells/ubs_fa_2/ (issue 9) |
 | ubs_pttff_1: pulse-triggered TSPC flip-flop with its pulse generator: D, CK -> Q | built and signed off, every view | not built | cells/ubs_pttff_1/ (issue 8) |
 | ubs_mbedec1s_1: one-stage MBE decoder (reference) | built and signed off, every view | not built | cells/ubs_mbedec1s_1/ |
@@ -32,10 +32,13 @@ A row names the item, its target, what was measured (or "not built") and where.
 | figure pulse_width: pulse width per corner, nonzero and wide enough to write at slow | writes both values at every corner and over mismatch | not built | reports/pulse_width.yaml |
 | figure bank_clock_skew: clock-pulse skew across a 16-bit bank, from the extracted netlist | stated per corner | not built | reports/bank_clock_skew.yaml |
 | figure pp_slice_transitions: output transitions of one partial-product slice, levelized against one-stage decoder, post-layout, on a fixed pseudo-random operand sequence | levelized fewer than one-stage | not built | reports/pp_slice_transitions.yaml |
-| figure ci_cost_per_cell: CPU time of each cell's build and tests (make bench) | at most 300 CPU s a cell | ubs_fa_2 1997.7 CPU s (build 1381.6, tests 616.1); budget 300 | reports/bench.yaml |
+| figure ci_cost_per_cell: CPU time of each cell's full build (every Liberty point) and its tests (make bench) | at most 300 CPU s a cell, the catalogue's at their own budgets | ubs_fa_2 1997.7 CPU s (build 1381.6, tests 616.1); budget 300 | reports/bench.yaml |
+| figure ci_wall_2_cores: a clean clone's .ci/run pinned to 2 cores with an empty HOME, wall time (python3 -m ubs.bench --ci) | passes within 30 minutes | not built | reports/ci_run.yaml |
+| figure ci_projection: CI of the whole release projected on 2 cores from make bench (each cell not built yet estimated as the built cell its entry names in cost_like), the shared tests and the macro (python3 -m ubs.bench --project) | at most 60 minutes | not built | reports/ci_projection.yaml |
 | check block_every_row_cell: an OpenROAD block that uses every row cell, merged GDS DRC and LVS clean, timed at every corner | passes | DRC 0, LVS match, timed at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C; uses ubs_mbedec_1; lacks ubs_mberec_1, ubs_xor2c_1, ubs_fa_1, ubs_fa_2 | reports/block.yaml |
 | check macro_8x8: the tiled 8x8 macro ubs_mul8x8 wired by our own Metal2/Metal3 channel router, its Icarus run equal to the model | passes | not built | reports/ubs_mul8x8.yaml |
 | check ci_within_budget: CI of the whole release (16 cells x 3 corners, the block, the macro) within 60 minutes on 2 cores | passes | not built | reports/ci_release.yaml |
+| check ci_every_liberty_figure: CI regenerates every Liberty figure of every cell (its build makes the reference row of each table and takes the other rows from the committed views, as the whole characterization does not fit CI's hour) | passes | not built | reports/ci_every_liberty_figure.yaml |
 | fault pulse_delay_chain_shorted: the pulse delay chain shorted | caught | not built | reports/fault_pulse_chain_shorted.yaml |
 | fault router_nets_merged: two nets merged by the router | caught | not built | reports/fault_router_nets_merged.yaml |
 
